@@ -1,0 +1,51 @@
+# Vilmar build
+
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+VILMAR := $(PY) -m vilmar
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM_HOME := $(CURDIR)/build/home
+
+LNA_CELLS := lna_m1
+NETLISTS := $(LNA_CELLS:%=build/lna/%.spice)
+LAYOUTS := $(LNA_CELLS:%=build/gds/%.gds)
+
+.PHONY: all env netlists layouts rules signoff test clean
+
+all: netlists layouts rules signoff
+
+env: $(PY)
+
+$(PY): pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $(PY)
+
+# xschem writes under HOME, so give it a folder of its own
+netlists: $(NETLISTS)
+
+build/lna/%.spice: design/lna/%.sch
+	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
+	cd $(<D) && HOME=$(XSCHEM_HOME) PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+		--tcl 'set lvs_netlist 1; set undo_type memory' -o $(CURDIR)/$(@D) $(<F)
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+layouts: $(LAYOUTS)
+
+build/gds/%.gds: build/lna/%.spice $(wildcard vilmar/*.py vilmar/layout/*.py) | $(PY)
+	$(VILMAR) layout $*
+
+rules: build/gds/lna_m1.gds | $(PY)
+	@mkdir -p build/rules
+	$(PY) rules/guard_ring.py build/gds/lna_m1.gds --cell lna_m1 --json build/rules/lna_m1.json
+
+signoff: netlists layouts
+	signoff run signoff/lna.toml
+
+test: $(PY)
+	$(PY) -m pytest
+
+clean:
+	rm -rf build

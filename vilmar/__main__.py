@@ -1,0 +1,7 @@
+"""Entry point for python -m vilmar."""
+
+import sys
+
+from vilmar.cli import main
+
+sys.exit(main())

@@ -1,0 +1,99 @@
+"""Reading the netlists that xschem writes."""
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.IGNORECASE)
+
+
+class NetlistError(ValueError):
+    """A netlist that is missing, garbled or lacks what is asked for."""
+
+
+def spice_number(text):
+    """A SPICE number such as 300u or 1.5meg, as a float."""
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise NetlistError(f"{text!r} is not a SPICE number")
+    value = float(match.group(1))
+    suffix = (match.group(2) or "").lower()
+    return value * SUFFIXES.get(suffix, 1.0)
+
+
+@dataclass
+class Instance:
+    name: str
+    nets: list
+    model: str
+    params: dict = field(default_factory=dict)
+
+    def number(self, key):
+        try:
+            return spice_number(self.params[key])
+        except KeyError:
+            raise NetlistError(f"instance {self.name} has no parameter {key}") from None
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list
+    instances: dict
+
+    def instance(self, name):
+        """An instance by its schematic name, with or without the netlister's prefix."""
+        for key in (name, "X" + name, "M" + name):
+            for candidate, instance in self.instances.items():
+                if candidate.upper() == key.upper():
+                    return instance
+        raise NetlistError(f"subcircuit {self.name} has no instance {name}")
+
+
+def _lines(text):
+    joined = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not joined:
+                raise NetlistError("a continuation line opens the netlist")
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    return joined
+
+
+def read_subckt(path, name):
+    """The subcircuit NAME of a SPICE netlist."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise NetlistError(f"cannot read netlist {path}: {error.strerror}") from None
+    current = None
+    for line in _lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if len(words) < 2:
+                raise NetlistError(f"{path}: .subckt without a name")
+            if words[1].lower() == name.lower():
+                current = Subckt(words[1], [w for w in words[2:] if "=" not in w], {})
+            continue
+        if keyword == ".ends":
+            if current is not None:
+                return current
+            continue
+        if current is None or keyword.startswith("."):
+            continue
+        positional = [w for w in words[1:] if "=" not in w]
+        params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+        if not positional:
+            raise NetlistError(f"{path}: instance line {line!r} has no nets")
+        current.instances[words[0]] = Instance(words[0], positional[:-1], positional[-1], params)
+    if current is not None:
+        raise NetlistError(f"{path}: subcircuit {name} has no .ends")
+    raise NetlistError(f"{path} has no subcircuit {name}")
