@@ -11,7 +11,7 @@ LNA_CELLS := lna_m1
 NETLISTS := $(LNA_CELLS:%=build/lna/%.spice)
 LAYOUTS := $(LNA_CELLS:%=build/gds/%.gds)
 
-.PHONY: all env netlists layouts rules signoff test clean
+.PHONY: all env netlists layouts rules signoff test estimate clean
 
 all: netlists layouts rules signoff
 
@@ -43,6 +43,12 @@ rules: build/gds/lna_m1.gds | $(PY)
 
 signoff: netlists layouts
 	signoff run signoff/lna.toml
+
+# first estimate of M1, one ngspice thread
+estimate:
+	@mkdir -p build/estimate
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/estimate/
+	cd build/estimate && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/design/lna/m1_estimate.sp | grep -E '^(vgs|[0-9])'
 
 test: $(PY)
 	$(PY) -m pytest

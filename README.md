@@ -1,0 +1,30 @@
+# Vilmar
+
+Vilmar sizes RF receiver blocks on the IHP SG13G2 process at 1.2 V and takes them to a signed-off layout. It builds gm/ID tables of `sg13_lv_nmos` and `sg13_lv_pmos` from its own ngspice sweeps, sizes a block from the block's design equations and those tables, writes the sizes into the block's xschem schematic, and draws the layout with klayout.db from its own device primitives. The first block is a 2 to 6 GHz resistive-feedback current-reuse LNA, followed by its bandgap bias and the LNA's hand-over views.
+
+## What you need
+
+| Tool | Used for |
+|---|---|
+| ngspice | simulation, with the kit's OSDI models |
+| xschem | schematics and testbenches, netlisted with `xschem -n -s -q -x` |
+| Magic | R/C extraction with the kit's tech file |
+| netgen | layout-versus-schematic matching |
+| KLayout | DRC with the kit's deck, and the `klayout` Python module for layouts and own rules |
+| OpenVAF | compiling Verilog-A models to OSDI |
+| the SG13G2 kit | installed as `ihp-sg13g2` under `$PDK_ROOT` |
+| `signoff` | the project's sign-off command |
+| Python 3.11 | the `vilmar` package and its tests, in `.venv` |
+
+`signoff run` prints one verdict as its last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item still failing is listed on `signoff/pending`, the project's list of figures not met and of parts not built yet.
+
+## Use
+
+```
+make        # build every netlist and layout from source, run the own rules and `signoff run` on every block
+make test   # run the tests
+```
+
+Both commands create the Python environment in `.venv` when it is missing. Nothing else needs setting up. Every output goes to `build/`.
+
+The `vilmar` command runs one step at a time, for example `.venv/bin/vilmar layout lna_m1`, and `vilmar --help` lists the steps. The blocks and their cells are described in `design/lna/README.md`, and the design-review findings and their state in `docs/review.md`.
