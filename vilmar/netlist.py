@@ -80,6 +80,8 @@ def read_subckt(path, name):
         if keyword == ".subckt":
             if len(words) < 2:
                 raise NetlistError(f"{path}: .subckt without a name")
+            if current is not None:
+                raise NetlistError(f"{path}: subcircuit {current.name} has no .ends before .subckt {words[1]}")
             if words[1].lower() == name.lower():
                 current = Subckt(words[1], [w for w in words[2:] if "=" not in w], {})
             continue

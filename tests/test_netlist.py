@@ -1,0 +1,111 @@
+"""Netlist reader tests."""
+
+import pytest
+
+from vilmar.netlist import NetlistError, read_subckt, spice_number
+
+NETLIST = """\
+** sch_path: design/lna/lna_m1.sch
+.subckt lna_m1 G D S VSS
+*.PININFO G:I D:B S:B VSS:B
+MM1 D G S VSS sg13_lv_nmos w=20u l=0.13u
++ ng=4 m=1
+.ends
+.end
+"""
+
+
+@pytest.mark.parametrize("text, value", [
+    ("300u", 300e-6),
+    ("0.13u", 0.13e-6),
+    ("1.5meg", 1.5e6),
+    ("2k", 2e3),
+    ("10f", 10e-15),
+    ("1e-6", 1e-6),
+])
+def test_spice_number(text, value):
+    result = spice_number(text)
+    print(f"spice_number({text!r}) = {result!r}, expected {value!r}")
+    assert result == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["abc", "", "1..2u"])
+def test_spice_number_refuses_garbled(text):
+    print(f"spice_number({text!r}) raises NetlistError")
+    with pytest.raises(NetlistError) as error:
+        spice_number(text)
+    print(f"  raised: {error.value}")
+
+
+def test_read_subckt(tmp_path):
+    path = tmp_path / "lna_m1.spice"
+    path.write_text(NETLIST)
+    subckt = read_subckt(path, "lna_m1")
+    device = subckt.instance("M1")
+    print(f"lna_m1 ports {subckt.ports}, M1 found as {device.name} {device.nets} {device.model} {device.params}")
+    assert subckt.ports == ["G", "D", "S", "VSS"]
+    assert device.name == "MM1"
+    assert device.nets == ["D", "G", "S", "VSS"]
+    assert device.model == "sg13_lv_nmos"
+    assert device.params == {"w": "20u", "l": "0.13u", "ng": "4", "m": "1"}
+    assert device.number("w") == pytest.approx(20e-6)
+    assert device.number("ng") == 4
+
+
+def test_instance_with_subcircuit_prefix(tmp_path):
+    path = tmp_path / "lna_m1.spice"
+    path.write_text(NETLIST.replace("MM1 ", "XM1 "))
+    device = read_subckt(path, "lna_m1").instance("M1")
+    print(f"M1 found as {device.name}")
+    assert device.name == "XM1"
+
+
+def test_missing_instance_and_parameter(tmp_path):
+    path = tmp_path / "lna_m1.spice"
+    path.write_text(NETLIST)
+    subckt = read_subckt(path, "lna_m1")
+    print("lookup of M2 and of parameter nf on M1 raise NetlistError")
+    with pytest.raises(NetlistError, match="M2"):
+        subckt.instance("M2")
+    with pytest.raises(NetlistError, match="nf"):
+        subckt.instance("M1").number("nf")
+
+
+def test_missing_file(tmp_path):
+    path = tmp_path / "absent.spice"
+    print(f"read_subckt of absent {path.name} raises NetlistError")
+    with pytest.raises(NetlistError) as error:
+        read_subckt(path, "lna_m1")
+    print(f"  raised: {error.value}")
+
+
+def test_missing_subckt(tmp_path):
+    path = tmp_path / "other.spice"
+    path.write_text(NETLIST.replace("lna_m1 G", "lna_m2 G"))
+    print("read_subckt of lna_m1 from a netlist holding only lna_m2 raises NetlistError")
+    with pytest.raises(NetlistError, match="lna_m1") as error:
+        read_subckt(path, "lna_m1")
+    print(f"  raised: {error.value}")
+
+
+def test_subckt_without_ends(tmp_path):
+    path = tmp_path / "open.spice"
+    path.write_text(NETLIST.replace(".ends\n", ""))
+    print("read_subckt of lna_m1 without .ends raises NetlistError")
+    with pytest.raises(NetlistError, match=".ends") as error:
+        read_subckt(path, "lna_m1")
+    print(f"  raised: {error.value}")
+
+
+def test_subckt_without_ends_before_another(tmp_path):
+    path = tmp_path / "open.spice"
+    bias = ".subckt bias OUT VSS\nMM9 OUT OUT VSS VSS sg13_lv_nmos w=1u l=1u\n.ends\n"
+    path.write_text(NETLIST.replace(".ends\n", bias))
+    print("read_subckt of lna_m1 without .ends, followed by subcircuit bias, raises NetlistError")
+    try:
+        subckt = read_subckt(path, "lna_m1")
+    except NetlistError as error:
+        print(f"  raised: {error}")
+        return
+    print(f"  returned lna_m1 with instances {list(subckt.instances)}")
+    pytest.fail("an unterminated lna_m1 was closed by the .ends of bias")
