@@ -6,8 +6,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from vilmar.layout.lna import RING_WIDTH, enclose_in_ring
-from vilmar.layout.primitives import Mos, Shapes
+from vilmar.layout.lna import RING_ROWS, enclose_in_ring
+from vilmar.layout.primitives import Mos, Shapes, SubstrateRing
 from vilmar.layout.tech import Tech
 
 CELL = "lna_m1"
@@ -35,7 +35,7 @@ def ring_box(cell, tech):
     activ = kdb.Region(cell.shapes(layout.layer(*tech.layer("Activ"))))
     psd = kdb.Region(cell.shapes(layout.layer(*tech.layer("pSD"))))
     outer = (activ & psd).bbox()
-    width = tech.to_dbu(RING_WIDTH)
+    width = tech.to_dbu(SubstrateRing.width_for_rows(tech, RING_ROWS))
     return outer, outer.enlarged(-width, -width)
 
 

@@ -5,7 +5,7 @@ import klayout.db as kdb
 from vilmar.layout.primitives import Mos, SubstrateRing, _box, contact_row
 from vilmar.netlist import read_subckt
 
-RING_WIDTH = 0.64
+RING_ROWS = 2
 
 
 def via1_array(tech, shapes, box):
@@ -34,7 +34,7 @@ def m1_cell(tech, netlist):
     return enclose_in_ring(tech, "lna_m1", mos)
 
 
-def enclose_in_ring(tech, name, mos, ring_width=RING_WIDTH):
+def enclose_in_ring(tech, name, mos, ring_rows=RING_ROWS):
     """Place a MOS in a closed substrate-tie ring and bring G, D and S out over it on Metal2."""
     d = tech.to_dbu
     grid = d(tech.grid)
@@ -42,6 +42,7 @@ def enclose_in_ring(tech, name, mos, ring_width=RING_WIDTH):
     m1_space = max(d(tech.rule("M1_b")), d(tech.rule("M1_e")))
     m2_space = max(d(tech.rule("Mn_b")), d(tech.rule("Mn_e")))
     pad = d(mos.bus)
+    ring_width = SubstrateRing.width_for_rows(tech, ring_rows)
 
     # gate strap out to the left, past the source bus
     gate_layer, gate = mos.ports["G"]
@@ -64,10 +65,10 @@ def enclose_in_ring(tech, name, mos, ring_width=RING_WIDTH):
         "Cont": d(tech.rule("Cnt_b")),
     }
     for layer, margin in clear.items():
-        for box in shapes.boxes.get(layer, []):
+        for box in shapes.on(layer):
             inner += box.enlarged(margin, margin)
     gate_clear = d(tech.rule("pSD_j") + tech.rule("pSD_c1"))
-    channel = _box(0, 0, mos.shapes.boxes["Activ"][0].right, d(mos.finger))
+    channel = _box(0, 0, mos.shapes.on("Activ")[0].bbox().right, d(mos.finger))
     inner += channel.enlarged(0, gate_clear)
     inner = _box(inner.left // grid * grid, inner.bottom // grid * grid,
                  -(-inner.right // grid) * grid, -(-inner.top // grid) * grid)
@@ -78,8 +79,8 @@ def enclose_in_ring(tech, name, mos, ring_width=RING_WIDTH):
     reach = d(ring_width) + m2_space
     gate_lead = _box(outer.left - reach - pad, gate_pad.bottom, gate_pad.right, gate_pad.top)
     shapes.add("Metal2", gate_lead)
-    drain_left = (drain.center().x - pad) // grid * grid
-    drain_pad = _box(drain_left, drain.bottom, drain_left + 2 * pad, drain.top)
+    drain_left = max(drain.left, (drain.center().x - pad) // grid * grid)
+    drain_pad = _box(drain_left, drain.bottom, min(drain.right, drain_left + 2 * pad), drain.top)
     shapes.add("Metal2", drain_pad)
     via1_array(tech, shapes, drain_pad)
     drain_lead = _box(drain_pad.left, drain_pad.bottom, drain_pad.right, outer.top + reach + pad)

@@ -14,6 +14,11 @@ def _box(x0, y0, x1, y1):
     return kdb.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
 
 
+def _ceil(value, grid):
+    """The least multiple of the grid at or above a length in database units."""
+    return math.ceil(value / grid - 1e-9) * grid
+
+
 def contact_row(start, stop, size, space, grid):
     """Lower edges of the most cuts of one size that fit in [start, stop], centred on the grid."""
     count = (stop - start + space) // (size + space)
@@ -26,13 +31,23 @@ def contact_row(start, stop, size, space, grid):
 
 @dataclass
 class Shapes:
-    """Shapes drawn by one primitive, by layer name, in database units."""
+    """Boxes and polygons drawn by one primitive, by layer name, in database units."""
 
-    boxes: dict = field(default_factory=dict)
+    layers: dict = field(default_factory=dict)
     texts: list = field(default_factory=list)
 
-    def add(self, layer, box):
-        self.boxes.setdefault(layer, []).append(box)
+    def add(self, layer, shape):
+        self.layers.setdefault(layer, []).append(shape)
+
+    def on(self, layer):
+        return self.layers.get(layer, [])
+
+    def bbox(self):
+        total = kdb.Box()
+        for shapes in self.layers.values():
+            for shape in shapes:
+                total += shape.bbox()
+        return total
 
     def label(self, layer, box, text):
         """A pin shape and a text on a metal, as the kit's decks and Magic read them."""
@@ -41,10 +56,10 @@ class Shapes:
 
     def insert(self, cell, tech, offset=(0, 0)):
         shift = kdb.Trans(kdb.Vector(*offset))
-        for name, boxes in self.boxes.items():
+        for name, shapes in self.layers.items():
             index = cell.layout().layer(*tech.layer(name))
-            for box in boxes:
-                cell.shapes(index).insert(box.transformed(shift))
+            for shape in shapes:
+                cell.shapes(index).insert(shape.transformed(shift))
         for name, point, text in self.texts:
             index = cell.layout().layer(*tech.layer(name))
             cell.shapes(index).insert(kdb.Text(text, shift * kdb.Trans(kdb.Vector(point.x, point.y))))
@@ -142,11 +157,13 @@ class Mos:
         columns = [outer - cut_to_gate - cut + index * pitch for index in range(fingers + 1)]
         column_low = cut_rows[0] - m1_end
         column_high = cut_rows[-1] + cut + m1_end
-        via_span = via + 2 * via_in_m1_end
-        if column_high - column_low < via_span:
-            grow = via_span - (column_high - column_low)
+        # lengthen short columns for a via and the least Metal1 area
+        least_area = tech.rule("M1_d") / tech.dbu**2
+        least_span = max(via + 2 * via_in_m1_end, _ceil(least_area / m1_column, grid))
+        if column_high - column_low < least_span:
+            grow = least_span - (column_high - column_low)
             column_low -= (grow // 2) // grid * grid
-            column_high = column_low + via_span
+            column_high = column_low + least_span
         self.columns = columns
         for x in columns:
             for y in cut_rows:
@@ -166,12 +183,14 @@ class Mos:
         for x in gate_cuts:
             self.shapes.add("Cont", _box(x, strap_cut_low, x + cut, strap_cut_high))
         gate_m1 = _box(gate_cuts[0] - m1_end, strap_cut_low - m1_end, gate_cuts[-1] + cut + m1_end, strap_cut_high + m1_end)
+        least_length = _ceil(least_area / gate_m1.height(), grid)
+        if gate_m1.width() < least_length:
+            gate_m1 = _box(gate_m1.right - least_length, gate_m1.bottom, gate_m1.right, gate_m1.top)
         self.shapes.add("Metal1", gate_m1)
 
         # drain columns up to the drain bus
         drain_bus_low = column_high + m1_space
-        drain_bus = _box(columns[1] + cut // 2 - m1_column // 2, drain_bus_low,
-                         columns[-1 if fingers % 2 else -2] + cut // 2 + m1_column // 2, drain_bus_low + d(self.bus))
+        drain_bus = _box(0, drain_bus_low, active_length, drain_bus_low + d(self.bus))
         source_columns = columns[0::2]
         drain_columns = columns[1::2]
         m2_low = gate_m1.bottom - d(self.bus)
@@ -191,8 +210,7 @@ class Mos:
 
         # source bus on Metal2 below the gate strap
         first = source_columns[0] + cut // 2 - m2_width // 2
-        last = source_columns[-1] + cut // 2 + m2_width // 2
-        source_bus = _box(first, m2_low, last, m2_low + d(self.bus))
+        source_bus = _box(first, m2_low, active_length - first, m2_low + d(self.bus))
         self.shapes.add("Metal2", source_bus)
         self.ports = {"G": ("Metal1", gate_m1), "D": ("Metal1", drain_bus), "S": ("Metal2", source_bus)}
 
@@ -234,11 +252,9 @@ class SubstrateRing:
     def __init__(self, tech, inner, width=None):
         d = tech.to_dbu
         self.tech = tech
-        cut, cut_in_active = tech.rule("Cnt_a"), tech.rule("Cnt_c")
-        min_width = max(tech.rule("Act_a"), cut + 2 * cut_in_active, tech.rule("M1_a"),
-                        tech.rule("pSD_a") - 2 * tech.rule("pSD_c1"))
+        min_width = self.width_for_rows(tech, 1)
         if width is None:
-            width = tech.snap_up(min_width)
+            width = min_width
         if isinstance(width, bool) or not isinstance(width, (int, float)) or not math.isfinite(width):
             raise LayoutError(f"ring width {width!r} is not a number")
         if width < min_width - 1e-9:
@@ -256,6 +272,14 @@ class SubstrateRing:
         self.outer = inner.enlarged(d(width), d(width))
         self.shapes = Shapes()
         self._draw()
+
+    @staticmethod
+    def width_for_rows(tech, rows):
+        """The least ring width that holds rows of contacts side by side."""
+        cut, space = tech.rule("Cnt_a"), tech.rule("Cnt_b")
+        width = rows * cut + (rows - 1) * space + 2 * tech.rule("Cnt_c")
+        width = max(width, tech.rule("Act_a"), tech.rule("M1_a"), tech.rule("pSD_a") - 2 * tech.rule("pSD_c1"))
+        return tech.snap_up(width)
 
     def _draw(self):
         tech = self.tech
