@@ -21,7 +21,7 @@ The width is provisional. It comes from the hand estimate below, and the sizing 
 
 The stack of M3, M2, Ld and M1 carries one current, and the supply current including IBIAS and the bias mirror must stay at or below 10 mA. A stack current near 5 mA leaves room for the mirror and for the rise of the current at the fast corner. At a gate bias of 0.55 V, M1 sits in moderate inversion at a gm/ID of about 11 per volt, which trades noise and gain against current reasonably well at this length.
 
-The current density and gm/ID at that bias come from an ngspice operating point of a 10 um device with two 5 um fingers at VDS = 0.6 V and the tt corner (`make estimate`, which runs `design/lna/m1_estimate.sp`).
+The current density and gm/ID at that bias come from an ngspice operating point of a 10 um device with two 5 um fingers at VDS = 0.6 V and the tt corner. The table was made at commit b12c87d by `make estimate`, which runs `design/lna/m1_estimate.sp` in ngspice 45.
 
 | VGS (V) | ID/W (uA/um) | gm/W (mS/um) | gm/ID (1/V) |
 |---|---|---|---|
@@ -30,4 +30,4 @@ The current density and gm/ID at that bias come from an ngspice operating point 
 | 0.60 | 25.7 | 0.249 | 9.66 |
 | 0.65 | 40.2 | 0.331 | 8.23 |
 
-A 5 mA drain current at 15.2 uA/um needs W = 5 mA / 15.2 uA/um = 329 um. M1 is drawn with 60 fingers of 5 um, W = 300 um, which at VGS = 0.55 V gives ID = 4.6 mA and gm = 0.174 mS/um x 300 um = 52 mS. Fingers of 5 um keep the cell about 36 um by 12 um with its ring.
+A 5 mA drain current at 15.2 uA/um needs W = 5 mA / 15.2 uA/um = 329 um. M1 is drawn with 60 fingers of 5 um, W = 300 um, which at VGS = 0.55 V gives ID = 4.6 mA and gm = 0.174 mS/um x 300 um = 52 mS. Fingers of 5 um keep the cell short. `vilmar layout lna_m1` draws it 35.77 um by 12.37 um with its ring (commit 5c7fbe1 and later).
