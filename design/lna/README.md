@@ -30,4 +30,4 @@ The current density and gm/ID at that bias come from an ngspice operating point 
 | 0.60 | 25.7 | 0.249 | 9.66 |
 | 0.65 | 40.2 | 0.331 | 8.23 |
 
-A 5 mA drain current at 15.2 uA/um needs W = 5 mA / 15.2 uA/um = 329 um. M1 is drawn with 60 fingers of 5 um, W = 300 um, which at VGS = 0.55 V gives ID = 4.6 mA and gm = 0.174 mS/um x 300 um = 52 mS. Fingers of 5 um keep the cell short. `vilmar layout lna_m1` draws it 35.77 um by 12.37 um with its ring (commit 5c7fbe1 and later).
+A 5 mA drain current at 15.2 uA/um needs W = 5 mA / 15.2 uA/um = 329 um. M1 is drawn with 60 fingers of 5 um, W = 300 um, which at VGS = 0.55 V gives ID = 4.6 mA and gm = 0.174 mS/um x 300 um = 52 mS. Fingers of 5 um keep the cell short. `vilmar layout lna_m1` draws it 35.77 um by 12.37 um with its ring (commit 7b7c201).
