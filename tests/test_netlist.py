@@ -79,33 +79,20 @@ def test_missing_file(tmp_path):
     print(f"  raised: {error.value}")
 
 
-def test_missing_subckt(tmp_path):
-    path = tmp_path / "other.spice"
-    path.write_text(NETLIST.replace("lna_m1 G", "lna_m2 G"))
-    print("read_subckt of lna_m1 from a netlist holding only lna_m2 raises NetlistError")
-    with pytest.raises(NetlistError, match="lna_m1") as error:
+BIAS = ".subckt bias OUT VSS\nMM9 OUT OUT VSS VSS sg13_lv_nmos w=1u l=1u\n.ends\n"
+BROKEN = {
+    "holding only lna_m2": (NETLIST.replace("lna_m1 G", "lna_m2 G"), "lna_m1"),
+    "without .ends": (NETLIST.replace(".ends\n", ""), ".ends"),
+    "without .ends, followed by subcircuit bias": (NETLIST.replace(".ends\n", BIAS), ".ends"),
+}
+
+
+@pytest.mark.parametrize("case", BROKEN)
+def test_broken_subckt(tmp_path, case):
+    text, match = BROKEN[case]
+    path = tmp_path / "broken.spice"
+    path.write_text(text)
+    print(f"read_subckt of lna_m1 from a netlist {case} raises NetlistError")
+    with pytest.raises(NetlistError, match=match) as error:
         read_subckt(path, "lna_m1")
     print(f"  raised: {error.value}")
-
-
-def test_subckt_without_ends(tmp_path):
-    path = tmp_path / "open.spice"
-    path.write_text(NETLIST.replace(".ends\n", ""))
-    print("read_subckt of lna_m1 without .ends raises NetlistError")
-    with pytest.raises(NetlistError, match=".ends") as error:
-        read_subckt(path, "lna_m1")
-    print(f"  raised: {error.value}")
-
-
-def test_subckt_without_ends_before_another(tmp_path):
-    path = tmp_path / "open.spice"
-    bias = ".subckt bias OUT VSS\nMM9 OUT OUT VSS VSS sg13_lv_nmos w=1u l=1u\n.ends\n"
-    path.write_text(NETLIST.replace(".ends\n", bias))
-    print("read_subckt of lna_m1 without .ends, followed by subcircuit bias, raises NetlistError")
-    try:
-        subckt = read_subckt(path, "lna_m1")
-    except NetlistError as error:
-        print(f"  raised: {error}")
-        return
-    print(f"  returned lna_m1 with instances {list(subckt.instances)}")
-    pytest.fail("an unterminated lna_m1 was closed by the .ends of bias")
