@@ -50,7 +50,8 @@ estimate:
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/estimate/
 	cd build/estimate && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/design/lna/m1_estimate.sp | grep -E '^(vgs|[0-9])'
 
-test: $(PY)
+# the guard-ring tests also read the built lna_m1
+test: layouts | $(PY)
 	$(PY) -m pytest
 
 clean:

@@ -93,9 +93,6 @@ def test_other_vss_name_fails(cases):
 
 def test_built_lna_m1(tmp_path):
     name = BUILT.relative_to(ROOT)
-    if not BUILT.exists():
-        reason = f"{name} is not built, so the rule did not run on the real cell (make layouts builds it)"
-        print(f"lna_m1: {reason}")
-        pytest.skip(reason)
+    assert BUILT.exists(), f"{name} is not built (make test builds it first with make layouts)"
     result = run_rule(f"built cell {name}", BUILT, "--cell", "lna_m1", "--json", tmp_path / "lna_m1.json")
     assert result.returncode == 0, result.stdout + result.stderr

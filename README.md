@@ -22,7 +22,7 @@ Vilmar sizes RF receiver blocks on the IHP SG13G2 process at 1.2 V and takes the
 
 ```
 make        # build every netlist and layout from source, run the own rules and `signoff run` on every block
-make test   # run the tests
+make test   # build the layouts that the tests read, and run the tests
 ```
 
 Both commands create the Python environment in `.venv` when it is missing. Nothing else needs setting up. Every output goes to `build/`.
