@@ -203,3 +203,12 @@ def test_m1_cell_labels(tech, tmp_path):
         assert layer is not None and re.fullmatch(r"Metal\d\.text", layer), f"{text} on {layer}"
         metal = kdb.Region(top.begin_shapes_rec(layout.layer(*tech.layer(layer.replace(".text", ".drawing")))))
         assert not metal.interacting(kdb.Region(kdb.Box(x - 1, y - 1, x + 1, y + 1))).is_empty(), f"{text} off {layer}"
+
+
+def test_m1_cell_refuses_fractional_fingers(tech, tmp_path):
+    netlist = tmp_path / "lna_m1.spice"
+    netlist.write_text(M1_NETLIST.replace("ng=4", "ng=2.5"))
+    print("m1_cell with ng=2.5 in the netlist is refused")
+    with pytest.raises(LayoutError, match="whole number") as error:
+        lna.m1_cell(tech, netlist)
+    print(f"  refused: {error.value}")

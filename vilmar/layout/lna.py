@@ -2,7 +2,8 @@
 
 import klayout.db as kdb
 
-from vilmar.layout.primitives import Mos, SubstrateRing, _box, contact_row
+from vilmar.layout.primitives import Mos, SubstrateRing, _box, _ceil, contact_row
+from vilmar.layout.tech import LayoutError
 from vilmar.netlist import read_subckt
 
 RING_ROWS = 2
@@ -29,8 +30,10 @@ def m1_cell(tech, netlist):
     subckt = read_subckt(netlist, "lna_m1")
     device = subckt.instance("M1")
     w, l = device.number("w") * 1e6, device.number("l") * 1e6
-    fingers = int(round(device.number("ng")))
-    mos = Mos(tech, device.model, round(w, 6), round(l, 6), fingers)
+    fingers = device.number("ng")
+    if fingers != int(fingers):
+        raise LayoutError(f"M1 has ng = {fingers:g}, which is not a whole number of fingers")
+    mos = Mos(tech, device.model, round(w, 6), round(l, 6), int(fingers))
     return enclose_in_ring(tech, "lna_m1", mos)
 
 
@@ -45,9 +48,9 @@ def enclose_in_ring(tech, name, mos, ring_rows=RING_ROWS):
     ring_width = SubstrateRing.width_for_rows(tech, ring_rows)
 
     # gate strap out to the left, past the source bus
-    gate_layer, gate = mos.ports["G"]
-    source_layer, source = mos.ports["S"]
-    drain_layer, drain = mos.ports["D"]
+    gate = mos.ports["G"][1]
+    source = mos.ports["S"][1]
+    drain = mos.ports["D"][1]
     gate_pad_right = min(source.left, 0) - m2_space
     gate_pad = _box(gate_pad_right - pad, gate.bottom, gate_pad_right, gate.bottom + pad)
     gate_pad = gate_pad.moved(0, gate.center().y - gate_pad.center().y)
@@ -70,8 +73,7 @@ def enclose_in_ring(tech, name, mos, ring_rows=RING_ROWS):
     gate_clear = d(tech.rule("pSD_j") + tech.rule("pSD_c1"))
     channel = _box(0, 0, mos.shapes.on("Activ")[0].bbox().right, d(mos.finger))
     inner += channel.enlarged(0, gate_clear)
-    inner = _box(inner.left // grid * grid, inner.bottom // grid * grid,
-                 -(-inner.right // grid) * grid, -(-inner.top // grid) * grid)
+    inner = _box(inner.left // grid * grid, inner.bottom // grid * grid, _ceil(inner.right, grid), _ceil(inner.top, grid))
     ring = SubstrateRing(tech, inner, ring_width)
     outer = ring.outer
 
