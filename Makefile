@@ -13,6 +13,9 @@ LAYOUTS := $(LNA_CELLS:%=build/gds/%.gds)
 
 .PHONY: all env netlists layouts rules signoff test estimate clean
 
+# drop a half-written netlist or layout so the next run remakes it
+.DELETE_ON_ERROR:
+
 all: netlists layouts rules signoff
 
 env: $(PY)

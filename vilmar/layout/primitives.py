@@ -145,7 +145,6 @@ class Mos:
         pitch = length + between
         fingers = self.fingers
         active_length = 2 * outer + fingers * length + (fingers - 1) * between
-        self.pitch = pitch
 
         # active and gate fingers
         self.shapes.add("Activ", _box(0, 0, active_length, width))
@@ -153,7 +152,6 @@ class Mos:
 
         # source and drain contact columns
         cut_rows = contact_row(cut_in_active, width - cut_in_active, cut, cut_space, grid)
-        self.contacts_per_column = len(cut_rows)
         columns = [outer - cut_to_gate - cut + index * pitch for index in range(fingers + 1)]
         column_low = cut_rows[0] - m1_end
         column_high = cut_rows[-1] + cut + m1_end
@@ -164,7 +162,6 @@ class Mos:
             grow = least_span - (column_high - column_low)
             column_low -= (grow // 2) // grid * grid
             column_high = column_low + least_span
-        self.columns = columns
         for x in columns:
             for y in cut_rows:
                 self.shapes.add("Cont", _box(x, y, x + cut, y + cut))
@@ -298,7 +295,6 @@ class SubstrateRing:
 
         rows = contact_row(cut_in_active, width - cut_in_active, cut, d(tech.rule("Cnt_b")), grid)
         space = d(tech.rule("Cnt_b1")) if len(rows) > tech.rule("Cnt_b1_nr") else d(tech.rule("Cnt_b"))
-        self.contacts = 0
 
         # bottom and top sides over the whole length
         along = contact_row(outer.left + cut_in_active, outer.right - cut_in_active, cut, space, grid)
@@ -306,7 +302,6 @@ class SubstrateRing:
             for y in rows:
                 for x in along:
                     self.shapes.add("Cont", _box(x, y0 + y, x + cut, y0 + y + cut))
-                    self.contacts += 1
 
         # left and right sides between them
         low = outer.bottom + rows[-1] + cut + space
@@ -316,7 +311,6 @@ class SubstrateRing:
             for x in rows:
                 for y in along:
                     self.shapes.add("Cont", _box(x0 + x, y, x0 + x + cut, y + cut))
-                    self.contacts += 1
 
     def insert(self, cell, offset=(0, 0)):
         self.shapes.insert(cell, self.tech, offset)
