@@ -7,7 +7,7 @@ VILMAR := $(PY) -m vilmar
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/home
 
-LNA_CELLS := lna_m1
+LNA_CELLS := lna_m1 lna_stage1
 NETLISTS := $(LNA_CELLS:%=build/lna/%.spice)
 LAYOUTS := $(LNA_CELLS:%=build/gds/%.gds)
 
@@ -35,23 +35,32 @@ build/lna/%.spice: design/lna/%.sch
 		--tcl 'set lvs_netlist 1; set undo_type memory' -o $(CURDIR)/$(@D) $(<F)
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
+# the input stage holds M1's cell
+build/lna/lna_stage1.spice: design/lna/lna_m1.sch design/lna/lna_m1.sym
+
 layouts: $(LAYOUTS)
 
 build/gds/%.gds: build/lna/%.spice $(wildcard vilmar/*.py vilmar/layout/*.py) | $(PY)
 	$(VILMAR) layout $*
 
-rules: build/gds/lna_m1.gds | $(PY)
+rules: build/gds/lna_m1.gds build/gds/lna_stage1.gds | $(PY)
 	@mkdir -p build/rules
 	$(PY) rules/guard_ring.py build/gds/lna_m1.gds --cell lna_m1 --json build/rules/lna_m1.json
+	$(PY) rules/guard_ring.py build/gds/lna_stage1.gds --cell lna_stage1 --nets X,S --json build/rules/lna_stage1.json
 
 signoff: netlists layouts
 	signoff run signoff/lna.toml
 
-# first estimate of M1, one ngspice thread
-estimate:
-	@mkdir -p build/estimate
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/estimate/
-	cd build/estimate && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/design/lna/m1_estimate.sp | grep -E '^(vgs|[0-9])'
+# first estimates of the LNA's input stage, one ngspice thread and one folder a deck
+ESTIMATES := m1_estimate stage1_bias shunt_branch
+
+estimate: $(ESTIMATES:%=estimate-%)
+
+estimate-%: design/lna/%.sp
+	@mkdir -p build/estimate/$*
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/estimate/$*/
+	cd build/estimate/$* && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/$< > run.log 2>&1 || { cat run.log; exit 1; }
+	@grep -E '^([a-z_]+ [a-z_]|[0-9])' build/estimate/$*/run.log
 
 # the guard-ring tests also read the built lna_m1
 test: layouts | $(PY)

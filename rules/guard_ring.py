@@ -71,6 +71,12 @@ class Cell:
         if cell is None:
             raise InputError(f"{path} has no cell {name}")
 
+        # keep the cell's own labels, which name its ports, apart from those of its children
+        self.own_texts = {}
+        for index in layout.layer_indexes():
+            for shape in cell.shapes(index).each(kdb.Shapes.STexts):
+                self.own_texts.setdefault(index, []).append((shape.text.string, shape.text.trans.disp.to_p()))
+
         # flatten and refuse an empty cell
         layout.flatten(cell.cell_index(), -1, True)
         if all(cell.shapes(index).is_empty() for index in layout.layer_indexes()):
@@ -86,7 +92,10 @@ class Cell:
     def region(self, name):
         return kdb.Region(self.cell.begin_shapes_rec(self.index(name)))
 
-    def texts(self, name, string):
+    def texts(self, name, string, own=False):
+        """Positions of a label on a text layer, in the flattened cell or only among the cell's own labels."""
+        if own:
+            return [point for text, point in self.own_texts.get(self.index(name), []) if text == string]
         found = kdb.Texts(self.cell.begin_shapes_rec(self.index(name)))
         return [text.position() for text in found.each() if text.string == string]
 
@@ -97,24 +106,78 @@ class Cell:
 class GuardRing:
     """The four checks of the substrate-tie ring around M1."""
 
-    def __init__(self, cell, vss):
+    def __init__(self, cell, vss, nets=None):
         self.cell, self.vss = cell, vss
+        self.nets = sorted(set(nets)) if nets else None
         activ, psd = cell.region("Activ"), cell.region("pSD")
         self.pactiv = activ & psd
         self.nactiv = activ - psd
         self.metal1 = cell.region("Metal1")
         self.ring = None
         self.hole = None
+        self.netlist = None
+        self.m1, self.untraced = self.find_m1()
+
+    def labels(self, string, own=False):
+        cell = self.cell
+        found = [("Metal1", point) for point in cell.texts("Metal1.text", string, own)]
+        return found + [("Metal2", point) for point in cell.texts("Metal2.text", string, own)]
+
+    def extract(self):
+        """Metal1, Via1 and Metal2 nets of the cell, extracted once."""
+        if self.netlist is None:
+            cell = self.cell
+            netlist = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(cell.layout, cell.cell, []))
+            layers = {name: netlist.make_layer(cell.index(name), name) for name in ("Metal1", "Via1", "Metal2")}
+            for region in layers.values():
+                netlist.connect(region)
+            netlist.connect(layers["Metal1"], layers["Via1"])
+            netlist.connect(layers["Via1"], layers["Metal2"])
+            netlist.extract_netlist()
+            self.netlist = netlist, layers
+        return self.netlist
+
+    def find_m1(self):
+        """M1's n+ Activ and the first reason a net of --nets could not be traced to it."""
+        if self.nets is None:
+            return self.nactiv, None
+        netlist, layers = self.extract()
+        contacts = self.cell.region("Cont")
+        reached = kdb.Region()
+        untraced = None
+
+        # follow each label's net down to its contacts on n+ Activ
+        # Activ is left out of the extraction, because as a conductor it would join each device's source to its
+        # drain and so spread M1 onto every device that shares a net with it.
+        # take the port labels of the checked cell only, because a child such as a bias device may label its own S
+        for name in self.nets:
+            labels = self.labels(name, own=True)
+            if not labels:
+                untraced = untraced or f"no {name} label on Metal1 or Metal2 in cell {self.cell.name}"
+                continue
+            on_net = kdb.Region()
+            for layer, point in labels:
+                net = netlist.probe_net(layers[layer], point)
+                if net is None:
+                    untraced = untraced or f"{name} label at {self.cell.where(point)} is on no {layer}"
+                    continue
+                on_net += contacts.overlapping(netlist.shapes_of_net(net, layers["Metal1"], True))
+            if self.nactiv.overlapping(on_net).is_empty():
+                untraced = untraced or f"net {name} reaches no n+ Activ"
+            reached += on_net
+        return self.nactiv.overlapping(reached), untraced
 
     def closed_ring(self):
         closed = [polygon for polygon in self.pactiv.each() if polygon.holes() > 0]
         if not closed:
             return fail(CLOSED, "no closed p+ ring")
+        if self.nets is not None and self.m1.is_empty():
+            return fail(CLOSED, f"M1 not found on {' or '.join(self.nets)}, so no ring can be picked")
 
         # keep the rings whose hole holds M1
         around = closed
-        if not self.nactiv.is_empty():
-            around = [p for p in closed if not self.nactiv.overlapping(kdb.Region(p).holes()).is_empty()]
+        if not self.m1.is_empty():
+            around = [p for p in closed if not self.m1.overlapping(kdb.Region(p).holes()).is_empty()]
         if not around:
             return fail(CLOSED, "no closed p+ ring around M1")
         if len(around) > 1:
@@ -147,19 +210,10 @@ class GuardRing:
         over = self.metal1 & self.ring
         if over.is_empty():
             return fail(TIED, "no Metal1 on the ring")
-        labels = [("Metal1", point) for point in cell.texts("Metal1.text", self.vss)]
-        labels += [("Metal2", point) for point in cell.texts("Metal2.text", self.vss)]
+        labels = self.labels(self.vss)
         if not labels:
             return fail(TIED, f"no {self.vss} label on Metal1 or Metal2")
-
-        # extract Metal1, Via1 and Metal2 nets
-        netlist = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(cell.layout, cell.cell, []))
-        layers = {name: netlist.make_layer(cell.index(name), name) for name in ("Metal1", "Via1", "Metal2")}
-        for region in layers.values():
-            netlist.connect(region)
-        netlist.connect(layers["Metal1"], layers["Via1"])
-        netlist.connect(layers["Via1"], layers["Metal2"])
-        netlist.extract_netlist()
+        netlist, layers = self.extract()
 
         # check that every label sits on the ring's net
         for layer, point in labels:
@@ -172,14 +226,19 @@ class GuardRing:
         return Check(TIED)
 
     def encloses(self):
-        if self.nactiv.is_empty():
+        if self.untraced:
+            return fail(ENCLOSES, self.untraced)
+        if self.m1.is_empty():
             return fail(ENCLOSES, "no M1 found")
         if self.ring is None:
             return not_run(ENCLOSES)
-        outside = self.nactiv.not_inside(self.hole)
+        outside = self.m1.not_inside(self.hole)
         if not outside.is_empty():
             where = self.cell.where(next(outside.each()).bbox().center())
-            return fail(ENCLOSES, f"{count(outside.count(), 'n+ Activ shape')} outside the ring, one at {where}")
+            shapes = count(outside.count(), "n+ Activ shape")
+            if self.nets is not None:
+                shapes += f" on {' or '.join(self.nets)}"
+            return fail(ENCLOSES, f"{shapes} outside the ring, one at {where}")
         return Check(ENCLOSES)
 
     def run(self, report):
@@ -197,11 +256,20 @@ def write_json(path, data):
     path.write_text(json.dumps(data, indent=2) + "\n")
 
 
+def net_names(text):
+    names = [name.strip() for name in text.split(",")]
+    if not all(names):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a comma-separated list of labels")
+    return names
+
+
 def parser():
     top = argparse.ArgumentParser(prog="guard_ring.py", description="Check the substrate-tie ring around M1.")
     top.add_argument("gds", metavar="GDS")
     top.add_argument("--cell", help="cell to check (default the only top cell)")
     top.add_argument("--vss", default="VSS", help="label of the ring's net (default VSS)")
+    top.add_argument("--nets", type=net_names, metavar="NAME,NAME",
+                     help="labels of M1's drain and source (default every n+ Activ is M1's)")
     top.add_argument("--json", metavar="PATH", help="write a JSON report here")
     top.add_argument("--kit", default=DEFAULT_KIT, help=f"kit under $PDK_ROOT (default {DEFAULT_KIT})")
     return top
@@ -233,7 +301,7 @@ def main(argv=None):
     report["cell"] = cell.name
 
     # run the checks
-    checks = GuardRing(cell, args.vss).run(lambda line: print(f"{title}: {line}", flush=True))
+    checks = GuardRing(cell, args.vss, args.nets).run(lambda line: print(f"{title}: {line}", flush=True))
     failed = [check for check in checks if check.status == "fail"]
     skipped = [check for check in checks if check.status == "not run"]
     verdict = "fail" if failed or skipped else "pass"

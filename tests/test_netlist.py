@@ -96,3 +96,40 @@ def test_broken_subckt(tmp_path, case):
     with pytest.raises(NetlistError, match=match) as error:
         read_subckt(path, "lna_m1")
     print(f"  raised: {error.value}")
+
+
+STAGE = """\
+.subckt lna_stage1 G X S IBIAS VSS
+x1 G X S VSS lna_m1
+RRfb fb G expr_eng( ( 70.0e-6 / 2e-6 + 260.0 * ( (0 + 1)* 2.6e-6 ) / ( 2e-6 + 6.0e-9 ) )
++ / 1 ) $SUB=VSS $[rppd] w=2e-6 l=2.6e-6 b=0 m=1
+CCfb X fb cap_cmim w=36.5e-6 l=36.5e-6 m=1
+.ends
+"""
+
+
+def test_lvs_forms_of_kit_devices(tmp_path):
+    path = tmp_path / "lna_stage1.spice"
+    path.write_text(STAGE)
+    subckt = read_subckt(path, "lna_stage1")
+    resistor, capacitor, child = subckt.instance("Rfb"), subckt.instance("Cfb"), subckt.instance("x1")
+    for device in (resistor, capacitor, child):
+        print(f"{device.name}: nets {device.nets}, model {device.model}, params {device.params}")
+    assert resistor.nets == ["fb", "G", "VSS"] and resistor.model == "rppd"
+    assert resistor.number("w") == pytest.approx(2e-6) and resistor.number("l") == pytest.approx(2.6e-6)
+    assert capacitor.nets == ["X", "fb"] and capacitor.model == "cap_cmim"
+    assert child.nets == ["G", "X", "S", "VSS"] and child.model == "lna_m1"
+
+
+@pytest.mark.parametrize("line", [
+    "RRfb fb $[rppd] w=2e-6 l=2.6e-6",
+    "RRfb fb G 372 $[rppd] $[rhigh] w=2e-6",
+    "CRfb fb G 372 $[rppd] w=2e-6",
+])
+def test_garbled_lvs_resistor(tmp_path, line):
+    path = tmp_path / "broken.spice"
+    path.write_text(f".subckt lna_stage1 G X\n{line}\n.ends\n")
+    print(f"read_subckt of a netlist holding {line!r} raises NetlistError")
+    with pytest.raises(NetlistError) as error:
+        read_subckt(path, "lna_stage1")
+    print(f"  raised: {error.value}")

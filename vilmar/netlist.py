@@ -44,7 +44,7 @@ class Subckt:
 
     def instance(self, name):
         """An instance by its schematic name, with or without the netlister's prefix."""
-        for key in (name, "X" + name, "M" + name):
+        for key in (name, *(prefix + name for prefix in "XMRC")):
             for candidate, instance in self.instances.items():
                 if candidate.upper() == key.upper():
                     return instance
@@ -64,6 +64,18 @@ def _lines(text):
         else:
             joined.append(line)
     return joined
+
+
+def _lvs_resistor(path, line, words, models, params):
+    """A resistor in the LVS form that xschem writes for the kit's symbols (R n1 n2 value $SUB=bulk $[model])."""
+    if len(models) != 1 or len(words) < 4 or not words[0].upper().startswith("R"):
+        raise NetlistError(f"{path}: cannot read instance line {line!r}")
+    nets = words[1:3]
+    if any("=" in net or net.startswith("$") for net in nets):
+        raise NetlistError(f"{path}: resistor line {line!r} has no two nets")
+    if "$SUB" in params:
+        nets.append(params.pop("$SUB"))
+    return Instance(words[0], nets, models[0], params)
 
 
 def read_subckt(path, name):
@@ -91,8 +103,12 @@ def read_subckt(path, name):
             continue
         if current is None or keyword.startswith("."):
             continue
-        positional = [w for w in words[1:] if "=" not in w]
         params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+        models = [w[2:-1] for w in words[1:] if w.startswith("$[") and w.endswith("]")]
+        if models:
+            current.instances[words[0]] = _lvs_resistor(path, line, words, models, params)
+            continue
+        positional = [w for w in words[1:] if "=" not in w]
         if not positional:
             raise NetlistError(f"{path}: instance line {line!r} has no nets")
         current.instances[words[0]] = Instance(words[0], positional[:-1], positional[-1], params)

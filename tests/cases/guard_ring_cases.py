@@ -6,11 +6,12 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from vilmar.layout.lna import RING_ROWS, enclose_in_ring
+from vilmar.layout.lna import RING_ROWS, enclose_in_ring, via1_array
 from vilmar.layout.primitives import Mos, Shapes, SubstrateRing
 from vilmar.layout.tech import Tech
 
 CELL = "lna_m1"
+STAGE = "lna_stage1"
 DEVICE = "sg13_lv_nmos"
 
 PLANTED = {
@@ -19,6 +20,12 @@ PLANTED = {
     "untied": "VSS label moved from the ring to the drain lead",
     "finger_outside": "second nmos drawn outside the ring",
     "metal_open": "Metal1 and its contacts cut on the left side, Activ ring whole",
+    "bias_outside": "diode-connected nmos on IBIAS and VSS outside the ring, its source strapped to the ring",
+    "bias_ringed": "bias_outside with the bias nmos in a closed p+ ring of its own",
+    "drain_finger_outside": "second nmos outside the ring with its drain on M1's drain lead by Metal2",
+    "stray_label": "extra S text on Metal2 with no Metal2 under it",
+    "stage1": "lna_m1 placed in lna_stage1 with the bias nmos and X and S labelled in the top cell",
+    "stage1_child_labels": "the stage1 case with the bias nmos in a child cell that labels its own source S",
     "empty": "the cell with no shapes",
     "missing": "a path that does not exist",
     "garbled": "4 kB of random bytes named .gds",
@@ -107,6 +114,147 @@ def finger_outside(tech):
     return layout
 
 
+def pin_under(cell, tech, layer, string):
+    """The pin box under a label of the cell."""
+    layout = cell.layout()
+    text = next(text for text in kdb.Texts(cell.shapes(layout.layer(*tech.layer(f"{layer}.text")))).each()
+                if text.string == string)
+    pins = kdb.Region(cell.shapes(layout.layer(*tech.layer(f"{layer}.pin"))))
+    return pins.interacting(kdb.Region(kdb.Box(text.position(), text.position()).enlarged(1, 1))).bbox()
+
+
+def bias_device(tech, top, ring):
+    """A diode-connected nmos right of the ring, labelled IBIAS and VSS on Metal1, its source strapped to the ring."""
+    d = tech.to_dbu
+    outer, inner = ring
+    mos = Mos(tech, DEVICE, 2.0, 0.13, 2)
+    shapes = mos.shapes
+    gate, drain = mos.ports["G"][1], mos.ports["D"][1]
+    m1_space = max(d(tech.rule("M1_b")), d(tech.rule("M1_e")))
+    width = d(mos.bus)
+
+    # join gate and drain on a Metal1 riser past the right edge
+    metal = kdb.Region()
+    for box in shapes.on("Metal1"):
+        metal.insert(box)
+    right = metal.bbox().right + m1_space
+    riser = kdb.Box(right, gate.bottom, right + width, drain.top)
+    shapes.add("Metal1", riser)
+    shapes.add("Metal1", kdb.Box(gate.left, gate.bottom, riser.right, gate.top))
+    shapes.add("Metal1", kdb.Box(drain.left, drain.bottom, riser.right, drain.top))
+    shapes.label("Metal1", riser, "IBIAS")
+
+    # strap the left source column to the ring's right side
+    columns = [box for box in shapes.on("Metal1") if box.bottom > gate.top and box.top < drain.bottom]
+    source = min(columns, key=lambda box: box.left)
+    offset = (outer.right + d(3.0) - metal.bbox().left, outer.center().y - source.center().y)
+    shapes.label("Metal1", source, "VSS")
+    mos.insert(top, offset)
+    strap = kdb.Box(inner.right, source.bottom + offset[1], source.right + offset[0], source.top + offset[1])
+    top.shapes(top.layout().layer(*tech.layer("Metal1"))).insert(strap)
+    return mos, offset
+
+
+def bias_outside(tech):
+    layout = small_cell(tech)
+    top = layout.top_cell()
+    bias_device(tech, top, ring_box(top, tech))
+    return layout
+
+
+def bias_ringed(tech):
+    layout = small_cell(tech)
+    top = layout.top_cell()
+    mos, offset = bias_device(tech, top, ring_box(top, tech))
+    d = tech.to_dbu
+    grid = d(tech.grid)
+
+    # ring the bias nmos with room for pSD and Metal1 spacing
+    margin = max(d(tech.rule("pSD_d") + tech.rule("pSD_c1")), d(tech.rule("Gat_d")), d(tech.rule("M1_b")),
+                 d(tech.rule("Cnt_b")))
+    inner = kdb.Box()
+    for layer in ("Activ", "GatPoly", "Metal1", "Cont"):
+        for box in mos.shapes.on(layer):
+            inner += box.bbox().moved(*offset)
+    inner = inner.enlarged(margin, margin)
+    inner = kdb.Box(inner.left // grid * grid, inner.bottom // grid * grid,
+                    -(-inner.right // grid) * grid, -(-inner.top // grid) * grid)
+    SubstrateRing(tech, inner, SubstrateRing.width_for_rows(tech, 1)).insert(top)
+    return layout
+
+
+def drain_finger_outside(tech):
+    layout = small_cell(tech)
+    top = layout.top_cell()
+    d = tech.to_dbu
+    outer, _ = ring_box(top, tech)
+    mos = Mos(tech, DEVICE, 1.0, 0.13, 1)
+    shapes = mos.shapes
+    drain = mos.ports["D"][1]
+    width = d(mos.bus)
+    offset = (outer.right + d(2.0), outer.bottom)
+
+    # bring the drain bus up to Metal2
+    shapes.add("Metal2", drain)
+    via1_array(tech, shapes, drain)
+    mos.insert(top, offset)
+
+    # run Metal2 up and over to the top end of M1's drain lead
+    lead = pin_under(top, tech, "Metal2", "D")
+    left = drain.left + offset[0]
+    metal2 = top.shapes(layout.layer(*tech.layer("Metal2")))
+    metal2.insert(kdb.Box(left, drain.bottom + offset[1], left + width, lead.top))
+    metal2.insert(kdb.Box(lead.left, lead.top - width, left + width, lead.top))
+    return layout
+
+
+def stray_label(tech):
+    layout = small_cell(tech)
+    top = layout.top_cell()
+    outer, _ = ring_box(top, tech)
+    spot = kdb.Vector(outer.right + tech.to_dbu(2.0), outer.top + tech.to_dbu(2.0))
+    top.shapes(layout.layer(*tech.layer("Metal2.text"))).insert(kdb.Text("S", kdb.Trans(spot)))
+    return layout
+
+
+def stage_with_bias(tech, bias_in_child):
+    """lna_m1 as a child of a stage cell with the bias nmos beside it, and X and S labelled in the stage."""
+    layout = small_cell(tech)
+    child = layout.top_cell()
+    top = layout.create_cell(STAGE)
+    top.insert(kdb.CellInstArray(child.cell_index(), kdb.Trans()))
+    holder = top
+    if bias_in_child:
+        holder = layout.create_cell("bias")
+        top.insert(kdb.CellInstArray(holder.cell_index(), kdb.Trans()))
+    mos, offset = bias_device(tech, holder, ring_box(child, tech))
+
+    # label M1's drain X and its source S over the child's pins
+    labels = Shapes()
+    for port, net in (("D", "X"), ("S", "S")):
+        labels.label("Metal2", pin_under(child, tech, "Metal2", port), net)
+    labels.insert(top, tech)
+    return layout, holder, mos, offset
+
+
+def stage1(tech):
+    return stage_with_bias(tech, False)[0]
+
+
+def stage1_child_labels(tech):
+    """The stage1 case with the bias nmos in a child cell that labels its own source S, as the generator's Mref does."""
+    layout, bias, mos, offset = stage_with_bias(tech, True)
+
+    # label the bias source S inside its own cell
+    columns = [box for box in mos.shapes.on("Metal1")
+               if box.bottom > mos.ports["G"][1].top and box.top < mos.ports["D"][1].bottom]
+    source = min(columns, key=lambda box: box.left).moved(*offset)
+    labels = Shapes()
+    labels.label("Metal1", source, "S")
+    labels.insert(bias, tech)
+    return layout
+
+
 def empty(tech):
     layout = kdb.Layout()
     layout.dbu = tech.dbu
@@ -115,7 +263,10 @@ def empty(tech):
 
 
 DRAWN = {"clean": clean, "gap": gap, "untied": untied, "finger_outside": finger_outside,
-         "metal_open": metal_open, "empty": empty}
+         "metal_open": metal_open, "bias_outside": bias_outside, "bias_ringed": bias_ringed,
+         "drain_finger_outside": drain_finger_outside, "stray_label": stray_label, "stage1": stage1,
+         "stage1_child_labels": stage1_child_labels,
+         "empty": empty}
 
 
 def build(name, folder, tech=None):

@@ -10,10 +10,16 @@ Each finding of the design review of the plan has a row here with the test or ru
 | R4 | The spiral's shunt capacitance was counted twice after extraction | Im(Y11)/omega of the extracted spiral at 100 MHz within 5% of the model's total shunt capacitance | open, no spiral model yet |
 | R5 | The leads' inductance was not extracted | the lead inductance of one straight bar against a hand calculation, and the datasheet's lead table from `make leads` | open, no lead extraction yet |
 | R6 | A cut spiral could come back whole in the extracted netlist | the `ls_opened` fault failing lvs, and a unit test in which the extractor writes an open for a cut spiral | open, no own extraction yet |
-| R7 | A shorted Rfb may stop signoff before S11 is simulated | the trial's report.json and a fault entry that simulates S11 on the shorted own netlist | open, no Rfb drawn yet |
+| R7 | A shorted Rfb may stop signoff before S11 is simulated | the fault `rfb_shorted_lvs`, and a fault entry that simulates S11 on the shorted own netlist | open. `rfb_shorted_lvs` fails lvs in `signoff run signoff/lna.toml`, and the S11 side waits for the benches and the own extraction |
 | R8 | The stability row runs above the spirals' self-resonance | the five-segment ladder study against the single pi above 10 GHz | open, no spiral model yet |
 | R9 | The slow-cold crossing was left out of the sizing | `reports/lna_crossings.md` from the crossings run on the extracted netlist | open, no sizing yet |
 | R10 | The stack's DC margin ignored the signal swing and the spirals' drop | the sizing report's margin table at slow and slow-cold, and the IIP3 row at slow | open, no sizing yet |
 | R11 | The sizing loop could not afford IIP3 and mismatch | the sizing run's evaluation count and time on 2 cores in `reports/lna_sizing.md` | open, no sizing yet |
 | R12 | The IIP3 transient on the extracted netlist could not fit CI | the measured time and memory of the `iip3` bench on the extracted netlist at one corner on 2 cores | open, no IIP3 bench yet |
 | R13 | One run overwrote the other's `spec/values.csv` | the datasheet generator's test, which fails when both tables are equal | open, no datasheet generator yet |
+| R14 | The extracted spiral drops the substrate loss and noise of its shunt branches, which a check at 100 MHz cannot see | the extracted spiral's admittance with its ends tied against the full model at 2, 4 and 6 GHz within 5%, beside the R4 check | open, no spiral model or extraction yet. `design/lna/shunt_branch.sp` (`make estimate`) shows the case: a 3 nH tank of Q 12 reads 905 ohm at 4 GHz with a plain 40 fF branch and 651 ohm with 500 ohm in series with it, while both forms agree at 100 MHz |
+| R15 | The mu row trusts the single-pi spiral where the five-segment ladder gives mu below 1 | one `sp` run at one corner whose `mu_min` equals the lesser of the two models' mu | open, no `sp` bench or spiral model yet |
+| R16 | The LNA was proven only at 100 uA, while the bias block may deliver 90 to 110 uA | the spec table's columns at IBIAS of 90, 100 and 110 uA, and a bench of the LNA fed by the bandgap at the three corners | open. The locked rows are judged at the three values. `design/lna/stage1_bias.sp` (`make estimate`) shows the case at the sizes of the stage's schematic: M1 carries 5.51, 6.08 and 6.65 mA with gm of 59.4, 63.5 and 67.5 mS at 90, 100 and 110 uA |
+| R17 | The bandgap can settle with current in the R2 resistors and its diodes off | the start-up transient with a planted op-amp offset of plus and minus three sigma at -40 C and 125 C | open, no bandgap yet. Its start-up branch must stay on until current flows in a diode branch |
+| R18 | The VSS and VDD returns of Ls, Cbyp, LL and the decoupling have no inductance in any netlist | one return path's inductance against a hand calculation, and the `sp` and `noise` figures on the leads netlist | open, no leads netlist yet. By the partial self-inductance of a rectangular bar, a VSS track 200 um long and 20 um wide is about 0.14 nH (3.5 ohm at 4 GHz), nearly half of an Ls of 0.3 nH |
+| R19 | The LEF leaves the metal levels under and inside a spiral open to routing | a wire under a spiral reported as a violation against the LEF's OBS | open, no LEF writer yet. OBS must cover the whole outline on every routing and via layer, with openings only for pin access |

@@ -31,3 +31,49 @@ The current density and gm/ID at that bias come from an ngspice operating point 
 | 0.65 | 40.2 | 0.331 | 8.23 |
 
 A 5 mA drain current at 15.2 uA/um needs W = 5 mA / 15.2 uA/um = 329 um. M1 is drawn with 60 fingers of 5 um, W = 300 um, which at VGS = 0.55 V gives ID = 4.6 mA and gm = 0.174 mS/um x 300 um = 52 mS. Fingers of 5 um keep the cell short. `vilmar layout lna_m1` draws it 35.77 um by 12.37 um with its ring (commit 7b7c201).
+
+## The input stage (`lna_stage1`)
+
+The input stage is M1 in its ring (the cell `lna_m1`) with its local shunt feedback and its bias. The feedback branch runs from the drain X to the gate G through the DC block Cfb and the rppd resistor Rfb. The gate is biased from the diode-connected device Mref through the rppd resistor Rb, so M1's drain current is the mirror ratio times IBIAS. Lg will join at G, Ls at S, and the second stage at X.
+
+| Port | Direction | Layer | Description |
+|---|---|---|---|
+| G | input | Metal2 | gate of M1, where Lg will join |
+| X | inout | Metal2 | drain of M1, where Ld and Cd will join |
+| S | inout | Metal2 | source of M1, where Ls will join |
+| IBIAS | input | Metal2 | reference current, sunk into Mref |
+| VSS | ground | Metal1 | the substrate-tie rings of M1 and Mref |
+
+### First estimate of the stage
+
+The values are provisional, and the sizing (`vilmar size lna`) replaces them.
+
+Mref is one 5 um finger of `sg13_lv_nmos` at L = 0.13 um, the finger of M1, so the mirror ratio is set by the finger count at 60. At the tt corner with M1's drain held at 0.6 V, `design/lna/stage1_bias.sp` gives the currents below (`make estimate`, at the commit that adds this section). The ratio is a little above 60 because M1's drain sits above the mirror's.
+
+| IBIAS (uA) | VGS (V) | ID of M1 (mA) | gm of M1 (mS) | ID / IBIAS |
+|---|---|---|---|---|
+| 90 | 0.567 | 5.51 | 59.4 | 61.2 |
+| 100 | 0.576 | 6.08 | 63.5 | 60.8 |
+| 110 | 0.585 | 6.65 | 67.5 | 60.5 |
+
+The real part of the input impedance of a shunt-feedback stage with load RL is (Rfb + RL) / (1 + gm1 RL). With gm1 = 63.5 mS and a load at X of about 150 ohm, 50 ohm needs Rfb = 50 (1 + gm1 RL) - RL = 376 ohm. Rfb is drawn 2 um wide and 2.6 um long, which the kit's sheet and head values make 372 ohm.
+
+Cfb blocks the DC between X and G. Its reactance at 2 GHz should be about a tenth of Rfb, so Cfb = 2 pF (40 ohm at 2 GHz). The plate is 36.5 um square.
+
+Rb isolates the gate from the mirror. At 10 kohm, 200 times the source resistance, its noise current adds about 0.5% to the noise factor (0.02 dB). Rb is drawn 1 um wide and 38.4 um long in three segments.
+
+### Drawn values and what LVS reads
+
+`vilmar layout lna_stage1` draws each passive from the schematic's w and l. Rfb is one straight body. Rb is drawn as three bodies of 12.8 um side by side, joined in series by Metal1 at alternate ends, so no poly bend enters the resistance. The drawn values are those that `Rppd.resistance_of` and `Cmim.capacitance_of` give for the drawn sizes, and the LVS column is what `signoff run signoff/lna.toml` extracts from the layout (the netlist in `build/signoff/lna/netlists/lna_stage1.spice`).
+
+| Device | Schematic | Drawn | Drawn value | LVS reads |
+|---|---|---|---|---|
+| Rfb | w 2 um, l 2.6 um | one body of 2 x 2.6 um | 372.0 ohm | one rppd, w 2 um, l 2.6 um |
+| Rb | w 1 um, l 38.4 um | three bodies of 1 x 12.8 um | 10134 ohm | three rppd in series, w 1 um, l 12.8 um each |
+| Cfb | w 36.5 um, l 36.5 um | one plate of 36.5 x 36.5 um | 2004 fF | one cap_cmim, w 36.5 um, l 36.5 um |
+
+signoff merges series resistors before it compares sizes, so the three bodies of Rb match the one resistor of the schematic. The resistances differ by the heads. The kit gives each head rzspec / w (35 ohm at w = 1 um), and the schematic's one body has two heads where the drawing has six, so the drawn Rb is 140 ohm (1.4%) above the schematic's 9994 ohm. That difference is harmless in a bias resistor that carries no DC current. Rfb has the same two heads in both, so its drawn value equals the schematic's.
+
+The extracted netlist, on which signoff simulates, marks every rppd with `postsim=1`. The kit's model then takes 4.5 ohm um off each head, because Magic extracts the contacts and the metal itself. Note also that the kit's ngspice model reads a little below the formula of its xschem symbol, which the generator follows (0.3% at w = 2 um and 1.1% at w = 0.5 um in `tests/test_rppd.py`).
+
+signoff's LVS compares the plate area of a capacitor, so a plate of the same area and another shape would also match.
