@@ -17,9 +17,9 @@ Each finding of the design review of the plan has a row here with the test or ru
 | R11 | The sizing loop could not afford IIP3 and mismatch | the sizing run's evaluation count and time on 2 cores in `reports/lna_sizing.md` | open, no sizing yet |
 | R12 | The IIP3 transient on the extracted netlist could not fit CI | the measured time and memory of the `iip3` bench on the extracted netlist at one corner on 2 cores | open, no IIP3 bench yet |
 | R13 | One run overwrote the other's `spec/values.csv` | the datasheet generator's test, which fails when both tables are equal | open, no datasheet generator yet |
-| R14 | The extracted spiral drops the substrate loss and noise of its shunt branches, which a check at 100 MHz cannot see | the extracted spiral's admittance with its ends tied against the full model at 2, 4 and 6 GHz within 5%, beside the R4 check | open, no spiral model or extraction yet. `design/lna/shunt_branch.sp` (`make estimate`) shows the case: a 3 nH tank of Q 12 reads 905 ohm at 4 GHz with a plain 40 fF branch and 651 ohm with 500 ohm in series with it, while both forms agree at 100 MHz |
+| R14 | The extracted spiral drops the substrate loss and noise of its shunt branches, which a check at 100 MHz cannot see | the extracted spiral's admittance with its ends tied against the full model at 2, 4 and 6 GHz within 5%, beside the R4 check | open, no spiral model or extraction yet. `design/lna/shunt_branch.sp` (commit 477d720, `make estimate`) shows the case: a 3 nH tank of Q 12 reads 905 ohm at 4 GHz with a plain 40 fF branch and 651 ohm with 500 ohm in series with it, while both forms agree at 100 MHz |
 | R15 | The mu row trusts the single-pi spiral where the five-segment ladder gives mu below 1 | one `sp` run at one corner whose `mu_min` equals the lesser of the two models' mu | open, no `sp` bench or spiral model yet |
-| R16 | The LNA was proven only at 100 uA, while the bias block may deliver 90 to 110 uA | the spec table's columns at IBIAS of 90, 100 and 110 uA, and a bench of the LNA fed by the bandgap at the three corners | open. The locked rows are judged at the three values. `design/lna/stage1_bias.sp` (`make estimate`) shows the case at the sizes of the stage's schematic: M1 carries 5.51, 6.08 and 6.65 mA with gm of 59.4, 63.5 and 67.5 mS at 90, 100 and 110 uA |
+| R16 | The LNA was proven only at 100 uA, while the bias block may deliver 90 to 110 uA | the spec table's columns at IBIAS of 90, 100 and 110 uA, and a bench of the LNA fed by the bandgap at the three corners | open. The locked rows are judged at the three values. `design/lna/stage1_bias.sp` (commit 477d720, `make estimate`) shows the case at the sizes of the stage's schematic: M1 carries 5.51, 6.08 and 6.65 mA with gm of 59.4, 63.5 and 67.5 mS at 90, 100 and 110 uA |
 | R17 | The bandgap can settle with current in the R2 resistors and its diodes off | the start-up transient with a planted op-amp offset of plus and minus three sigma at -40 C and 125 C | open, no bandgap yet. Its start-up branch must stay on until current flows in a diode branch |
 | R18 | The VSS and VDD returns of Ls, Cbyp, LL and the decoupling have no inductance in any netlist | one return path's inductance against a hand calculation, and the `sp` and `noise` figures on the leads netlist | open, no leads netlist yet. By the partial self-inductance of a rectangular bar, a VSS track 200 um long and 20 um wide is about 0.14 nH (3.5 ohm at 4 GHz), nearly half of an Ls of 0.3 nH |
 | R19 | The LEF leaves the metal levels under and inside a spiral open to routing | a wire under a spiral reported as a violation against the LEF's OBS | open, no LEF writer yet. OBS must cover the whole outline on every routing and via layer, with openings only for pin access |

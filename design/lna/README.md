@@ -48,7 +48,7 @@ The input stage is M1 in its ring (the cell `lna_m1`) with its local shunt feedb
 
 The values are provisional, and the sizing (`vilmar size lna`) replaces them.
 
-Mref is one 5 um finger of `sg13_lv_nmos` at L = 0.13 um, the finger of M1, so the mirror ratio is set by the finger count at 60. At the tt corner with M1's drain held at 0.6 V, `design/lna/stage1_bias.sp` gives the currents below (`make estimate`, at the commit that adds this section). The ratio is a little above 60 because M1's drain sits above the mirror's.
+Mref is one 5 um finger of `sg13_lv_nmos` at L = 0.13 um, the finger of M1, so the mirror ratio is set by the finger count at 60. At the tt corner with M1's drain held at 0.6 V, `design/lna/stage1_bias.sp` gives the currents below (commit 477d720, `make estimate`). The ratio is a little above 60 because M1's drain sits above the mirror's.
 
 | IBIAS (uA) | VGS (V) | ID of M1 (mA) | gm of M1 (mS) | ID / IBIAS |
 |---|---|---|---|---|
@@ -64,7 +64,7 @@ Rb isolates the gate from the mirror. At 10 kohm, 200 times the source resistanc
 
 ### Drawn values and what LVS reads
 
-`vilmar layout lna_stage1` draws each passive from the schematic's w and l. Rfb is one straight body. Rb is drawn as three bodies of 12.8 um side by side, joined in series by Metal1 at alternate ends, so no poly bend enters the resistance. The drawn values are those that `Rppd.resistance_of` and `Cmim.capacitance_of` give for the drawn sizes, and the LVS column is what `signoff run signoff/lna.toml` extracts from the layout (the netlist in `build/signoff/lna/netlists/lna_stage1.spice`).
+`vilmar layout lna_stage1` draws each passive from the schematic's w and l. Rfb is one straight body. Rb is drawn as three bodies of 12.8 um side by side, joined in series by Metal1 at alternate ends, so no poly bend enters the resistance. The drawn values are those that `Rppd.resistance_of` and `Cmim.capacitance_of` give for the drawn sizes, and the LVS column is what `signoff run signoff/lna.toml` at commit 477d720 extracts from the layout (the netlist in `build/signoff/lna/netlists/lna_stage1.spice`).
 
 | Device | Schematic | Drawn | Drawn value | LVS reads |
 |---|---|---|---|---|
@@ -74,6 +74,6 @@ Rb isolates the gate from the mirror. At 10 kohm, 200 times the source resistanc
 
 signoff merges series resistors before it compares sizes, so the three bodies of Rb match the one resistor of the schematic. The resistances differ by the heads. The kit gives each head rzspec / w (35 ohm at w = 1 um), and the schematic's one body has two heads where the drawing has six, so the drawn Rb is 140 ohm (1.4%) above the schematic's 9994 ohm. That difference is harmless in a bias resistor that carries no DC current. Rfb has the same two heads in both, so its drawn value equals the schematic's.
 
-The extracted netlist, on which signoff simulates, marks every rppd with `postsim=1`. The kit's model then takes 4.5 ohm um off each head, because Magic extracts the contacts and the metal itself. Note also that the kit's ngspice model reads a little below the formula of its xschem symbol, which the generator follows (0.3% at w = 2 um and 1.1% at w = 0.5 um in `tests/test_rppd.py`).
+The extracted netlist, on which signoff simulates, marks every rppd with `postsim=1`. The kit's model then takes 4.5 ohm um off each head, because Magic extracts the contacts and the metal itself. Note also that the kit's ngspice model reads a little below the formula of its xschem symbol, which the generator follows (0.27% at w = 2 um and 1.11% at w = 0.5 um in `tests/test_rppd.py`, from `make test` at commit 477d720).
 
 signoff's LVS compares the plate area of a capacitor, so a plate of the same area and another shape would also match.
