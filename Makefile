@@ -12,13 +12,15 @@ SPIRAL_CELLS := lna_spiral2 lna_spiral3
 NETLISTS := $(LNA_CELLS:%=build/lna/%.spice)
 LAYOUTS := $(LNA_CELLS:%=build/gds/%.gds)
 EXTRACTED := $(SPIRAL_CELLS:%=build/pex/%.spice)
+TABLE_CORNERS := tt slow fast ss_cold ff_hot
+TABLES := $(foreach device,sg13_lv_nmos sg13_lv_pmos,$(TABLE_CORNERS:%=build/gmid/$(device)_%.npz))
 
-.PHONY: all env netlists layouts pex rules spiral-check signoff test estimate clean
+.PHONY: all env tables bench-tables netlists layouts pex rules spiral-check signoff test estimate clean
 
 # drop a half-written netlist or layout so the next run remakes it
 .DELETE_ON_ERROR:
 
-all: netlists layouts pex rules spiral-check signoff
+all: tables netlists layouts pex rules spiral-check signoff
 
 env: $(PY)
 
@@ -27,6 +29,17 @@ $(PY): pyproject.toml
 	$(VENV)/bin/pip install --quiet --upgrade pip
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $(PY)
+
+# gm/ID tables, one ngspice run for each device, corner and length
+tables: $(TABLES)
+
+$(TABLES) &: vilmar/gmid.py vilmar/raw.py vilmar/spice.py vilmar/kit.py | $(PY)
+	$(VILMAR) tables
+
+# the tables' cost: a fresh build in a folder of its own
+bench-tables: | $(PY)
+	rm -rf build/bench/gmid
+	$(VILMAR) tables --folder build/bench/gmid
 
 # xschem writes under HOME, so give it a folder of its own
 netlists: $(NETLISTS)
@@ -74,8 +87,8 @@ estimate-%: design/lna/%.sp
 	cd build/estimate/$* && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/$< > run.log 2>&1 || { cat run.log; exit 1; }
 	@grep -E '^([a-z_]+ [a-z_]|[0-9])' build/estimate/$*/run.log
 
-# the guard-ring tests also read the built lna_m1
-test: layouts | $(PY)
+# the guard-ring tests read the built lna_m1, and the table tests the built tables
+test: layouts tables | $(PY)
 	$(PY) -m pytest
 
 clean:

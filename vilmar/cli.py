@@ -89,6 +89,29 @@ def check_shunt(args):
     return 0 if passed else 1
 
 
+def tables(args):
+    from vilmar.gmid import TableError, build
+
+    try:
+        build(Kit(args.kit), Path(args.folder), args.device, args.corner, args.jobs, report=progress)
+    except TableError as error:
+        print(f"vilmar: tables: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def gmid_report(args):
+    from vilmar.gmid import TableError
+    from vilmar.gmid_report import write_report
+
+    try:
+        write_report(Path(args.folder), Path(args.output), args.command, report=progress)
+    except TableError as error:
+        print(f"vilmar: gmid-report: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def parser():
     top = argparse.ArgumentParser(prog="vilmar", description="Sizing and layout of RF blocks on IHP SG13G2.")
     top.add_argument("--kit", default=DEFAULT_KIT, help=f"kit under $PDK_ROOT (default {DEFAULT_KIT})")
@@ -122,6 +145,20 @@ def parser():
     step.add_argument("--library", default="models/inductor2.lib", help="spiral model library")
     step.add_argument("--folder", help="ngspice run folder (default build/shunt/CELL)")
     step.set_defaults(run=check_shunt)
+
+    step = steps.add_parser("tables", help="sweep the kit's low-voltage MOS and write the gm/ID tables")
+    step.add_argument("--folder", default="build/gmid", help="tables and run folders (default build/gmid)")
+    step.add_argument("--device", action="append", help="one device only (repeatable; default both)")
+    step.add_argument("--corner", action="append", help="one corner only (repeatable; default all five)")
+    step.add_argument("--jobs", type=int, help="ngspice runs at once (default: the cores this process may use)")
+    step.set_defaults(run=tables)
+
+    step = steps.add_parser("gmid-report", help="write reports/gmid.md and its plots from the tt tables")
+    step.add_argument("--folder", default="build/gmid", help="where the tables are (default build/gmid)")
+    step.add_argument("--output", default="reports/gmid.md", help="report to write (default reports/gmid.md)")
+    step.add_argument("--command", default="make tables && .venv/bin/python -m vilmar gmid-report",
+                      help="the command named in the report")
+    step.set_defaults(run=gmid_report)
     return top
 
 
