@@ -10,17 +10,19 @@ XSCHEM_HOME := $(CURDIR)/build/home
 LNA_CELLS := lna_m1 lna_stage1 lna_spiral2 lna_spiral3
 SPIRAL_CELLS := lna_spiral2 lna_spiral3
 NETLISTS := $(LNA_CELLS:%=build/lna/%.spice)
+BENCHES := sp noise iip3 dc
+BENCH_DECKS := $(BENCHES:%=build/benches/lna/%.spice)
 LAYOUTS := $(LNA_CELLS:%=build/gds/%.gds)
 EXTRACTED := $(SPIRAL_CELLS:%=build/pex/%.spice)
 TABLE_CORNERS := tt slow fast ss_cold ff_hot
 TABLES := $(foreach device,sg13_lv_nmos sg13_lv_pmos,$(TABLE_CORNERS:%=build/gmid/$(device)_%.npz))
 
-.PHONY: all env tables bench-tables netlists layouts pex rules spiral-check signoff test estimate clean
+.PHONY: all env tables bench-tables benches netlists layouts pex rules spiral-check signoff test estimate clean
 
 # drop a half-written netlist or layout so the next run remakes it
 .DELETE_ON_ERROR:
 
-all: tables netlists layouts pex rules spiral-check signoff
+all: tables benches netlists layouts pex rules spiral-check signoff
 
 env: $(PY)
 
@@ -52,6 +54,14 @@ build/lna/%.spice: design/lna/%.sch
 
 # the input stage holds M1's cell
 build/lna/lna_stage1.spice: design/lna/lna_m1.sch design/lna/lna_m1.sym
+
+# testbenches are netlisted flat from the project's root, where they find the block's symbol
+benches: $(BENCH_DECKS)
+
+build/benches/lna/%.spice: benches/lna/%.sch design/lna/lna.sym
+	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(CURDIR)/$(@D) $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
 layouts: $(LAYOUTS)
 
@@ -87,8 +97,8 @@ estimate-%: design/lna/%.sp
 	cd build/estimate/$* && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/$< > run.log 2>&1 || { cat run.log; exit 1; }
 	@grep -E '^([a-z_]+ [a-z_]|[0-9])' build/estimate/$*/run.log
 
-# the guard-ring tests read the built lna_m1, and the table tests the built tables
-test: layouts tables | $(PY)
+# the guard-ring tests read the built lna_m1, the table tests the built tables, and the bench tests the decks
+test: layouts tables benches | $(PY)
 	$(PY) -m pytest
 
 clean:

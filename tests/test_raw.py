@@ -43,3 +43,10 @@ def test_missing_file_fails(tmp_path):
     print("a raw file that was never written")
     with pytest.raises(raw.RawError, match="cannot read"):
         raw.read(tmp_path / "none.raw")
+
+
+def test_blank_lines_between_points_are_skipped():
+    print("ngspice's blank line between the points of a plot")
+    text = CASE.read_text().replace(" 1\t2.0000", "\n 1\t2.0000")
+    assert "\n\n 1\t" in text
+    assert raw.parse(text)[1]["v(a)"][1] == complex(0.4, -0.3)

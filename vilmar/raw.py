@@ -80,6 +80,9 @@ def parse(text, where="raw file"):
         complex_values = "complex" in flags
         columns = {variable: [] for variable in names}
         for point in range(points):
+            # ngspice puts a blank line between points
+            while position < len(lines) and not lines[position].strip():
+                position += 1
             for index, variable in enumerate(names):
                 if position >= len(lines):
                     raise RawError(f"{where}: plot '{name}' ends before point {point}")

@@ -1,0 +1,32 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {LNA supply current at the operating point} -440 -380 0 0 0.4 0.4 {}
+C {design/lna/lna.sym} 0 0 0 0 {name=xdut}
+C {lab_pin.sym} -80 0 0 0 {name=p1 sig_type=std_logic lab=rfin}
+C {lab_pin.sym} 80 0 2 0 {name=p2 sig_type=std_logic lab=rfout}
+C {lab_pin.sym} -80 40 0 0 {name=p3 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 0 -80 0 0 {name=p4 sig_type=std_logic lab=vdd}
+C {gnd.sym} 0 80 0 0 {name=l1 lab=0}
+C {vsource.sym} -400 30 0 0 {name=Vdd value=\{vdd\} savecurrent=false}
+C {lab_pin.sym} -400 0 0 0 {name=p5 sig_type=std_logic lab=vdd}
+C {gnd.sym} -400 60 0 0 {name=l2 lab=0}
+C {isource.sym} -300 30 0 0 {name=Iref value=\{ibias\}}
+C {lab_pin.sym} -300 0 0 0 {name=p6 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -300 60 0 0 {name=p7 sig_type=std_logic lab=ibias}
+C {res.sym} -180 130 0 0 {name=Rsrc value=50 m=1}
+C {lab_pin.sym} -180 100 0 0 {name=p8 sig_type=std_logic lab=rfin}
+C {gnd.sym} -180 160 0 0 {name=l3 lab=0}
+C {res.sym} 180 130 0 0 {name=Rload value=50 m=1}
+C {lab_pin.sym} 180 100 2 0 {name=p9 sig_type=std_logic lab=rfout}
+C {gnd.sym} 180 160 0 0 {name=l4 lab=0}
+C {code_shown.sym} -440 -340 0 0 {name=analysis only_toplevel=false value=".control
+set num_threads=1
+op
+* Iref is fed from VDD, so the supply current holds IBIAS
+let idd_ma = -i(vdd) * 1e3
+print idd_ma
+.endc"}

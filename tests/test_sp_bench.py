@@ -1,0 +1,259 @@
+"""S-parameter bench and its figures"""
+
+import cmath
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+import skrf
+from skrf.media import DefinedGammaZ0
+
+from vilmar.bench import run_bench
+from vilmar.measure import MeasureError
+from vilmar.measure.sparams import figures, measure, read, stability
+
+CASES = Path("tests/cases")
+POST = Path("benches/post/sp.py")
+SMALL = CASES / "sp_small.s2p"
+ONE_PORT = CASES / "sp_one_port.s1p"
+SUPPLY = {"vdd": 1.2, "ibias": 1e-4}
+PARAMETERS = {"S11": (0, 0), "S21": (1, 0), "S12": (0, 1), "S22": (1, 1)}
+FIGURES = ("s11_max_db", "s21_min_db", "s22_max_db", "s12_max_db", "mu_min")
+
+DB_TOLERANCE = 0.01
+DEGREE_TOLERANCE = 0.5
+MU_TOLERANCE = 0.001
+
+
+def hand_mu(s11, s21, s12, s22):
+    delta = s11 * s22 - s12 * s21
+    return (1 - abs(s11) ** 2) / (abs(s22 - s11.conjugate() * delta) + abs(s12 * s21))
+
+
+def polar(magnitude, degrees):
+    return cmath.rect(magnitude, math.radians(degrees))
+
+
+def post(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, str(POST)], capture_output=True, text=True, env=environment)
+
+
+def series_rlc(frequency):
+    media = DefinedGammaZ0(frequency, z0=50)
+    return media.resistor(5) ** media.inductor(2e-9) ** media.capacitor(0.5e-12)
+
+
+def shunt_rlc(frequency):
+    media = DefinedGammaZ0(frequency, z0=50)
+    return media.shunt_resistor(200) ** media.shunt_inductor(1e-9) ** media.shunt_capacitor(0.8e-12)
+
+
+def amplifier_y(frequencies):
+    """Y-parameters of tests/cases/sp_amplifier.sp."""
+    omega = 2 * np.pi * np.asarray(frequencies)
+    y = np.zeros((omega.size, 2, 2), dtype=complex)
+    y[:, 0, 0] = 1 / 200 + 1j * omega * (0.2e-12 + 0.05e-12)
+    y[:, 0, 1] = -1j * omega * 0.05e-12
+    y[:, 1, 0] = 0.1 - 1j * omega * 0.05e-12
+    y[:, 1, 1] = 1 / 500 + 1j * omega * 0.05e-12
+    return y
+
+
+@pytest.mark.parametrize("case, network", [("sp_series_rlc.sp", series_rlc), ("sp_shunt_rlc.sp", shunt_rlc)])
+def test_rlc_matches_scikit_rf(tmp_path, case, network):
+    print(f"{case}: bench S-parameters against scikit-rf's network of the same elements")
+    printed = run_bench("sp", tmp_path, includes=[CASES / case], params=SUPPLY)
+    frequencies, measured = read(tmp_path / "sparams.s2p")
+
+    # check the sweep
+    assert frequencies.size == 399
+    assert frequencies[0] == 1e8 and frequencies[-1] == 2e10
+
+    # compare every point of all four parameters
+    expected = network(skrf.Frequency.from_f(frequencies, unit="Hz")).s
+    decibel_error = np.abs(20 * np.log10(np.abs(measured)) - 20 * np.log10(np.abs(expected)))
+    degree_error = np.abs(np.degrees(np.angle(measured / expected)))
+    for name, (row, column) in PARAMETERS.items():
+        span = np.ptp(20 * np.log10(np.abs(expected[:, row, column])))
+        turn = np.ptp(np.degrees(np.unwrap(np.angle(expected[:, row, column]))))
+        print(f"  {name}: largest difference {decibel_error[:, row, column].max():.2e} dB "
+              f"and {degree_error[:, row, column].max():.2e} degrees over a {span:.1f} dB and {turn:.1f} degree swing")
+        assert span > 10 and turn > 90
+    assert decibel_error.max() < DB_TOLERANCE
+    assert degree_error.max() < DEGREE_TOLERANCE
+
+    # check the post script's figures against those of scikit-rf's network
+    for name, value in figures(frequencies, expected).items():
+        tolerance = MU_TOLERANCE if name == "mu_min" else DB_TOLERANCE
+        print(f"  {name} = {printed[name]:.6f} against {value:.6f}")
+        assert printed[name] == pytest.approx(value, abs=tolerance)
+
+
+def test_amplifier_through_bench_is_unstable(tmp_path):
+    print("transconductance amplifier with gate-drain feedback through the bench: mu_min below 1")
+    printed = run_bench("sp", tmp_path, includes=[CASES / "sp_amplifier.sp"], params=SUPPLY)
+    frequencies, _ = read(tmp_path / "sparams.s2p")
+
+    # take mu by hand at every point of the analytic network
+    expected = skrf.network.y2s(amplifier_y(frequencies), z0=50)
+    mus = [hand_mu(point[0, 0], point[1, 0], point[0, 1], point[1, 1]) for point in expected]
+    print(f"  mu_min = {printed['mu_min']:.6f} against {min(mus):.6f}, mu = {mus[0]:.3f} at 0.1 GHz")
+    assert mus[0] > 1
+    assert printed["mu_min"] == pytest.approx(min(mus), abs=MU_TOLERANCE)
+    assert printed["mu_min"] < 1
+
+
+def test_textbook_fet_mu():
+    print("mu of a GaAs FET at 2 GHz against a hand calculation")
+    s11, s21, s12, s22 = polar(0.894, -60.6), polar(3.122, 123.6), polar(0.020, 62.4), polar(0.781, -27.6)
+    delta = s11 * s22 - s12 * s21
+    expected = (1 - abs(s11) ** 2) / (abs(s22 - s11.conjugate() * delta) + abs(s12 * s21))
+
+    values = measure(CASES / "sp_fet.s2p")
+    print(f"  |Delta| = {abs(delta):.4f}, mu_min = {values['mu_min']:.6f} against {expected:.6f}")
+    assert values["mu_min"] == pytest.approx(expected, abs=MU_TOLERANCE)
+    assert values["mu_min"] < 1
+    assert values["s11_max_db"] == pytest.approx(20 * math.log10(0.894), abs=1e-6)
+    assert values["s21_min_db"] == pytest.approx(20 * math.log10(3.122), abs=1e-6)
+    assert values["s12_max_db"] == pytest.approx(20 * math.log10(0.020), abs=1e-6)
+    assert values["s22_max_db"] == pytest.approx(20 * math.log10(0.781), abs=1e-6)
+
+
+def test_matched_attenuator_mu():
+    print("mu of a matched 6 dB attenuator is 1/|S21|^2")
+    gain = 10 ** (-6 / 20)
+    s = np.array([[[0, gain], [gain, 0]]], dtype=complex)
+    assert stability(s)[0] == pytest.approx(1 / gain**2, abs=MU_TOLERANCE)
+
+
+def test_matched_isolator_mu_fails():
+    print("mu of a matched one-way two-port has no value")
+    s = np.array([[[0, 0], [2, 0]]], dtype=complex)
+    with pytest.raises(MeasureError, match="mu has no value"):
+        stability(s)
+
+
+# band picks on 1.95 to 6.05 GHz in 50 MHz steps
+BAND_FREQUENCIES = np.arange(39, 122) * 5e7
+BASE = {"S11": polar(0.1, -30), "S21": polar(3, 150), "S12": polar(0.05, 40), "S22": polar(0.2, -60)}
+WORST = {"s11_max_db": ("S11", 0.5), "s21_min_db": ("S21", 1.0), "s22_max_db": ("S22", 0.6),
+         "s12_max_db": ("S12", 0.2)}
+
+
+def band_sweep():
+    s = np.zeros((BAND_FREQUENCIES.size, 2, 2), dtype=complex)
+    for name, (row, column) in PARAMETERS.items():
+        s[:, row, column] = BASE[name]
+    return s
+
+
+@pytest.mark.parametrize("where, counted", [
+    (2e9, True),
+    (6e9, True),
+    (1.95e9, False),
+    (6.05e9, False),
+])
+@pytest.mark.parametrize("figure", list(WORST))
+def test_band_edges(figure, where, counted):
+    name, magnitude = WORST[figure]
+    print(f"{figure}: worst {name} at {where / 1e9:g} GHz is {'counted' if counted else 'not counted'}")
+    s = band_sweep()
+    row, column = PARAMETERS[name]
+    index = int(np.argmin(np.abs(BAND_FREQUENCIES - where)))
+    s[index, row, column] = magnitude * BASE[name] / abs(BASE[name])
+
+    value = figures(BAND_FREQUENCIES, s)[figure]
+    expected = 20 * math.log10(magnitude if counted else abs(BASE[name]))
+    assert value == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("index", [0, -1], ids=["first", "last"])
+def test_mu_least_over_whole_sweep(index):
+    print(f"mu_min: least mu at the {'first' if index == 0 else 'last'} point of the sweep, outside the band")
+    s = band_sweep()
+    s[index, 0, 0] = polar(0.8, -30)
+    base = hand_mu(BASE["S11"], BASE["S21"], BASE["S12"], BASE["S22"])
+    worst = hand_mu(s[index, 0, 0], BASE["S21"], BASE["S12"], BASE["S22"])
+    assert worst < base
+
+    assert figures(BAND_FREQUENCIES, s)["mu_min"] == pytest.approx(worst, abs=1e-9)
+
+
+def test_band_without_points_fails():
+    print("a sweep with no point from 2 to 6 GHz")
+    frequencies = np.array([1e9, 1.95e9, 6.05e9])
+    with pytest.raises(MeasureError, match="no frequency point"):
+        figures(frequencies, band_sweep()[:3])
+
+
+def test_post_script_prints_figures(tmp_path):
+    print("post script on a small Touchstone file prints every figure")
+    (tmp_path / "sparams.s2p").write_text(SMALL.read_text())
+    done = post(tmp_path)
+    assert done.returncode == 0, done.stderr
+
+    printed = {}
+    for line in done.stdout.splitlines():
+        name, value = line.split(" = ")
+        printed[name] = float(value)
+    assert tuple(printed) == FIGURES
+    for name, value in measure(SMALL).items():
+        assert printed[name] == pytest.approx(value, abs=1e-6)
+
+
+GARBLES = {
+    "cut short": (lambda text: text[: text.rindex("4.503729e-01")], "cannot read"),
+    "word in a number": (lambda text: text.replace("5.076580e-01", "5.07658x-01"), "cannot read"),
+    "not a number": (lambda text: text.replace("5.076580e-01", "nan"), "not finite"),
+    "no frequency point": (lambda text: "".join(line for line in text.splitlines(True) if not line.startswith(" ")),
+                           "no frequency point"),
+    "frequency that falls": (lambda text: text.replace(" 4.000000e+09", " 1.000000e+09"), "2 were read"),
+    "frequency repeated": (lambda text: text.replace(" 4.000000e+09", " 2.000000e+09"), "do not increase"),
+    "empty": (lambda text: "", "cannot read"),
+    "75 ohm reference": (lambda text: text.replace("R 50", "R 75"), "not referred to 50 ohm"),
+    "one-port data": (lambda text: ONE_PORT.read_text(), "holds 3 values"),
+}
+
+
+@pytest.mark.parametrize("garble", list(GARBLES))
+def test_garbled_file_fails(tmp_path, garble):
+    print(f"Touchstone file garbled ({garble}): the reader raises and the post script exits non-zero")
+    change, message = GARBLES[garble]
+    path = tmp_path / "sparams.s2p"
+    path.write_text(change(SMALL.read_text()))
+    with pytest.raises(MeasureError, match=message):
+        measure(path)
+
+    done = post(tmp_path)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert message in done.stderr
+
+
+def test_one_port_file_fails():
+    print("a one-port Touchstone file is not a two-port")
+    with pytest.raises(MeasureError, match="not a two-port"):
+        measure(ONE_PORT)
+
+
+def test_missing_file_fails(tmp_path):
+    print("a Touchstone file that was never written")
+    with pytest.raises(MeasureError, match="no Touchstone file"):
+        measure(tmp_path / "sparams.s2p")
+
+    done = post(tmp_path)
+    assert done.returncode != 0
+    assert "no Touchstone file" in done.stderr
+
+
+def test_post_script_without_folder_fails():
+    print("post script with SIGNOFF_DIR unset")
+    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+    done = subprocess.run([sys.executable, str(POST)], capture_output=True, text=True, env=environment)
+    assert done.returncode != 0
+    assert "SIGNOFF_DIR" in done.stderr

@@ -21,11 +21,12 @@ Vilmar sizes RF receiver blocks on the IHP SG13G2 process at 1.2 V and takes the
 ## Use
 
 ```
-make        # build every netlist and layout from source, run the own rules and `signoff run` on every block
-make test   # build the layouts and gm/ID tables that the tests read, and run the tests
-make tables # the gm/ID tables alone, in build/gmid
+make         # build every netlist and layout from source, run the own rules and `signoff run` on every block
+make test    # build the layouts, gm/ID tables and bench decks that the tests read, and run the tests
+make tables  # the gm/ID tables alone, in build/gmid
+make benches # the testbench decks alone, in build/benches/lna
 ```
 
 Both commands create the Python environment in `.venv` when it is missing. Nothing else needs setting up. Every output goes to `build/`.
 
-The `vilmar` command runs one step at a time, for example `.venv/bin/vilmar layout lna_m1`, and `vilmar --help` lists the steps. Magic cannot extract a spiral inductor, so a cell that holds spirals signs off on the netlist of `vilmar extract CELL` (`make pex`), which puts the spirals back as instances of the model in `models/inductor2.lib`. The gm/ID tables and their lookup are described in `docs/gmid.md`. The blocks and their cells are described in `design/lna/README.md`, and the design-review findings and their state in `docs/review.md`.
+The `vilmar` command runs one step at a time, for example `.venv/bin/vilmar layout lna_m1`, and `vilmar --help` lists the steps. Magic cannot extract a spiral inductor, so a cell that holds spirals signs off on the netlist of `vilmar extract CELL` (`make pex`), which puts the spirals back as instances of the model in `models/inductor2.lib`. The gm/ID tables and their lookup are described in `docs/gmid.md`, and the LNA's testbenches and their measurements in `docs/benches.md`. The blocks and their cells are described in `design/lna/README.md`, and the design-review findings and their state in `docs/review.md`.
