@@ -5,8 +5,8 @@ Each finding of the design review of the plan has a row here with the test or ru
 | Finding | In short | Covered by | State |
 |---|---|---|---|
 | R1 | The kit's LVS deck counts spiral turns from TopMetal2 pieces, so a spiral drawn as one path mismatches | lone spiral cells `lna_spiral2` and `lna_spiral3` through lvs in `signoff run signoff/lna.toml`, with nr_r and d in the deck's netlist equal to the drawn values | closed. At commit 189be53 (`.ci/run`) the deck's netlist reads `inductor w=8u s=2.1u d=80u nr_r=2` for `lna_spiral2` (drawn 8, 2.1, 80 um, 2 turns) and `inductor w=6u s=2.1u d=70u nr_r=3` for `lna_spiral3` (drawn 6, 2.1, 70 um, 3 turns), and both pass lvs |
-| R2 | The two-tone FFT was not coherent, so leakage set the IM3 floor | tones at 3.99 and 4.01 GHz on a 10 MHz grid, a cubic behavioural amplifier read within 0.5 dB and an off-bin tone refused | open, no IIP3 bench yet |
-| R3 | NF was referred to the corner temperature instead of 290 K | a matched resistive attenuator at 85 C and -40 C against F = 1 + (L - 1) T / 290 within 0.05 dB | open, no noise bench yet |
+| R2 | The two-tone FFT was not coherent, so leakage set the IM3 floor | tones at 3.99 and 4.01 GHz on a 10 MHz grid, a cubic behavioural amplifier read within 0.5 dB and an off-bin tone refused (`tests/test_iip3_bench.py`) | closed. At commit f8be841 (`make test`) the `iip3` bench reads the cubic amplifier of `tests/cases/cubic_amplifier.sp` (a1 = 4, a3 = 50) at 0.285 dBm against the analytic 0.280 dBm, reads 0.2852 dBm after settling for 5 ns and for 20 ns, and its post script refuses a tone at 3.995 GHz as half a bin off |
+| R3 | NF was referred to the corner temperature instead of 290 K | a matched resistive attenuator at 85 C and -40 C against F = 1 + (L - 1) T / 290 within 0.05 dB (`tests/test_noise_bench.py`) | closed. At commit f8be841 (`make test`) the `noise` bench reads 3 dB and 10 dB attenuators at 85 C and -40 C within 0.0001 dB of the formula (3.4814 dB at 85 C and 2.5531 dB at -40 C for 3 dB), and a resistive divider at 27 C within 0.0001 dB of node analysis. Read without rescaling the source to 290 K, the same 6 dB runs miss the formula by 0.70 dB at 85 C and 0.69 dB at -40 C, and a bench driven from a port source fails |
 | R4 | The spiral's shunt capacitance was counted twice after extraction | `make spiral-check`: Im(Y)/omega of each extracted lone spiral at 100 MHz within 5% of the model's total shunt capacitance, and the fault `shunt_counted_twice` | closed. The trial on `lna_spiral2` (commit 189be53, scratch configurations with `signoff run --only pex`): with the shunt left to the model (`shunt=1`, no explicit elements) signoff refused the netlist, which held 1.256 fF of wiring under half of the 18.54 fF that Magic finds. With explicit oxide and substrate elements and `shunt=0` it passed with 76.88 fF. With both at once it also passed, so signoff cannot see a double count, and the own check read 115.5 fF against 57.35 fF (+101%) and failed. The extractor therefore writes the explicit elements and `shunt=0`, and `lna_spiral2` reads 58.25 fF (+1.6%) |
 | R5 | The leads' inductance was not extracted | the lead inductance of one straight bar against a hand calculation, and the datasheet's lead table from `make leads` | open, no lead extraction yet |
 | R6 | A cut spiral could come back whole in the extracted netlist | the `ls_opened` fault failing lvs, and a unit test in which the extractor writes an open for a cut spiral | closed for the lone spiral. `ls_opened` cuts the outer turn of `lna_spiral2` and is caught by lvs:lna_spiral2 in `signoff run signoff/lna.toml` (commit 189be53, `.ci/run`). The deck extracts no inductor from the broken core, so signoff reports the ports as unlabelled. `test_cut_spiral_written_as_an_open` shows the extractor writing no instance for the cut spiral. The fault moves to the LNA's Ls when the LNA is drawn |
@@ -15,7 +15,7 @@ Each finding of the design review of the plan has a row here with the test or ru
 | R9 | The slow-cold crossing was left out of the sizing | `reports/lna_crossings.md` from the crossings run on the extracted netlist | open, no sizing yet |
 | R10 | The stack's DC margin ignored the signal swing and the spirals' drop | the sizing report's margin table at slow and slow-cold, and the IIP3 row at slow | open, no sizing yet |
 | R11 | The sizing loop could not afford IIP3 and mismatch | the sizing run's evaluation count and time on 2 cores in `reports/lna_sizing.md` | open, no sizing yet |
-| R12 | The IIP3 transient on the extracted netlist could not fit CI | the measured time and memory of the `iip3` bench on the extracted netlist at one corner on 2 cores | open, no IIP3 bench yet |
+| R12 | The IIP3 transient on the extracted netlist could not fit CI | the measured time and memory of the `iip3` bench on the extracted netlist at one corner on 2 cores | open, the LNA is not built yet. The bench starts from the operating point, settles for 5 ns and saves only v(rfin) and v(rfout). On the cubic test amplifier (commit f8be841, ngspice on the deck that `vilmar.bench.assemble` writes, five runs pinned to two cores and timed as whole processes) it took a median of 0.40 s wall and a peak of 14.4 MiB, and its post script about 0.4 s and 46 MB |
 | R13 | One run overwrote the other's `spec/values.csv` | the datasheet generator's test, which fails when both tables are equal | open, no datasheet generator yet |
 | R14 | The extracted spiral drops the substrate loss and noise of its shunt branches, which a check at 100 MHz cannot see | the extracted spiral's admittance with its ends tied against the full model at 2, 4 and 6 GHz within 5%, beside the R4 check | closed for the lone spirals. The extractor writes each shunt branch as the oxide C in series with the substrate R and C. `make spiral-check` (commit 189be53, `.ci/run`) compares the admittance of both lone spirals at 0.1, 2, 4 and 6 GHz with the same netlist where the model's shunt replaces the explicit one, and they agree to the printed digits. `test_plain_capacitor_fails_in_band_only` shows that one capacitor per end passes at 100 MHz and fails the real part at 4 GHz. `design/lna/shunt_branch.sp` (commit 477d720, `make estimate`) shows why it matters: a 3 nH tank of Q 12 reads 905 ohm at 4 GHz with a plain 40 fF branch and 651 ohm with 500 ohm in series with it |
 | R15 | The mu row trusts the single-pi spiral where the five-segment ladder gives mu below 1 | one `sp` run at one corner whose `mu_min` equals the lesser of the two models' mu | open, no `sp` bench or spiral model yet |
