@@ -9,7 +9,7 @@ XSCHEM_HOME := $(CURDIR)/build/home
 
 LNA_CELLS := lna_m1 lna_stage1 lna_spiral2 lna_spiral3
 SPIRAL_CELLS := lna_spiral2 lna_spiral3
-NETLISTS := $(LNA_CELLS:%=build/lna/%.spice)
+NETLISTS := $(LNA_CELLS:%=build/lna/%.spice) build/lna/lna.spice
 BENCHES := sp noise iip3 dc
 BENCH_DECKS := $(BENCHES:%=build/benches/lna/%.spice)
 LAYOUTS := $(LNA_CELLS:%=build/gds/%.gds)
@@ -17,12 +17,12 @@ EXTRACTED := $(SPIRAL_CELLS:%=build/pex/%.spice)
 TABLE_CORNERS := tt slow fast ss_cold ff_hot
 TABLES := $(foreach device,sg13_lv_nmos sg13_lv_pmos,$(TABLE_CORNERS:%=build/gmid/$(device)_%.npz))
 
-.PHONY: all env tables bench-tables benches netlists layouts pex rules spiral-check signoff test estimate clean
+.PHONY: all env tables bench-tables benches size-check netlists layouts pex rules spiral-check signoff test estimate clean
 
 # drop a half-written netlist or layout so the next run remakes it
 .DELETE_ON_ERROR:
 
-all: tables benches netlists layouts pex rules spiral-check signoff
+all: tables benches size-check netlists layouts pex rules spiral-check signoff
 
 env: $(PY)
 
@@ -54,6 +54,15 @@ build/lna/%.spice: design/lna/%.sch
 
 # the input stage holds M1's cell
 build/lna/lna_stage1.spice: design/lna/lna_m1.sch design/lna/lna_m1.sym
+
+# the committed sizes must be what the sizing writes from the targets and tables
+size-check: $(TABLES) | $(PY)
+	@mkdir -p build/lna
+	$(VILMAR) size lna --output build/lna/lna_sized.sch
+	@cmp -s build/lna/lna_sized.sch design/lna/lna.sch || \
+		{ echo "design/lna/lna.sch differs from what vilmar size lna writes:"; \
+		  diff design/lna/lna.sch build/lna/lna_sized.sch; exit 1; }
+	@echo "size-check: design/lna/lna.sch holds the sizes of vilmar size lna"
 
 # testbenches are netlisted flat from the project's root, where they find the block's symbol
 benches: $(BENCH_DECKS)

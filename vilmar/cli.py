@@ -112,6 +112,40 @@ def gmid_report(args):
     return 0
 
 
+def size_block(args):
+    import time
+
+    from vilmar.layout.tech import Tech
+    from vilmar.lna.size import SizingError, load_targets, size, write
+
+    if args.block != "lna":
+        print(f"vilmar: size: no sizing for block {args.block} (known: lna)", file=sys.stderr)
+        return 1
+    started = time.perf_counter()
+    try:
+        targets = load_targets(args.targets)
+        design = size(targets, Tech(Kit(args.kit)), Path(args.tables), report=print)
+        written = write(design, Path(args.schematic), Path(args.output) if args.output else None)
+    except SizingError as error:
+        print(f"vilmar: size lna: {error}; the schematic is left as it was", file=sys.stderr)
+        return 1
+    progress(f"size lna: sizes written to {written} in {time.perf_counter() - started:.1f} s")
+    return 0
+
+
+def size_report(args):
+    from vilmar.layout.tech import Tech
+    from vilmar.lna.report import write_report
+    from vilmar.lna.size import SizingError
+
+    try:
+        write_report(Path(args.output), args.command, Tech(Kit(args.kit)), report=progress)
+    except SizingError as error:
+        print(f"vilmar: size-report: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def parser():
     top = argparse.ArgumentParser(prog="vilmar", description="Sizing and layout of RF blocks on IHP SG13G2.")
     top.add_argument("--kit", default=DEFAULT_KIT, help=f"kit under $PDK_ROOT (default {DEFAULT_KIT})")
@@ -152,6 +186,20 @@ def parser():
     step.add_argument("--corner", action="append", help="one corner only (repeatable; default all five)")
     step.add_argument("--jobs", type=int, help="ngspice runs at once (default: the cores this process may use)")
     step.set_defaults(run=tables)
+
+    step = steps.add_parser("size", help="size a block from its equations and the gm/ID tables")
+    step.add_argument("block", metavar="BLOCK", help="lna")
+    step.add_argument("--targets", default="design/lna/targets.toml", help="design targets")
+    step.add_argument("--schematic", default="design/lna/lna.sch", help="schematic whose sizes are written")
+    step.add_argument("--output", help="write the sized schematic here instead of over --schematic")
+    step.add_argument("--tables", default="build/gmid", help="where the gm/ID tables are")
+    step.set_defaults(run=size_block)
+
+    step = steps.add_parser("size-report", help="write reports/lna_sizing.md from the sizing and signoff sim")
+    step.add_argument("--output", default="reports/lna_sizing.md", help="report to write")
+    step.add_argument("--command", default="make netlists && .venv/bin/python -m vilmar size-report",
+                      help="the command named in the report")
+    step.set_defaults(run=size_report)
 
     step = steps.add_parser("gmid-report", help="write reports/gmid.md and its plots from the tt tables")
     step.add_argument("--folder", default="build/gmid", help="where the tables are (default build/gmid)")

@@ -21,7 +21,7 @@ LENGTHS = (0.13, 0.15, 0.18, 0.24, 0.36, 0.5, 1.0, 2.0)
 VGS_STEP = 0.01
 VGS_POINTS = 121
 VDS = (0.2, 0.4, 0.6, 0.9, 1.2)
-VSB = (0.0, 0.3)
+VSB = (0.0, 0.3, 0.6)
 
 # The tables hold 5 um fingers, as the LNA's transistors are drawn.
 WIDTH = 10.0

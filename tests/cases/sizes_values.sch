@@ -1,0 +1,22 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1
+l=0.13u
+w=5u
+ng=60
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+big=1.5MEG
+small=.5n
+unit=3.3uF
+negative=-2e-6
+quoted="5u"
+expression=\{2*wm\}
+semicolon=4u;after=1
+spaced = 7u
+}

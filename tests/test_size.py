@@ -1,0 +1,148 @@
+"""First-cut sizing of the LNA"""
+
+import re
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from vilmar.lna import size as sizing
+from vilmar.lna.size import SizingError, cmim_size, least, load_targets, rppd_size
+from vilmar.views.schematic import read_instances
+
+TARGETS = Path("design/lna/targets.toml")
+SCHEMATIC = Path("design/lna/lna.sch")
+SYMBOL = Path("design/lna/lna.sym")
+
+
+@pytest.fixture(scope="module")
+def design(tech):
+    print("size the LNA once for the module")
+    return sizing.size(load_targets(), tech, report=lambda line: None)
+
+
+def test_two_runs_write_identical_schematics(tech, design, tmp_path):
+    print("two sizing runs render the same bytes")
+    again = sizing.size(load_targets(), tech, report=lambda line: None)
+    first = sizing.write(design, SCHEMATIC, tmp_path / "one.sch")
+    second = sizing.write(again, SCHEMATIC, tmp_path / "two.sch")
+    assert first.read_bytes() == second.read_bytes()
+
+
+def test_committed_schematic_holds_the_sizes(design, tmp_path):
+    print("the committed schematic equals a fresh write of the sizes")
+    written = sizing.write(design, SCHEMATIC, tmp_path / "lna.sch")
+    assert written.read_bytes() == SCHEMATIC.read_bytes()
+
+
+def test_sizes_read_back(design, tmp_path):
+    print("every size written is read back from the schematic")
+    written = sizing.write(design, SCHEMATIC, tmp_path / "lna.sch")
+    instances = {instance.name: instance.values() for instance in read_instances(written)}
+    for name, values in design.sizes.items():
+        for key, value in values.items():
+            assert instances[name][key] == value, (name, key)
+
+
+def test_first_cut_meets_its_own_conditions(design):
+    print("Re(Zin) is Rs at the centre by the equations, Qin is 0.707 and the mirror ratio is whole")
+    values = design.values
+    assert values["ratio"] == round(values["ratio"])
+    centre = list(design.predictions["frequency"]).index(4e9)
+    assert design.predictions["zin"][centre].real == pytest.approx(50, rel=1e-3)
+    assert all(spiral.outer_diameter <= 250 for spiral in design.spirals.values())
+
+
+def test_missing_instance_leaves_the_schematic_untouched(design, tmp_path):
+    print("a schematic without Rfb fails and is left as it was")
+    copy = tmp_path / "lna.sch"
+    text = SCHEMATIC.read_text()
+    copy.write_text(text.replace("name=Rfb", "name=Rfeedback"))
+    before = copy.read_bytes()
+    with pytest.raises(SizingError, match="Rfb"):
+        sizing.write(design, copy)
+    assert copy.read_bytes() == before
+
+
+def test_garbled_schematic_leaves_it_untouched(design, tmp_path):
+    print("a schematic with a cut attribute block fails and is left as it was")
+    copy = tmp_path / "lna.sch"
+    text = SCHEMATIC.read_text()
+    copy.write_text(text[: text.index("name=M2")])
+    before = copy.read_bytes()
+    with pytest.raises(SizingError):
+        sizing.write(design, copy)
+    assert copy.read_bytes() == before
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("[band]", "[band"), "garbled"),
+    (lambda text: re.sub(r"(?m)^centre = .*$", "", text), "no band.centre"),
+    (lambda text: re.sub(r"(?m)^qin = .*$", "qin = -0.707", text), "not a positive number"),
+    (lambda text: re.sub(r"(?m)^qin = .*$", 'qin = "flat"', text), "not a positive number"),
+    (lambda text: text + "\n[extra]\nvalue = 1\n", "unknown sections"),
+    (lambda text: re.sub(r"(?m)^centre = .*$", "centre = 7e9", text), "low < centre < high"),
+    (lambda text: re.sub(r"(?m)^ibias = 100e-6.*$", "ibias = 120e-6", text), "outside bias.ibias_range"),
+])
+def test_garbled_targets_fail(tmp_path, change, message):
+    print(f"garbled targets: {message}")
+    path = tmp_path / "targets.toml"
+    path.write_text(change(TARGETS.read_text()))
+    with pytest.raises(SizingError, match=message):
+        load_targets(path)
+
+
+def test_missing_targets_fail(tmp_path):
+    print("a targets file that does not exist")
+    with pytest.raises(SizingError, match="cannot read"):
+        load_targets(tmp_path / "none.toml")
+
+
+def test_missing_tables_fail(tech, tmp_path):
+    print("sizing without tables stops before any lookup")
+    with pytest.raises(SizingError, match="no table"):
+        sizing.size(load_targets(), tech, tables=tmp_path, report=lambda line: None)
+
+
+def test_lookup_outside_the_tables_fails(tech, tmp_path):
+    print("a gm/ID that the tables cannot give stops the sizing")
+    path = tmp_path / "targets.toml"
+    path.write_text(re.sub(r"(?m)^gm_id_m1 = .*$", "gm_id_m1 = 60.0", TARGETS.read_text()))
+    with pytest.raises(SizingError, match="lookup"):
+        sizing.size(load_targets(path), tech, report=lambda line: None)
+
+
+def test_least_in_both_orders():
+    print("least of unequal values, rising and falling, and an infinite value never picked")
+    assert least([1.0, 2.0, 3.0]) == 0 and least([3.0, 2.0, 1.0]) == 2
+    assert least([np.inf, 0.5, np.inf]) == 1
+    with pytest.raises(SizingError):
+        least([np.inf, np.inf])
+    with pytest.raises(SizingError):
+        least([1.0, np.nan])
+
+
+def test_rppd_and_cmim_sizes_round_trip(tech):
+    print("rppd and cap_cmim sizes give back their values within a grid step")
+    length, drawn = rppd_size(tech, 600.0, 2.0)
+    assert drawn == pytest.approx(600.0, rel=0.01)
+    side, capacitance = cmim_size(tech, 2e-12)
+    assert capacitance == pytest.approx(2e-12, rel=0.01)
+    with pytest.raises(SizingError, match="more than one plate"):
+        cmim_size(tech, 20e-12)
+    with pytest.raises(SizingError, match="no rppd"):
+        rppd_size(tech, 50.0, 2.0)
+
+
+def test_symbol_pins_match_the_schematic_ports():
+    print("lna.sym has the pins of lna.sch's ports, with the same directions")
+    symbol = {match.group(1): match.group(2) for match in
+              re.finditer(r"^B 5 .*\{name=(\w+) dir=(\w+)\}", SYMBOL.read_text(), re.M)}
+    kinds = {"ipin.sym": "in", "opin.sym": "out", "iopin.sym": "inout"}
+    ports = {}
+    for instance in read_instances(SCHEMATIC):
+        if instance.symbol in kinds:
+            ports[instance.values()["lab"]] = kinds[instance.symbol]
+    assert symbol == ports
+    assert list(symbol) == ["RFIN", "RFOUT", "IBIAS", "VDD", "VSS"]

@@ -1,0 +1,1 @@
+"""Views of the design that the tool reads and writes."""

@@ -10,7 +10,7 @@ The sizing reads every transistor figure from tables that Vilmar builds from its
 | L | 0.13, 0.15, 0.18, 0.24, 0.36, 0.5, 1 and 2 um |
 | VGS | 0 to 1.2 V in 10 mV steps |
 | VDS | 0.2, 0.4, 0.6, 0.9 and 1.2 V |
-| VSB | 0 and 0.3 V |
+| VSB | 0, 0.3 and 0.6 V |
 
 The corners and their model libraries come from `vilmar/kit.py`. The supply of a crossing (1.14 V at ss_cold, 1.26 V at ff_hot) is recorded in the file, but the sweep is the same at every corner. Voltages of the pmos table are magnitudes, so its VGS, VDS and VSB are positive as for the nmos.
 
