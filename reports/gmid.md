@@ -2,7 +2,7 @@
 
 The tables hold `sg13_lv_nmos` and `sg13_lv_pmos` per micrometre of width, swept as one 10 um transistor of 2 fingers (5 um each) at every corner of the specification and the two crossings. The sweep and the lookup are described in [gm/ID tables](../docs/gmid.md). This page shows the typical corner at VDS 0.6 V and VSB 0 V.
 
-Made at commit 6ec108e by `make tables && .venv/bin/python -m vilmar gmid-report`, from tables of ihp-sg13g2 [Unreleased] - 2024-10-14, MOS models sha256 0a352e09f0828021.
+Made at commit fd1426f by `make tables && .venv/bin/python -m vilmar gmid-report`, from tables of ihp-sg13g2 [Unreleased] - 2024-10-14, MOS models sha256 0a352e09f0828021.
 
 Each plot keeps the strong-inversion side of the gm/ID peak. Each table row gives the peak fT at one L, the gm/ID where it lies, and the current density, fT and gamma at three values of gm/ID.
 
