@@ -51,4 +51,4 @@ The bias is given by exactly one of `VGS`, `GM_ID` and `ID_W`, at an L, VDS and 
 
 `make tables` runs one ngspice deck for each device, corner and length (80 runs), each on one thread in a folder of its own under `build/gmid/runs/`, as many at once as the process has cores. Every run steps VGS over the whole grid, with an operating point, an AC run and a noise run at each step. `make bench-tables` builds the tables afresh in `build/bench/gmid` and prints the number of runs, the total time and the time a run.
 
-At commit 32eb53d, three fresh builds by `make bench-tables` on 2 cores (pinned with `taskset`) took a median of 117 s (113 to 124 s), or 2.8 to 3.1 s a run, with a peak of 174 MiB in one process. The tables' budget is 4 minutes on 2 cores.
+At commit 2f2e850, with VSB at 0, 0.3 and 0.6 V, three fresh builds by `make bench-tables` on 2 cores (pinned with `taskset`, while other work ran on the remaining cores) took a median of 165 s (158 to 166 s), or 3.9 to 4.1 s a run, with a peak of 160 MiB in one process. The tables' budget is 4 minutes on 2 cores.
