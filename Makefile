@@ -17,7 +17,7 @@ EXTRACTED := $(SPIRAL_CELLS:%=build/pex/%.spice)
 TABLE_CORNERS := tt slow fast ss_cold ff_hot
 TABLES := $(foreach device,sg13_lv_nmos sg13_lv_pmos,$(TABLE_CORNERS:%=build/gmid/$(device)_%.npz))
 
-.PHONY: all env tables bench-tables benches size-check netlists layouts pex rules spiral-check signoff test estimate clean
+.PHONY: all env tables bench-tables bench-sizing benches size-check netlists layouts pex rules spiral-check signoff test estimate clean
 
 # drop a half-written netlist or layout so the next run remakes it
 .DELETE_ON_ERROR:
@@ -56,13 +56,17 @@ build/lna/%.spice: design/lna/%.sch
 build/lna/lna_stage1.spice: design/lna/lna_m1.sch design/lna/lna_m1.sym
 
 # the committed sizes must be what the sizing writes from the targets and tables
-size-check: $(TABLES) | $(PY)
+size-check: $(TABLES) $(BENCH_DECKS) | $(PY)
 	@mkdir -p build/lna
 	$(VILMAR) size lna --output build/lna/lna_sized.sch
 	@cmp -s build/lna/lna_sized.sch design/lna/lna.sch || \
 		{ echo "design/lna/lna.sch differs from what vilmar size lna writes:"; \
 		  diff design/lna/lna.sch build/lna/lna_sized.sch; exit 1; }
 	@echo "size-check: design/lna/lna.sch holds the sizes of vilmar size lna"
+
+# the refinement and a blind optimizer on the same evaluations, side by side
+bench-sizing: $(TABLES) $(BENCH_DECKS) | $(PY)
+	$(VILMAR) bench-sizing
 
 # testbenches are netlisted flat from the project's root, where they find the block's symbol
 benches: $(BENCH_DECKS)
@@ -107,7 +111,7 @@ estimate-%: design/lna/%.sp
 	@grep -E '^([a-z_]+ [a-z_]|[0-9])' build/estimate/$*/run.log
 
 # the guard-ring tests read the built lna_m1, the table tests the built tables, and the bench tests the decks
-test: layouts tables benches | $(PY)
+test: layouts tables benches build/lna/lna.spice | $(PY)
 	$(PY) -m pytest
 
 clean:

@@ -30,12 +30,6 @@ def test_two_runs_write_identical_schematics(tech, design, tmp_path):
     assert first.read_bytes() == second.read_bytes()
 
 
-def test_committed_schematic_holds_the_sizes(design, tmp_path):
-    print("the committed schematic equals a fresh write of the sizes")
-    written = sizing.write(design, SCHEMATIC, tmp_path / "lna.sch")
-    assert written.read_bytes() == SCHEMATIC.read_bytes()
-
-
 def test_sizes_read_back(design, tmp_path):
     print("every size written is read back from the schematic")
     written = sizing.write(design, SCHEMATIC, tmp_path / "lna.sch")

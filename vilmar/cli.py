@@ -121,10 +121,21 @@ def size_block(args):
     if args.block != "lna":
         print(f"vilmar: size: no sizing for block {args.block} (known: lna)", file=sys.stderr)
         return 1
+    import json
+
+    from vilmar.lna.refine import size_refined
+
     started = time.perf_counter()
     try:
         targets = load_targets(args.targets)
-        design = size(targets, Tech(Kit(args.kit)), Path(args.tables), report=print)
+        tech = Tech(Kit(args.kit))
+        design = size(targets, tech, Path(args.tables), report=print)
+        if not args.first_cut:
+            design.sizes, record = size_refined(design, tech, targets, Path(args.schematic), Path(args.folder),
+                                                args.jobs, report=print)
+            record["seconds"] = time.perf_counter() - started
+            Path(args.folder).mkdir(parents=True, exist_ok=True)
+            (Path(args.folder) / "record.json").write_text(json.dumps(record, indent=1))
         written = write(design, Path(args.schematic), Path(args.output) if args.output else None)
     except SizingError as error:
         print(f"vilmar: size lna: {error}; the schematic is left as it was", file=sys.stderr)
@@ -138,11 +149,53 @@ def size_report(args):
     from vilmar.lna.report import write_report
     from vilmar.lna.size import SizingError
 
+    from vilmar.lna.report import write_refinement
+
     try:
-        write_report(Path(args.output), args.command, Tech(Kit(args.kit)), report=progress)
+        if args.refined:
+            write_refinement(Path(args.output), args.command, report=progress)
+        else:
+            write_report(Path(args.output), args.command, Tech(Kit(args.kit)), report=progress)
     except SizingError as error:
         print(f"vilmar: size-report: {error}", file=sys.stderr)
         return 1
+    return 0
+
+
+def bench_sizing(args):
+    import json
+    import time
+
+    from vilmar.layout.tech import Tech
+    from vilmar.lna.refine import blind, refine, summary_of
+    from vilmar.lna.size import SizingError, load_targets, size
+
+    try:
+        targets = load_targets(args.targets)
+        tech = Tech(Kit(args.kit))
+        design = size(targets, tech, report=lambda line: None)
+        rows = []
+        for label, method in (("refinement", refine), ("differential evolution", blind)):
+            started = time.perf_counter()
+            try:
+                run = method(design.values, tech, targets, Path("design/lna/lna.sch"),
+                             Path(args.folder) / label.replace(" ", "_"), args.jobs, report=print)
+            except SizingError as error:
+                print(f"vilmar: bench-sizing: {label}: {error}", file=sys.stderr)
+                return 1
+            summary = summary_of(run, label)
+            summary["seconds"] = time.perf_counter() - started
+            rows.append(summary)
+    except SizingError as error:
+        print(f"vilmar: bench-sizing: {error}", file=sys.stderr)
+        return 1
+    print("| optimizer | evaluations | to the first design meeting every row | best worst margin | time s |")
+    print("|---|---|---|---|---|")
+    for row in rows:
+        first = row["first_meeting"] if row["first_meeting"] is not None else "none"
+        print(f"| {row['label']} | {row['evaluations']} | {first} | {row['score']:+.3f} | {row['seconds']:.0f} |")
+    Path(args.folder).mkdir(parents=True, exist_ok=True)
+    (Path(args.folder) / "bench.json").write_text(json.dumps(rows, indent=1))
     return 0
 
 
@@ -193,12 +246,25 @@ def parser():
     step.add_argument("--schematic", default="design/lna/lna.sch", help="schematic whose sizes are written")
     step.add_argument("--output", help="write the sized schematic here instead of over --schematic")
     step.add_argument("--tables", default="build/gmid", help="where the gm/ID tables are")
+    step.add_argument("--first-cut", action="store_true", help="write the first cut without the refinement")
+    step.add_argument("--folder", default="build/lna/refine", help="run folders of the refinement")
+    step.add_argument("--jobs", type=int, default=len(__import__("os").sched_getaffinity(0)),
+                      help="ngspice runs at once (default: the cores this process may use)")
     step.set_defaults(run=size_block)
+
+    step = steps.add_parser("bench-sizing", help="the refinement and a blind optimizer side by side")
+    step.add_argument("--targets", default="design/lna/targets.toml", help="design targets")
+    step.add_argument("--folder", default="build/lna/bench_sizing", help="run folders")
+    step.add_argument("--jobs", type=int, default=len(__import__("os").sched_getaffinity(0)),
+                      help="ngspice runs at once")
+    step.set_defaults(run=bench_sizing)
 
     step = steps.add_parser("size-report", help="write reports/lna_sizing.md from the sizing and signoff sim")
     step.add_argument("--output", default="reports/lna_sizing.md", help="report to write")
     step.add_argument("--command", default="make netlists && .venv/bin/python -m vilmar size-report",
                       help="the command named in the report")
+    step.add_argument("--refined", action="store_true",
+                      help="write the refinement sections from build/lna/refine, keeping the first cut's")
     step.set_defaults(run=size_report)
 
     step = steps.add_parser("gmid-report", help="write reports/gmid.md and its plots from the tt tables")

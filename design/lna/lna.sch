@@ -17,7 +17,7 @@ C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=a}
 C {sg13g2_pr/inductor.sym} 200 0 0 0 {name=Lg
 w=12e-6
 s=2e-6
-d=197.93e-6
+d=177.29e-6
 nr_r=1
 m=1
 device=inductor
@@ -28,8 +28,8 @@ C {lab_pin.sym} 200 30 0 0 {name=l4 sig_type=std_logic lab=g}
 C {lab_pin.sym} 230 30 0 0 {name=l5 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M1
 l=0.13u
-w=154.2u
-ng=60
+w=128.5u
+ng=50
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -39,9 +39,9 @@ C {lab_pin.sym} 380 0 0 0 {name=l7 sig_type=std_logic lab=g}
 C {lab_pin.sym} 420 30 0 0 {name=l8 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 420 0 0 0 {name=l9 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/inductor.sym} 600 0 0 0 {name=Ls
-w=11.5e-6
+w=12e-6
 s=2e-6
-d=60.98e-6
+d=70.24e-6
 nr_r=1
 m=1
 device=inductor
@@ -61,7 +61,7 @@ C {lab_pin.sym} 800 -30 0 0 {name=l13 sig_type=std_logic lab=x}
 C {lab_pin.sym} 800 30 0 0 {name=l14 sig_type=std_logic lab=fb}
 C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=Rfb
 w=2e-6
-l=4.39e-6
+l=2.7e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -84,7 +84,7 @@ C {lab_pin.sym} 0 230 0 0 {name=l18 sig_type=std_logic lab=y}
 C {lab_pin.sym} 30 230 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 200 200 0 0 {name=Rd
 w=2e-6
-l=2.82e-6
+l=2.66e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -122,8 +122,8 @@ C {lab_pin.sym} 800 170 0 0 {name=l26 sig_type=std_logic lab=x}
 C {lab_pin.sym} 800 230 0 0 {name=l27 sig_type=std_logic lab=g2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=M2
 l=0.13u
-w=275u
-ng=55
+w=385u
+ng=77
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -134,8 +134,8 @@ C {lab_pin.sym} 1020 230 0 0 {name=l30 sig_type=std_logic lab=y}
 C {lab_pin.sym} 1020 200 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M3
 l=0.13u
-w=535u
-ng=107
+w=445u
+ng=89
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -165,9 +165,9 @@ spiceprefix=X
 C {lab_pin.sym} 400 370 0 0 {name=l38 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 400 430 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/inductor.sym} 600 400 0 0 {name=LL
-w=4.5e-6
+w=4e-6
 s=2e-6
-d=73.71e-6
+d=82.23e-6
 nr_r=6
 m=1
 device=inductor
@@ -178,7 +178,7 @@ C {lab_pin.sym} 600 430 0 0 {name=l41 sig_type=std_logic lab=o}
 C {lab_pin.sym} 630 430 0 0 {name=l42 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=RL
 w=2e-6
-l=2.82e-6
+l=3.61e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -210,7 +210,7 @@ C {lab_pin.sym} 0 630 0 0 {name=l48 sig_type=std_logic lab=RFOUT}
 C {lab_pin.sym} 30 630 0 0 {name=l49 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 200 600 0 0 {name=Rshift
 w=1e-6
-l=10.15e-6
+l=9.69e-6
 model=rppd
 body=VSS
 spiceprefix=X

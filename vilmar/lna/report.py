@@ -221,3 +221,148 @@ def write_report(output, command, tech, report=print):
     Path(output).write_text("\n".join(text) + "\n")
     report(f"size-report: {output}")
     return output
+
+
+def agreement(folder, report=print):
+    """The sizing's own runs against signoff sim at tt and 100 uA, figure by figure."""
+    import os
+
+    from vilmar.lna.evaluate import _measure, _run, deck, netlist
+
+    os.environ["PDK"] = "ihp-sg13g2"
+    folder = Path(folder)
+    cells = netlist(Path("design/lna/lna.sch"), folder / "netlist")
+    own = {}
+    for bench, vdd in (("sp", None), ("noise", None), ("dc", 1.2)):
+        where = folder / bench
+        printed = _run(deck(bench, cells, "tt", "100u", vdd), where)
+        own.update({f"{bench}.{name}": value for name, value in _measure(bench, where, printed, "tt").items()})
+    theirs = {}
+    for bench, conditions in (("sp", "ibias=100u"), ("noise", "ibias=100u"), ("dc", "ibias=100u")):
+        done = subprocess.run(["signoff", "sim", CONFIG, bench, "--schematic", "--corner", "tt", "--at", conditions],
+                              capture_output=True, text=True)
+        runs = _figures(done.stdout.splitlines())
+        for (corner, _), values in runs.items():
+            if corner == "tt":
+                theirs.update({f"{bench}.{name}": value for name, value in values.items()})
+    pairs = {}
+    for name in ("sp.s21_min_db", "sp.s11_max_db", "noise.nf_max_db", "dc.idd_ma"):
+        if name not in own or name not in theirs:
+            raise SizingError(f"no {name} to compare")
+        pairs[name] = (own[name], theirs[name])
+        report(f"size-report: {name} sizing {own[name]:.4f}, signoff sim {theirs[name]:.4f}")
+    return pairs
+
+
+REFINED = "## Refinement"
+
+
+def write_refinement(output, command, record_path=Path("build/lna/refine/record.json"),
+                     bench_path=Path("build/lna/bench_sizing/bench.json"), crossings=Path("reports/lna_crossings.md"),
+                     report=print):
+    """Replace the refinement sections of the sizing report, and write the crossings report."""
+    import json
+
+    from vilmar.lna.evaluate import ROWS, evaluate, margin
+    from vilmar.views.schematic import read_instances
+
+    try:
+        record = json.loads(Path(record_path).read_text())
+    except (OSError, ValueError) as error:
+        raise SizingError(f"no refinement record {record_path}: {error}") from None
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                           text=True).stdout.strip()
+    made = f"commit {commit}{' with uncommitted changes' if dirty else ''}"
+    lines = {bench: _simulate(bench, report) for bench in ("sp", "noise", "dc", "iip3")}
+    rows = [row for bench in lines for row in _rows(lines[bench])]
+    figures = {bench: _figures(lines[bench]) for bench in lines}
+    outcome = evaluate(Path("design/lna/lna.sch"), Path("build/lna/report/crossings"), corners=("ss_cold", "ff_hot"),
+                       two_tone=False)
+    if outcome.error:
+        raise SizingError(outcome.error)
+    pairs = agreement(Path("build/lna/report/agreement"), report)
+
+    text = [REFINED, "", f"`vilmar size lna` refines the first cut with a Nelder-Mead simplex over {len(record['knobs'])} "
+            f"knobs ({', '.join(record['knobs'])}), each a factor on its first-cut value, on schematic simulations at tt, "
+            "slow, fast and the crossings ss_cold and ff_hot. Gain, noise and match are taken at IBIAS 90 uA, the "
+            "supply current and mu at 110 uA, and the two-tone bench runs at slow and 90 uA on candidates that meet "
+            "every other row. The stack must stay in saturation at slow and ss_cold with 50 mV to spare beyond the "
+            "two-tone swing. The sections below were made at " + made + f" by `{command}`.", "",
+            "| Run | Evaluations | First meeting every row | Best worst margin | Time s |", "|---|---|---|---|---|"]
+    for run in record["runs"]:
+        first = run["first_meeting"] if run["first_meeting"] is not None else "none"
+        text.append(f"| {run['label']} | {run['evaluations']} | {first} | {run['score']:+.3f} | {run['seconds']:.0f} |")
+    text += ["", f"The whole sizing took {record['seconds']:.0f} s. The worst margin is normalised to each limit, "
+             "with the headroom counted in units of 100 mV.", ""]
+    if Path(bench_path).exists():
+        bench = json.loads(Path(bench_path).read_text())
+        text += ["### Against a blind optimizer", "",
+                 "`make bench-sizing` runs the refinement and scipy's differential evolution (a fixed seed, the same "
+                 "bounds and evaluation function, at most 300 evaluations) from the same first cut.", "",
+                 "| Optimizer | Evaluations | First meeting every row | Best worst margin | Time s |",
+                 "|---|---|---|---|---|"]
+        for run in bench:
+            first = run["first_meeting"] if run["first_meeting"] is not None else "none"
+            text.append(f"| {run['label']} | {run['evaluations']} | {first} | {run['score']:+.3f} | "
+                        f"{run['seconds']:.0f} |")
+        text.append("")
+    text += ["### Sizes", "", "| Instance | Sizes |", "|---|---|"]
+    for instance in read_instances(Path("design/lna/lna.sch")):
+        values = instance.values()
+        keys = [key for key in ("w", "l", "ng", "s", "d", "nr_r") if key in values]
+        if keys:
+            text.append(f"| {instance.name} | {', '.join(f'{key} {values[key]}' for key in keys)} |")
+    text += ["", "### Binding rows at the three corners", "",
+             "From `signoff sim signoff/lna.toml BENCH --schematic` on the refined schematic.", "",
+             "| Row | State | Worst | Limit | Margin | Where |", "|---|---|---|---|---|---|"]
+    for name, state, value, unit, sense, limit, margin_value, where in rows:
+        text.append(f"| {name} | {state} | {value:.3f} {unit} | {sense} {limit:g} {unit} | {margin_value:+.3f} | {where} |")
+    text += ["", "| Bench | Corner | Conditions | Figures |", "|---|---|---|---|"]
+    for bench in figures:
+        for (corner, conditions), values in figures[bench].items():
+            shown = ", ".join(f"{name} {value:.3f}" for name, value in values.items())
+            text.append(f"| {bench} | {corner} | {conditions} | {shown} |")
+    text += ["", "### DC headroom", "",
+             "VDS less VDsat, 50 mV and the peak two-tone swing across each device (20 mV at the input times the "
+             "device's gain at 4 GHz), for the chosen candidate. A negative value is a violated constraint.", "",
+             "| Device and corner | Headroom mV |", "|---|---|"]
+    for key, value in record["best"]["headroom"].items():
+        text.append(f"| {key} | {value * 1e3:+.1f} |")
+    samples = record["mismatch"]
+    text += ["", "### Mismatch", "",
+             f"{len(samples)} fixed-seed samples (seeds 1 to {len(samples)}) at tt and 90 uA give a least S21 of "
+             f"{min(samples):.2f} dB, against the limit of 12 dB. The first loop's samples gave "
+             f"{record['first_mismatch_least']:.2f} dB."
+             + (f" The repeat with the S21 margin raised gave {record['repeat_mismatch_least'][0]:.2f} dB."
+                if record["repeat_mismatch_least"] else ""), "",
+             "### The sizing against signoff sim", "",
+             "The sizing's own ngspice runs (through spicelib) and `signoff sim ... --schematic` at tt and 100 uA:", "",
+             "| Figure | Sizing | signoff sim |", "|---|---|---|"]
+    for name, (own, theirs) in pairs.items():
+        text.append(f"| {name} | {own:.4f} | {theirs:.4f} |")
+    text.append("")
+
+    path = Path(output)
+    current = path.read_text() if path.exists() else ""
+    kept = current.split(REFINED)[0].rstrip() + "\n\n" if current else ""
+    path.write_text(kept + "\n".join(text))
+    report(f"size-report: {path}")
+
+    cross = ["# LNA at the corner crossings", "",
+             "The crossings ss_cold (ss models, -40 C, 1.14 V) and ff_hot (ff models, 85 C, 1.26 V) at schematic "
+             f"level, from the sizing's own runs of the sp, noise and dc benches on `design/lna/lna.sch` at {made}, "
+             f"`{command}`. They are to be run again on the extracted netlist once the layout exists.", "",
+             "| Figure | Corner | IBIAS | Value | Row | Margin |", "|---|---|---|---|---|---|"]
+    for key, value in sorted(outcome.figures.items()):
+        figure, where = key.split("@")
+        corner, ibias = where.split("/")
+        row = next((name for name, (printed, _, _) in ROWS.items() if figure.endswith(printed)), None)
+        shown = f"{margin(row, value):+.3f}" if row else ""
+        text_row = f"| {figure} | {corner} | {ibias} | {value:.3f} | {row or ''} | {shown} |"
+        cross.append(text_row)
+    cross += ["", "| Device and corner | Headroom mV |", "|---|---|"]
+    for key, value in outcome.headroom.items():
+        cross.append(f"| {key} | {value * 1e3:+.1f} |")
+    Path(crossings).write_text("\n".join(cross) + "\n")
+    report(f"size-report: {crossings}")

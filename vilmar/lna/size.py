@@ -37,6 +37,7 @@ KEYS = {
     "second_stage": ("tank", "damping", "coupling", "output_tank", "load"),
     "passives": ("block_reactance", "feedback_block", "bypass", "bias_resistance", "cascode_gate",
                  "rf_width", "bias_width"),
+    "refinement": ("evaluations", "seed", "s11", "s21", "nf", "idd", "mu", "iip3", "span"),
 }
 
 
@@ -303,29 +304,9 @@ def size(targets, tech, tables=gmid.DEFAULT_FOLDER, report=print):
     report(f"size lna: the spirals take {area:.0f} um2 of {targets['budget.spiral_area']:g}")
 
     # device sizes in the schematic's units
-    sizes = design.sizes
-    l_text = f"{length:g}u"
-    sizes["M1"] = dict(w=f"{width1:.6g}u", l=l_text, ng=str(ratio))
-    sizes["Mref"] = dict(w=f"{finger1:.6g}u", l=l_text, ng="1")
-    sizes["M2"] = dict(w=f"{width2:.6g}u", l=l_text, ng=str(fingers2))
-    sizes["M3"] = dict(w=f"{width3:.6g}u", l=l_text, ng=str(fingers3))
-    for name, key, width in (("Rfb", "rfb", "passives.rf_width"), ("RL", "rl", "passives.rf_width"),
-                             ("Rd", "rd", "passives.rf_width"),
-                             ("Rshift", "rshift", "passives.bias_width")):
-        resistor_length, drawn = rppd_size(tech, values[key], targets[width])
-        sizes[name] = dict(w=_micrometres(targets[width]), l=_micrometres(resistor_length))
-        values[key + "_drawn"] = drawn
-    for name, resistance in (("Rb1", targets["passives.bias_resistance"]), ("Rb2", targets["passives.bias_resistance"]),
-                             ("Rg3", targets["passives.cascode_gate"])):
-        resistor_length, _ = rppd_size(tech, resistance, targets["passives.bias_width"])
-        sizes[name] = dict(w=_micrometres(targets["passives.bias_width"]), l=_micrometres(resistor_length))
-    for name, key, share in (("Cin", "cin", 1), ("Cout", "cout", 1), ("Cfb", "cfb", 1), ("Cd", "cd", 1),
-                             ("Cdec", "cdec", 1), ("Cbyp1", "cbyp", 0.5), ("Cbyp2", "cbyp", 0.5)):
-        side, drawn = cmim_size(tech, values[key] * share)
-        sizes[name] = dict(w=_micrometres(side), l=_micrometres(side))
-    for name, spiral in design.spirals.items():
-        sizes[name] = dict(w=_micrometres(spiral.w), s=_micrometres(spiral.s), d=_micrometres(spiral.d),
-                           nr_r=str(spiral.turns))
+    values.update(finger1=finger1, fingers2=fingers2, fingers3=fingers3)
+    values.update({f"{name}_inductance": spiral.inductance for name, spiral in design.spirals.items()})
+    design.sizes = realise(values, tech, targets, spirals=design.spirals)
     design.operating = dict(vgs1=vgs1, vgs2=vgs2, vgs3=vgs3, vds1=vds1, vds2=vds2, vds3=vds_rest - vds2)
 
     # predictions of the equations over the band
@@ -344,6 +325,42 @@ def size(targets, tech, tables=gmid.DEFAULT_FOLDER, report=print):
         report(f"size lna: equations at {frequency / 1e9:g} GHz: Zin {impedance.real:.1f}{impedance.imag:+.1f}j ohm, "
                f"S21 {gain:.2f} dB, NF {noise:.2f} dB")
     return design
+
+
+def realise(values, tech, targets, spirals=None):
+    """Schematic sizes of a set of element values; the spirals are synthesised unless given."""
+    sizes = {}
+    length = f"{targets['devices.length']:g}u"
+    finger = targets["devices.finger"]
+    ratio = int(values["ratio"])
+    sizes["M1"] = dict(w=f"{ratio * values['finger1']:.6g}u", l=length, ng=str(ratio))
+    sizes["Mref"] = dict(w=f"{values['finger1']:.6g}u", l=length, ng="1")
+    for name, key in (("M2", "fingers2"), ("M3", "fingers3")):
+        fingers = int(values[key])
+        sizes[name] = dict(w=f"{fingers * finger:.6g}u", l=length, ng=str(fingers))
+    for name, key, width in (("Rfb", "rfb", "passives.rf_width"), ("RL", "rl", "passives.rf_width"),
+                             ("Rd", "rd", "passives.rf_width"), ("Rshift", "rshift", "passives.bias_width")):
+        resistor_length, _ = rppd_size(tech, values[key], targets[width])
+        sizes[name] = dict(w=_micrometres(targets[width]), l=_micrometres(resistor_length))
+    for name, resistance in (("Rb1", targets["passives.bias_resistance"]), ("Rb2", targets["passives.bias_resistance"]),
+                             ("Rg3", targets["passives.cascode_gate"])):
+        resistor_length, _ = rppd_size(tech, resistance, targets["passives.bias_width"])
+        sizes[name] = dict(w=_micrometres(targets["passives.bias_width"]), l=_micrometres(resistor_length))
+    for name, key, share in (("Cin", "cin", 1), ("Cout", "cout", 1), ("Cfb", "cfb", 1), ("Cd", "cd", 1),
+                             ("Cdec", "cdec", 1), ("Cbyp1", "cbyp", 0.5), ("Cbyp2", "cbyp", 0.5)):
+        side, _ = cmim_size(tech, values[key] * share)
+        sizes[name] = dict(w=_micrometres(side), l=_micrometres(side))
+    for name in SPIRALS:
+        if spirals is not None and name in spirals:
+            spiral = spirals[name]
+        else:
+            try:
+                spiral = synthesize(values[f"{name}_inductance"], tech, max_outer=targets["budget.spiral_outer"])
+            except SynthesisError as error:
+                raise SizingError(f"{name}: {error}") from None
+        sizes[name] = dict(w=_micrometres(spiral.w), s=_micrometres(spiral.s), d=_micrometres(spiral.d),
+                           nr_r=str(spiral.turns))
+    return sizes
 
 
 def write(design, schematic=SCHEMATIC, output=None):

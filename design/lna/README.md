@@ -135,3 +135,11 @@ IBIAS enters at the top of the bias branch, flows through Rshift and into the di
 8. Each inductance becomes the spiral of best Q at 4 GHz inside the area budget, each resistor an rppd body of the target width and each capacitor one square cap_cmim plate.
 
 The first cut and its simulation at the three corners are in `reports/lna_sizing.md`, written by `vilmar size-report`.
+
+### Refinement
+
+After the first cut, `vilmar size lna` refines nine values (Lg, Ls, Rfb, Rd, RL, Rshift, the stack current through M1's finger count, M2's finger count and LL), each as a factor of at most 3 either way on its first-cut value. A Nelder-Mead simplex from scipy moves them on schematic simulations, so every step is deterministic and two runs write the same schematic. Each evaluation writes the candidate's sizes into a copy of the schematic, netlists it with xschem and runs the `sp`, `noise` and `dc` benches through spicelib, one ngspice thread a run and one folder a run, at tt, slow, fast, ss_cold and ff_hot. Gain, noise and match are taken at IBIAS 90 uA, the supply current and mu at 110 uA. A candidate that meets every other row also runs the two-tone bench at slow and 90 uA.
+
+The objective is the worst margin of the binding rows, each divided by its limit, together with the stack's DC headroom at slow and ss_cold in units of 100 mV. The headroom of each of M1, M2 and M3 is its VDS less its VDsat, 50 mV and the peak swing across it during the two-tone test, so a negative headroom counts as a violated constraint. The operating point includes the DC drop of Ld and of every series spiral at that corner's TopMetal2 sheet. A run that fails scores as infeasible. The loop stops at the count of evaluations in the targets, or as soon as every row meets the margin that the targets leave for extraction.
+
+Once the loop ends, ten fixed-seed mismatch samples at tt and 90 uA are run. If their least S21 misses 12 dB, the refinement is repeated once from its result with the S21 margin raised by the shortfall, on the third of the evaluations kept for it. The result is in the second part of `reports/lna_sizing.md`, and `make bench-sizing` runs the refinement and a blind differential evolution side by side.
