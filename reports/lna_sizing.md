@@ -93,3 +93,126 @@ The worst value of each row over the three corners and the bias values of its `a
 | iip3 | slow | ibias=110u | iip3_dbm -12.807, iip3_gain_db 13.782 |
 | iip3 | fast | ibias=90u | iip3_dbm -10.337, iip3_gain_db 13.723 |
 | iip3 | fast | ibias=110u | iip3_dbm -10.478, iip3_gain_db 15.645 |
+
+## Refinement
+
+`vilmar size lna` refines the first cut with a Nelder-Mead simplex over 9 knobs (lg, ls, rfb, rd, rl, rshift, current, m2, ll), each a factor on its first-cut value, on schematic simulations at tt, slow, fast and the crossings ss_cold and ff_hot. Gain, noise and match are taken at IBIAS 90 uA, the supply current and mu at 110 uA, and the two-tone bench runs at slow and 90 uA on candidates that meet every other row. The stack must stay in saturation at slow and ss_cold with 50 mV to spare beyond the two-tone swing. The sections below were made at commit 4101bc5 by `vilmar size lna && vilmar bench-sizing && make netlists && vilmar size-report --refined`.
+
+| Run | Evaluations | First meeting every row | Best worst margin | Time s |
+|---|---|---|---|---|
+| refinement | 99 | none | -0.481 | 73 |
+| repeat after the mismatch miss | 51 | none | -0.685 | 38 |
+
+The whole sizing took 116 s. The worst margin is normalised to each limit, with the headroom counted in units of 100 mV.
+
+### Against a blind optimizer
+
+`make bench-sizing` runs the refinement and scipy's differential evolution (a fixed seed, the same bounds and evaluation function, at most 300 evaluations) from the same first cut.
+
+| Optimizer | Evaluations | First meeting every row | Best worst margin | Time s |
+|---|---|---|---|---|
+| refinement | 149 | none | -0.437 | 133 |
+| differential evolution | 255 | none | -0.540 | 238 |
+
+### Sizes
+
+| Instance | Sizes |
+|---|---|
+| Cin | w 72.78e-6, l 72.78e-6 |
+| Lg | w 12e-6, s 2e-6, d 177.29e-6, nr_r 1 |
+| M1 | w 128.5u, l 0.13u, ng 50 |
+| Ls | w 12e-6, s 2e-6, d 70.24e-6, nr_r 1 |
+| Cfb | w 29.58e-6, l 29.58e-6 |
+| Rfb | w 2e-6, l 2.7e-6 |
+| Ld | w 4e-6, s 2e-6, d 96.21e-6, nr_r 6 |
+| Rd | w 2e-6, l 2.66e-6 |
+| Cbyp1 | w 39.1e-6, l 39.1e-6 |
+| Cbyp2 | w 39.1e-6, l 39.1e-6 |
+| Cd | w 32.74e-6, l 32.74e-6 |
+| M2 | w 385u, l 0.13u, ng 77 |
+| M3 | w 445u, l 0.13u, ng 89 |
+| Rg3 | w 1e-6, l 7.47e-6 |
+| Cdec | w 61.71e-6, l 61.71e-6 |
+| LL | w 4e-6, s 2e-6, d 82.23e-6, nr_r 6 |
+| RL | w 2e-6, l 3.61e-6 |
+| Cout | w 72.78e-6, l 72.78e-6 |
+| Lout | w 12e-6, s 2e-6, d 135.67e-6, nr_r 1 |
+| Rshift | w 1e-6, l 9.69e-6 |
+| Mref | w 2.57u, l 0.13u, ng 1 |
+| Rb1 | w 1e-6, l 38.42e-6 |
+| Rb2 | w 1e-6, l 38.42e-6 |
+
+### Binding rows at the three corners
+
+From `signoff sim signoff/lna.toml BENCH --schematic` on the refined schematic.
+
+| Row | State | Worst | Limit | Margin | Where |
+|---|---|---|---|---|---|
+| s11 | missed | -6.387 dB | at most -10 dB | -3.613 | slow ibias=90u |
+| s21 | missed | 7.281 dB | at least 12 dB | -4.719 | slow ibias=90u |
+| mu | met | 1.024  | at least 1.001  | +0.023 | fast ibias=110u |
+| s21_mismatch | missed | 6.880 dB | at least 12 dB | -5.120 | tt ibias=90u sample 4 |
+| s22 | missed | -4.069 dB | at most -8 dB | -3.931 | fast ibias=90u |
+| s12 | met | -47.606 dB | at most -30 dB | +17.606 | tt ibias=90u |
+| nf | missed | 5.650 dB | at most 4 dB | -1.650 | slow ibias=90u |
+| nf_ripple | met | 0.403 dB | at most 0.7 dB | +0.297 | slow ibias=90u |
+| idd | met | 4.555 mA | at most 10 mA | +5.445 | fast ibias=110u vdd=1.2 |
+| iip3 | missed | -11.037 dBm | at least -10 dBm | -1.037 | slow ibias=110u |
+
+| Bench | Corner | Conditions | Figures |
+|---|---|---|---|
+| sp | tt | ibias=90u | s11_max_db -7.241, s21_min_db 7.875, s22_max_db -4.199, s12_max_db -47.606, mu_min 1.039 |
+| sp | tt | ibias=100u | s11_max_db -7.724, s21_min_db 9.055, s22_max_db -4.218, s12_max_db -47.768, mu_min 1.039 |
+| sp | tt | ibias=110u | s11_max_db -8.194, s21_min_db 10.051, s22_max_db -4.239, s12_max_db -47.913, mu_min 1.039 |
+| sp | slow | ibias=90u | s11_max_db -6.387, s21_min_db 7.281, s22_max_db -4.194, s12_max_db -48.187, mu_min 1.057 |
+| sp | slow | ibias=100u | s11_max_db -6.763, s21_min_db 8.193, s22_max_db -4.280, s12_max_db -48.342, mu_min 1.057 |
+| sp | slow | ibias=110u | s11_max_db -7.097, s21_min_db 8.643, s22_max_db -4.412, s12_max_db -48.508, mu_min 1.057 |
+| sp | fast | ibias=90u | s11_max_db -8.268, s21_min_db 8.360, s22_max_db -4.069, s12_max_db -47.637, mu_min 1.024 |
+| sp | fast | ibias=100u | s11_max_db -8.844, s21_min_db 9.558, s22_max_db -4.070, s12_max_db -47.786, mu_min 1.024 |
+| sp | fast | ibias=110u | s11_max_db -9.406, s21_min_db 10.607, s22_max_db -4.071, s12_max_db -47.914, mu_min 1.024 |
+| noise | tt | ibias=90u | nf_max_db 4.905, nf_ripple_db 0.367 |
+| noise | tt | ibias=100u | nf_max_db 4.573, nf_ripple_db 0.307 |
+| noise | tt | ibias=110u | nf_max_db 4.309, nf_ripple_db 0.265 |
+| noise | slow | ibias=90u | nf_max_db 5.650, nf_ripple_db 0.403 |
+| noise | slow | ibias=100u | nf_max_db 5.357, nf_ripple_db 0.371 |
+| noise | slow | ibias=110u | nf_max_db 5.186, nf_ripple_db 0.386 |
+| noise | fast | ibias=90u | nf_max_db 4.084, nf_ripple_db 0.354 |
+| noise | fast | ibias=100u | nf_max_db 3.777, nf_ripple_db 0.292 |
+| noise | fast | ibias=110u | nf_max_db 3.530, nf_ripple_db 0.247 |
+| dc | tt | ibias=110u vdd=1.2 | idd_ma 4.479 |
+| dc | slow | ibias=110u vdd=1.2 | idd_ma 4.462 |
+| dc | fast | ibias=110u vdd=1.2 | idd_ma 4.555 |
+| iip3 | tt | ibias=90u | iip3_dbm -7.691, iip3_gain_db 10.515 |
+| iip3 | tt | ibias=110u | iip3_dbm -8.728, iip3_gain_db 12.516 |
+| iip3 | slow | ibias=90u | iip3_dbm -8.769, iip3_gain_db 10.038 |
+| iip3 | slow | ibias=110u | iip3_dbm -11.037, iip3_gain_db 11.169 |
+| iip3 | fast | ibias=90u | iip3_dbm -7.904, iip3_gain_db 10.847 |
+| iip3 | fast | ibias=110u | iip3_dbm -8.170, iip3_gain_db 12.908 |
+
+### DC headroom
+
+VDS less VDsat, 50 mV and the peak two-tone swing across each device (20 mV at the input times the device's gain at 4 GHz), for the chosen candidate. A negative value is a violated constraint.
+
+| Device and corner | Headroom mV |
+|---|---|
+| M1@slow | -43.2 |
+| M2@slow | -28.9 |
+| M3@slow | +287.3 |
+| M1@ss_cold | -36.9 |
+| M2@ss_cold | -47.3 |
+| M3@ss_cold | +367.6 |
+
+### Mismatch
+
+10 fixed-seed samples (seeds 1 to 10) at tt and 90 uA give a least S21 of 6.88 dB, against the limit of 12 dB. The first loop's samples gave 6.88 dB. The repeat with the S21 margin raised gave 8.98 dB.
+
+### The sizing against signoff sim
+
+The sizing's own ngspice runs (through spicelib) and `signoff sim ... --schematic` at tt and 100 uA:
+
+| Figure | Sizing | signoff sim |
+|---|---|---|
+| sp.s21_min_db | 9.0552 | 9.0552 |
+| sp.s11_max_db | -7.7242 | -7.7242 |
+| noise.nf_max_db | 4.5727 | 4.5727 |
+| dc.idd_ma | 4.0236 | 4.0236 |
