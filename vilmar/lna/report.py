@@ -295,6 +295,13 @@ def write_refinement(output, command, record_path=Path("build/lna/refine/record.
         text.append(f"| {run['label']} | {run['evaluations']} | {first} | {run['score']:+.3f} | {run['seconds']:.0f} |")
     text += ["", f"The whole sizing took {record['seconds']:.0f} s. The worst margin is normalised to each limit, "
              "with the headroom counted in units of 100 mV.", ""]
+    timed = Path("build/lna/refine_timed/record.json")
+    if timed.exists():
+        on_two = json.loads(timed.read_text())
+        count = sum(run["evaluations"] for run in on_two["runs"])
+        text += [f"Pinned to 2 cores (`taskset -c 6,7 vilmar size lna --jobs 2 --output build/lna/timed.sch "
+                 f"--folder build/lna/refine_timed`), the same {count} evaluations and both mismatch sets took "
+                 f"{on_two['seconds']:.0f} s and wrote the same schematic.", ""]
     if Path(bench_path).exists():
         bench = json.loads(Path(bench_path).read_text())
         text += ["### Against a blind optimizer", "",

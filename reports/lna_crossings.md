@@ -1,6 +1,6 @@
 # LNA at the corner crossings
 
-The crossings ss_cold (ss models, -40 C, 1.14 V) and ff_hot (ff models, 85 C, 1.26 V) at schematic level, from the sizing's own runs of the sp, noise and dc benches on `design/lna/lna.sch` at commit 4101bc5, `vilmar size lna && vilmar bench-sizing && make netlists && vilmar size-report --refined`. They are to be run again on the extracted netlist once the layout exists.
+The crossings ss_cold (ss models, -40 C, 1.14 V) and ff_hot (ff models, 85 C, 1.26 V) at schematic level, from the sizing's own runs of the sp, noise and dc benches on `design/lna/lna.sch` at commit 73d8e61 with uncommitted changes, `vilmar size lna && vilmar bench-sizing && make netlists && vilmar size-report --refined`. They are to be run again on the extracted netlist once the layout exists.
 
 | Figure | Corner | IBIAS | Value | Row | Margin |
 |---|---|---|---|---|---|

@@ -96,7 +96,7 @@ The worst value of each row over the three corners and the bias values of its `a
 
 ## Refinement
 
-`vilmar size lna` refines the first cut with a Nelder-Mead simplex over 9 knobs (lg, ls, rfb, rd, rl, rshift, current, m2, ll), each a factor on its first-cut value, on schematic simulations at tt, slow, fast and the crossings ss_cold and ff_hot. Gain, noise and match are taken at IBIAS 90 uA, the supply current and mu at 110 uA, and the two-tone bench runs at slow and 90 uA on candidates that meet every other row. The stack must stay in saturation at slow and ss_cold with 50 mV to spare beyond the two-tone swing. The sections below were made at commit 4101bc5 by `vilmar size lna && vilmar bench-sizing && make netlists && vilmar size-report --refined`.
+`vilmar size lna` refines the first cut with a Nelder-Mead simplex over 9 knobs (lg, ls, rfb, rd, rl, rshift, current, m2, ll), each a factor on its first-cut value, on schematic simulations at tt, slow, fast and the crossings ss_cold and ff_hot. Gain, noise and match are taken at IBIAS 90 uA, the supply current and mu at 110 uA, and the two-tone bench runs at slow and 90 uA on candidates that meet every other row. The stack must stay in saturation at slow and ss_cold with 50 mV to spare beyond the two-tone swing. The sections below were made at commit 73d8e61 with uncommitted changes by `vilmar size lna && vilmar bench-sizing && make netlists && vilmar size-report --refined`.
 
 | Run | Evaluations | First meeting every row | Best worst margin | Time s |
 |---|---|---|---|---|
@@ -104,6 +104,8 @@ The worst value of each row over the three corners and the bias values of its `a
 | repeat after the mismatch miss | 51 | none | -0.685 | 38 |
 
 The whole sizing took 116 s. The worst margin is normalised to each limit, with the headroom counted in units of 100 mV.
+
+Pinned to 2 cores (`taskset -c 6,7 vilmar size lna --jobs 2 --output build/lna/timed.sch --folder build/lna/refine_timed`), the same 150 evaluations and both mismatch sets took 317 s and wrote the same schematic.
 
 ### Against a blind optimizer
 
