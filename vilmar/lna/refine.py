@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import differential_evolution, minimize
 
-from vilmar.lna.evaluate import ROWS, Result, evaluate
+from vilmar.lna.evaluate import ROWS, Result, evaluate, mismatch
 from vilmar.lna.size import SizingError, realise, write
 
 # refined values, each scaled from the first cut
@@ -215,9 +215,6 @@ def summary_of(run, label):
 
 def size_refined(design, tech, targets, schematic, folder, jobs=2, report=print):
     """Refine the first cut, check mismatch, repeat once on a miss, and return the sizes and a record."""
-    from vilmar.lna.evaluate import mismatch
-    from vilmar.lna.size import realise
-
     folder = Path(folder)
     # keep a third of the count for the repeat after a mismatch miss
     budget = int(targets["refinement.evaluations"])

@@ -123,7 +123,7 @@ IBIAS enters at the top of the bias branch, flows through Rshift and into the di
 
 ### Sizing
 
-`vilmar size lna` reads `design/lna/targets.toml` and the gm/ID tables at tt, prints one line a step and writes only the numeric attributes of the schematic's instances. It takes about 5 s. The steps are:
+`vilmar size lna` reads `design/lna/targets.toml` and the gm/ID tables at tt, prints one line a step and writes only the numeric attributes of the schematic's instances. The first cut alone (`vilmar size lna --first-cut`) took 4.2 s at commit fd1426f. The steps are:
 
 1. M1's gm/ID gives its current density, so Mref is one finger that carries IBIAS at that density and M1 is the number of fingers that makes the stack current.
 2. M2 and M3 carry the same current at their own gm/ID, M2 with its source at `vds_m1` and M3 at 0.6 V.
