@@ -9,6 +9,7 @@ XSCHEM_HOME := $(CURDIR)/build/home
 
 LNA_CELLS := lna_m1 lna_stage1 lna_spiral2 lna_spiral3
 SPIRAL_CELLS := lna_spiral2 lna_spiral3
+MOS_CELLS := lna_m1 lna_stage1
 NETLISTS := $(LNA_CELLS:%=build/lna/%.spice) build/lna/lna.spice
 BENCHES := sp noise iip3 dc
 BENCH_DECKS := $(BENCHES:%=build/benches/lna/%.spice)
@@ -81,10 +82,13 @@ layouts: $(LAYOUTS)
 build/gds/%.gds: build/lna/%.spice $(wildcard vilmar/*.py vilmar/layout/*.py) | $(PY)
 	$(VILMAR) layout $*
 
-rules: build/gds/lna_m1.gds build/gds/lna_stage1.gds | $(PY)
+# the guard ring around M1, and a gate contact on every finger of every cell that holds a MOS
+rules: $(MOS_CELLS:%=build/gds/%.gds) | $(PY)
 	@mkdir -p build/rules
 	$(PY) rules/guard_ring.py build/gds/lna_m1.gds --cell lna_m1 --json build/rules/lna_m1.json
 	$(PY) rules/guard_ring.py build/gds/lna_stage1.gds --cell lna_stage1 --nets X,S --json build/rules/lna_stage1.json
+	$(foreach cell,$(MOS_CELLS),$(PY) rules/gate_contacts.py build/gds/$(cell).gds --cell $(cell) \
+		--json build/rules/$(cell)_gate_contacts.json &&) true
 
 # own extraction of the cells that hold spirals, which Magic cannot extract
 pex: $(EXTRACTED)

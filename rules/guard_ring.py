@@ -77,6 +77,14 @@ class Cell:
             for shape in cell.shapes(index).each(kdb.Shapes.STexts):
                 self.own_texts.setdefault(index, []).append((shape.text.string, shape.text.trans.disp.to_p()))
 
+        # keep where each child cell sits, so a finding can name the cell that draws it
+        self.placements = []
+        instances = cell.begin_instances_rec()
+        while not instances.at_end():
+            box = instances.inst_cell().bbox().transformed(instances.trans() * instances.inst_trans())
+            self.placements.append((instances.inst_cell().name, box))
+            instances.next()
+
         # flatten and refuse an empty cell
         layout.flatten(cell.cell_index(), -1, True)
         if all(cell.shapes(index).is_empty() for index in layout.layer_indexes()):
@@ -101,6 +109,11 @@ class Cell:
 
     def where(self, point):
         return f"({point.x * self.dbu:.3f}, {point.y * self.dbu:.3f}) um"
+
+    def owner(self, box):
+        """The innermost cell whose placement holds a box, or the checked cell itself."""
+        holders = [(placed.area(), name) for name, placed in self.placements if placed.contains(box.p1) and placed.contains(box.p2)]
+        return min(holders)[1] if holders else self.name
 
 
 class GuardRing:

@@ -91,7 +91,7 @@ def write_report(folder, output, command, report=print):
         "",
         f"The tables hold `sg13_lv_nmos` and `sg13_lv_pmos` per micrometre of width, swept as one {WIDTH:g} um "
         f"transistor of {FINGERS} fingers ({WIDTH / FINGERS:g} um each) at every corner of the specification and "
-        "the two crossings. The sweep and the lookup are described in [gm/ID tables](../docs/gmid.md). "
+        "the two crossings. The sweep and the lookup are described in [gm/ID tables](../doc/gmid.md). "
         f"This page shows the typical corner at VDS {REPORT_VDS:g} V and VSB {REPORT_VSB:g} V.",
         "",
         f"Made at commit {commit} by `{command}`, from tables of {tables[0].kit}.",

@@ -1,0 +1,183 @@
+Design-review findings
+======================
+
+Each finding of the design review of the plan has a row here. The failing case is what goes wrong without the fix, the severity says what the fault costs (high: a block that meets its table in the project but fails on silicon or in sign-off, medium: a margin or a figure wrong by more than its tolerance, low: a report or a view wrong), and the last two columns give the test or run that covers the finding and its state. A finding is closed only when that test or run passes in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 24 20 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - State
+   * - R1
+     - The kit's LVS deck counts spiral turns from TopMetal2 pieces, so a spiral drawn as one path mismatches
+     - high
+     - The spiral primitive draws the kit's symmetric octagon, whose TopMetal1 crossings leave one TopMetal2 piece a turn, with the LA and LB texts, the IND pin layer and the ``inductor2`` text, and the model takes the three pins and the parameters of the kit's symbol.
+     - lone spiral cells ``lna_spiral2`` and ``lna_spiral3`` through lvs in ``signoff run signoff/lna.toml``, with nr_r and d in the deck's netlist equal to the drawn values
+     - closed. At commit 189be53 (``.ci/run``) the deck's netlist reads ``inductor w=8u s=2.1u d=80u nr_r=2`` for ``lna_spiral2`` (drawn 8, 2.1, 80 um, 2 turns) and ``inductor w=6u s=2.1u d=70u nr_r=3`` for ``lna_spiral3`` (drawn 6, 2.1, 70 um, 3 turns), and both pass lvs
+   * - R2
+     - The two-tone FFT was not coherent, so leakage set the IM3 floor
+     - medium
+     - Tones at 3.99 and 4.01 GHz and products at 3.97 and 4.03 GHz on a 10 MHz grid, a window of whole 100 ns periods at a fixed step, and a post script that refuses a tone off its bin.
+     - tones at 3.99 and 4.01 GHz on a 10 MHz grid, a cubic behavioural amplifier read within 0.5 dB and an off-bin tone refused (``tests/test_iip3_bench.py``)
+     - closed. At commit f8be841 (``make test``) the ``iip3`` bench reads the cubic amplifier of ``tests/cases/cubic_amplifier.sp`` (a1 = 4, a3 = 50) at 0.285 dBm against the analytic 0.280 dBm, reads 0.2852 dBm after settling for 5 ns and for 20 ns, and its post script refuses a tone at 3.995 GHz as half a bin off
+   * - R3
+     - NF was referred to the corner temperature instead of 290 K
+     - medium
+     - The ``noise`` bench takes the source resistor's own part of the output noise and rescales it to 290 K. The source is an explicit 50 ohm resistor, because a port source is noiseless in ``.noise``.
+     - a matched resistive attenuator at 85 C and -40 C against F = 1 + (L - 1) T / 290 within 0.05 dB (``tests/test_noise_bench.py``)
+     - closed. At commit f8be841 (``make test``) the ``noise`` bench reads 3 dB and 10 dB attenuators at 85 C and -40 C within 0.0001 dB of the formula (3.4814 dB at 85 C and 2.5531 dB at -40 C for 3 dB), and a resistive divider at 27 C within 0.0001 dB of node analysis. Read without rescaling the source to 290 K, the same 6 dB runs miss the formula by 0.70 dB at 85 C and 0.69 dB at -40 C, and a bench driven from a port source fails
+   * - R4
+     - The spiral's shunt capacitance was counted twice after extraction
+     - high
+     - The capacitance is counted once. The extractor writes the shunt branches as explicit elements, which signoff counts as wiring, and sets ``shunt=0`` on the model instance.
+     - ``make spiral-check``: Im(Y)/omega of each extracted lone spiral at 100 MHz within 5% of the model's total shunt capacitance, and the fault ``shunt_counted_twice``
+     - closed. The trial on ``lna_spiral2`` (commit 189be53, scratch configurations with ``signoff run --only pex``): with the shunt left to the model (``shunt=1``, no explicit elements) signoff refused the netlist, which held 1.256 fF of wiring under half of the 18.54 fF that Magic finds. With explicit oxide and substrate elements and ``shunt=0`` it passed with 76.88 fF. With both at once it also passed, so signoff cannot see a double count, and the own check read 115.5 fF against 57.35 fF (+101%) and failed. The extractor therefore writes the explicit elements and ``shunt=0``, and ``lna_spiral2`` reads 58.25 fF (+1.6%)
+   * - R5
+     - The leads' inductance was not extracted
+     - high
+     - Spirals are placed against the devices they feed, and ``vilmar leads`` writes a second netlist with each lead's partial self-inductance, on which the ``sp`` and ``noise`` benches also run.
+     - the lead inductance of one straight bar against a hand calculation, and the datasheet's lead table from ``make leads``
+     - open, no lead extraction yet
+   * - R6
+     - A cut spiral could come back whole in the extracted netlist
+     - high
+     - The extractor measures the spiral from the drawn metal and traces the path from LA to LB. A broken path is written as an open.
+     - the ``ls_opened`` fault failing lvs, and a unit test in which the extractor writes an open for a cut spiral
+     - closed for the lone spiral. ``ls_opened`` cuts the outer turn of ``lna_spiral2`` and is caught by lvs:lna_spiral2 in ``signoff run signoff/lna.toml`` (commit 189be53, ``.ci/run``). The deck extracts no inductor from the broken core, so signoff reports the ports as unlabelled. ``test_cut_spiral_written_as_an_open`` shows the extractor writing no instance for the cut spiral. The fault moves to the LNA's Ls when the LNA is drawn
+   * - R7
+     - A shorted Rfb may stop signoff before S11 is simulated
+     - medium
+     - ``rfb_shorted_lvs`` catches the fault in LVS. The S11 side stays open with a ``tool:`` reason, and a fault entry that simulates S11 on the shorted own netlist with ngspice stands in.
+     - the fault ``rfb_shorted_lvs``, and a fault entry that simulates S11 on the shorted own netlist
+     - open. ``rfb_shorted_lvs`` fails lvs in ``signoff run signoff/lna.toml``, and the S11 side waits for the benches and the own extraction
+   * - R8
+     - The stability row runs above the spirals' self-resonance
+     - high
+     - The model has underpass and turn-to-turn capacitance across the series branch, ``vilmar spiral`` prints the self-resonance, and a five-segment ladder is compared with the single pi above 10 GHz.
+     - the five-segment ladder study against the single pi above 10 GHz
+     - open, the spiral model has no five-segment ladder yet
+   * - R9
+     - The slow-cold crossing was left out of the sizing
+     - high
+     - Every sizing evaluation also runs the crossings (R27 lists all four).
+     - ``reports/lna_crossings.md`` from the crossings run on the extracted netlist
+     - open on the extracted netlist, done at schematic level. ``vilmar size lna`` evaluates every candidate at tt, slow, fast, ss_cold and ff_hot (commit 4101bc5), and ``reports/lna_crossings.md`` holds the crossings of the refined schematic from the same runs. ss_cold misses S21 (9.18 dB at 90 uA) and S11 (-7.42 dB), ff_hot misses S21 (6.64 dB), S11 (-7.21 dB) and NF (5.92 dB)
+   * - R10
+     - The stack's DC margin ignored the signal swing and the spirals' drop
+     - high
+     - The margin takes each series spiral's DC drop at the corner's sheet resistance and the two-tone swing into account for M1, M2 and M3. Replaced by R21 in the third round, which keeps the concern.
+     - the sizing report's margin table at slow and slow-cold, and the IIP3 row at slow
+     - open. The refinement holds VDS - VDsat - 50 mV - the peak two-tone swing across each of M1, M2 and M3 at slow and ss_cold, on operating points that include the DC drop of Ld and the series spirals at each corner's TM2 sheet, and ``test_headroom_against_a_hand_calculation`` checks it against node voltages. The refined schematic still violates it (M1 -43 mV and M2 -29 mV at slow, M1 -37 mV and M2 -47 mV at ss_cold; ``reports/lna_sizing.md``, commit 4101bc5), and IIP3 at slow is -11.04 dBm
+   * - R11
+     - The sizing loop could not afford IIP3 and mismatch
+     - medium
+     - Each evaluation runs ``sp``, ``noise`` and ``dc`` only, the two-tone bench runs on candidates that meet every other row, and the mismatch samples run once on the result, repeated once with a raised margin after a miss.
+     - the sizing run's evaluation count and time on 2 cores in ``reports/lna_sizing.md``
+     - closed for the loop's cost. Each evaluation runs only sp, noise and dc at the five corners (22 ngspice runs), the two-tone bench runs only on candidates that meet every other row, and the ten mismatch samples run once after the loop. ``vilmar size lna`` with its 150 evaluations and both mismatch sets took 317 s pinned to 2 cores (``taskset -c 6,7 vilmar size lna --jobs 2``, commit 4101bc5's code), and wrote the same schematic as an 8-core run. The rows themselves are still missed, see R10 and the pending list
+   * - R12
+     - The IIP3 transient on the extracted netlist could not fit CI
+     - medium
+     - Fingers that share their nets are merged into one instance, the bench starts from the operating point with a short settle checked at two lengths, and it saves only the input and the output.
+     - the measured time and memory of the ``iip3`` bench on the extracted netlist at one corner on 2 cores
+     - open, the LNA is not built yet. The bench starts from the operating point, settles for 5 ns and saves only v(rfin) and v(rfout). On the cubic test amplifier (commit f8be841, ngspice on the deck that ``vilmar.bench.assemble`` writes, five runs pinned to two cores and timed as whole processes) it took a median of 0.40 s wall and a peak of 14.4 MiB, and its post script about 0.4 s and 46 MB
+   * - R13
+     - One run overwrote the other's ``spec/values.csv``
+     - low
+     - The datasheet generator copies each ``spec/values.csv`` into ``reports/`` under its own name.
+     - the datasheet generator's test, which fails when both tables are equal
+     - open, no datasheet generator yet
+   * - R14
+     - The extracted spiral drops the substrate loss and noise of its shunt branches, which a check at 100 MHz cannot see
+     - medium
+     - The extractor writes each oxide capacitor in series with the model's substrate R and C as explicit elements.
+     - the extracted spiral's admittance with its ends tied against the full model at 2, 4 and 6 GHz within 5%, beside the R4 check
+     - closed for the lone spirals. The extractor writes each shunt branch as the oxide C in series with the substrate R and C. ``make spiral-check`` (commit 189be53, ``.ci/run``) compares the admittance of both lone spirals at 0.1, 2, 4 and 6 GHz with the same netlist where the model's shunt replaces the explicit one, and they agree to the printed digits. ``test_plain_capacitor_fails_in_band_only`` shows that one capacitor per end passes at 100 MHz and fails the real part at 4 GHz. ``design/lna/shunt_branch.sp`` (commit 477d720, ``make estimate``) shows why it matters: a 3 nH tank of Q 12 reads 905 ohm at 4 GHz with a plain 40 fF branch and 651 ohm with 500 ohm in series with it
+   * - R15
+     - The mu row trusts the single-pi spiral where the five-segment ladder gives mu below 1
+     - high
+     - A global switch selects the single pi or the five-segment ladder. The ``sp`` bench runs both through ``alterparam`` and prints each figure as the worse of the two.
+     - one ``sp`` run at one corner whose ``mu_min`` equals the lesser of the two models' mu
+     - open, the ``sp`` bench exists but the spiral model has no ladder form yet
+   * - R16
+     - The LNA was proven only at 100 uA, while the bias block may deliver 90 to 110 uA
+     - high
+     - The locked rows are judged at IBIAS of 90, 100 and 110 uA, the benches take IBIAS from ``{ibias}``, the sizing holds every row over that range, and one bench runs the LNA fed by the bandgap.
+     - the spec table's columns at IBIAS of 90, 100 and 110 uA, and a bench of the LNA fed by the bandgap at the three corners
+     - open. The locked rows are judged at the three values. ``design/lna/stage1_bias.sp`` (commit 477d720, ``make estimate``) shows the case at the sizes of the stage's schematic: M1 carries 5.51, 6.08 and 6.65 mA with gm of 59.4, 63.5 and 67.5 mS at 90, 100 and 110 uA. The sizing side: every refinement evaluation takes gain, noise and match at 90 uA and the supply current and mu at 110 uA (commit 4101bc5), and the refined schematic's spec table in ``reports/lna_sizing.md`` has all three IBIAS values; it still misses S21, S11, NF and IIP3
+   * - R17
+     - The bandgap can settle with current in the R2 resistors and its diodes off
+     - high
+     - The start-up branch stays on until current flows in a diode branch, sensed in that branch.
+     - the start-up transient with a planted op-amp offset of plus and minus three sigma at -40 C and 125 C
+     - open, no bandgap yet. Its start-up branch must stay on until current flows in a diode branch
+   * - R18
+     - The VSS and VDD returns of Ls, Cbyp, LL and the decoupling have no inductance in any netlist
+     - high
+     - The leads netlist splits VSS and VDD into the drawn return paths with shared segments shared, and the floorplan has a wide lower-metal ground with Ls returning next to the VSS port.
+     - one return path's inductance against a hand calculation, and the ``sp`` and ``noise`` figures on the leads netlist
+     - open, no leads netlist yet. By the partial self-inductance of a rectangular bar, a VSS track 200 um long and 20 um wide is about 0.14 nH (3.5 ohm at 4 GHz), nearly half of an Ls of 0.3 nH
+   * - R19
+     - The LEF leaves the metal levels under and inside a spiral open to routing
+     - medium
+     - The LEF writer covers the whole outline with OBS on every routing and via layer, with openings only for pin access.
+     - a wire under a spiral reported as a violation against the LEF's OBS
+     - open, no LEF writer yet. OBS must cover the whole outline on every routing and via layer, with openings only for pin access
+   * - R20
+     - M2's gate was taken from IBIAS through Rshift, so it rose with IBIAS while M2's drain stayed at VDD - VGS3. At slow with 110 uA M2 read VDS 92 mV against a VDsat of 192 mV, and S21 fell to 10.3 dB
+     - high
+     - M2's gate comes from a filtered divider of VDD through a large resistor, so the split of VDD - VGS3 between M1 and M2 follows the supply and not IBIAS.
+     - the operating point in ``reports/lna_sizing.md`` at slow and ss_cold with 90 and 110 uA, and the S21 row at slow with 110 uA by ``signoff sim --schematic``
+     - open
+   * - R21
+     - The hard headroom bound of the refinement ruled out every point that meets the rows. A point that meets them all has M1 29 mV above VDsat at slow and 32 mV below it at ss_cold with 110 uA, and the simplex bought the bound with 4.7 dB of S21 and 1.3 dB of NF
+     - high
+     - Headroom is judged by the rows that it protects where it is least (IIP3 at slow and ss_cold, gain and noise at ss_cold), and VDS - VDsat of M1, M2 and M3 is reported for every candidate. The cascode gate stays at VDD. This replaces the bound of R10.
+     - the two-tone bench at slow and ss_cold on the result, and the operating-point table of ``reports/lna_sizing.md``
+     - open
+   * - R22
+     - Mref was one 2.57 um finger at L 0.13 um, so ten mismatch samples at tt and 90 uA spread S21 from 6.88 to 11.15 dB. The stack current at fast with 110 uA was 1.39 times that at slow with 90 uA, of which only 1.22 is the IBIAS range
+     - high
+     - Mref is sized for matching as well as for its ratio, and the mirror is arranged so that the stack current follows the corners less than a plain diode-connected device at VDS = VGS lets it.
+     - the ten mismatch samples of the sizing and the ``s21_mismatch`` row of signoff, and the stack current at every corner and bias in ``reports/lna_sizing.md``
+     - open
+   * - R23
+     - ngspice converged to a false operating point with the IBIAS node near -3 MV in 28 of 864 runs at slow with 100 uA and reported no error, so S21 read -145 dB and NF 150 dB
+     - high
+     - Every bench sets the bias nodes with ``.nodeset``, and the post scripts refuse an operating point with a node more than 0.5 V outside the supply rails.
+     - a test in which a planted operating point outside the rails is refused by the post script, and a deck that needs the node set reads the true figures with it
+     - open
+   * - R24
+     - The first cut came out of no DC plan. It planned 6 mA while the stack carried 4.55 mA with M1 at VDS 0.24 V against a VDsat of 0.22 V, so the equations put S21 5 dB above the simulation and Re(Zin) 20 ohm below it
+     - high
+     - A DC plan at the worst corners comes before the small-signal sizing, and a nodal small-signal model of the whole amplifier at the plan's operating point gives every figure beyond Zin and Qin.
+     - a test of the plan's current and node voltages against ngspice's operating point at tt, slow, fast and the crossings within 3% and 20 mV, and of the model against ngspice on the first cut within 1 dB on S11 and S21 and 0.3 dB on NF
+     - open
+   * - R25
+     - The amplifier model is linear, so the refinement's correction for IIP3 is a constant with no gradient, and the loop meets IIP3 only by chance while S21 and NF pull towards less VDS1
+     - high
+     - The model estimates IIP3 from the second and third derivatives of each transistor's drain current with respect to its gate and drain voltages, from the tables' fine grids, and the two-tone runs correct that estimate.
+     - the estimate against the two-tone bench on a one-transistor stage within 1 dB and on the first cut, and the refinement's IIP3 at slow and ss_cold in ``reports/lna_sizing.md``
+     - open
+   * - R26
+     - With M2's gate on a VDD divider VDS1 falls as IBIAS rises, and M1 loses about 30 mV at slow with 110 uA, while the plan judged gain, noise and IIP3 at 90 uA only
+     - high
+     - Every evaluation takes S11, S21, NF and IIP3 at 90 and at 110 uA, and the DC plan splits the headroom at 110 uA.
+     - the table of every row at both ends of the range in ``reports/lna_sizing.md``, and the two-tone bench at slow and ss_cold with 110 uA
+     - open
+   * - R27
+     - The crossings ran ff at 85 C at the high supply and had no crossing of the passives against the transistors. With ss devices and bcs resistors the first-stage load and RL drop and S21 can lose its whole margin, and ff with wcs gains about 1 dB where mu is least
+     - high
+     - The crossings are ss_cold (ss, wcs, 1.14 V, -40 C), ff_hot (ff, bcs, 1.14 V, 85 C), ss_bcs (ss, bcs, 1.14 V, 85 C) and ff_wcs (ff, wcs, 1.26 V, -40 C). The refinement runs them on every candidate that meets the three corners.
+     - ``reports/lna_crossings.md`` with the four crossings on the first cut and the refined schematic, and later on the extracted netlist
+     - open
+   * - R28
+     - The spiral model is more lossy than the kit's own EM simulation of its 2 nH octagon. The model reads Q of 6.7, 11.4 and 13.3 at 2, 4 and 6 GHz against 11.1, 16.4 and 19.4, and L of 1.82 to 1.92 nH against 1.68 to 1.76 nH
+     - high
+     - The series resistance keeps the TopMetal2 sheet, takes the skin effect of a strip that carries its current on both broad faces and follows frequency through a small ladder. The substrate branch is set from the EM stack and never reads kinder than the field solution, and the inductance stays the current-sheet formula with its difference stated.
+     - the model against the EM Touchstone file from 1 to 10 GHz in ``make test``, with its tolerances stated in the spiral document
+     - open

@@ -1,6 +1,6 @@
 # gm/ID tables
 
-The tables hold `sg13_lv_nmos` and `sg13_lv_pmos` per micrometre of width, swept as one 10 um transistor of 2 fingers (5 um each) at every corner of the specification and the two crossings. The sweep and the lookup are described in [gm/ID tables](../docs/gmid.md). This page shows the typical corner at VDS 0.6 V and VSB 0 V.
+The tables hold `sg13_lv_nmos` and `sg13_lv_pmos` per micrometre of width, swept as one 10 um transistor of 2 fingers (5 um each) at every corner of the specification and the two crossings. The sweep and the lookup are described in [gm/ID tables](../doc/gmid.md). This page shows the typical corner at VDS 0.6 V and VSB 0 V.
 
 Made at commit fd1426f by `make tables && .venv/bin/python -m vilmar gmid-report`, from tables of ihp-sg13g2 [Unreleased] - 2024-10-14, MOS models sha256 0a352e09f0828021.
 

@@ -8,6 +8,8 @@ M1 is an `sg13_lv_nmos` at L = 0.13 um inside a closed p+ substrate-tie ring on 
 
 The gate strap runs below the fingers and the drain bus above them, so no drain metal crosses the gate and the gate-drain overlap stays that of the device. The source reaches its Metal2 bus over the gate strap, which adds a little gate-source capacitance instead. The ring is closed on Metal1, so G, D and S leave the cell on Metal2.
 
+Every finger has its own contact from the gate strap to the gate Metal1. A finger that lost its contact would still be joined to the others by the poly strap, so drc and lvs pass, but its gate resistance rises by the strap's poly between it and the next contact. `rules/gate_contacts.py` therefore checks on the built GDS of every cell that holds a MOS (`make rules`) that each finger's gate poly carries a contact covered by Metal1, and it names the cell, the device and the first bare finger of a device that fails. The fault `gate_contact_missing` drops the contact of M1's middle finger and must fail that rule.
+
 | Port | Direction | Layer | Place | Description |
 |---|---|---|---|---|
 | G | input | Metal2 | left edge | gate of M1, where Lg and the feedback branch will join |
@@ -90,7 +92,7 @@ The LNA's five inductors are symmetric octagonal spirals on TopMetal2, drawn by 
 
 Adjacent turns cross at the top and at the bottom in turn, one link on TopMetal2 and the other on TopMetal1 with TopVia2 at both ends. TopMetal2 therefore falls into one piece a turn, which is how the kit's LVS deck counts turns. Both ends leave the outer turn at the bottom, so no lead runs under the winding. Every vertex is on the 5 nm grid and every edge is at a multiple of 45 degrees. A diagonal side is drawn a few nm wider than w and spaced a few nm wider than s, so the straight sides set the width and spacing that the deck reads. The marker (IND), the fill blocks of every layer and PWell.block cover an octagon 10 um outside the outer turn, and the IND pins with the texts LA and LB sit where the leads cross the marker's lower edge.
 
-d is the inner flat-to-flat diameter, and the outer diameter is d + 2 nr_r w + 2 (nr_r - 1) s, which is the deck's own definition. The primitive refuses a geometry it cannot draw: fewer than one turn, a w or s below the kit's TopMetal2 rules, a w above the width at which metal needs slits, a size off the 10 nm grid, and a d too small for the crossings to sit on straight sides. The least d grows with w (75.26 um at w = 8 um, s = 2.1 um and two turns, the same as the kit's own inductor PCell allows). `vilmar spiral W S D TURNS` prints a spiral's model figures, and the model is described in `docs/spiral.md`.
+d is the inner flat-to-flat diameter, and the outer diameter is d + 2 nr_r w + 2 (nr_r - 1) s, which is the deck's own definition. The primitive refuses a geometry it cannot draw: fewer than one turn, a w or s below the kit's TopMetal2 rules, a w above the width at which metal needs slits, a size off the 10 nm grid, and a d too small for the crossings to sit on straight sides. The least d grows with w (75.26 um at w = 8 um, s = 2.1 um and two turns, the same as the kit's own inductor PCell allows). `vilmar spiral W S D TURNS` prints a spiral's model figures, and the model is described in `doc/spiral.md`.
 
 The kit's LVS deck read both spirals as drawn in `signoff run signoff/lna.toml` (commit 189be53 in `.ci/run`, the deck's netlist in `build/signoff/lna/cells/CELL/deck/layout.cir`).
 

@@ -92,7 +92,7 @@ The last two rows are the lone spirals `lna_spiral2` and `lna_spiral3`. The tabl
 
 ## Oxide capacitance against Magic
 
-Magic extracted the bare metal of `lna_spiral2` (TopMetal2, TopMetal1 and TopVia2 alone) as 53.07 fF to the substrate (commit 189be53, `make test`), and the model gives 2 Cox = 57.35 fF, 8.1% more. The model counts the fringe on both edges of every track, while Magic shields the fringe of facing edges across the 2.1 um gaps. The test `test_model_oxide_capacitance_against_magic_on_the_bare_metal` holds the two within 10%. Note that Magic reads the fill blocks that the spiral draws over its marker (the `nofill` layers) as obstruction metal, so on the whole cell it finds only 18.54 fF for the same spiral (the R4 trial in `docs/review.md`). That lower value is what signoff's pex check compares the own netlist with.
+Magic extracted the bare metal of `lna_spiral2` (TopMetal2, TopMetal1 and TopVia2 alone) as 53.07 fF to the substrate (commit 189be53, `make test`), and the model gives 2 Cox = 57.35 fF, 8.1% more. The model counts the fringe on both edges of every track, while Magic shields the fringe of facing edges across the 2.1 um gaps. The test `test_model_oxide_capacitance_against_magic_on_the_bare_metal` holds the two within 10%. Note that Magic reads the fill blocks that the spiral draws over its marker (the `nofill` layers) as obstruction metal, so on the whole cell it finds only 18.54 fF for the same spiral (the R4 trial in `doc/design_review.rst`). That lower value is what signoff's pex check compares the own netlist with.
 
 ## Limits
 
