@@ -4,13 +4,16 @@
 * name anywhere in the deck, so a default here would override a corner set above
 * the include.
 
-* rho_sub (ohm m) and h_sub are assumed, the kit publishes no substrate fit
+* the silicon is the EPI layer over the bulk of the kit's openEMS stack, and h_sub is
+* the depth of bulk fitted to that EM result (doc/spiral.md)
 .subckt inductor2 LA LB SUB w=10e-6 s=10e-6 d=222e-6 nr_r=2 shunt=1
-+ fskin=4e9 rho_sub=0.2 h_sub=30e-6
++ rho_sub=0.5 h_sub=27e-6 rho_epi=0.2 h_epi=3.75e-6
 
 * constants
 .param mu0=1.25663706127e-6
 .param eps0=8.8541878188e-12
+* numparam knows no pi
+.param pi_=3.141592653589793
 .param octagon={8*(sqrt(2)-1)}
 * t_tm2 of xsect/sg13g2_for_EM.xs, metal7 and metal6 caps of the Magic tech file
 .param t_tm2=3e-6
@@ -20,6 +23,10 @@
 * ER of oxTopMetal2 in the kit's ITF stack
 .param eps_ox=4.1
 .param eps_si=11.9
+* skin-effect rungs in units of r_dc and r_dc/(2 pi f0), fitted by vilmar.spiral.fit_skin_ladder
+.param a1=0.4672 b1=1.505
+.param a2=1.643 b2=0.33
+.param a3=0.2508 b3=0.1647
 
 * geometry
 .param dout={d+2*nr_r*w+2*(nr_r-1)*s}
@@ -29,22 +36,28 @@
 .param metal={track*w}
 .param gaps={octagon*((nr_r-1)*(d+w)+(nr_r-1)*(nr_r-1)*(w+s))}
 
-* series branch
+* series branch: L0 and the DC resistance, then the rungs that add the skin effect
 .param l_series={mu0*nr_r*nr_r*davg*1.07/2*(ln(2.29/fill)+0.19*fill*fill)}
 .param r_dc={tm2_rsheet*track/w}
-* numparam knows no pi
-.param skin={sqrt(tm2_rsheet*t_tm2/(3.141592653589793*fskin*mu0))}
-.param r_series={r_dc*t_tm2/(skin*(1-exp(-t_tm2/skin)))}
+.param f_skin={4*tm2_rsheet/(pi_*mu0*t_tm2)}
+.param l_unit={r_dc/(2*pi_*f_skin)}
+.param l_zero={l_series-(b1+b2+b3)*l_unit}
 * each gap holds about V/nr_r, hence 1/nr_r^2
 .param c_series={(nr_r-1)*w*w*cap_tm1+eps_ox*eps0*t_tm2/s*gaps/(nr_r*nr_r)}
 
-* shunt branches
+* shunt branches, the EPI layer and the bulk as one section
 .param c_ox={(metal*cap_area+2*track*cap_fringe)/2}
-.param r_sub={2*rho_sub*h_sub/metal}
-.param c_sub={0.5*metal*eps_si*eps0/h_sub}
+.param r_sub={2*(rho_sub*h_sub+rho_epi*h_epi)/metal}
+.param c_sub={0.5*metal*eps_si*eps0/(h_sub+h_epi)}
 
-Lseries LA mid {l_series}
-Rseries mid LB {r_series}
+Lseries LA mid {l_zero}
+Rseries mid n1 {r_dc}
+Rrung1 n1 n2 {a1*r_dc}
+Lrung1 n1 n2 {b1*l_unit}
+Rrung2 n2 n3 {a2*r_dc}
+Lrung2 n2 n3 {b2*l_unit}
+Rrung3 n3 LB {a3*r_dc}
+Lrung3 n3 LB {b3*l_unit}
 Cseries LA LB {c_series}
 
 * shunt=0 leaves these out of the expanded netlist
@@ -61,7 +74,7 @@ Csub2 ox2 SUB {c_sub}
 
 * the kit's inductor symbol and its LVS deck name the device inductor
 .subckt inductor LA LB SUB w=10e-6 s=10e-6 d=222e-6 nr_r=2 shunt=1
-+ fskin=4e9 rho_sub=0.2 h_sub=30e-6
++ rho_sub=0.5 h_sub=27e-6 rho_epi=0.2 h_epi=3.75e-6
 Xmodel LA LB SUB inductor2 w={w} s={s} d={d} nr_r={nr_r} shunt={shunt}
-+ fskin={fskin} rho_sub={rho_sub} h_sub={h_sub}
++ rho_sub={rho_sub} h_sub={h_sub} rho_epi={rho_epi} h_epi={h_epi}
 .ends inductor

@@ -46,3 +46,25 @@ def draw(tech):
         return lambda name: kdb.Region(top.begin_shapes_rec(layout.layer(*tech.layer(name))))
 
     return regions
+
+
+PENDING = Path(__file__).resolve().parents[1] / "signoff" / "pending"
+
+
+def listed_misses(path=PENDING):
+    """The own test cases that signoff/pending lists as misses, by test function name, with their reasons."""
+    rows = {}
+    for line in Path(path).read_text().splitlines():
+        key, _, reason = line.strip().partition(" ")
+        if key.startswith("tests:") and key != "tests:*":
+            rows[key.removeprefix("tests:")] = reason.strip()
+    return rows
+
+
+def pytest_collection_modifyitems(config, items):
+    # a listed miss must still fail, so that the landing that mends it also drops its row
+    rows = listed_misses()
+    for item in items:
+        name = getattr(item, "originalname", None) or item.name
+        if name in rows:
+            item.add_marker(pytest.mark.xfail(strict=True, reason=f"listed miss tests:{name}: {rows[name]}"))

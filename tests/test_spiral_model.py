@@ -7,11 +7,14 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from vilmar.kit import Kit
 from vilmar.spiral import (
     OXIDE_PERMITTIVITY,
+    SKIN_LADDER_INDUCTANCE,
+    SKIN_RUNGS,
     TM2_AREA_CAP,
     TM2_FRINGE_CAP,
     TM2_THICKNESS,
@@ -20,6 +23,11 @@ from vilmar.spiral import (
     Spiral,
     SpiralError,
     current_sheet_inductance,
+    dc_resistance,
+    fit_skin_ladder,
+    ladder_factor,
+    skin_factor,
+    skin_frequency,
     wheeler_inductance,
 )
 
@@ -43,8 +51,9 @@ SOURCES = ["V1 la 0 dc 0 ac 1", "V2 lb 0 dc 0", "Vt t 0 dc 0 ac 1", "Vu u 0 dc 0
 
 def topology(instance, a, b, sub, shunt):
     """Element nodes that the library must expand to for one instance."""
-    mid, ox1, ox2 = (f"{instance}.{node}" for node in ("mid", "ox1", "ox2"))
-    elements = {"lseries": (a, mid), "rseries": (mid, b), "cseries": (a, b)}
+    mid, n1, n2, n3, ox1, ox2 = (f"{instance}.{node}" for node in ("mid", "n1", "n2", "n3", "ox1", "ox2"))
+    elements = {"lseries": (a, mid), "rseries": (mid, n1), "rrung1": (n1, n2), "lrung1": (n1, n2),
+                "rrung2": (n2, n3), "lrung2": (n2, n3), "rrung3": (n3, b), "lrung3": (n3, b), "cseries": (a, b)}
     if shunt:
         elements |= {"cox1": (a, ox1), "rsub1": (ox1, sub), "csub1": (ox1, sub),
                      "cox2": (b, ox2), "rsub2": (ox2, sub), "csub2": (ox2, sub)}
@@ -180,8 +189,10 @@ def test_ngspice_matches_python(tmp_path, geometry, rsheet):
 
     # compare elements, L and R
     values, elements = simulate(tmp_path / "point", spiral, rsheet, point_control(), ["l_1g", "r_1g"])
-    python = {"lseries": model.ls, "rseries": model.rs, "cseries": model.cp, "cox1": model.cox,
+    python = {"lseries": model.l0, "rseries": model.r_dc, "cseries": model.cp, "cox1": model.cox,
               "rsub1": model.rsub, "csub1": model.csub, "cox2": model.cox, "rsub2": model.rsub, "csub2": model.csub}
+    for number, (resistance, inductance) in enumerate(model.rungs, start=1):
+        python |= {f"rrung{number}": resistance, f"lrung{number}": inductance}
     for element, value in python.items():
         assert elements[element] == pytest.approx(value, rel=1e-9, abs=1e-30), element
     inductance, resistance = model.inductance(1e9), model.resistance(1e9)
@@ -286,3 +297,75 @@ def test_constants_from_kit():
     permittivity = re.findall(r"^DIELECTRIC\s+oxTopMetal2\s+\{.*ER=([\d.]+)", stack, re.MULTILINE)
     print(f"ER of oxTopMetal2 in the ITF stack: {permittivity}")
     assert permittivity and all(float(value) == OXIDE_PERMITTIVITY for value in permittivity)
+
+
+def test_two_sided_skin_effect_by_hand():
+    # TopMetal2 at 3.03e7 S/m, 3 um thick: rsheet = 1/(3.03e7 * 3e-6) = 0.0110011 ohm/sq
+    #   f0 = 4 rsheet / (pi mu0 t) = 0.0440044 / (pi * 1.2566371e-6 * 3e-6) = 3.715482 GHz
+    #   at 4 GHz u = sqrt(4 / 3.715482) = 1.037582, factor u / (1 - exp(-u)) = 1.037582 / 0.645690 = 1.606936
+    #   the EM spiral (w 12, s 3, d 200 um, 2 turns) has 1504.424 um of track, Rdc = 0.0110011 * 1504.424 / 12 = 1.379193 ohm
+    #   so R = 2.216275 ohm at 4 GHz, where one face alone gave 3.27 ohm
+    rsheet = 1 / (3.03e7 * 3e-6)
+    spiral = Spiral(12, 3, 200, 2)
+    f0 = skin_frequency(rsheet)
+    factor = float(skin_factor(4e9, rsheet))
+    resistance = dc_resistance(spiral, rsheet) * factor
+    print(f"f0 {f0 / 1e9:.6f} GHz (hand 3.715482), factor at 4 GHz {factor:.6f} (hand 1.606936), "
+          f"R {resistance:.6f} ohm (hand 2.216275)")
+    assert f0 == pytest.approx(3.715482e9, rel=1e-6)
+    assert factor == pytest.approx(1.606936, rel=1e-6)
+    assert resistance == pytest.approx(2.216275, rel=1e-6)
+    assert float(skin_factor(0.0, rsheet)) == 1.0
+
+
+def test_stored_ladder_is_the_fit():
+    fitted = fit_skin_ladder()
+    x = np.geomspace(1e-3, 30, 400)
+    stored, again = ladder_factor(x, SKIN_RUNGS), ladder_factor(x, fitted)
+    worst = np.max(np.abs(stored / again - 1))
+    print(f"stored rungs {SKIN_RUNGS}, fitted {tuple((round(a, 4), round(b, 4)) for a, b in fitted)}, "
+          f"largest difference of Z/Rdc {100 * worst:.4f}%")
+    assert worst < 1e-3
+    assert sum(b for _, b in SKIN_RUNGS) <= SKIN_LADDER_INDUCTANCE + 1e-9
+
+
+@pytest.mark.parametrize("rsheet", [0.007, 0.011, 0.015])
+def test_ladder_follows_the_skin_formula(rsheet):
+    model = LumpedModel(Spiral(12, 3, 200, 2), rsheet)
+    frequencies = np.geomspace(0.1e9, 20e9, 200)
+    band = (frequencies >= 2e9) & (frequencies <= 6e9)
+    error = model.branch_impedance(frequencies).real / (model.r_dc * skin_factor(frequencies, rsheet)) - 1
+    inductance = model.branch_impedance(frequencies).imag / (2 * np.pi * frequencies)
+    print(f"{rsheet} ohm/sq: R against the formula {100 * error.min():+.2f} to {100 * error.max():+.2f}% from "
+          f"0.1 to 20 GHz, {100 * np.abs(error[band]).max():.2f}% at most from 2 to 6 GHz; L falls from "
+          f"{1e9 * inductance[0]:.4f} to {1e9 * inductance[-1]:.4f} nH (Ls {1e9 * model.ls:.4f} nH)")
+    assert np.abs(error[band]).max() < 0.025
+    assert np.abs(error).max() < 0.11
+    assert model.branch_impedance(1e-3).real == pytest.approx(model.r_dc, rel=1e-9)
+    assert model.branch_impedance(1e3).imag / (2 * np.pi * 1e3) == pytest.approx(model.ls, rel=1e-6)
+
+
+def test_operating_point_sees_the_dc_resistance(tmp_path):
+    spiral = Spiral(10, 10, 222, 2)
+    model = LumpedModel(spiral, 0.015)
+    deck = tmp_path / "dc.sp"
+    deck.write_text("\n".join([
+        "* DC drop of one spiral",
+        f".include {LIBRARY}",
+        ".param tm2_rsheet=0.015",
+        "X1 a 0 0 inductor2 w=10e-6 s=10e-6 d=222e-6 nr_r=2",
+        "I1 0 a dc 1m",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "print v(a)",
+        ".endc",
+        ".end",
+        "",
+    ]))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, env=dict(os.environ, HOME=str(tmp_path)),
+                            capture_output=True, text=True, timeout=60)
+    found = re.findall(r"^v\(a\) = (\S+)$", result.stdout, re.MULTILINE)
+    assert result.returncode == 0 and len(found) == 1, result.stdout + result.stderr
+    print(f"{spiral} at 0.015 ohm/sq with 1 mA: {1e3 * float(found[0]):.4f} mV, Rdc {model.r_dc:.4f} ohm")
+    assert float(found[0]) == pytest.approx(1e-3 * model.r_dc, rel=1e-6)

@@ -47,7 +47,7 @@ def brute_force(tech, target, budget, widths=WIDTHS, turns=range(1, 7), least_re
                 DrawnSpiral.check(tech, w, s, d, count)
             except LayoutError:
                 continue
-            model = LumpedModel(spiral, corner("tt").tm2_rsheet, fskin=4e9)
+            model = LumpedModel(spiral, corner("tt").tm2_rsheet)
             if model.self_resonance() < least_resonance:
                 continue
             found.append((float(model.quality(4e9)), w, count, d))
@@ -70,7 +70,7 @@ def test_synthesised_spiral_meets_target_and_beats_the_grid(tech, target):
     assert chosen.spiral.outer_diameter == pytest.approx(chosen.outer_diameter, abs=1e-9)
 
     # recompute the figures from the model
-    model = LumpedModel(chosen.spiral, corner("tt").tm2_rsheet, fskin=4e9)
+    model = LumpedModel(chosen.spiral, corner("tt").tm2_rsheet)
     assert model.ls == pytest.approx(chosen.inductance, rel=1e-12)
     assert float(model.quality(4e9)) == pytest.approx(chosen.quality, rel=1e-12)
     assert model.self_resonance() == pytest.approx(chosen.resonance, rel=1e-9)

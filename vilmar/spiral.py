@@ -29,9 +29,18 @@ TM2_TM1_AREA_CAP = 12.965
 OXIDE_PERMITTIVITY = 4.1
 SILICON_PERMITTIVITY = 11.9
 
-# Assumed substrate, not kit values (see LumpedModel)
-SUBSTRATE_RESISTIVITY = 20.0
-SUBSTRATE_DEPTH = 30.0
+# Silicon of the kit's openEMS stack: an EPI layer of 3.75 um at 20 ohm cm over the bulk at 50 ohm cm.
+# The depth of bulk that the lumped branch counts is fitted to that EM result (doc/spiral.md).
+EPI_RESISTIVITY = 20.0
+EPI_DEPTH = 3.75
+SUBSTRATE_RESISTIVITY = 50.0
+SUBSTRATE_DEPTH = 27.0
+
+# Skin-effect ladder in units of Rdc and Rdc/(2 pi f0), fitted by fit_skin_ladder()
+SKIN_RUNGS = ((0.4672, 1.505), (1.643, 0.33), (0.2508, 0.1647))
+SKIN_LADDER_INDUCTANCE = 2.0
+SKIN_FIT_BAND = (0.1e9, 20e9)
+SKIN_FIT_SHEETS = (0.007, 0.011, 0.015)
 
 BAND_CENTRE = 4e9
 UM = 1e-6
@@ -134,14 +143,64 @@ def dc_resistance(spiral, rsheet):
     return rsheet * spiral.track_length / spiral.w
 
 
-def series_resistance(spiral, rsheet, fskin=BAND_CENTRE):
-    """Track resistance in ohm with the skin effect of Yue and Wong taken at fskin in Hz."""
-    if not fskin > 0:
-        raise SpiralError(f"fskin = {fskin!r} Hz must be positive")
-    thickness = TM2_THICKNESS * UM
-    resistivity = rsheet * thickness
-    skin_depth = math.sqrt(resistivity / (math.pi * fskin * mu_0))
-    return dc_resistance(spiral, rsheet) * thickness / (skin_depth * (1 - math.exp(-thickness / skin_depth)))
+def skin_frequency(rsheet, thickness=TM2_THICKNESS):
+    """f0 in Hz, the frequency at which the skin depth is half the strip's thickness in um."""
+    if not rsheet > 0:
+        raise SpiralError(f"TM2 sheet resistance {rsheet!r} ohm/sq must be positive")
+    return 4 * rsheet / (math.pi * mu_0 * thickness * UM)
+
+
+def skin_factor(f, rsheet, thickness=TM2_THICKNESS):
+    """R/Rdc of a strip that carries its current on both broad faces, in the form of Yue and Wong.
+
+    The conducting depth on each face is delta (1 - exp(-t / (2 delta))), so with u = t / (2 delta)
+    the factor is u / (1 - exp(-u)), and u^2 = f / f0.
+    """
+    u = np.sqrt(np.asarray(f, dtype=float) / skin_frequency(rsheet, thickness))
+    with np.errstate(invalid="ignore", divide="ignore"):
+        factor = np.where(u > 1e-9, u / -np.expm1(-np.maximum(u, 1e-9)), 1.0)
+    return factor
+
+
+def ladder_factor(x, rungs=SKIN_RUNGS):
+    """Z/Rdc of the ladder's rungs at x = f/f0: 1 plus each rung, a Rdc in parallel with b Rdc/(2 pi f0)."""
+    point = 1j * np.asarray(x, dtype=float)
+    total = np.ones_like(point)
+    for a, b in rungs:
+        total = total + a * b * point / (a + b * point)
+    return total
+
+
+def fit_skin_ladder(rungs=3, bound=SKIN_LADDER_INDUCTANCE, band=SKIN_FIT_BAND, sheets=SKIN_FIT_SHEETS, points=300):
+    """Rungs (a, b) whose ladder follows skin_factor over the band at every sheet, the b together at most bound.
+
+    R/Rdc depends on f/f0 alone, so one fit in these units serves every spiral and corner.
+    """
+    from scipy.optimize import least_squares
+
+    f0 = [skin_frequency(sheet) for sheet in sheets]
+    x = np.geomspace(band[0] / max(f0), band[1] / min(f0), points)
+    u = np.sqrt(x)
+    target = u / -np.expm1(-u)
+
+    # the b share the bound, so the rungs' inductance is exactly the bound
+    def split(p):
+        shares = np.exp(p[rungs:] - p[rungs:].max())
+        return np.exp(p[:rungs]), bound * shares / shares.sum()
+
+    def residual(p):
+        a, b = split(p)
+        return (ladder_factor(x, list(zip(a, b))).real - target) / target
+
+    best = None
+    for start in range(6):
+        spread = np.linspace(-1.5, 1.5, rungs) * (1 + start / 3)
+        fitted = least_squares(residual, np.concatenate([spread * 0.5, -spread]), xtol=1e-12, ftol=1e-12)
+        if best is None or fitted.cost < best.cost:
+            best = fitted
+    a, b = split(best.x)
+    order = np.argsort(b)[::-1]
+    return tuple((float(a[i]), float(b[i])) for i in order)
 
 
 def oxide_capacitance(spiral):
@@ -149,14 +208,17 @@ def oxide_capacitance(spiral):
     return (spiral.metal_area * TM2_AREA_CAP + spiral.perimeter * TM2_FRINGE_CAP) * AF / 2
 
 
-def substrate_elements(spiral, resistivity=SUBSTRATE_RESISTIVITY, depth=SUBSTRATE_DEPTH):
-    """Rsub in ohm and Csub in F of each half, from the resistivity in ohm cm and the depth in um."""
-    if not resistivity > 0 or not depth > 0:
-        raise SpiralError(f"substrate resistivity {resistivity!r} ohm cm and depth {depth!r} um must be positive")
+def substrate_elements(spiral, resistivity=SUBSTRATE_RESISTIVITY, depth=SUBSTRATE_DEPTH,
+                       epi_resistivity=EPI_RESISTIVITY, epi_depth=EPI_DEPTH):
+    """Rsub in ohm and Csub in F of each half, from the EPI layer over the bulk, in ohm cm and um."""
+    for name, value in (("substrate resistivity", resistivity), ("substrate depth", depth),
+                        ("EPI resistivity", epi_resistivity), ("EPI depth", epi_depth)):
+        if not value > 0:
+            raise SpiralError(f"{name} {value!r} must be positive")
     area = spiral.metal_area * UM**2
-    conductance_per_area = 1 / (resistivity * 1e-2 * depth * UM)
-    capacitance_per_area = SILICON_PERMITTIVITY * epsilon_0 / (depth * UM)
-    return 2 / (area * conductance_per_area), 0.5 * area * capacitance_per_area
+    resistance_area = (resistivity * depth + epi_resistivity * epi_depth) * 1e-2 * UM
+    capacitance_area = SILICON_PERMITTIVITY * epsilon_0 / ((depth + epi_depth) * UM)
+    return 2 * resistance_area / area, 0.5 * area * capacitance_area
 
 
 def crossing_capacitance(spiral):
@@ -178,40 +240,47 @@ def turn_capacitance(spiral):
 class LumpedModel:
     """The pi network of one spiral at one TM2 sheet resistance.
 
-    The series branch is Ls + Rs, in parallel with Cp. Each port reaches SUB through Cox
-    in series with Rsub parallel to Csub, unless shunt is False. Rs holds the skin effect
-    at fskin only, because a lumped resistor cannot follow frequency.
-
-    The kit publishes no fitted substrate values, so substrate_resistivity (ohm cm) and
-    substrate_depth (um) are assumptions, not kit data. The defaults take a lightly doped
-    substrate of 20 ohm cm and an effective depth of 30 um. The field below a winding
-    spreads about as deep as the winding is wide, and the winding of the kit's default
-    spiral is (dout - d)/2 = 30 um wide. Rsub Csub equals the dielectric relaxation time rho eps_si
-    (21 ps at 20 ohm cm, a corner near 7.6 GHz) at every depth, so the depth only scales
-    the impedance of the substrate branch.
+    The series branch is L0 and Rdc in series with the skin-effect rungs, each Rk in parallel
+    with Lk, and Cp across it all. L0 is Ls less the rungs' inductance, so the branch reads Ls
+    and Rdc at DC. Each port reaches SUB through Cox in series with Rsub parallel to Csub,
+    unless shunt is False. Rsub and Csub count the EPI layer over a depth of bulk silicon as one
+    section, with resistivities in ohm cm and depths in um.
     """
 
     spiral: Spiral
     rsheet: float
-    fskin: float = BAND_CENTRE
     substrate_resistivity: float = SUBSTRATE_RESISTIVITY
     substrate_depth: float = SUBSTRATE_DEPTH
+    epi_resistivity: float = EPI_RESISTIVITY
+    epi_depth: float = EPI_DEPTH
     shunt: bool = True
 
     def __post_init__(self):
-        for name in ("rsheet", "fskin", "substrate_resistivity", "substrate_depth"):
+        for name in ("rsheet", "substrate_resistivity", "substrate_depth", "epi_resistivity", "epi_depth"):
             value = getattr(self, name)
             number = isinstance(value, numbers.Real) and not isinstance(value, bool)
             if not number or not math.isfinite(value) or value <= 0:
                 raise SpiralError(f"{name} = {value!r} must be a positive number")
+        if self.l0 <= 0:
+            raise SpiralError(f"{self.spiral} has less inductance than its skin-effect rungs at {self.rsheet} ohm/sq")
 
     @property
     def ls(self):
         return current_sheet_inductance(self.spiral)
 
     @property
-    def rs(self):
-        return series_resistance(self.spiral, self.rsheet, self.fskin)
+    def r_dc(self):
+        return dc_resistance(self.spiral, self.rsheet)
+
+    @property
+    def rungs(self):
+        """(Rk, Lk) of each skin-effect rung, in ohm and H."""
+        unit = self.r_dc / (2 * math.pi * skin_frequency(self.rsheet))
+        return tuple((a * self.r_dc, b * unit) for a, b in SKIN_RUNGS)
+
+    @property
+    def l0(self):
+        return self.ls - sum(inductance for _, inductance in self.rungs)
 
     @property
     def cp(self):
@@ -221,13 +290,25 @@ class LumpedModel:
     def cox(self):
         return oxide_capacitance(self.spiral)
 
+    def _substrate(self):
+        return substrate_elements(self.spiral, self.substrate_resistivity, self.substrate_depth,
+                                  self.epi_resistivity, self.epi_depth)
+
     @property
     def rsub(self):
-        return substrate_elements(self.spiral, self.substrate_resistivity, self.substrate_depth)[0]
+        return self._substrate()[0]
 
     @property
     def csub(self):
-        return substrate_elements(self.spiral, self.substrate_resistivity, self.substrate_depth)[1]
+        return self._substrate()[1]
+
+    def branch_impedance(self, f):
+        """The series branch without Cp in ohm: L0, Rdc and the rungs."""
+        omega = 2 * np.pi * np.asarray(f, dtype=float)
+        total = self.r_dc + 1j * omega * self.l0
+        for resistance, inductance in self.rungs:
+            total = total + resistance * 1j * omega * inductance / (resistance + 1j * omega * inductance)
+        return total
 
     def _shunt_admittance(self, omega):
         if not self.shunt:
@@ -236,7 +317,7 @@ class LumpedModel:
         return 1 / (1 / (1j * omega * self.cox) + substrate)
 
     def _series_admittance(self, omega):
-        return 1 / (self.rs + 1j * omega * self.ls) + 1j * omega * self.cp
+        return 1 / self.branch_impedance(omega / (2 * np.pi)) + 1j * omega * self.cp
 
     def y_parameters(self, f):
         """Y matrix in S at f in Hz, shaped f.shape + (2, 2)."""
@@ -261,6 +342,15 @@ class LumpedModel:
         """Q = -Im(Y11)/Re(Y11), driven at LA with LB and SUB grounded."""
         y11 = self.y_parameters(f)[..., 0, 0]
         return -y11.imag / y11.real
+
+    def floating_impedance(self, f):
+        """Impedance in ohm from LA to LB with SUB left open, as a port across the spiral sees it."""
+        y = self.y_parameters(f)
+        shunt = y[..., 0, 0] + y[..., 0, 1]
+        series = -y[..., 0, 1]
+        if not self.shunt:
+            return 1 / series
+        return 1 / (series + shunt / 2)
 
     def tied_admittance(self, f):
         """Admittance in S from LA and LB tied together to SUB."""
@@ -308,8 +398,8 @@ def describe(spiral, rsheet, **options):
         f"TM2 sheet {1e3 * rsheet:g} mohm/sq, outer diameter {spiral.outer_diameter:g} um",
         f"L {1e9 * model.inductance(1e9):.3f} nH at 1 GHz, "
         f"{1e9 * model.inductance(band):.3f} nH at {band / 1e9:g} GHz",
-        f"R {model.resistance(band):.3f} ohm and Q {model.quality(band):.2f} at {band / 1e9:g} GHz "
-        f"(skin effect at {model.fskin / 1e9:g} GHz)",
+        f"R {model.r_dc:.3f} ohm at DC, {model.resistance(band):.3f} ohm and Q {model.quality(band):.2f} "
+        f"at {band / 1e9:g} GHz",
         f"self-resonance {resonance / 1e9:.2f} GHz" if math.isfinite(resonance) else "no self-resonance",
         f"shunt capacitance {1e15 * model.shunt_capacitance:.2f} fF to SUB",
     ]

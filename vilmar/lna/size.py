@@ -211,7 +211,7 @@ def size(targets, tech, tables=gmid.DEFAULT_FOLDER, report=print):
 
     def load_at_x(frequency):
         point = 2j * math.pi * np.asarray(frequency)
-        return 1 / (1 / (point * ld_model.ls + ld_model.rs) + point * series + 1 / values["rd"])
+        return 1 / (1 / ld_model.branch_impedance(frequency) + point * series + 1 / values["rd"])
 
     # input: Re(Zin) = Rs at the centre fixes Rfb, Qin = 0.707 fixes Lg, and Ls flattens S11
     numeric = equations.Numeric()
@@ -271,7 +271,7 @@ def size(targets, tech, tables=gmid.DEFAULT_FOLDER, report=print):
     lg, lg_model = _spiral(tech, "Lg", values["lg"], targets, report)
     ls, ls_model = _spiral(tech, "Ls", values["ls"], targets, report)
     design.spirals.update(Lg=lg, Ls=ls)
-    rpar = lg_model.rs + ls_model.rs
+    rpar = float((lg_model.branch_impedance(centre) + ls_model.branch_impedance(centre)).real)
     values["rfb"], _ = input_for(ls_model.ls, rpar)
     if values["rfb"] is None:
         raise SizingError("no Rfb gives Re(Zin) = Rs with the drawn Lg and Ls")
@@ -315,8 +315,8 @@ def size(targets, tech, tables=gmid.DEFAULT_FOLDER, report=print):
     zin = numeric.zin(frequencies, elements)
     first = numeric.first_stage_gain(frequencies, elements)
     point = 2j * math.pi * frequencies
-    zout = 1 / (1 / (point * ll_model.ls + ll_model.rs) + 1 / values["rl"] + point * output_capacitance)
-    zseries = 1 / (point * values["cout"]) + point * lout_model.ls + lout_model.rs
+    zout = 1 / (1 / ll_model.branch_impedance(frequencies) + 1 / values["rl"] + point * output_capacitance)
+    zseries = 1 / (point * values["cout"]) + lout_model.branch_impedance(frequencies)
     second = equations.output_transfer(frequencies, values["cd"], values["cgg2"], values["gm2"], zout, zseries, rs)
     s21 = 20 * np.log10(np.abs(2 * first * second))
     factor = numeric.noise_factor(frequencies, elements, values["gamma1"])

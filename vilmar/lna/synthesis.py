@@ -172,7 +172,7 @@ def _candidate(tech, target, w, s, turns, max_outer, frequency, rsheet, toleranc
         return None, "budget"
 
     # rate at the synthesis frequency
-    model = LumpedModel(spiral, rsheet, fskin=frequency)
+    model = LumpedModel(spiral, rsheet)
     resonance = model.self_resonance()
     if resonance < least_resonance:
         return None, "resonance"
