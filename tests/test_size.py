@@ -140,3 +140,22 @@ def test_symbol_pins_match_the_schematic_ports():
             ports[instance.values()["lab"]] = kinds[instance.symbol]
     assert symbol == ports
     assert list(symbol) == ["RFIN", "RFOUT", "IBIAS", "VDD", "VSS"]
+
+
+def test_refined_rows_of_a_report():
+    from vilmar.lna.report import refined_rows
+
+    text = "\n".join([
+        "## Refinement", "", "### Binding rows at the three corners", "",
+        "| Row | State | Worst | Limit | Margin | Where |", "|---|---|---|---|---|---|",
+        "| s11 | missed | -6.387 dB | at most -10 dB | -3.613 | slow ibias=90u |",
+        "| mu | met | 1.024  | at least 1.001  | +0.023 | fast ibias=110u |",
+        "", "| Bench | Corner | Conditions | Figures |", "| sp | tt | ibias=90u | s11_max_db -7.241 |",
+    ])
+    rows = refined_rows(text, "case")
+    print(f"rows read: {rows}")
+    assert rows == {"s11": ("-6.387 dB", "-3.613", "slow ibias=90u"), "mu": ("1.024", "+0.023", "fast ibias=110u")}
+    with pytest.raises(SizingError, match="has no table"):
+        refined_rows(text.replace("### Binding rows at the three corners", "### Rows"), "case")
+    with pytest.raises(SizingError, match="lists no binding rows"):
+        refined_rows(text.split("| s11")[0], "case")

@@ -153,7 +153,7 @@ def size_report(args):
 
     try:
         if args.refined:
-            write_refinement(Path(args.output), args.command, report=progress)
+            write_refinement(Path(args.output), args.command, report=progress, against=args.against)
         else:
             write_report(Path(args.output), args.command, Tech(Kit(args.kit)), report=progress)
     except SizingError as error:
@@ -263,6 +263,7 @@ def parser():
     step.add_argument("--output", default="reports/lna_sizing.md", help="report to write")
     step.add_argument("--command", default="make netlists && .venv/bin/python -m vilmar size-report",
                       help="the command named in the report")
+    step.add_argument("--against", metavar="COMMIT", help="list the refined rows of an earlier commit's report beside")
     step.add_argument("--refined", action="store_true",
                       help="write the refinement sections from build/lna/refine, keeping the first cut's")
     step.set_defaults(run=size_report)

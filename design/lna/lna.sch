@@ -17,7 +17,7 @@ C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=a}
 C {sg13g2_pr/inductor.sym} 200 0 0 0 {name=Lg
 w=12e-6
 s=2e-6
-d=177.29e-6
+d=147.18e-6
 nr_r=1
 m=1
 device=inductor
@@ -28,8 +28,8 @@ C {lab_pin.sym} 200 30 0 0 {name=l4 sig_type=std_logic lab=g}
 C {lab_pin.sym} 230 30 0 0 {name=l5 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M1
 l=0.13u
-w=128.5u
-ng=50
+w=169.62u
+ng=66
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -41,7 +41,7 @@ C {lab_pin.sym} 420 0 0 0 {name=l9 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/inductor.sym} 600 0 0 0 {name=Ls
 w=12e-6
 s=2e-6
-d=70.24e-6
+d=179.28e-6
 nr_r=1
 m=1
 device=inductor
@@ -52,8 +52,8 @@ C {lab_pin.sym} 600 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 630 30 0 0 {name=l12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=Cfb
 model=cap_cmim
-w=29.58e-6
-l=29.58e-6
+w=29.17e-6
+l=29.17e-6
 m=1
 spiceprefix=X
 }
@@ -61,7 +61,7 @@ C {lab_pin.sym} 800 -30 0 0 {name=l13 sig_type=std_logic lab=x}
 C {lab_pin.sym} 800 30 0 0 {name=l14 sig_type=std_logic lab=fb}
 C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=Rfb
 w=2e-6
-l=2.7e-6
+l=3.14e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -84,7 +84,7 @@ C {lab_pin.sym} 0 230 0 0 {name=l18 sig_type=std_logic lab=y}
 C {lab_pin.sym} 30 230 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 200 200 0 0 {name=Rd
 w=2e-6
-l=2.66e-6
+l=2.04e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -122,8 +122,8 @@ C {lab_pin.sym} 800 170 0 0 {name=l26 sig_type=std_logic lab=x}
 C {lab_pin.sym} 800 230 0 0 {name=l27 sig_type=std_logic lab=g2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=M2
 l=0.13u
-w=385u
-ng=77
+w=545u
+ng=109
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -134,8 +134,8 @@ C {lab_pin.sym} 1020 230 0 0 {name=l30 sig_type=std_logic lab=y}
 C {lab_pin.sym} 1020 200 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M3
 l=0.13u
-w=445u
-ng=89
+w=590u
+ng=118
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -165,10 +165,10 @@ spiceprefix=X
 C {lab_pin.sym} 400 370 0 0 {name=l38 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 400 430 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/inductor.sym} 600 400 0 0 {name=LL
-w=4e-6
+w=6.5e-6
 s=2e-6
-d=82.23e-6
-nr_r=6
+d=97.05e-6
+nr_r=5
 m=1
 device=inductor
 spiceprefix=X
@@ -178,7 +178,7 @@ C {lab_pin.sym} 600 430 0 0 {name=l41 sig_type=std_logic lab=o}
 C {lab_pin.sym} 630 430 0 0 {name=l42 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=RL
 w=2e-6
-l=3.61e-6
+l=2.99e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -210,7 +210,7 @@ C {lab_pin.sym} 0 630 0 0 {name=l48 sig_type=std_logic lab=RFOUT}
 C {lab_pin.sym} 30 630 0 0 {name=l49 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 200 600 0 0 {name=Rshift
 w=1e-6
-l=9.69e-6
+l=8.87e-6
 model=rppd
 body=VSS
 spiceprefix=X

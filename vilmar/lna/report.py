@@ -257,9 +257,34 @@ def agreement(folder, report=print):
 REFINED = "## Refinement"
 
 
+def earlier_rows(commit, path="reports/lna_sizing.md"):
+    """The refined schematic's binding rows as an earlier commit's report gives them, by row name."""
+    done = subprocess.run(["git", "show", f"{commit}:{path}"], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise SizingError(f"no {path} at commit {commit}: {done.stderr.strip()}")
+    return refined_rows(done.stdout, f"{path} at commit {commit}")
+
+
+def refined_rows(text, source):
+    """Worst value, margin and place of each binding row in a sizing report's refined section."""
+    section = text.split("### Binding rows at the three corners", 1)
+    if len(section) != 2:
+        raise SizingError(f"{source} has no table of the refined schematic's binding rows")
+    rows = {}
+    for line in section[1].splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if line.startswith("| Bench"):
+            break
+        if len(cells) == 6 and cells[0] not in ("Row", "---"):
+            rows[cells[0]] = (cells[2], cells[4], cells[5])
+    if not rows:
+        raise SizingError(f"{source} lists no binding rows")
+    return rows
+
+
 def write_refinement(output, command, record_path=Path("build/lna/refine/record.json"),
                      bench_path=Path("build/lna/bench_sizing/bench.json"), crossings=Path("reports/lna_crossings.md"),
-                     report=print):
+                     report=print, against=None):
     """Replace the refinement sections of the sizing report, and write the crossings report."""
     import json
 
@@ -325,6 +350,13 @@ def write_refinement(output, command, record_path=Path("build/lna/refine/record.
              "| Row | State | Worst | Limit | Margin | Where |", "|---|---|---|---|---|---|"]
     for name, state, value, unit, sense, limit, margin_value, where in rows:
         text.append(f"| {name} | {state} | {value:.3f} {unit} | {sense} {limit:g} {unit} | {margin_value:+.3f} | {where} |")
+    if against:
+        before = earlier_rows(against)
+        text += ["", f"The same rows on the refined schematic of commit {against}, beside these:", "",
+                 f"| Row | Worst at {against} | Margin | Where | Worst now | Margin | Where |", "|---|---|---|---|---|---|---|"]
+        for name, state, value, unit, sense, limit, margin_value, where in rows:
+            old = before.get(name, ("none", "", ""))
+            text.append(f"| {name} | {old[0]} | {old[1]} | {old[2]} | {value:.3f} {unit} | {margin_value:+.3f} | {where} |")
     text += ["", "| Bench | Corner | Conditions | Figures |", "|---|---|---|---|"]
     for bench in figures:
         for (corner, conditions), values in figures[bench].items():
