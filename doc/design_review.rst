@@ -180,4 +180,4 @@ Each finding of the design review of the plan has a row here. The failing case i
      - high
      - The series resistance keeps the TopMetal2 sheet, takes the skin effect of a strip that carries its current on both broad faces and follows frequency through a small ladder. The substrate branch is set from the EM stack and never reads kinder than the field solution, and the inductance stays the current-sheet formula with its difference stated.
      - the model against the EM Touchstone file from 1 to 10 GHz in ``make test``, with its tolerances stated in the spiral document
-     - open
+     - closed for Q, open for L. At commit b9761b7 (``make test``, ``tests/test_spiral_em.py``) the model with the EM case's leads reads Q 1.1% to 9.2% below the EM result from 1 to 10 GHz (9.2% at most from 2 to 6 GHz, aim 15%) and never above it on either mesh, and R 5.8% to 16.7% above it. L reads 0.1% to 7.4% above it, 5.8% at 2 GHz against the aim of 5%, because the current-sheet expression reads 7.7% above the EM result at low frequency. ``test_inductance_aim_from_2_to_6_ghz`` is a listed miss on ``signoff/pending``

@@ -96,50 +96,39 @@ The worst value of each row over the three corners and the bias values of its `a
 
 ## Refinement
 
-`vilmar size lna` refines the first cut with a Nelder-Mead simplex over 9 knobs (lg, ls, rfb, rd, rl, rshift, current, m2, ll), each a factor on its first-cut value, on schematic simulations at tt, slow, fast and the crossings ss_cold and ff_hot. Gain, noise and match are taken at IBIAS 90 uA, the supply current and mu at 110 uA, and the two-tone bench runs at slow and 90 uA on candidates that meet every other row. The stack must stay in saturation at slow and ss_cold with 50 mV to spare beyond the two-tone swing. The sections below were made at commit 73d8e61 with uncommitted changes by `vilmar size lna && vilmar bench-sizing && make netlists && vilmar size-report --refined`.
+`vilmar size lna` refines the first cut with a Nelder-Mead simplex over 9 knobs (lg, ls, rfb, rd, rl, rshift, current, m2, ll), each a factor on its first-cut value, on schematic simulations at tt, slow, fast and the crossings ss_cold and ff_hot. Gain, noise and match are taken at IBIAS 90 uA, the supply current and mu at 110 uA, and the two-tone bench runs at slow and 90 uA on candidates that meet every other row. The stack must stay in saturation at slow and ss_cold with 50 mV to spare beyond the two-tone swing. The sections below were made at commit 6d19d75 by `vilmar size lna && make netlists && vilmar size-report --refined --against 6bff1d9`.
 
 | Run | Evaluations | First meeting every row | Best worst margin | Time s |
 |---|---|---|---|---|
-| refinement | 99 | none | -0.481 | 73 |
-| repeat after the mismatch miss | 51 | none | -0.685 | 38 |
+| refinement | 100 | none | -0.335 | 67 |
+| repeat after the mismatch miss | 50 | none | -0.496 | 30 |
 
-The whole sizing took 116 s. The worst margin is normalised to each limit, with the headroom counted in units of 100 mV.
-
-Pinned to 2 cores (`taskset -c 6,7 vilmar size lna --jobs 2 --output build/lna/timed.sch --folder build/lna/refine_timed`), the same 150 evaluations and both mismatch sets took 317 s and wrote the same schematic.
-
-### Against a blind optimizer
-
-`make bench-sizing` runs the refinement and scipy's differential evolution (a fixed seed, the same bounds and evaluation function, at most 300 evaluations) from the same first cut.
-
-| Optimizer | Evaluations | First meeting every row | Best worst margin | Time s |
-|---|---|---|---|---|
-| refinement | 149 | none | -0.437 | 133 |
-| differential evolution | 255 | none | -0.540 | 238 |
+The whole sizing took 102 s. The worst margin is normalised to each limit, with the headroom counted in units of 100 mV.
 
 ### Sizes
 
 | Instance | Sizes |
 |---|---|
 | Cin | w 72.78e-6, l 72.78e-6 |
-| Lg | w 12e-6, s 2e-6, d 177.29e-6, nr_r 1 |
-| M1 | w 128.5u, l 0.13u, ng 50 |
-| Ls | w 12e-6, s 2e-6, d 70.24e-6, nr_r 1 |
-| Cfb | w 29.58e-6, l 29.58e-6 |
-| Rfb | w 2e-6, l 2.7e-6 |
+| Lg | w 12e-6, s 2e-6, d 147.18e-6, nr_r 1 |
+| M1 | w 169.62u, l 0.13u, ng 66 |
+| Ls | w 12e-6, s 2e-6, d 179.28e-6, nr_r 1 |
+| Cfb | w 29.17e-6, l 29.17e-6 |
+| Rfb | w 2e-6, l 3.14e-6 |
 | Ld | w 4e-6, s 2e-6, d 96.21e-6, nr_r 6 |
-| Rd | w 2e-6, l 2.66e-6 |
+| Rd | w 2e-6, l 2.04e-6 |
 | Cbyp1 | w 39.1e-6, l 39.1e-6 |
 | Cbyp2 | w 39.1e-6, l 39.1e-6 |
 | Cd | w 32.74e-6, l 32.74e-6 |
-| M2 | w 385u, l 0.13u, ng 77 |
-| M3 | w 445u, l 0.13u, ng 89 |
+| M2 | w 545u, l 0.13u, ng 109 |
+| M3 | w 590u, l 0.13u, ng 118 |
 | Rg3 | w 1e-6, l 7.47e-6 |
 | Cdec | w 61.71e-6, l 61.71e-6 |
-| LL | w 4e-6, s 2e-6, d 82.23e-6, nr_r 6 |
-| RL | w 2e-6, l 3.61e-6 |
+| LL | w 6.5e-6, s 2e-6, d 97.05e-6, nr_r 5 |
+| RL | w 2e-6, l 2.99e-6 |
 | Cout | w 72.78e-6, l 72.78e-6 |
 | Lout | w 12e-6, s 2e-6, d 135.67e-6, nr_r 1 |
-| Rshift | w 1e-6, l 9.69e-6 |
+| Rshift | w 1e-6, l 8.87e-6 |
 | Mref | w 2.57u, l 0.13u, ng 1 |
 | Rb1 | w 1e-6, l 38.42e-6 |
 | Rb2 | w 1e-6, l 38.42e-6 |
@@ -150,46 +139,61 @@ From `signoff sim signoff/lna.toml BENCH --schematic` on the refined schematic.
 
 | Row | State | Worst | Limit | Margin | Where |
 |---|---|---|---|---|---|
-| s11 | missed | -6.387 dB | at most -10 dB | -3.613 | slow ibias=90u |
-| s21 | missed | 7.281 dB | at least 12 dB | -4.719 | slow ibias=90u |
-| mu | met | 1.024  | at least 1.001  | +0.023 | fast ibias=110u |
-| s21_mismatch | missed | 6.880 dB | at least 12 dB | -5.120 | tt ibias=90u sample 4 |
-| s22 | missed | -4.069 dB | at most -8 dB | -3.931 | fast ibias=90u |
-| s12 | met | -47.606 dB | at most -30 dB | +17.606 | tt ibias=90u |
-| nf | missed | 5.650 dB | at most 4 dB | -1.650 | slow ibias=90u |
-| nf_ripple | met | 0.403 dB | at most 0.7 dB | +0.297 | slow ibias=90u |
-| idd | met | 4.555 mA | at most 10 mA | +5.445 | fast ibias=110u vdd=1.2 |
-| iip3 | missed | -11.037 dBm | at least -10 dBm | -1.037 | slow ibias=110u |
+| s11 | missed | -6.600 dB | at most -10 dB | -3.400 | slow ibias=110u |
+| s21 | missed | 8.392 dB | at least 12 dB | -3.608 | slow ibias=90u |
+| mu | met | 1.006  | at least 1.001  | +0.005 | fast ibias=90u |
+| s21_mismatch | missed | 7.950 dB | at least 12 dB | -4.050 | tt ibias=90u sample 4 |
+| s22 | missed | -3.572 dB | at most -8 dB | -4.428 | fast ibias=110u |
+| s12 | met | -45.035 dB | at most -30 dB | +15.035 | fast ibias=110u |
+| nf | missed | 4.654 dB | at most 4 dB | -0.654 | slow ibias=90u |
+| nf_ripple | met | 0.622 dB | at most 0.7 dB | +0.078 | slow ibias=90u |
+| idd | met | 6.031 mA | at most 10 mA | +3.969 | fast ibias=110u vdd=1.2 |
+| iip3 | missed | -10.622 dBm | at least -10 dBm | -0.622 | slow ibias=110u |
+
+The same rows on the refined schematic of commit 6bff1d9, beside these:
+
+| Row | Worst at 6bff1d9 | Margin | Where | Worst now | Margin | Where |
+|---|---|---|---|---|---|---|
+| s11 | -6.387 dB | -3.613 | slow ibias=90u | -6.600 dB | -3.400 | slow ibias=110u |
+| s21 | 7.281 dB | -4.719 | slow ibias=90u | 8.392 dB | -3.608 | slow ibias=90u |
+| mu | 1.024 | +0.023 | fast ibias=110u | 1.006  | +0.005 | fast ibias=90u |
+| s21_mismatch | 6.880 dB | -5.120 | tt ibias=90u sample 4 | 7.950 dB | -4.050 | tt ibias=90u sample 4 |
+| s22 | -4.069 dB | -3.931 | fast ibias=90u | -3.572 dB | -4.428 | fast ibias=110u |
+| s12 | -47.606 dB | +17.606 | tt ibias=90u | -45.035 dB | +15.035 | fast ibias=110u |
+| nf | 5.650 dB | -1.650 | slow ibias=90u | 4.654 dB | -0.654 | slow ibias=90u |
+| nf_ripple | 0.403 dB | +0.297 | slow ibias=90u | 0.622 dB | +0.078 | slow ibias=90u |
+| idd | 4.555 mA | +5.445 | fast ibias=110u vdd=1.2 | 6.031 mA | +3.969 | fast ibias=110u vdd=1.2 |
+| iip3 | -11.037 dBm | -1.037 | slow ibias=110u | -10.622 dBm | -0.622 | slow ibias=110u |
 
 | Bench | Corner | Conditions | Figures |
 |---|---|---|---|
-| sp | tt | ibias=90u | s11_max_db -7.241, s21_min_db 7.875, s22_max_db -4.199, s12_max_db -47.606, mu_min 1.039 |
-| sp | tt | ibias=100u | s11_max_db -7.724, s21_min_db 9.055, s22_max_db -4.218, s12_max_db -47.768, mu_min 1.039 |
-| sp | tt | ibias=110u | s11_max_db -8.194, s21_min_db 10.051, s22_max_db -4.239, s12_max_db -47.913, mu_min 1.039 |
-| sp | slow | ibias=90u | s11_max_db -6.387, s21_min_db 7.281, s22_max_db -4.194, s12_max_db -48.187, mu_min 1.057 |
-| sp | slow | ibias=100u | s11_max_db -6.763, s21_min_db 8.193, s22_max_db -4.280, s12_max_db -48.342, mu_min 1.057 |
-| sp | slow | ibias=110u | s11_max_db -7.097, s21_min_db 8.643, s22_max_db -4.412, s12_max_db -48.508, mu_min 1.057 |
-| sp | fast | ibias=90u | s11_max_db -8.268, s21_min_db 8.360, s22_max_db -4.069, s12_max_db -47.637, mu_min 1.024 |
-| sp | fast | ibias=100u | s11_max_db -8.844, s21_min_db 9.558, s22_max_db -4.070, s12_max_db -47.786, mu_min 1.024 |
-| sp | fast | ibias=110u | s11_max_db -9.406, s21_min_db 10.607, s22_max_db -4.071, s12_max_db -47.914, mu_min 1.024 |
-| noise | tt | ibias=90u | nf_max_db 4.905, nf_ripple_db 0.367 |
-| noise | tt | ibias=100u | nf_max_db 4.573, nf_ripple_db 0.307 |
-| noise | tt | ibias=110u | nf_max_db 4.309, nf_ripple_db 0.265 |
-| noise | slow | ibias=90u | nf_max_db 5.650, nf_ripple_db 0.403 |
-| noise | slow | ibias=100u | nf_max_db 5.357, nf_ripple_db 0.371 |
-| noise | slow | ibias=110u | nf_max_db 5.186, nf_ripple_db 0.386 |
-| noise | fast | ibias=90u | nf_max_db 4.084, nf_ripple_db 0.354 |
-| noise | fast | ibias=100u | nf_max_db 3.777, nf_ripple_db 0.292 |
-| noise | fast | ibias=110u | nf_max_db 3.530, nf_ripple_db 0.247 |
-| dc | tt | ibias=110u vdd=1.2 | idd_ma 4.479 |
-| dc | slow | ibias=110u vdd=1.2 | idd_ma 4.462 |
-| dc | fast | ibias=110u vdd=1.2 | idd_ma 4.555 |
-| iip3 | tt | ibias=90u | iip3_dbm -7.691, iip3_gain_db 10.515 |
-| iip3 | tt | ibias=110u | iip3_dbm -8.728, iip3_gain_db 12.516 |
-| iip3 | slow | ibias=90u | iip3_dbm -8.769, iip3_gain_db 10.038 |
-| iip3 | slow | ibias=110u | iip3_dbm -11.037, iip3_gain_db 11.169 |
-| iip3 | fast | ibias=90u | iip3_dbm -7.904, iip3_gain_db 10.847 |
-| iip3 | fast | ibias=110u | iip3_dbm -8.170, iip3_gain_db 12.908 |
+| sp | tt | ibias=90u | s11_max_db -7.203, s21_min_db 8.900, s22_max_db -3.784, s12_max_db -45.419, mu_min 1.011 |
+| sp | tt | ibias=100u | s11_max_db -7.069, s21_min_db 9.922, s22_max_db -3.793, s12_max_db -45.403, mu_min 1.011 |
+| sp | tt | ibias=110u | s11_max_db -6.896, s21_min_db 10.787, s22_max_db -3.803, s12_max_db -45.380, mu_min 1.011 |
+| sp | slow | ibias=90u | s11_max_db -6.736, s21_min_db 8.392, s22_max_db -3.952, s12_max_db -46.200, mu_min 1.018 |
+| sp | slow | ibias=100u | s11_max_db -6.682, s21_min_db 9.233, s22_max_db -3.992, s12_max_db -46.213, mu_min 1.018 |
+| sp | slow | ibias=110u | s11_max_db -6.600, s21_min_db 9.742, s22_max_db -4.062, s12_max_db -46.230, mu_min 1.018 |
+| sp | fast | ibias=90u | s11_max_db -7.681, s21_min_db 9.330, s22_max_db -3.574, s12_max_db -45.168, mu_min 1.006 |
+| sp | fast | ibias=100u | s11_max_db -7.445, s21_min_db 10.365, s22_max_db -3.573, s12_max_db -45.107, mu_min 1.006 |
+| sp | fast | ibias=110u | s11_max_db -7.174, s21_min_db 11.267, s22_max_db -3.572, s12_max_db -45.035, mu_min 1.006 |
+| noise | tt | ibias=90u | nf_max_db 3.996, nf_ripple_db 0.569 |
+| noise | tt | ibias=100u | nf_max_db 3.731, nf_ripple_db 0.505 |
+| noise | tt | ibias=110u | nf_max_db 3.521, nf_ripple_db 0.460 |
+| noise | slow | ibias=90u | nf_max_db 4.654, nf_ripple_db 0.622 |
+| noise | slow | ibias=100u | nf_max_db 4.414, nf_ripple_db 0.584 |
+| noise | slow | ibias=110u | nf_max_db 4.268, nf_ripple_db 0.592 |
+| noise | fast | ibias=90u | nf_max_db 3.284, nf_ripple_db 0.532 |
+| noise | fast | ibias=100u | nf_max_db 3.043, nf_ripple_db 0.467 |
+| noise | fast | ibias=110u | nf_max_db 2.849, nf_ripple_db 0.419 |
+| dc | tt | ibias=110u vdd=1.2 | idd_ma 5.903 |
+| dc | slow | ibias=110u vdd=1.2 | idd_ma 5.849 |
+| dc | fast | ibias=110u vdd=1.2 | idd_ma 6.031 |
+| iip3 | tt | ibias=90u | iip3_dbm -7.005, iip3_gain_db 12.922 |
+| iip3 | tt | ibias=110u | iip3_dbm -8.023, iip3_gain_db 14.840 |
+| iip3 | slow | ibias=90u | iip3_dbm -8.094, iip3_gain_db 12.498 |
+| iip3 | slow | ibias=110u | iip3_dbm -10.622, iip3_gain_db 13.803 |
+| iip3 | fast | ibias=90u | iip3_dbm -7.301, iip3_gain_db 13.206 |
+| iip3 | fast | ibias=110u | iip3_dbm -7.535, iip3_gain_db 15.159 |
 
 ### DC headroom
 
@@ -197,16 +201,16 @@ VDS less VDsat, 50 mV and the peak two-tone swing across each device (20 mV at t
 
 | Device and corner | Headroom mV |
 |---|---|
-| M1@slow | -43.2 |
-| M2@slow | -28.9 |
-| M3@slow | +287.3 |
-| M1@ss_cold | -36.9 |
-| M2@ss_cold | -47.3 |
-| M3@ss_cold | +367.6 |
+| M1@slow | -31.7 |
+| M2@slow | -14.9 |
+| M3@slow | +310.5 |
+| M1@ss_cold | -24.1 |
+| M2@ss_cold | -32.5 |
+| M3@ss_cold | +389.3 |
 
 ### Mismatch
 
-10 fixed-seed samples (seeds 1 to 10) at tt and 90 uA give a least S21 of 6.88 dB, against the limit of 12 dB. The first loop's samples gave 6.88 dB. The repeat with the S21 margin raised gave 8.98 dB.
+10 fixed-seed samples (seeds 1 to 10) at tt and 90 uA give a least S21 of 7.95 dB, against the limit of 12 dB. The first loop's samples gave 7.95 dB. The repeat with the S21 margin raised gave 9.94 dB.
 
 ### The sizing against signoff sim
 
@@ -214,7 +218,7 @@ The sizing's own ngspice runs (through spicelib) and `signoff sim ... --schemati
 
 | Figure | Sizing | signoff sim |
 |---|---|---|
-| sp.s21_min_db | 9.0552 | 9.0552 |
-| sp.s11_max_db | -7.7242 | -7.7242 |
-| noise.nf_max_db | 4.5727 | 4.5727 |
-| dc.idd_ma | 4.0236 | 4.0236 |
+| sp.s21_min_db | 9.9220 | 9.9220 |
+| sp.s11_max_db | -7.0686 | -7.0686 |
+| noise.nf_max_db | 3.7306 | 3.7306 |
+| dc.idd_ma | 5.3021 | 5.3021 |
