@@ -60,10 +60,11 @@ build/lna/lna_stage1.spice: design/lna/lna_m1.sch design/lna/lna_m1.sym
 size-check: $(TABLES) $(BENCH_DECKS) | $(PY)
 	@mkdir -p build/lna
 	$(VILMAR) size lna --output build/lna/lna_sized.sch
-	@cmp -s build/lna/lna_sized.sch design/lna/lna.sch || \
-		{ echo "design/lna/lna.sch differs from what vilmar size lna writes:"; \
-		  diff design/lna/lna.sch build/lna/lna_sized.sch; exit 1; }
-	@echo "size-check: design/lna/lna.sch holds the sizes of vilmar size lna"
+	@for made in "" _first_cut; do \
+		cmp -s build/lna/lna_sized$$made.sch design/lna/lna$$made.sch || \
+		{ echo "design/lna/lna$$made.sch differs from what vilmar size lna writes:"; \
+		  diff design/lna/lna$$made.sch build/lna/lna_sized$$made.sch; exit 1; }; done
+	@echo "size-check: design/lna/lna.sch and lna_first_cut.sch hold the sizes of vilmar size lna"
 
 # the refinement and a blind optimizer on the same evaluations, side by side
 bench-sizing: $(TABLES) $(BENCH_DECKS) | $(PY)
@@ -72,7 +73,7 @@ bench-sizing: $(TABLES) $(BENCH_DECKS) | $(PY)
 # testbenches are netlisted flat from the project's root, where they find the block's symbol
 benches: $(BENCH_DECKS)
 
-build/benches/lna/%.spice: benches/lna/%.sch design/lna/lna.sym
+build/benches/lna/%.spice: benches/lna/%.sch design/lna/lna.sym design/lna/lna.sch
 	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
 	HOME=$(XSCHEM_HOME) PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(CURDIR)/$(@D) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }

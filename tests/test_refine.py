@@ -26,11 +26,11 @@ def test_score_is_the_worst_margin_in_both_orders():
     assert worst({"a": 1.0, "b": -1.0}) == ("b", -1.0) and worst({"b": -1.0, "a": 1.0}) == ("b", -1.0)
 
 
-def test_headroom_counts_in_the_score():
-    print("a stack out of saturation by 20 mV scores -0.2")
+def test_headroom_is_reported_and_not_scored():
+    print("a stack 20 mV below VDsat is reported and leaves the score to the rows")
     candidate = Result(margins={"s11@tt": 0.5}, headroom={"M1@slow": -0.02})
-    assert score(candidate) == pytest.approx(-0.2)
-    assert not candidate.feasible
+    assert score(candidate) == pytest.approx(0.5)
+    assert candidate.feasible and candidate.headroom == {"M1@slow": -0.02}
 
 
 def test_row_just_past_its_limit_is_a_miss():
@@ -62,7 +62,8 @@ def test_garbled_schematic_evaluates_as_infeasible(tmp_path):
 
 @pytest.fixture(scope="module")
 def first_cut(tech):
-    return size(load_targets(), tech, report=lambda line: None)
+    targets = dict(load_targets(), **{"first_cut.evaluations": 12, "first_cut.rounds": 1})
+    return size(targets, tech, report=lambda line: None, damping=False)
 
 
 def fake_evaluate(calls):
@@ -111,17 +112,29 @@ def test_targets_need_the_two_tone_row(tech):
 
 
 def test_headroom_against_a_hand_calculation(tmp_path):
-    print("M1's headroom at slow: VDS from its node voltages, less VDsat, 50 mV and the two-tone swing")
+    print("M1's VDS - VDsat at slow: VDS from its node voltages, less PSP's VDsat")
     outcome = evaluate(SCHEMATIC, tmp_path, jobs=2, corners=("slow",), two_tone=False)
     assert not outcome.error, outcome.error
     log = (tmp_path / "noise_headroom_slow_90u" / "run.log").read_text()
     printed = {name: float(value) for name, value in re.findall(r"^(m1_\w+) = ([-+0-9.eE]+)$", log, re.M)}
     vds = printed["m1_drain"] - printed["m1_source"]
-    print(f"  VDS {vds:.4f} V (PSP {printed['m1_vds']:.4f}), VDsat {printed['m1_vdss']:.4f} V, "
-          f"swing {printed['m1_swing']:.3f}")
+    print(f"  VDS {vds:.4f} V (PSP {printed['m1_vds']:.4f}), VDsat {printed['m1_vdss']:.4f} V")
     assert printed["m1_vds"] == pytest.approx(vds, abs=1e-3)
-    hand = vds - printed["m1_vdss"] - 0.05 - 0.02 * printed["m1_swing"]
-    assert outcome.headroom["M1@slow"] == pytest.approx(hand, abs=1e-3)
+    assert outcome.headroom["M1@slow"] == pytest.approx(vds - printed["m1_vdss"], abs=1e-3)
+
+
+def test_repeated_candidate_is_simulated_once(tech, first_cut, tmp_path, monkeypatch):
+    print("a candidate whose sizes repeat is taken from the cache, not simulated again")
+    calls = []
+    monkeypatch.setattr(refining, "evaluate", fake_evaluate(calls))
+    targets = dict(load_targets(), **{"refinement.evaluations": 5})
+    loop = refining.Loop(first_cut.values, tech, targets, SCHEMATIC, tmp_path, 1, 5, lambda line: None)
+    loop.stop_at_targets = False
+    vector = np.zeros(len(KNOBS))
+    first, again = loop(vector), loop(vector.copy())
+    nearby = loop(vector + 1e-9)
+    assert len(calls) == 1 and loop.run.evaluations == 1
+    assert first == again == nearby
 
 
 def test_sizing_runs_agree_with_signoff_sim(tmp_path):

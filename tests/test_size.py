@@ -16,15 +16,20 @@ SCHEMATIC = Path("design/lna/lna.sch")
 SYMBOL = Path("design/lna/lna.sym")
 
 
+def quick_targets(path=TARGETS):
+    """The targets with a short first cut, which the tests can afford."""
+    return dict(load_targets(path), **{"first_cut.evaluations": 12, "first_cut.rounds": 1})
+
+
 @pytest.fixture(scope="module")
 def design(tech):
-    print("size the LNA once for the module")
-    return sizing.size(load_targets(), tech, report=lambda line: None)
+    print("size the LNA once for the module, with a short first cut")
+    return sizing.size(quick_targets(), tech, report=lambda line: None, damping=False)
 
 
 def test_two_runs_write_identical_schematics(tech, design, tmp_path):
     print("two sizing runs render the same bytes")
-    again = sizing.size(load_targets(), tech, report=lambda line: None)
+    again = sizing.size(quick_targets(), tech, report=lambda line: None, damping=False)
     first = sizing.write(design, SCHEMATIC, tmp_path / "one.sch")
     second = sizing.write(again, SCHEMATIC, tmp_path / "two.sch")
     assert first.read_bytes() == second.read_bytes()
@@ -40,11 +45,12 @@ def test_sizes_read_back(design, tmp_path):
 
 
 def test_first_cut_meets_its_own_conditions(design):
-    print("Re(Zin) is Rs at the centre by the equations, Qin is 0.707 and the mirror ratio is whole")
+    print(f"Qin with the drawn Lg {design.plan['qin']:.4f}, supply {design.plan['supply'] * 1e3:.3f} mA at "
+          f"{design.plan['supply_corner']}, M1 {design.values['ratio']} fingers")
     values = design.values
-    assert values["ratio"] == round(values["ratio"])
-    centre = list(design.predictions["frequency"]).index(4e9)
-    assert design.predictions["zin"][centre].real == pytest.approx(50, rel=1e-3)
+    assert values["ratio"] == round(values["ratio"]) and values["fingers2"] == round(values["fingers2"])
+    assert design.plan["qin"] == pytest.approx(0.707, abs=0.02)
+    assert design.plan["supply"] <= 10e-3 - 0.3e-3
     assert all(spiral.outer_diameter <= 250 for spiral in design.spirals.values())
 
 
@@ -96,15 +102,15 @@ def test_missing_targets_fail(tmp_path):
 def test_missing_tables_fail(tech, tmp_path):
     print("sizing without tables stops before any lookup")
     with pytest.raises(SizingError, match="no table"):
-        sizing.size(load_targets(), tech, tables=tmp_path, report=lambda line: None)
+        sizing.size(quick_targets(), tech, tables=tmp_path, report=lambda line: None, damping=False)
 
 
 def test_lookup_outside_the_tables_fails(tech, tmp_path):
     print("a gm/ID that the tables cannot give stops the sizing")
     path = tmp_path / "targets.toml"
     path.write_text(re.sub(r"(?m)^gm_id_m1 = .*$", "gm_id_m1 = 60.0", TARGETS.read_text()))
-    with pytest.raises(SizingError, match="lookup"):
-        sizing.size(load_targets(path), tech, report=lambda line: None)
+    with pytest.raises(SizingError, match="gm/ID 60"):
+        sizing.size(quick_targets(path), tech, report=lambda line: None, damping=False)
 
 
 def test_least_in_both_orders():
@@ -159,3 +165,18 @@ def test_refined_rows_of_a_report():
         refined_rows(text.replace("### Binding rows at the three corners", "### Rows"), "case")
     with pytest.raises(SizingError, match="lists no binding rows"):
         refined_rows(text.split("| s11")[0], "case")
+
+
+def test_rd_joins_only_when_it_helps():
+    print("Rd is chosen only when it beats the point without it by more than the gain, in either order")
+    from vilmar.lna.size import DAMPING_GAIN, damping_choice
+
+    base = (None, 0.10, "mu@fast")
+    assert damping_choice([base, (200.0, 0.10 + DAMPING_GAIN * 0.9, "mu"), (400.0, 0.05, "s11")]) is None
+    assert damping_choice([base, (200.0, 0.10 + DAMPING_GAIN * 1.1, "mu"), (400.0, 0.05, "s11")]) == \
+        (200.0, pytest.approx(0.10 + DAMPING_GAIN * 1.1))
+    assert damping_choice([base, (400.0, 0.05, "s11"), (200.0, 0.12, "mu")])[0] == 200.0
+    assert damping_choice([base, (200.0, 0.12, "mu"), (400.0, 0.05, "s11")])[0] == 200.0
+    assert damping_choice([]) is None
+    with pytest.raises(SizingError, match="without Rd"):
+        damping_choice([(200.0, 0.1, "mu"), base])

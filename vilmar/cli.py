@@ -117,6 +117,7 @@ def size_block(args):
 
     from vilmar.layout.tech import Tech
     from vilmar.lna.size import SizingError, load_targets, size, write
+    from vilmar.lna.size import record as sizing_record
 
     if args.block != "lna":
         print(f"vilmar: size: no sizing for block {args.block} (known: lna)", file=sys.stderr)
@@ -129,7 +130,12 @@ def size_block(args):
     try:
         targets = load_targets(args.targets)
         tech = Tech(Kit(args.kit))
-        design = size(targets, tech, Path(args.tables), report=print)
+        design = size(targets, tech, Path(args.tables), report=print, schematic=Path(args.schematic))
+        output = Path(args.output) if args.output else Path(args.schematic)
+        first = write(design, Path(args.schematic), output.with_name(f"{output.stem}_first_cut{output.suffix}"))
+        progress(f"size lna: first cut written to {first}")
+        Path(args.folder).mkdir(parents=True, exist_ok=True)
+        (Path(args.folder) / "first_cut.json").write_text(json.dumps(sizing_record(design), indent=1))
         if not args.first_cut:
             design.sizes, record = size_refined(design, tech, targets, Path(args.schematic), Path(args.folder),
                                                 args.jobs, report=print)
@@ -145,17 +151,11 @@ def size_block(args):
 
 
 def size_report(args):
-    from vilmar.layout.tech import Tech
-    from vilmar.lna.report import write_report
+    from vilmar.lna.report import write_sizing
     from vilmar.lna.size import SizingError
 
-    from vilmar.lna.report import write_refinement
-
     try:
-        if args.refined:
-            write_refinement(Path(args.output), args.command, report=progress, against=args.against)
-        else:
-            write_report(Path(args.output), args.command, Tech(Kit(args.kit)), report=progress)
+        write_sizing(Path(args.output), args.command, against=args.against, report=progress)
     except SizingError as error:
         print(f"vilmar: size-report: {error}", file=sys.stderr)
         return 1
@@ -259,13 +259,11 @@ def parser():
                       help="ngspice runs at once")
     step.set_defaults(run=bench_sizing)
 
-    step = steps.add_parser("size-report", help="write reports/lna_sizing.md from the sizing and signoff sim")
+    step = steps.add_parser("size-report", help="write reports/lna_sizing.md and lna_crossings.md from the sizing")
     step.add_argument("--output", default="reports/lna_sizing.md", help="report to write")
-    step.add_argument("--command", default="make netlists && .venv/bin/python -m vilmar size-report",
+    step.add_argument("--command", default="vilmar size lna && make netlists && vilmar size-report",
                       help="the command named in the report")
     step.add_argument("--against", metavar="COMMIT", help="list the refined rows of an earlier commit's report beside")
-    step.add_argument("--refined", action="store_true",
-                      help="write the refinement sections from build/lna/refine, keeping the first cut's")
     step.set_defaults(run=size_report)
 
     step = steps.add_parser("gmid-report", help="write reports/gmid.md and its plots from the tt tables")

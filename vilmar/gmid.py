@@ -11,21 +11,26 @@ from pathlib import Path
 import numpy as np
 
 from vilmar import raw
-from vilmar.kit import CORNERS, CROSSINGS, SPEC_CORNERS, Kit, KitError, corner as kit_corner
+from vilmar.kit import CORNERS, MOS_CORNERS, Kit, KitError, corner as kit_corner, mos_corner
 from vilmar.spice import SpiceError, run_deck
 
 # sweep grid
 DEVICES = {"sg13_lv_nmos": 1, "sg13_lv_pmos": -1}
-TABLE_CORNERS = SPEC_CORNERS + CROSSINGS
-LENGTHS = (0.13, 0.15, 0.18, 0.24, 0.36, 0.5, 1.0, 2.0)
+TABLE_CORNERS = MOS_CORNERS
+# The LNA uses 0.13 um only; 0.5 and 1 um are kept for the bias block. The
+# lengths are as many as the budget of make bench-tables allows (doc/gmid.md).
+LENGTHS = (0.13, 0.24, 0.5, 1.0, 2.0)
 VGS_STEP = 0.01
 VGS_POINTS = 121
-VDS = (0.2, 0.4, 0.6, 0.9, 1.2)
-VSB = (0.0, 0.3, 0.6)
+# 50 mV from 0.1 to 0.5 V, where the LNA's M1 and M2 sit, and a few points above
+VDS = (0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.6, 0.8, 1.0, 1.2)
+VSB = (0.0, 0.25, 0.5, 0.75)
 
-# The tables hold 5 um fingers, as the LNA's transistors are drawn.
-WIDTH = 10.0
-FINGERS = 2
+# The tables hold 5 um fingers, as the LNA's transistors are drawn, in a device of 20 of them.
+# The kit's model adds about 2 fF of gate capacitance a device whatever its size, so a device
+# of two fingers reads 15% more Cgg per width than the 50 to 160 fingers of the LNA's.
+WIDTH = 100.0
+FINGERS = 20
 
 # Capacitances come from Im(I)/omega at a frequency low enough that the gate
 # resistance does not show, and gamma from the channel noise at 1 GHz, above
@@ -35,8 +40,11 @@ F_NOISE = 1e9
 BOLTZMANN = 1.380649e-23
 
 DEFAULT_FOLDER = Path("build/gmid")
-STORED = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "ft", "gamma")
-PER_WIDTH = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd")
+STORED = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd", "css", "cds", "cdg", "csg", "csd",
+          "ft", "gamma")
+PER_WIDTH = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "css", "cds", "cdg", "csg", "csd")
+# PSP operating-point values read from each gate-driven copy
+OP_VARS = ("gm", "gds", "gmb", "vth", "vdss")
 
 # figure names of the lookup, as in the gm/ID starter kits
 FIGURES = {
@@ -47,6 +55,12 @@ FIGURES = {
     "CGG_W": ("Cgg F/um", lambda t: t["cgg"]),
     "CGS_W": ("Cgs F/um", lambda t: t["cgs"]),
     "CGD_W": ("Cgd F/um", lambda t: t["cgd"]),
+    "CDD_W": ("Cdd F/um", lambda t: t["cdd"]),
+    "CSS_W": ("Css F/um", lambda t: t["css"]),
+    "CDS_W": ("Cds F/um", lambda t: t["cds"]),
+    "CDG_W": ("Cdg F/um", lambda t: t["cdg"]),
+    "CSG_W": ("Csg F/um", lambda t: t["csg"]),
+    "CSD_W": ("Csd F/um", lambda t: t["csd"]),
     "VTH": ("Vth V", lambda t: t["vth"]),
     "VDSAT": ("VDsat V", lambda t: t["vdsat"]),
     "FT": ("fT Hz", lambda t: t["ft"]),
@@ -83,69 +97,88 @@ def _corner(name):
     return kit_corner(name)
 
 
+def table_corner(name):
+    """The corner whose table holds a corner of the kit: the one with its MOS library and temperature."""
+    if name not in CORNERS:
+        raise TableError(f"no tables at corner {name} (known: {', '.join(CORNERS)})")
+    try:
+        found = mos_corner(name)
+    except KitError as error:
+        raise TableError(str(error)) from None
+    _corner(found)
+    return found
+
+
 # sweep deck
 @dataclass(frozen=True)
 class Run:
+    """One deck: a device at a corner, one length and one VSB, every VDS of the grid."""
+
     device: str
     corner: str
     length: float
+    vsb: float
 
     @property
     def name(self):
-        return f"{self.device}_{self.corner}_L{self.length:g}"
-
-    def pairs(self):
-        return [(d, b) for d in range(len(VDS)) for b in range(len(VSB))]
+        return f"{self.device}_{self.corner}_L{self.length:g}_VSB{self.vsb:g}"
 
     def deck(self):
-        """Three copies of the device at each VDS and VSB: one with the gate driven, one the drain, one the source."""
+        """Three copies of the device at each VDS: one with the gate driven, one the drain, one the source.
+
+        Every terminal but the bulk of each copy has a 0 V source of its own, so one AC run gives the gate,
+        drain and source currents for each driven terminal, the nine capacitances of the three.
+        """
         sign = _device(self.device)
         corner = _corner(self.corner)
         length = f"{self.length:g}u"
         instance = f"{self.device} w={WIDTH:g}u l={length} ng={FINGERS}"
         model = "n" + self.device
         lines = [
-            f"* gm/ID sweep of {self.device} at {self.corner}, L = {self.length:g} um",
+            f"* gm/ID sweep of {self.device} at {self.corner}, L = {self.length:g} um, VSB = {self.vsb:g} V",
             f".lib cornerMOSlv.lib {corner.mos}",
             f".temp {corner.temp:g}",
             "vgate gate 0 0",
             "vgateac gateac gate 0 ac 1",
             "vdrainac drainac 0 0 ac 1",
             "vsourceac sourceac 0 0 ac 1",
+            f"vbulk bulk 0 {-sign * self.vsb:g}",
         ]
-        for b, vsb in enumerate(VSB):
-            lines.append(f"vbulk{b} bulk{b} 0 {-sign * vsb:g}")
-        for d, vds in enumerate(VDS):
-            lines.append(f"vdrain{d} drain{d} 0 {sign * vds:g}")
-            lines.append(f"vdrainac{d} drainac{d} drainac {sign * vds:g}")
         total = "0"
-        for d, b in self.pairs():
-            tag = f"{d}_{b}"
+        for d, vds in enumerate(VDS):
             lines += [
-                f"vgg{tag} gateac gg{tag} 0",
-                f"vid{tag} drain{d} dg{tag} 0",
-                f"xg{tag} dg{tag} gg{tag} 0 bulk{b} {instance}",
-                f"hsum{tag} sum{tag} {total} vid{tag} 1",
-                f"vgd{tag} gate gd{tag} 0",
-                f"xd{tag} drainac{d} gd{tag} 0 bulk{b} {instance}",
-                f"vgs{tag} gate gs{tag} 0",
-                f"xs{tag} drain{d} gs{tag} sourceac bulk{b} {instance}",
+                f"vdrain{d} drain{d} 0 {sign * vds:g}",
+                f"vdrainac{d} drainac{d} drainac {sign * vds:g}",
+                f"vgg{d} gateac gg{d} 0",
+                f"vid{d} drain{d} dg{d} 0",
+                f"vsg{d} 0 sg{d} 0",
+                f"xg{d} dg{d} gg{d} sg{d} bulk {instance}",
+                f"hsum{d} sum{d} {total} vid{d} 1",
+                f"vgd{d} gate gd{d} 0",
+                f"vdd{d} drainac{d} dd{d} 0",
+                f"vsdd{d} 0 sdd{d} 0",
+                f"xd{d} dd{d} gd{d} sdd{d} bulk {instance}",
+                f"vgs{d} gate gs{d} 0",
+                f"vsd{d} drain{d} sd{d} 0",
+                f"vss{d} sourceac ss{d} 0",
+                f"xs{d} sd{d} gs{d} ss{d} bulk {instance}",
             ]
-            total = f"sum{tag}"
-        operating = []
-        for d, b in self.pairs():
-            tag = f"{d}_{b}"
-            for var in ("gm", "gds", "gmb", "vth", "vdss"):
-                operating.append(f"  let {var}{tag} = @n.xg{tag}.{model}[{var}]")
-        op_vectors = " ".join(["vgs"] + [f"i(vid{d}_{b})" for d, b in self.pairs()]
-                              + [f"{var}{d}_{b}" for d, b in self.pairs() for var in ("gm", "gds", "gmb", "vth", "vdss")])
-        ac_vectors = " ".join(f"i({source}{d}_{b})" for d, b in self.pairs() for source in ("vgg", "vgd", "vgs"))
-        noise_vectors = " ".join(f"onoise_n.xg{d}_{b}.{model}_idid" for d, b in self.pairs())
+            total = f"sum{d}"
+        drains = range(len(VDS))
+        operating = [f"  let {var}{d} = @n.xg{d}.{model}[{var}]" for d in drains for var in OP_VARS]
+        op_vectors = " ".join(["vgs"] + [f"i(vid{d})" for d in drains]
+                              + [f"{var}{d}" for d in drains for var in OP_VARS])
+        ac_sources = ("vgg", "vid", "vsg", "vgd", "vdd", "vsdd", "vgs", "vsd", "vss")
+        ac_vectors = " ".join(f"i({source}{d})" for d in drains for source in ac_sources)
+        noise_vectors = " ".join(f"onoise_n.xg{d}.{model}_idid" for d in drains)
+        currents = " ".join(f"i({source}{d})" for d in drains for source in ac_sources)
         lines += [
             ".control",
             "set num_threads=1",
             "set filetype=ascii",
             "set appendwrite",
+            # keep only what is written, which halves the run's time; noise needs its spectrum kept
+            f"save {currents} onoise_spectrum {noise_vectors}",
             "let step = 0",
             f"while step < {VGS_POINTS}",
             f"  let vgate = {sign} * step * {VGS_STEP:g}",
@@ -168,15 +201,16 @@ class Run:
         return "\n".join(lines) + "\n"
 
     def figures(self, plots):
-        """Per-width figures of this run, each shaped (VDS, VSB, VGS)."""
+        """Per-width figures of this run, each shaped (VDS, VGS)."""
         expected = 3 * VGS_POINTS
         if len(plots) != expected:
             raise TableError(f"run {self.name} wrote {len(plots)} plots, not {expected}")
         model = "n" + self.device
         temperature = _corner(self.corner).temp + 273.15
-        shape = (len(VDS), len(VSB), VGS_POINTS)
+        shape = (len(VDS), VGS_POINTS)
         figures = {name: np.full(shape, np.nan) for name in STORED}
         grid = vgs_grid()
+        omega = 2 * math.pi * F_AC
         for step in range(VGS_POINTS):
             op, ac, noise = plots[3 * step: 3 * step + 3]
             kinds = (op.name, ac.name, noise.name)
@@ -185,18 +219,22 @@ class Run:
             vgs = op["vgs"][0]
             if abs(vgs - grid[step]) > 1e-9:
                 raise TableError(f"run {self.name} step {step} is at VGS {vgs:g} V, not {grid[step]:g} V")
-            omega = 2 * math.pi * F_AC
-            for d, b in self.pairs():
-                tag = f"{d}_{b}"
-                at = (d, b, step)
-                figures["id"][at] = DEVICES[self.device] * op[f"i(vid{tag})"][0]
-                for var, name in (("gm", "gm"), ("gds", "gds"), ("gmb", "gmb"), ("vth", "vth"), ("vdss", "vdsat")):
-                    figures[name][at] = op[f"{var}{tag}"][0]
-                figures["cgg"][at] = ac[f"i(vgg{tag})"][0].imag / omega
-                figures["cgd"][at] = -ac[f"i(vgd{tag})"][0].imag / omega
-                figures["cgs"][at] = -ac[f"i(vgs{tag})"][0].imag / omega
-                density = noise[f"onoise_n.xg{tag}.{model}_idid"][0]
-                gm = op[f"gm{tag}"][0]
+            for d in range(len(VDS)):
+                at = (d, step)
+                figures["id"][at] = DEVICES[self.device] * op[f"i(vid{d})"][0]
+                for var, name in zip(OP_VARS, ("gm", "gds", "gmb", "vth", "vdsat")):
+                    figures[name][at] = op[f"{var}{d}"][0]
+                figures["cgg"][at] = ac[f"i(vgg{d})"][0].imag / omega
+                figures["cgd"][at] = -ac[f"i(vgd{d})"][0].imag / omega
+                figures["cgs"][at] = -ac[f"i(vgs{d})"][0].imag / omega
+                figures["cdd"][at] = ac[f"i(vdd{d})"][0].imag / omega
+                figures["css"][at] = ac[f"i(vss{d})"][0].imag / omega
+                figures["cds"][at] = -ac[f"i(vsd{d})"][0].imag / omega
+                figures["cdg"][at] = -ac[f"i(vid{d})"][0].imag / omega
+                figures["csg"][at] = -ac[f"i(vsg{d})"][0].imag / omega
+                figures["csd"][at] = -ac[f"i(vsdd{d})"][0].imag / omega
+                density = noise[f"onoise_n.xg{d}.{model}_idid"][0]
+                gm = op[f"gm{d}"][0]
                 figures["gamma"][at] = density ** 2 / (4 * BOLTZMANN * temperature * gm) if gm > 0 else np.inf
         figures["ft"] = figures["gm"] / (2 * math.pi * figures["cgg"])
         for name in PER_WIDTH:
@@ -211,7 +249,8 @@ def runs(devices=None, corners=None):
         _device(device)
     for name in corners:
         _corner(name)
-    return [Run(device, name, length) for device in devices for name in corners for length in LENGTHS]
+    return [Run(device, name, length, vsb) for device in devices for name in corners for length in LENGTHS
+            for vsb in VSB]
 
 
 def kit_version(kit):
@@ -276,8 +315,10 @@ def build(kit, folder=DEFAULT_FOLDER, devices=None, corners=None, jobs=None, rep
     written = []
     for device in dict.fromkeys(run.device for run in planned):
         for name in dict.fromkeys(run.corner for run in planned):
-            parts = [results[Run(device, name, length)][0] for length in LENGTHS]
-            stacked = {figure: np.stack([part[figure] for part in parts]) for figure in STORED}
+            # each run is (VDS, VGS): stack VSB as the third axis, then L as the first
+            stacked = {figure: np.stack([np.stack([results[Run(device, name, length, vsb)][0][figure]
+                                                   for vsb in VSB], axis=1) for length in LENGTHS])
+                       for figure in STORED}
             path = table_path(device, name, folder)
             write(path, device, name, stacked, version)
             written.append(path)
@@ -319,7 +360,8 @@ class Table:
         needed = ("device", "corner", "kit", "length_um", "vgs", "vds", "vsb") + STORED
         missing = [key for key in needed if key not in stored]
         if missing:
-            raise TableError(f"table {path} has no {', '.join(missing)}")
+            raise TableError(f"table {path} has no {', '.join(missing)}; it is from another version of "
+                             "vilmar/gmid.py, so build it again with vilmar tables")
         self.device = str(stored["device"])
         self.corner = str(stored["corner"])
         self.kit = str(stored["kit"])
@@ -385,10 +427,13 @@ class Table:
             return self._inside("VGS", VGS, self.axes[3])
         vgs = self.axes[3]
         if GM_ID is not None:
+            # The branch is read from the strong-inversion end down to where gm/ID stops rising, as the
+            # ID/W branch below. In deep weak inversion a leakage current near zero can give a spike of
+            # gm/ID above the true peak, or the plateau can wiggle; neither cuts strong inversion off.
             ratio = self.curve("GM_ID", L, VDS, VSB)
-            start = greatest(ratio)
-            branch = _monotonic(ratio[start:], falling=True)
-            values, inputs = ratio[start:start + branch][::-1], vgs[start:start + branch][::-1]
+            end = len(ratio)
+            branch = _monotonic(ratio[::-1], falling=False)
+            values, inputs = ratio[end - branch:][::-1], vgs[end - branch:][::-1]
             return _invert("gm/ID", GM_ID, values, inputs, self)
         density = self.curve("ID_W", L, VDS, VSB)
         end = len(density)
@@ -449,6 +494,9 @@ def _along_first(values, axis, at):
         return values[0]
     if upper >= len(axis):
         return values[-1]
+    if axis[upper] == at:
+        # on a grid line, so that an infinite gamma (gm <= 0) on the line below gives no NaN
+        return values[upper]
     lower = upper - 1
     fraction = (at - axis[lower]) / (axis[upper] - axis[lower])
     return values[lower] * (1 - fraction) + values[upper] * fraction
@@ -458,15 +506,19 @@ _LOADED = {}
 
 
 def load(device, corner, folder=DEFAULT_FOLDER):
-    """The table of a device at a corner, read once."""
+    """The table of a device at any corner of the kit, read once.
+
+    A corner without a table of its own (ss_bcs, ff_wcs) gets the table of the corner
+    with its MOS library and temperature.
+    """
     _device(device)
-    _corner(corner)
-    path = table_path(device, corner, folder)
+    held = table_corner(corner)
+    path = table_path(device, held, folder)
     key = str(path.resolve())
     stamp = path.stat().st_mtime_ns if path.exists() else None
     if key not in _LOADED or _LOADED[key][0] != stamp:
         table = Table(path)
-        if table.device != device or table.corner != corner:
-            raise TableError(f"table {path} holds {table.device} at {table.corner}, not {device} at {corner}")
+        if table.device != device or table.corner != held:
+            raise TableError(f"table {path} holds {table.device} at {table.corner}, not {device} at {held}")
         _LOADED[key] = (stamp, table)
     return _LOADED[key][1]

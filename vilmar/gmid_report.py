@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from vilmar.gmid import DEVICES, FINGERS, VDS, WIDTH, TableError, load
+from vilmar.gmid import DEVICES, FINGERS, TABLE_CORNERS, WIDTH, TableError, load
 
 REPORT_VDS = 0.6
 REPORT_VSB = 0.0
@@ -90,8 +90,10 @@ def write_report(folder, output, command, report=print):
         "# gm/ID tables",
         "",
         f"The tables hold `sg13_lv_nmos` and `sg13_lv_pmos` per micrometre of width, swept as one {WIDTH:g} um "
-        f"transistor of {FINGERS} fingers ({WIDTH / FINGERS:g} um each) at every corner of the specification and "
-        "the two crossings. The sweep and the lookup are described in [gm/ID tables](../doc/gmid.md). "
+        f"transistor of {FINGERS} fingers ({WIDTH / FINGERS:g} um each) at each corner whose MOS library and "
+        f"temperature differ ({', '.join(TABLE_CORNERS)}); the other corners of the kit read the table of the one "
+        "with their MOS library and temperature. The sweep and the lookup are described in "
+        "[gm/ID tables](../doc/gmid.md). "
         f"This page shows the typical corner at VDS {REPORT_VDS:g} V and VSB {REPORT_VSB:g} V.",
         "",
         f"Made at commit {commit} by `{command}`, from tables of {tables[0].kit}.",

@@ -32,17 +32,23 @@ class Corner:
         ]
 
 
-# Locked corners of the specification and the two crossings. A test holds the
-# first three to signoff/lna.limits.toml.
+# Locked corners of the specification and the four crossings of the plan. A test
+# holds the first three to signoff/lna.limits.toml. A crossing's TopMetal2 sheet
+# follows its passives.
 CORNERS = {
     "tt": Corner("tt", "mos_tt", "res_typ", "cap_typ", "hbt_typ", 1.20, 27, 0.011),
     "slow": Corner("slow", "mos_ss", "res_wcs", "cap_wcs", "hbt_wcs", 1.14, 85, 0.015),
     "fast": Corner("fast", "mos_ff", "res_bcs", "cap_bcs", "hbt_bcs", 1.26, -40, 0.007),
     "ss_cold": Corner("ss_cold", "mos_ss", "res_wcs", "cap_wcs", "hbt_wcs", 1.14, -40, 0.015),
-    "ff_hot": Corner("ff_hot", "mos_ff", "res_bcs", "cap_bcs", "hbt_bcs", 1.26, 85, 0.007),
+    "ff_hot": Corner("ff_hot", "mos_ff", "res_bcs", "cap_bcs", "hbt_bcs", 1.14, 85, 0.007),
+    "ss_bcs": Corner("ss_bcs", "mos_ss", "res_bcs", "cap_bcs", "hbt_bcs", 1.14, 85, 0.007),
+    "ff_wcs": Corner("ff_wcs", "mos_ff", "res_wcs", "cap_wcs", "hbt_wcs", 1.26, -40, 0.015),
 }
 SPEC_CORNERS = ("tt", "slow", "fast")
-CROSSINGS = ("ss_cold", "ff_hot")
+CROSSINGS = ("ss_cold", "ff_hot", "ss_bcs", "ff_wcs")
+
+# the corners whose MOS library and temperature differ, one gm/ID table each
+MOS_CORNERS = ("tt", "slow", "fast", "ss_cold", "ff_hot")
 
 
 def corner(name):
@@ -50,6 +56,15 @@ def corner(name):
         return CORNERS[name]
     except KeyError:
         raise KitError(f"unknown corner {name} (known: {', '.join(CORNERS)})") from None
+
+
+def mos_corner(name):
+    """The corner of MOS_CORNERS with the same MOS library and temperature as a corner."""
+    wanted = corner(name)
+    for candidate in MOS_CORNERS:
+        if (CORNERS[candidate].mos, CORNERS[candidate].temp) == (wanted.mos, wanted.temp):
+            return candidate
+    raise KitError(f"no gm/ID table corner has the MOS library and temperature of {name}")
 
 
 class Kit:

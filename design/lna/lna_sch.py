@@ -27,14 +27,14 @@ SPIRAL = ("sg13g2_pr/inductor.sym", (("p", 0, -30), ("m", 0, 30), ("sub", 30, 30
 
 # name, kind, nets in pin order
 DEVICES = (
-    ("Cin", CMIM, ("RFIN", "a")),
+    ("Cin1", CMIM, ("RFIN", "a")),
+    ("Cin2", CMIM, ("RFIN", "a")),
     ("Lg", SPIRAL, ("a", "g", "VSS")),
     ("M1", NMOS, ("x", "g", "s1", "VSS")),
     ("Ls", SPIRAL, ("s1", "VSS", "VSS")),
     ("Cfb", CMIM, ("x", "fb")),
     ("Rfb", RPPD, ("fb", "g")),
     ("Ld", SPIRAL, ("x", "y", "VSS")),
-    ("Rd", RPPD, ("x", "y")),
     ("Cbyp1", CMIM, ("y", "VSS")),
     ("Cbyp2", CMIM, ("y", "VSS")),
     ("Cd", CMIM, ("x", "g2")),
@@ -44,12 +44,15 @@ DEVICES = (
     ("Cdec", CMIM, ("g3", "VSS")),
     ("LL", SPIRAL, ("VDD", "o", "VSS")),
     ("RL", RPPD, ("VDD", "o")),
-    ("Cout", CMIM, ("o", "o2")),
+    ("Cout1", CMIM, ("o", "o2")),
+    ("Cout2", CMIM, ("o", "o2")),
     ("Lout", SPIRAL, ("o2", "RFOUT", "VSS")),
-    ("Rshift", RPPD, ("IBIAS", "vb1")),
-    ("Mref", NMOS, ("vb1", "vb1", "VSS", "VSS")),
-    ("Rb1", RPPD, ("vb1", "g")),
-    ("Rb2", RPPD, ("IBIAS", "g2")),
+    ("Mref", NMOS, ("IBIAS", "IBIAS", "VSS", "VSS")),
+    ("Rb1", RPPD, ("IBIAS", "g")),
+    ("Rdiv1", RPPD, ("VDD", "vdiv")),
+    ("Rdiv2", RPPD, ("vdiv", "VSS")),
+    ("Cdiv", CMIM, ("vdiv", "VSS")),
+    ("Rb2", RPPD, ("vdiv", "g2")),
 )
 PORTS = (("RFIN", "ipin"), ("RFOUT", "opin"), ("IBIAS", "ipin"), ("VDD", "iopin"), ("VSS", "iopin"))
 

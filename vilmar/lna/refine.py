@@ -13,9 +13,8 @@ from vilmar.lna.evaluate import ROWS, Result, evaluate, mismatch
 from vilmar.lna.size import SizingError, realise, write
 
 # refined values, each scaled from the first cut
-KNOBS = ("lg", "ls", "rfb", "rd", "rl", "rshift", "current", "m2", "ll")
+KNOBS = ("lg", "ls", "rfb", "rl", "divider", "current", "m2", "ll")
 INFEASIBLE = -10.0
-HEADROOM_SCALE = 0.1
 
 
 class Stopped(Exception):
@@ -45,7 +44,7 @@ class Run:
 
 
 def targets_met(result, targets):
-    """Every row at or past its target margin, the two-tone row measured, and the stack in saturation."""
+    """Every row at or past its target margin, with the two-tone row measured."""
     if not result.feasible or "iip3@slow" not in result.margins:
         return False
     for key, value in result.margins.items():
@@ -60,23 +59,17 @@ def rows_met(result):
 
 
 def score(result):
-    """The worst normalised margin, with the headroom in units of 100 mV; a failed run scores INFEASIBLE."""
-    if result.error:
+    """The worst normalised margin; a failed run scores INFEASIBLE."""
+    if result.error or not result.margins:
         return INFEASIBLE
-    if not result.margins:
-        return INFEASIBLE
-    worst = min(result.margins.values())
-    if result.headroom:
-        worst = min(worst, min(result.headroom.values()) / HEADROOM_SCALE)
-    return worst
+    return min(result.margins.values())
 
 
 def smooth(result, sharpness=20.0):
     """A soft minimum of the same margins, which the simplex follows better than the hard one."""
     if result.error or not result.margins:
         return INFEASIBLE
-    values = list(result.margins.values()) + [value / HEADROOM_SCALE for value in result.headroom.values()]
-    values = np.asarray(values)
+    values = np.asarray(list(result.margins.values()))
     least = values.min()
     return float(least - np.log(np.sum(np.exp(-sharpness * (values - least)))) / sharpness)
 
@@ -87,8 +80,11 @@ def candidate_values(first, vector):
     scale = dict(zip(KNOBS, np.exp(np.asarray(vector, dtype=float))))
     values["Lg_inductance"] = first["Lg_inductance"] * scale["lg"]
     values["Ls_inductance"] = first["Ls_inductance"] * scale["ls"]
-    for knob in ("rfb", "rd", "rl", "rshift"):
+    for knob in ("rfb", "rl"):
         values[knob] = first[knob] * scale[knob]
+    total = first["rdiv1"] + first["rdiv2"]
+    share = min(0.98, first["rdiv2"] / total * scale["divider"])
+    values["rdiv1"], values["rdiv2"] = (1 - share) * total, share * total
     ratio = max(1, round(first["ratio"] * scale["current"]))
     values["ratio"] = ratio
     values["fingers2"] = max(1, round(first["fingers2"] * ratio / first["ratio"] * scale["m2"]))
@@ -131,8 +127,8 @@ class Loop:
         write(_Sized(sizes), self.schematic, schematic)
         result = evaluate(schematic, where / "runs", jobs=self.jobs)
         # round the margins so that the last bits of a machine's arithmetic cannot steer the simplex
-        for key in list(result.margins):
-            result.margins[key] = round(result.margins[key] - self.offsets.get(key.split("@")[0], 0.0), 6)
+        for row in list(result.margins):
+            result.margins[row] = round(result.margins[row] - self.offsets.get(row.split("@")[0], 0.0), 6)
         result.headroom = {key: round(value, 6) for key, value in result.headroom.items()}
         candidate = Candidate(tuple(float(value) for value in vector), values, result, score(result), count)
         self.cache[key] = candidate

@@ -10,19 +10,22 @@ from scipy.optimize import brentq
 
 from vilmar import gmid
 from vilmar.gmid import TableError
+from vilmar.kit import CROSSINGS
 from vilmar.layout.cmim import Cmim
 from vilmar.layout.rppd import Rppd
 from vilmar.layout.tech import LayoutError
-from vilmar.lna import equations
+from vilmar.lna import dcplan
+from vilmar.lna.dcplan import PlanError, Sizes
 from vilmar.lna.synthesis import SynthesisError, synthesize
-from vilmar.spiral import LumpedModel
-from vilmar.kit import corner
 from vilmar.views.schematic import SchematicError, render
+
+SUPPLY_LIMIT = 10e-3
+
+# the least gain in the model's worst normalised margin that puts Rd into the schematic
+DAMPING_GAIN = 0.005
 
 TARGETS = Path("design/lna/targets.toml")
 SCHEMATIC = Path("design/lna/lna.sch")
-BAND_POINTS = 41
-LS_STEPS = 26
 SPIRALS = ("Lg", "Ls", "Ld", "LL", "Lout")
 MOS = ("M1", "Mref", "M2", "M3")
 
@@ -30,13 +33,15 @@ MOS = ("M1", "Mref", "M2", "M3")
 KEYS = {
     "band": ("low", "high", "centre"),
     "source": ("resistance",),
-    "input": ("qin",),
+    "input": ("qin", "ls", "lg", "rfb"),
     "bias": ("ibias", "ibias_range", "vdd"),
-    "budget": ("stack_current", "spiral_outer", "spiral_area"),
-    "devices": ("length", "finger", "gm_id_m1", "gm_id_m2", "gm_id_m3", "vds_m1"),
-    "second_stage": ("tank", "damping", "coupling", "output_tank", "load"),
-    "passives": ("block_reactance", "feedback_block", "bypass", "bias_resistance", "cascode_gate",
-                 "rf_width", "bias_width"),
+    "plan": ("supply_margin", "divider_current", "reference_fingers"),
+    "budget": ("spiral_outer", "spiral_area"),
+    "devices": ("length", "finger", "gm_id_m1", "gm_id_m2", "gm_id_m3"),
+    "second_stage": ("tank", "coupling", "output_tank", "load"),
+    "passives": ("block", "feedback_block", "bypass", "decoupling", "divider_filter", "bias_resistance",
+                 "cascode_gate", "rf_width", "bias_width"),
+    "first_cut": ("rounds", "evaluations"),
     "refinement": ("evaluations", "seed", "s11", "s21", "nf", "idd", "mu", "iip3", "span"),
 }
 
@@ -82,13 +87,14 @@ def load_targets(path=TARGETS):
 
 @dataclass
 class Design:
-    """What the sizing chose: element values, device sizes and the equations' predictions."""
+    """What the sizing chose: element values, device sizes, the plan and the model's view of the result."""
 
     values: dict = field(default_factory=dict)
     sizes: dict = field(default_factory=dict)
     spirals: dict = field(default_factory=dict)
     predictions: dict = field(default_factory=dict)
     operating: dict = field(default_factory=dict)
+    plan: dict = field(default_factory=dict)
 
 
 def least(values):
@@ -136,195 +142,156 @@ def cmim_size(tech, capacitance):
     return round(side, 4), Cmim.capacitance_of(tech, side, side)
 
 
-def _spiral(tech, name, inductance, targets, report):
-    try:
-        chosen = synthesize(inductance, tech, max_outer=targets["budget.spiral_outer"])
-    except SynthesisError as error:
-        raise SizingError(f"{name}: {error}") from None
-    model = LumpedModel(chosen.spiral, corner("tt").tm2_rsheet)
-    report(f"size lna: {name} {inductance * 1e9:.3f} nH as w {chosen.w:g} s {chosen.s:g} d {chosen.d:g} um, "
-           f"{chosen.turns} turns, Q {chosen.quality:.1f} at 4 GHz, self-resonance {chosen.resonance / 1e9:.1f} GHz")
-    return chosen, model
+def netlist_of(schematic, folder):
+    """The schematic's netlist in LVS form, written by xschem into a folder of its own."""
+    from vilmar.lna.evaluate import EvaluationError, netlist
 
-
-def size(targets, tech, tables=gmid.DEFAULT_FOLDER, report=print):
-    """The first cut: every size of the LNA from the targets, the tables and the equations."""
-    design = Design()
-    values = design.values
-    rs = targets["source.resistance"]
-    low, high, centre = targets["band.low"], targets["band.high"], targets["band.centre"]
-    ibias = targets["bias.ibias"]
-    length = targets["devices.length"]
-    finger = targets["devices.finger"]
-    vdd = targets["bias.vdd"]
-    band = np.linspace(low, high, BAND_POINTS)
     try:
-        nmos = gmid.load("sg13_lv_nmos", "tt", tables)
-    except TableError as error:
+        return netlist(schematic, folder)
+    except EvaluationError as error:
         raise SizingError(str(error)) from None
 
-    # M1 and its mirror: Mref is one finger at M1's current density
-    vds1 = targets["devices.vds_m1"]
-    bias1 = dict(L=length, VDS=vds1, VSB=0.0, GM_ID=targets["devices.gm_id_m1"])
-    density1 = _lookup(nmos, "ID_W", **bias1)
-    finger1 = round(ibias / density1 / (2 * tech.grid)) * 2 * tech.grid
-    ratio = round(targets["budget.stack_current"] / ibias)
-    width1 = ratio * finger1
-    current = ratio * ibias
-    vgs1 = _lookup(nmos, "VGS", **bias1)
-    values.update(gm1=_lookup(nmos, "GM_W", **bias1) * width1, cgg1=_lookup(nmos, "CGG_W", **bias1) * width1,
-                  cgd1=_lookup(nmos, "CGD_W", **bias1) * width1, gds1=_lookup(nmos, "GDS_W", **bias1) * width1,
-                  gamma1=_lookup(nmos, "GAMMA", **bias1), current=current, ratio=ratio)
-    report(f"size lna: M1 {ratio} fingers of {finger1:g} um at gm/ID {bias1['GM_ID']:g}, ID {current * 1e3:.2f} mA, "
-           f"gm {values['gm1'] * 1e3:.1f} mS, Cgg {values['cgg1'] * 1e15:.0f} fF, VGS {vgs1:.3f} V")
 
-    # M2 above Ld, its source near M1's drain
-    vds_rest = vdd - vds1
-    bias2 = dict(L=length, VDS=0.3, VSB=vds1, GM_ID=targets["devices.gm_id_m2"])
-    fingers2 = max(1, round(current / _lookup(nmos, "ID_W", **bias2) / finger))
-    width2 = fingers2 * finger
-    bias2 = dict(L=length, VDS=0.3, VSB=vds1, ID_W=current / width2)
-    vgs2 = _lookup(nmos, "VGS", **bias2)
-    values.update(gm2=_lookup(nmos, "GM_W", **bias2) * width2, cgg2=_lookup(nmos, "CGG_W", **bias2) * width2)
-    report(f"size lna: M2 {fingers2} fingers of {finger:g} um, gm {values['gm2'] * 1e3:.1f} mS, "
-           f"Cgg {values['cgg2'] * 1e15:.0f} fF, VGS {vgs2:.3f} V")
-
-    # M3, the cascode, with its gate at VDD
-    bias3 = dict(L=length, VDS=0.6, VSB=0.6, GM_ID=targets["devices.gm_id_m3"])
-    fingers3 = max(1, round(current / _lookup(nmos, "ID_W", **bias3) / finger))
-    width3 = fingers3 * finger
-    bias3 = dict(L=length, VDS=0.6, VSB=0.6, ID_W=current / width3)
-    vgs3 = _lookup(nmos, "VGS", **bias3)
-    values.update(gm3=_lookup(nmos, "GM_W", **bias3) * width3, cgd3=_lookup(nmos, "CGD_W", **bias3) * width3)
-    vds2 = vdd - vgs3 - vds1
-    report(f"size lna: M3 {fingers3} fingers of {finger:g} um, VGS {vgs3:.3f} V, which leaves M2 a VDS of {vds2:.3f} V")
-    if vds2 <= 0:
-        raise SizingError(f"M3's VGS of {vgs3:.3f} V and M1's VDS of {vds1:g} V leave M2 no headroom")
-
-    # second tank: Ld with Cgs2 through Cd, and M1's drain
-    values["cd"] = targets["second_stage.coupling"] * values["cgg2"]
-    values["rd"] = targets["second_stage.damping"]
-    series = values["cd"] * values["cgg2"] / (values["cd"] + values["cgg2"])
-    values["ld"] = 1 / ((2 * math.pi * targets["second_stage.tank"]) ** 2 * (series + values["cgd1"]))
-    ld, ld_model = _spiral(tech, "Ld", values["ld"], targets, report)
-    design.spirals["Ld"] = ld
-
-    def load_at_x(frequency):
-        point = 2j * math.pi * np.asarray(frequency)
-        return 1 / (1 / ld_model.branch_impedance(frequency) + point * series + 1 / values["rd"])
-
-    # input: Re(Zin) = Rs at the centre fixes Rfb, Qin = 0.707 fixes Lg, and Ls flattens S11
-    numeric = equations.Numeric()
-    total = rs ** 2 * values["cgg1"]
-    base = dict(Rs=rs, Cgs=values["cgg1"] - values["cgd1"], Cgd=values["cgd1"], gm=values["gm1"],
-                gds=values["gds1"], Rpar=0.0, ZL=load_at_x)
-    qin = targets["input.qin"]
-
-    def input_for(ls, rpar=0.0):
-        """Rfb and the Lg roots of Qin for one Ls; Zin - sLg does not hold Lg, so Rfb comes first."""
-        # the gate side alone, with a vanishing Lg that the nodal form cannot take as zero
-        def gate(rfb):
-            tiny = 1e-15
-            return numeric.zin(centre, dict(base, Lg=tiny, Ls=ls, Rfb=rfb, Rpar=rpar)) - 2j * math.pi * centre * tiny
-
-        def real_part(rfb):
-            return gate(rfb).real - rs
-
-        # Re(Zin) need not be monotonic in Rfb, so bracket on a grid and take the largest root,
-        # which adds the least noise
-        grid = np.geomspace(5.0, 20e3, 60)
-        signs = [real_part(rfb) for rfb in grid]
-        rfb = None
-        for index in range(len(grid) - 1, 0, -1):
-            if signs[index - 1] * signs[index] <= 0:
-                rfb = brentq(real_part, grid[index - 1], grid[index], xtol=1e-3)
-                break
-        if rfb is None:
-            return None, []
-
-        # the gate's parallel R' and C at the centre, then Qin(L) = q as a quadratic in L
-        admittance = 1 / (gate(rfb) - rpar)
-        resistance, capacitance = 1 / admittance.real, admittance.imag / (2 * math.pi * centre)
-        if capacitance <= 0:
-            return rfb, []
-        a = (rs + resistance) * resistance * capacitance
-        b = rs * resistance * capacitance
-        roots = np.roots([qin ** 2, 2 * qin ** 2 * b - a, qin ** 2 * b ** 2])
-        return rfb, sorted(float(root.real) for root in roots if abs(root.imag) < 1e-20 and root.real > 0)
-
-    def worst_match(lg, ls, rfb, rpar=0.0):
-        zin = numeric.zin(band, dict(base, Lg=lg, Ls=ls, Rfb=rfb, Rpar=rpar))
-        return float(np.max(np.abs((zin - rs) / (zin + rs))))
-
-    trials = []
-    for step in range(LS_STEPS):
-        ls = 0.06e-9 + total * step / (LS_STEPS - 1)
-        rfb, roots = input_for(ls)
-        for lg in roots:
-            trials.append((ls, lg, rfb, worst_match(lg, ls, rfb)))
-    if not trials:
-        raise SizingError("no Ls gives Re(Zin) = Rs at the band's centre with a capacitive gate")
-    best = least([trial[3] for trial in trials])
-    values.update(ls=trials[best][0], lg=trials[best][1])
-    report(f"size lna: Ls {values['ls'] * 1e9:.3f} nH and Lg {values['lg'] * 1e9:.3f} nH give Qin {qin:g} and "
-           f"the flattest S11 of {len(trials)} trials (|S11| at most {trials[best][3]:.3f} by the equations)")
-    lg, lg_model = _spiral(tech, "Lg", values["lg"], targets, report)
-    ls, ls_model = _spiral(tech, "Ls", values["ls"], targets, report)
-    design.spirals.update(Lg=lg, Ls=ls)
-    rpar = float((lg_model.branch_impedance(centre) + ls_model.branch_impedance(centre)).real)
-    values["rfb"], _ = input_for(ls_model.ls, rpar)
-    if values["rfb"] is None:
-        raise SizingError("no Rfb gives Re(Zin) = Rs with the drawn Lg and Ls")
-    report(f"size lna: Rfb {values['rfb']:.1f} ohm gives Re(Zin) = {rs:g} ohm at {centre / 1e9:g} GHz "
-           f"with the drawn spirals")
-
-    # output: LL with M3's drain near the top of the band, RL in parallel
-    output_capacitance = 2 * values["cgd3"]
-    values["ll"] = 1 / ((2 * math.pi * targets["second_stage.output_tank"]) ** 2 * output_capacitance)
+def starting_values(targets, tech, tables):
+    """Element values before the plan: the targets' choices and the tank equations at tt."""
+    table = gmid.load("sg13_lv_nmos", "tt", tables)
+    length, finger = targets["devices.length"], targets["devices.finger"]
+    rs = targets["source.resistance"]
+    low, high = targets["band.low"], targets["band.high"]
+    ibias = targets["bias.ibias"]
+    reference = int(targets["plan.reference_fingers"])
+    divider = targets["plan.divider_current"]
+    stack = 0.85 * (SUPPLY_LIMIT - targets["plan.supply_margin"] - 110e-6 - divider)
+    values = dict(gm_id1=targets["devices.gm_id_m1"], gm_id3=targets["devices.gm_id_m3"],
+                  ratio=max(1, round(stack / 110e-6 * reference)), divider_current=divider)
+    current = values["ratio"] / reference * ibias
+    m2 = dict(L=length, VDS=0.3, VSB=0.3, GM_ID=targets["devices.gm_id_m2"])
+    values["fingers2"] = max(1, round(current / _lookup(table, "ID_W", **m2) / finger))
+    width2 = values["fingers2"] * finger
+    bias2 = dict(L=length, VDS=0.3, VSB=0.3, ID_W=current / width2)
+    cgg2 = _lookup(table, "CGG_W", **bias2) * width2
+    bias3 = dict(L=length, VDS=0.5, VSB=0.6, GM_ID=targets["devices.gm_id_m3"])
+    width3 = current / _lookup(table, "ID_W", **bias3)
+    cdd3 = _lookup(table, "CDD_W", **bias3) * width3
+    values["cd"] = targets["second_stage.coupling"] * cgg2
+    series = values["cd"] * cgg2 / (values["cd"] + cgg2)
+    values["Ld_inductance"] = 1 / ((2 * math.pi * targets["second_stage.tank"]) ** 2 * series)
+    values["LL_inductance"] = 1 / ((2 * math.pi * targets["second_stage.output_tank"]) ** 2 * cdd3)
+    values["Lout_inductance"] = 0.25 * rs / (2 * math.pi * high)
+    values["Ls_inductance"] = targets["input.ls"]
+    values["Lg_inductance"] = targets["input.lg"]
+    values["rfb"] = targets["input.rfb"]
     values["rl"] = targets["second_stage.load"]
-    ll, ll_model = _spiral(tech, "LL", values["ll"], targets, report)
-    values["lout"] = 0.25 * rs / (2 * math.pi * high)
-    lout, lout_model = _spiral(tech, "Lout", values["lout"], targets, report)
-    design.spirals.update(LL=ll, Lout=lout)
 
-    # DC blocks, bypass and decoupling
+    # DC blocks, bypass, decoupling and bias
     omega_low = 2 * math.pi * low
-    values["cin"] = values["cout"] = 1 / (omega_low * targets["passives.block_reactance"] * rs)
+    values["cin"] = values["cout"] = targets["passives.block"]
     values["cfb"] = 1 / (omega_low * targets["passives.feedback_block"] * values["rfb"])
-    values["cbyp"] = 1 / (omega_low * targets["passives.bypass"] * omega_low * ld_model.ls)
-    values["cdec"] = values["gm3"] / omega_low
+    values["cbyp"] = 1 / (omega_low * targets["passives.bypass"] * omega_low * values["Ld_inductance"])
+    values["cdec"] = targets["passives.decoupling"]
+    values["cdiv"] = targets["passives.divider_filter"]
+    values["rb1"] = values["rb2"] = targets["passives.bias_resistance"]
+    values["rg3"] = targets["passives.cascode_gate"]
+    total = targets["bias.vdd"] / divider
+    values["rdiv1"], values["rdiv2"] = 0.2 * total, 0.8 * total
+    return values
 
-    # bias: Rshift lifts M2's gate so that M1's drain sits at vds_m1
-    values["rshift"] = (vds1 + vgs2 - vgs1) / ibias
-    report(f"size lna: Rshift {values['rshift']:.0f} ohm puts M2's gate {vds1 + vgs2:.3f} V up and M1's drain "
-           f"at {vds1:g} V")
-    area = sum(spiral.outer_diameter ** 2 for spiral in design.spirals.values())
-    if area > targets["budget.spiral_area"]:
-        raise SizingError(f"the spirals take {area:.0f} um2, over the budget of {targets['budget.spiral_area']:g}")
-    report(f"size lna: the spirals take {area:.0f} um2 of {targets['budget.spiral_area']:g}")
 
-    # device sizes in the schematic's units
-    values.update(finger1=finger1, fingers2=fingers2, fingers3=fingers3)
-    values.update({f"{name}_inductance": spiral.inductance for name, spiral in design.spirals.items()})
+def size(targets, tech, tables=gmid.DEFAULT_FOLDER, report=print, schematic=SCHEMATIC, folder=Path("build/lna/size"),
+         damping=True):
+    """The first cut: the DC plan and the model's best point over tt, slow and fast and the IBIAS range."""
+    from vilmar.lna import firstcut
+    from vilmar.lna.firstcut import FirstCut, FirstCutError
+    from vilmar.lna.model import Circuit, ModelError
+
+    try:
+        template = Circuit.from_netlist(netlist_of(schematic, Path(folder) / "template"))
+    except ModelError as error:
+        raise SizingError(f"the schematic's netlist: {error}") from None
+    def drawable(values, tech, targets, spirals=None):
+        try:
+            return realise(values, tech, targets, spirals)
+        except SizingError as error:
+            raise FirstCutError(str(error)) from None
+
+    cut = FirstCut(template, targets, tech, drawable, tables)
+    try:
+        values = firstcut.devices(starting_values(targets, tech, tables), targets, tech, tables)
+        rounds = int(targets["first_cut.rounds"])
+        budget = int(targets["first_cut.evaluations"])
+        for number in range(1, rounds + 1):
+            values, least = firstcut.plan_divider(values, cut.circuit, tables, report)
+            values, supply, corner = firstcut.plan_current(values, cut.circuit, targets, tables, report)
+            values = firstcut.devices(values, targets, tech, tables)
+            values, least = firstcut.plan_divider(values, cut.circuit, tables, report)
+            values, scored = firstcut.optimise(cut, values, budget, report)
+            report(f"size lna: round {number}: the model's worst margin {scored.score:+.3f} ({scored.worst}) after "
+                   f"{cut.evaluations} model evaluations")
+        values, supply, corner = firstcut.plan_current(values, cut.circuit, targets, tables, report)
+        values = firstcut.devices(values, targets, tech, tables)
+        values, least = firstcut.plan_divider(values, cut.circuit, tables, report)
+        values = firstcut.tie_gate(cut, values, report)
+        scored = cut.score(values)
+    except (FirstCutError, PlanError, SynthesisError, TableError) as error:
+        raise SizingError(str(error)) from None
+    if scored.error:
+        raise SizingError(f"the first cut cannot be modelled: {scored.error}")
+
+    design = Design(values=values)
+    design.spirals = cut.spirals(values)
     design.sizes = realise(values, tech, targets, spirals=design.spirals)
-    design.operating = dict(vgs1=vgs1, vgs2=vgs2, vgs3=vgs3, vds1=vds1, vds2=vds2, vds3=vds_rest - vds2)
-
-    # predictions of the equations over the band
-    elements = dict(base, Lg=lg_model.ls, Ls=ls_model.ls, Rfb=values["rfb"], Rpar=rpar)
-    frequencies = np.linspace(low, high, 5)
-    zin = numeric.zin(frequencies, elements)
-    first = numeric.first_stage_gain(frequencies, elements)
-    point = 2j * math.pi * frequencies
-    zout = 1 / (1 / ll_model.branch_impedance(frequencies) + 1 / values["rl"] + point * output_capacitance)
-    zseries = 1 / (point * values["cout"]) + lout_model.branch_impedance(frequencies)
-    second = equations.output_transfer(frequencies, values["cd"], values["cgg2"], values["gm2"], zout, zseries, rs)
-    s21 = 20 * np.log10(np.abs(2 * first * second))
-    factor = numeric.noise_factor(frequencies, elements, values["gamma1"])
-    design.predictions = dict(frequency=frequencies, zin=zin, s21_db=s21, nf_db=10 * np.log10(factor))
-    for frequency, impedance, gain, noise in zip(frequencies, zin, s21, design.predictions["nf_db"]):
-        report(f"size lna: equations at {frequency / 1e9:g} GHz: Zin {impedance.real:.1f}{impedance.imag:+.1f}j ohm, "
-               f"S21 {gain:.2f} dB, NF {noise:.2f} dB")
+    design.plan = dict(supply=supply, supply_corner=corner, headroom=least, evaluations=cut.evaluations,
+                       score=scored.score, worst=scored.worst)
+    design.predictions = scored.figures
+    circuit = cut.circuit(values, design.spirals)
+    for name in ("tt", "slow", "fast") + CROSSINGS:
+        for ibias in (90e-6, 110e-6):
+            design.operating[(name, ibias)] = dcplan.solve(Sizes.from_circuit(circuit), name, ibias, None, tables)
+    qin, resistance, capacitance = firstcut.qin_of(cut, values)
+    design.plan.update(qin=qin, gate_resistance=resistance, gate_capacitance=capacitance)
+    design.plan["damping"] = []
+    if damping:
+        design.plan["damping"] = [(rd, row.score, row.worst) for rd, row in firstcut.damping_study(cut, values)]
+    for resistance, margin_value, worst in design.plan["damping"]:
+        report(f"size lna: Rd {'none' if resistance is None else f'{resistance:g} ohm'}: the model's worst margin "
+               f"{margin_value:+.4f} ({worst})")
+    report(f"size lna: first cut, the model's worst margin {scored.score:+.3f} ({scored.worst}), "
+           f"{cut.evaluations} model evaluations, Qin {qin:.3f} with the drawn Lg")
+    chosen = damping_choice(design.plan["damping"])
+    if chosen is not None:
+        resistance, score = chosen
+        raise SizingError(f"the model gives a better worst margin with Rd = {resistance:g} ohm across Ld "
+                          f"({score:+.3f} against {design.plan['damping'][0][1]:+.3f}), so Rd belongs in the "
+                          "schematic")
     return design
+
+
+def damping_choice(rows, gain=DAMPING_GAIN):
+    """The Rd and its margin that beat the first row, the one without Rd, by more than gain; None if none does."""
+    if not rows:
+        return None
+    if rows[0][0] is not None:
+        raise SizingError("the damping study's first row is not the one without Rd")
+    best = max(rows[1:], key=lambda row: row[1], default=None)
+    if best is None or best[1] <= rows[0][1] + gain:
+        return None
+    return best[0], best[1]
+
+
+def record(design):
+    """The first cut's plan, the model's figures and the operating points, for the sizing report."""
+    points = []
+    for (corner, ibias), point in design.operating.items():
+        points.append(dict(corner=corner, ibias=ibias, vdd=point.vdd, stack=point.stack_current,
+                           supply=point.supply_current, nodes=dict(point.nodes),
+                           devices={name: dict(vgs=device.vgs, vds=device.vds, vsb=device.vsb, vdsat=device.vdsat,
+                                               current=device.current, w=device.w, fingers=device.fingers)
+                                    for name, device in point.devices.items()}))
+    model = [dict(corner=corner, ibias=ibias, figures=figures) for (corner, ibias), figures in design.predictions.items()]
+    plan = {key: (float(value) if isinstance(value, (int, float, np.floating)) else value)
+            for key, value in design.plan.items()}
+    values = {key: float(value) for key, value in design.values.items()}
+    return dict(plan=plan, values=values, model=model, operating=points)
 
 
 def realise(values, tech, targets, spirals=None):
@@ -332,22 +299,21 @@ def realise(values, tech, targets, spirals=None):
     sizes = {}
     length = f"{targets['devices.length']:g}u"
     finger = targets["devices.finger"]
-    ratio = int(values["ratio"])
+    ratio, reference = int(values["ratio"]), int(values["ref_fingers"])
     sizes["M1"] = dict(w=f"{ratio * values['finger1']:.6g}u", l=length, ng=str(ratio))
-    sizes["Mref"] = dict(w=f"{values['finger1']:.6g}u", l=length, ng="1")
+    sizes["Mref"] = dict(w=f"{reference * values['finger1']:.6g}u", l=length, ng=str(reference))
     for name, key in (("M2", "fingers2"), ("M3", "fingers3")):
         fingers = int(values[key])
         sizes[name] = dict(w=f"{fingers * finger:.6g}u", l=length, ng=str(fingers))
     for name, key, width in (("Rfb", "rfb", "passives.rf_width"), ("RL", "rl", "passives.rf_width"),
-                             ("Rd", "rd", "passives.rf_width"), ("Rshift", "rshift", "passives.bias_width")):
+                             ("Rb1", "rb1", "passives.bias_width"), ("Rb2", "rb2", "passives.bias_width"),
+                             ("Rg3", "rg3", "passives.bias_width"), ("Rdiv1", "rdiv1", "passives.bias_width"),
+                             ("Rdiv2", "rdiv2", "passives.bias_width")):
         resistor_length, _ = rppd_size(tech, values[key], targets[width])
         sizes[name] = dict(w=_micrometres(targets[width]), l=_micrometres(resistor_length))
-    for name, resistance in (("Rb1", targets["passives.bias_resistance"]), ("Rb2", targets["passives.bias_resistance"]),
-                             ("Rg3", targets["passives.cascode_gate"])):
-        resistor_length, _ = rppd_size(tech, resistance, targets["passives.bias_width"])
-        sizes[name] = dict(w=_micrometres(targets["passives.bias_width"]), l=_micrometres(resistor_length))
-    for name, key, share in (("Cin", "cin", 1), ("Cout", "cout", 1), ("Cfb", "cfb", 1), ("Cd", "cd", 1),
-                             ("Cdec", "cdec", 1), ("Cbyp1", "cbyp", 0.5), ("Cbyp2", "cbyp", 0.5)):
+    for name, key, share in (("Cin1", "cin", 0.5), ("Cin2", "cin", 0.5), ("Cout1", "cout", 0.5),
+                             ("Cout2", "cout", 0.5), ("Cfb", "cfb", 1), ("Cd", "cd", 1), ("Cdec", "cdec", 1),
+                             ("Cbyp1", "cbyp", 0.5), ("Cbyp2", "cbyp", 0.5), ("Cdiv", "cdiv", 1)):
         side, _ = cmim_size(tech, values[key] * share)
         sizes[name] = dict(w=_micrometres(side), l=_micrometres(side))
     for name in SPIRALS:

@@ -1,0 +1,211 @@
+"""DC operating point and DC plan of the LNA"""
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy.optimize import brentq, root
+
+from vilmar import gmid
+from vilmar.gmid import TableError
+from vilmar.kit import CORNERS
+from vilmar.lna import passives
+from vilmar.lna.model import ModelError
+from vilmar.spiral import Spiral, dc_resistance
+
+NMOS = "sg13_lv_nmos"
+STACK = ("M1", "M2", "M3")
+DEVICES = ("Mref",) + STACK
+
+
+class PlanError(Exception):
+    """The DC operating point cannot be found, or the plan cannot meet its own constraints."""
+
+
+@dataclass
+class Device:
+    """One transistor at its operating point: sizes in um, voltages in V, current in A."""
+
+    name: str
+    w: float
+    l: float
+    fingers: int
+    vgs: float = math.nan
+    vds: float = math.nan
+    vsb: float = math.nan
+    current: float = math.nan
+    vdsat: float = math.nan
+
+    @property
+    def headroom(self):
+        return self.vds - self.vdsat
+
+
+@dataclass
+class Operating:
+    """The LNA's DC operating point at one corner, IBIAS and VDD."""
+
+    corner: str
+    ibias: float
+    vdd: float
+    nodes: dict = field(default_factory=dict)
+    devices: dict = field(default_factory=dict)
+    divider_current: float = math.nan
+
+    @property
+    def stack_current(self):
+        return self.devices["M1"].current
+
+    @property
+    def supply_current(self):
+        """VDD's current with IBIAS fed from VDD, as the dc bench reads it."""
+        return self.stack_current + self.ibias + self.divider_current
+
+
+@dataclass(frozen=True)
+class Sizes:
+    """What the DC point depends on, read from the schematic's netlist."""
+
+    mos: dict
+    spirals: dict
+    resistors: dict
+
+    @classmethod
+    def from_circuit(cls, circuit):
+        """Sizes of a vilmar.lna.model Circuit of the LNA, in um."""
+        mos, spirals, resistors = {}, {}, {}
+        try:
+            for name in DEVICES:
+                device = circuit.element(name)
+                if device.model != NMOS:
+                    raise PlanError(f"{name} is a {device.model}, not a {NMOS}")
+                fingers = device.sizes["ng"]
+                if fingers != int(fingers):
+                    raise PlanError(f"{name} has ng = {fingers:g}, not a whole number of fingers")
+                mos[name] = (device.sizes["w"] * 1e6, device.sizes["l"] * 1e6, int(fingers))
+            for name in ("Ls", "Ld", "LL"):
+                sizes = circuit.element(name).sizes
+                spirals[name] = Spiral(*(round(sizes[key] * 1e6, 9) for key in ("w", "s", "d")), int(sizes["nr_r"]))
+            for name in ("RL", "Rdiv1", "Rdiv2"):
+                sizes = circuit.element(name).sizes
+                resistors[name] = (sizes["w"] * 1e6, sizes["l"] * 1e6)
+        except ModelError as error:
+            raise PlanError(str(error)) from None
+        return cls(mos, spirals, resistors)
+
+
+def _table(corner, tables):
+    try:
+        return gmid.load(NMOS, corner, tables)
+    except TableError as error:
+        raise PlanError(str(error)) from None
+
+
+def inside(table, vgs, vds, vsb):
+    """The bias held inside the table's grid, so that a solver can cross its edges on the way."""
+    _, vds_axis, vsb_axis, vgs_axis = table.axes
+    return (min(max(vgs, vgs_axis[0]), vgs_axis[-1]), min(max(vds, vds_axis[0]), vds_axis[-1]),
+            min(max(vsb, vsb_axis[0]), vsb_axis[-1]))
+
+
+def current(table, w, l, vgs, vds, vsb):
+    """Drain current in A of a device of width w um from the table, the bias held inside its grid."""
+    vgs, vds, vsb = inside(table, vgs, vds, vsb)
+    return w * table.lookup("ID_W", L=l, VDS=vds, VSB=vsb, VGS=vgs)
+
+
+def solve(sizes, corner, ibias, vdd=None, tables=gmid.DEFAULT_FOLDER):
+    """The operating point of the stack, the mirror and the divider from the tables."""
+    info = CORNERS[corner]
+    vdd = info.vdd if vdd is None else vdd
+    table = _table(corner, tables)
+    sheet = info.tm2_rsheet
+    r_ls, r_ld, r_ll = (dc_resistance(sizes.spirals[name], sheet) for name in ("Ls", "Ld", "LL"))
+    r_load = passives.resistance(corner, *sizes.resistors["RL"])
+    r_top, r_bottom = (passives.resistance(corner, *sizes.resistors[name]) for name in ("Rdiv1", "Rdiv2"))
+    r_output = r_ll * r_load / (r_ll + r_load)
+    (w_ref, l_ref, n_ref), (w1, l1, n1), (w2, l2, n2), (w3, l3, n3) = (sizes.mos[name] for name in DEVICES)
+
+    try:
+        # the diode-connected mirror device carries IBIAS at VDS = VGS
+        vref = brentq(lambda v: current(table, w_ref, l_ref, v, v, 0.0) - ibias, 0.2, 1.1, xtol=1e-7)
+        gate2 = vdd * r_bottom / (r_top + r_bottom)
+
+        def stack(x, z):
+            """M1's current for a drain voltage x, and M2's and M3's for it at M3's source z."""
+            flowing = current(table, w1, l1, vref, x, 0.0)
+            source1 = flowing * r_ls
+            flowing = current(table, w1, l1, vref - source1, x - source1, source1)
+            y = x + flowing * r_ld
+            second = current(table, w2, l2, gate2 - y, z - y, y)
+            output = vdd - flowing * r_output
+            third = current(table, w3, l3, vdd - z, output - z, z)
+            return flowing, source1, y, output, second, third
+
+        def residual(point):
+            flowing, _, _, _, second, third = stack(*point)
+            return [(second - flowing) / flowing, (third - flowing) / flowing]
+
+        solution = root(residual, [0.3, 0.62], method="hybr", options={"xtol": 1e-10})
+    except TableError as error:
+        raise PlanError(f"no operating point at {corner}, IBIAS {ibias * 1e6:g} uA: {error}") from None
+    if not solution.success or max(abs(value) for value in solution.fun) > 1e-6:
+        raise PlanError(f"no operating point at {corner}, IBIAS {ibias * 1e6:g} uA: {solution.message}")
+    x, z = solution.x
+    flowing, source1, y, output, _, _ = stack(x, z)
+
+    point = Operating(corner, ibias, vdd)
+    point.nodes = dict(IBIAS=vref, s1=source1, x=x, y=y, g2=gate2, vdiv=gate2, z=z, o=output, g=vref, g3=vdd)
+    point.divider_current = vdd / (r_top + r_bottom)
+    biases = {
+        "Mref": (vref, vref, 0.0, ibias),
+        "M1": (vref - source1, x - source1, source1, flowing),
+        "M2": (gate2 - y, z - y, y, flowing),
+        "M3": (vdd - z, output - z, z, flowing),
+    }
+    for name, (vgs, vds, vsb, drain) in biases.items():
+        w, l, fingers = sizes.mos[name]
+        if inside(table, vgs, vds, vsb) != (vgs, vds, vsb):
+            raise PlanError(f"{name} at {corner}, IBIAS {ibias * 1e6:g} uA lies outside the tables: VGS {vgs:.3f} V, "
+                            f"VDS {vds:.3f} V, VSB {vsb:.3f} V")
+        device = Device(name, w, l, fingers, vgs, vds, vsb, drain)
+        device.vdsat = table.lookup("VDSAT", L=l, VDS=vds, VSB=vsb, VGS=vgs)
+        point.devices[name] = device
+    return point
+
+
+def small_signal(table, device):
+    """gm, gds, gmb, the five capacitances and gamma of a device at its operating point, for the whole width."""
+    bias = dict(L=device.l, VDS=device.vds, VSB=device.vsb, VGS=device.vgs)
+    width = device.w
+
+    def per_width(figure):
+        return width * table.lookup(figure, **bias)
+
+    cgg, cgs, cgd, cdd, css, cds, cdg, csg, csd = (
+        per_width(figure) for figure in ("CGG_W", "CGS_W", "CGD_W", "CDD_W", "CSS_W", "CDS_W", "CDG_W", "CSG_W",
+                                         "CSD_W"))
+    return dict(gm=per_width("GM_W"), gds=per_width("GDS_W"), gmb=per_width("GMB_W"), cgs=cgs, cgd=cgd,
+                cgb=cgg - cgs - cgd, cdb=cdd - cgd - cds, csb=css - cgs - cds, cds=cds, cdg=cdg, csg=csg, csd=csd,
+                gamma=table.lookup("GAMMA", **bias))
+
+
+SUPPLY_BIAS = 110e-6
+HEADROOM_CORNERS = ("slow", "ss_cold")
+
+
+def worst_supply(sizes, corners, tables=gmid.DEFAULT_FOLDER):
+    """The greatest supply current at 1.2 V and 110 uA over the corners, and its corner."""
+    points = {corner: solve(sizes, corner, SUPPLY_BIAS, 1.2, tables) for corner in corners}
+    corner = max(points, key=lambda name: points[name].supply_current)
+    return points[corner].supply_current, corner
+
+
+def headroom(sizes, tables=gmid.DEFAULT_FOLDER, corners=HEADROOM_CORNERS, ibias=SUPPLY_BIAS):
+    """The least VDS - VDsat of M1 and M2 over the corners, with the device and corner where it is least."""
+    found = []
+    for corner in corners:
+        point = solve(sizes, corner, ibias, None, tables)
+        for name in ("M1", "M2"):
+            found.append((point.devices[name].headroom, name, corner))
+    return min(found)

@@ -1,224 +1,163 @@
 # LNA sizing
 
-This is the first cut of `vilmar size lna`: the sizes that the design equations and the gm/ID tables give from `design/lna/targets.toml`, before any refinement on simulations. It misses several binding rows, which the refinement is there to meet. Every figure below was made at commit fd1426f, `make netlists && .venv/bin/python -m vilmar size-report`. The simulations are `signoff sim signoff/lna.toml BENCH --schematic` on `design/lna/lna.sch`.
+`vilmar size lna` sizes the LNA in three steps. A DC plan from the gm/ID tables picks the stack current from the supply-current row at its worst corner and the divider that sets M2's gate. The amplifier model (`vilmar/lna/model.py`), read from the schematic's netlist with every transistor at the plan's operating point, then finds the first cut: the best worst margin of the binding rows over tt, slow and fast at 90, 100 and 110 uA, with Lg tied to Qin = 0.707 by the equations. Last, the refinement moves the first cut on schematic simulations. The first cut is `design/lna/lna_first_cut.sch` and the result `design/lna/lna.sch`. Every figure below was made at commit dd4539d with uncommitted changes by `vilmar size lna && make netlists && vilmar size-report`.
 
-## Equations against the schematic
+## DC plan
 
-The equations are those of `vilmar/lna/equations.py` (Zin from (1), S21 from (3) with the input stage's V(X)/Vs, NF from (4), which holds the input stage only), evaluated with the table values of M1 and M2 and the model of each drawn spiral. The simulation is at tt and IBIAS 100 uA.
+| Choice | Value |
+|---|---|
+| Mref | 1 finger of 2.71 um |
+| M1 | 95 fingers of 2.71 um, gm/ID 8.33 at tt |
+| M2, M3 | 104 and 161 fingers of 5 um |
+| divider | Rdiv2 / (Rdiv1 + Rdiv2) = 0.8654, 30 uA at 1.2 V |
+| supply current at 1.2 V and 110 uA | 9.639 mA at its worst corner ff_hot |
+| least VDS - VDsat of M1 and M2 at slow and ss_cold, 110 uA | 8.7 mV |
 
-| f GHz | Zin equations ohm | Zin simulated ohm | S21 equations dB | S21 simulated dB | NF equations dB | NF simulated dB |
-|---|---|---|---|---|---|---|
-| 2 | 57.3 -76.2j | 86.9 -75.4j | 19.42 | 12.68 | 2.12 | 3.40 |
-| 3 | 49.4 -42.1j | 72.1 -47.6j | 20.91 | 14.98 | 2.10 | 3.30 |
-| 4 | 50.0 -24.8j | 71.9 -33.7j | 20.13 | 14.70 | 2.06 | 3.31 |
-| 5 | 51.3 -15.2j | 72.2 -29.2j | 18.61 | 13.47 | 2.02 | 3.36 |
-| 6 | 51.9 -9.2j | 69.7 -27.9j | 16.88 | 12.04 | 1.98 | 3.45 |
+The plan's operating points of the first cut, from the tables:
 
-## Spirals
+| Corner | IBIAS | Stack mA | Supply mA | V(X) | V(Y) | V(Z) | M1 VDS - VDsat mV | M2 | M3 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 90u | 7.251 | 7.371 | 0.363 | 0.422 | 0.628 | +154.8 | +25.7 | +362.0 |
+| tt | 110u | 8.686 | 8.826 | 0.337 | 0.408 | 0.615 | +116.3 | +19.2 | +358.3 |
+| slow | 90u | 6.701 | 6.817 | 0.282 | 0.357 | 0.557 | +65.7 | +14.8 | +352.3 |
+| slow | 110u | 7.986 | 8.121 | 0.253 | 0.342 | 0.544 | +24.5 | +8.7 | +346.8 |
+| fast | 90u | 7.794 | 7.919 | 0.444 | 0.485 | 0.694 | +246.5 | +38.7 | +384.5 |
+| fast | 110u | 9.365 | 9.510 | 0.422 | 0.471 | 0.682 | +211.4 | +31.5 | +382.7 |
+| ss_cold | 90u | 6.484 | 6.600 | 0.237 | 0.309 | 0.500 | +48.0 | +36.4 | +443.8 |
+| ss_cold | 110u | 7.728 | 7.864 | 0.210 | 0.296 | 0.489 | +8.7 | +30.2 | +435.7 |
+| ff_hot | 90u | 7.771 | 7.892 | 0.404 | 0.445 | 0.646 | +177.3 | +0.2 | +280.5 |
+| ff_hot | 110u | 9.277 | 9.419 | 0.381 | 0.429 | 0.632 | +141.7 | -5.9 | +281.3 |
+| ss_bcs | 90u | 6.994 | 7.115 | 0.317 | 0.353 | 0.556 | +101.4 | +16.2 | +388.9 |
+| ss_bcs | 110u | 8.406 | 8.548 | 0.294 | 0.338 | 0.543 | +66.2 | +10.2 | +390.2 |
+| ff_wcs | 90u | 7.492 | 7.611 | 0.404 | 0.488 | 0.695 | +205.9 | +37.5 | +343.7 |
+| ff_wcs | 110u | 8.947 | 9.087 | 0.374 | 0.474 | 0.682 | +163.4 | +30.3 | +334.2 |
 
-Each inductance is synthesised into the spiral of best Q at 4 GHz within an outer diameter of 250 um, on the model of `models/inductor2.lib` at the tt sheet.
+The supply column holds the corner's own VDD, so it is not the supply-current row, which is taken at 1.2 V.
 
-| Spiral | L nH | w um | s um | d um | turns | outer um | Q at 4 GHz | self-resonance GHz |
-|---|---|---|---|---|---|---|---|---|
-| Ld | 6.884 | 4 | 2 | 96.21 | 6 | 164.21 | 4.5 | 13.5 |
-| Lg | 0.521 | 12 | 2 | 197.93 | 1 | 221.93 | 8.4 | 68.5 |
-| Ls | 0.130 | 11.5 | 2 | 60.98 | 1 | 83.98 | 6.0 | 237.3 |
-| LL | 5.214 | 4.5 | 2 | 73.71 | 6 | 147.71 | 5.5 | 16.0 |
-| Lout | 0.332 | 12 | 2 | 135.67 | 1 | 159.67 | 7.7 | 102.4 |
+## First cut
 
-## Operating point
+The model's worst normalised margin is +0.016 (mu@fast/110u) after 265 model evaluations. With the drawn Lg, Qin at 4 GHz is 0.707 by the equations (R' 65.3 ohm, C 228.6 fF).
 
-From ngspice on the dc bench's deck at IBIAS 100 uA and VDD 1.2 V, with the PSP operating-point values of each transistor printed.
+The model beside `signoff sim --schematic` on the first cut, the worst value over the band of each figure:
 
-| Corner | Device | VGS V | VDS V | VDsat V | gm/ID 1/V | ID mA |
-|---|---|---|---|---|---|---|
-| tt | M1 | 0.656 | 0.240 | 0.217 | 8.8 | 4.549 |
-| tt | M2 | 0.611 | 0.315 | 0.182 | 11.1 | 4.549 |
-| tt | M3 | 0.569 | 0.513 | 0.152 | 13.1 | 4.549 |
-| tt | Mref | 0.659 | 0.659 | 0.219 | 8.2 | 0.100 |
-| slow | M1 | 0.688 | 0.250 | 0.225 | 8.1 | 4.523 |
-| slow | M2 | 0.644 | 0.268 | 0.192 | 10.4 | 4.523 |
-| slow | M3 | 0.589 | 0.520 | 0.159 | 12.6 | 4.523 |
-| slow | Mref | 0.691 | 0.691 | 0.227 | 7.5 | 0.100 |
-| fast | M1 | 0.632 | 0.230 | 0.208 | 9.3 | 4.647 |
-| fast | M2 | 0.584 | 0.356 | 0.170 | 11.8 | 4.647 |
-| fast | M3 | 0.555 | 0.512 | 0.139 | 14.0 | 4.647 |
-| fast | Mref | 0.634 | 0.634 | 0.210 | 8.8 | 0.100 |
+| Corner | IBIAS | S11 model | S11 sim | S21 model | S21 sim | NF model | NF sim | mu model | mu sim |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 90u | -15.64 | -15.77 | 13.71 | 13.71 | 2.31 | 2.50 | 1.033 | 1.033 |
+| tt | 100u | -15.42 | -15.93 | 14.30 | 14.31 | 2.25 | 2.43 | 1.033 | 1.033 |
+| tt | 110u | -14.32 | -14.76 | 14.78 | 14.80 | 2.20 | 2.37 | 1.033 | 1.033 |
+| slow | 90u | -12.24 | -12.03 | 12.66 | 12.66 | 2.87 | 3.09 | 1.053 | 1.053 |
+| slow | 100u | -11.66 | -11.49 | 13.16 | 13.16 | 2.82 | 3.03 | 1.053 | 1.053 |
+| slow | 110u | -10.98 | -10.74 | 13.55 | 13.54 | 2.80 | 3.00 | 1.053 | 1.053 |
+| fast | 90u | -13.62 | -13.89 | 14.43 | 14.43 | 1.81 | 1.96 | 1.017 | 1.018 |
+| fast | 100u | -12.74 | -13.10 | 15.01 | 15.02 | 1.75 | 1.89 | 1.017 | 1.018 |
+| fast | 110u | -11.81 | -12.14 | 15.50 | 15.51 | 1.71 | 1.83 | 1.017 | 1.017 |
 
-## Binding rows
-
-The worst value of each row over the three corners and the bias values of its `at` list, and its margin to the limit (negative where it misses).
+Binding rows of the first cut, from `signoff sim signoff/lna.toml BENCH --schematic`:
 
 | Row | State | Worst | Limit | Margin | Where |
 |---|---|---|---|---|---|
-| s11 | missed | -4.420 dB | at most -10 dB | -5.580 | slow ibias=90u |
-| s21 | missed | 10.273 dB | at least 12 dB | -1.727 | slow ibias=90u |
-| mu | met | 1.021  | at least 1.001  | +0.020 | fast ibias=110u |
-| s21_mismatch | missed | 10.131 dB | at least 12 dB | -1.869 | tt ibias=90u sample 4 |
-| s22 | missed | -4.440 dB | at most -8 dB | -3.560 | slow ibias=90u |
-| s12 | met | -49.334 dB | at most -30 dB | +19.334 | tt ibias=90u |
-| nf | missed | 4.359 dB | at most 4 dB | -0.359 | slow ibias=90u |
-| nf_ripple | met | 0.204 dB | at most 0.7 dB | +0.496 | slow ibias=90u |
-| idd | met | 5.286 mA | at most 10 mA | +4.714 | fast ibias=110u vdd=1.2 |
-| iip3 | missed | -12.807 dBm | at least -10 dBm | -2.807 | slow ibias=110u |
+| s11 | met | -10.743 dB | at most -10 dB | +0.743 | slow ibias=110u |
+| s21 | met | 12.658 dB | at least 12 dB | +0.658 | slow ibias=90u |
+| mu | met | 1.017  | at least 1.001  | +0.016 | fast ibias=110u |
+| s21_mismatch | met | 13.042 dB | at least 12 dB | +1.042 | tt ibias=90u sample 9 |
+| s22 | missed | -3.264 dB | at most -8 dB | -4.736 | fast ibias=110u |
+| s12 | met | -45.217 dB | at most -30 dB | +15.217 | fast ibias=90u |
+| nf | met | 3.094 dB | at most 4 dB | +0.906 | slow ibias=90u |
+| nf_ripple | met | 0.559 dB | at most 0.7 dB | +0.141 | slow ibias=90u |
+| idd | met | 9.219 mA | at most 10 mA | +0.781 | fast ibias=110u vdd=1.2 |
+| iip3 | missed | -12.281 dBm | at least -10 dBm | -2.281 | slow ibias=110u |
 
-## Every run
+The first cut beside the refined schematic of commit 6bff1d9:
 
-| Bench | Corner | Conditions | Figures |
-|---|---|---|---|
-| sp | tt | ibias=90u | s11_max_db -5.073, s21_min_db 10.945, s22_max_db -4.521, s12_max_db -49.334, mu_min 1.033 |
-| sp | tt | ibias=100u | s11_max_db -5.397, s21_min_db 12.036, s22_max_db -4.556, s12_max_db -49.531, mu_min 1.033 |
-| sp | tt | ibias=110u | s11_max_db -5.705, s21_min_db 12.943, s22_max_db -4.596, s12_max_db -49.708, mu_min 1.033 |
-| sp | slow | ibias=90u | s11_max_db -4.420, s21_min_db 10.273, s22_max_db -4.441, s12_max_db -49.756, mu_min 1.049 |
-| sp | slow | ibias=100u | s11_max_db -4.663, s21_min_db 11.104, s22_max_db -4.519, s12_max_db -49.926, mu_min 1.049 |
-| sp | slow | ibias=110u | s11_max_db -4.870, s21_min_db 11.535, s22_max_db -4.645, s12_max_db -50.090, mu_min 1.049 |
-| sp | fast | ibias=90u | s11_max_db -5.882, s21_min_db 11.443, s22_max_db -4.527, s12_max_db -49.423, mu_min 1.020 |
-| sp | fast | ibias=100u | s11_max_db -6.277, s21_min_db 12.560, s22_max_db -4.527, s12_max_db -49.620, mu_min 1.020 |
-| sp | fast | ibias=110u | s11_max_db -6.658, s21_min_db 13.529, s22_max_db -4.528, s12_max_db -49.793, mu_min 1.020 |
-| noise | tt | ibias=90u | nf_max_db 3.688, nf_ripple_db 0.180 |
-| noise | tt | ibias=100u | nf_max_db 3.446, nf_ripple_db 0.149 |
-| noise | tt | ibias=110u | nf_max_db 3.255, nf_ripple_db 0.129 |
-| noise | slow | ibias=90u | nf_max_db 4.359, nf_ripple_db 0.204 |
-| noise | slow | ibias=100u | nf_max_db 4.137, nf_ripple_db 0.189 |
-| noise | slow | ibias=110u | nf_max_db 3.997, nf_ripple_db 0.200 |
-| noise | fast | ibias=90u | nf_max_db 2.979, nf_ripple_db 0.173 |
-| noise | fast | ibias=100u | nf_max_db 2.762, nf_ripple_db 0.141 |
-| noise | fast | ibias=110u | nf_max_db 2.588, nf_ripple_db 0.118 |
-| dc | tt | ibias=110u vdd=1.2 | idd_ma 5.181 |
-| dc | slow | ibias=110u vdd=1.2 | idd_ma 5.153 |
-| dc | fast | ibias=110u vdd=1.2 | idd_ma 5.286 |
-| iip3 | tt | ibias=90u | iip3_dbm -10.104, iip3_gain_db 13.350 |
-| iip3 | tt | ibias=110u | iip3_dbm -10.945, iip3_gain_db 15.176 |
-| iip3 | slow | ibias=90u | iip3_dbm -10.966, iip3_gain_db 12.755 |
-| iip3 | slow | ibias=110u | iip3_dbm -12.807, iip3_gain_db 13.782 |
-| iip3 | fast | ibias=90u | iip3_dbm -10.337, iip3_gain_db 13.723 |
-| iip3 | fast | ibias=110u | iip3_dbm -10.478, iip3_gain_db 15.645 |
+| Row | Worst at 6bff1d9 | Margin | First cut | Margin |
+|---|---|---|---|---|
+| s11 | -6.387 dB | -3.613 | -10.743 dB | +0.743 |
+| s21 | 7.281 dB | -4.719 | 12.658 dB | +0.658 |
+| mu | 1.024 | +0.023 | 1.017  | +0.016 |
+| s21_mismatch | 6.880 dB | -5.120 | 13.042 dB | +1.042 |
+| s22 | -4.069 dB | -3.931 | -3.264 dB | -4.736 |
+| s12 | -47.606 dB | +17.606 | -45.217 dB | +15.217 |
+| nf | 5.650 dB | -1.650 | 3.094 dB | +0.906 |
+| nf_ripple | 0.403 dB | +0.297 | 0.559 dB | +0.141 |
+| idd | 4.555 mA | +5.445 | 9.219 mA | +0.781 |
+| iip3 | -11.037 dBm | -1.037 | -12.281 dBm | -2.281 |
+
+### Rd across Ld
+
+The model's worst margin of the first cut without Rd and with an rppd Rd across Ld, every other value kept. Rd stays out of the schematic unless it raises the worst margin.
+
+| Rd ohm | Worst margin | Row |
+|---|---|---|
+| none | +0.016 | mu@fast/110u |
+| 100 | -0.112 | s11@slow/110u |
+| 200 | -0.013 | s11@slow/110u |
+| 400 | +0.016 | mu@fast/110u |
+| 800 | +0.016 | mu@fast/110u |
+| 1600 | +0.016 | mu@fast/110u |
+| 3200 | +0.016 | mu@fast/110u |
 
 ## Refinement
 
-`vilmar size lna` refines the first cut with a Nelder-Mead simplex over 9 knobs (lg, ls, rfb, rd, rl, rshift, current, m2, ll), each a factor on its first-cut value, on schematic simulations at tt, slow, fast and the crossings ss_cold and ff_hot. Gain, noise and match are taken at IBIAS 90 uA, the supply current and mu at 110 uA, and the two-tone bench runs at slow and 90 uA on candidates that meet every other row. The stack must stay in saturation at slow and ss_cold with 50 mV to spare beyond the two-tone swing. The sections below were made at commit 6d19d75 by `vilmar size lna && make netlists && vilmar size-report --refined --against 6bff1d9`.
+The refinement is the simplex of the first sizing on 8 knobs (lg, ls, rfb, rl, divider, current, m2, ll) with schematic simulations at tt, slow, fast, ss_cold and ff_hot, match, gain and noise at 90 and 110 uA and the two-tone bench at slow with both, with no headroom bound. VDS - VDsat is reported instead.
 
 | Run | Evaluations | First meeting every row | Best worst margin | Time s |
 |---|---|---|---|---|
-| refinement | 100 | none | -0.335 | 67 |
-| repeat after the mismatch miss | 50 | none | -0.496 | 30 |
+| refinement | 97 | none | -0.000 | 253 |
 
-The whole sizing took 102 s. The worst margin is normalised to each limit, with the headroom counted in units of 100 mV.
-
-### Sizes
-
-| Instance | Sizes |
+| Device and corner | VDS - VDsat mV |
 |---|---|
-| Cin | w 72.78e-6, l 72.78e-6 |
-| Lg | w 12e-6, s 2e-6, d 147.18e-6, nr_r 1 |
-| M1 | w 169.62u, l 0.13u, ng 66 |
-| Ls | w 12e-6, s 2e-6, d 179.28e-6, nr_r 1 |
-| Cfb | w 29.17e-6, l 29.17e-6 |
-| Rfb | w 2e-6, l 3.14e-6 |
-| Ld | w 4e-6, s 2e-6, d 96.21e-6, nr_r 6 |
-| Rd | w 2e-6, l 2.04e-6 |
-| Cbyp1 | w 39.1e-6, l 39.1e-6 |
-| Cbyp2 | w 39.1e-6, l 39.1e-6 |
-| Cd | w 32.74e-6, l 32.74e-6 |
-| M2 | w 545u, l 0.13u, ng 109 |
-| M3 | w 590u, l 0.13u, ng 118 |
-| Rg3 | w 1e-6, l 7.47e-6 |
-| Cdec | w 61.71e-6, l 61.71e-6 |
-| LL | w 6.5e-6, s 2e-6, d 97.05e-6, nr_r 5 |
-| RL | w 2e-6, l 2.99e-6 |
-| Cout | w 72.78e-6, l 72.78e-6 |
-| Lout | w 12e-6, s 2e-6, d 135.67e-6, nr_r 1 |
-| Rshift | w 1e-6, l 8.87e-6 |
-| Mref | w 2.57u, l 0.13u, ng 1 |
-| Rb1 | w 1e-6, l 38.42e-6 |
-| Rb2 | w 1e-6, l 38.42e-6 |
+| M1@slow at 90 uA | +111.3 |
+| M2@slow at 90 uA | -29.5 |
+| M3@slow at 90 uA | +361.5 |
+| M1@ss_cold at 90 uA | +94.1 |
+| M2@ss_cold at 90 uA | -8.6 |
+| M3@ss_cold at 90 uA | +451.8 |
 
-### Binding rows at the three corners
+10 fixed-seed mismatch samples at tt and 90 uA give a least S21 of 12.30 dB.
 
-From `signoff sim signoff/lna.toml BENCH --schematic` on the refined schematic.
+## Refined schematic
+
+Binding rows from `signoff sim signoff/lna.toml BENCH --schematic`:
 
 | Row | State | Worst | Limit | Margin | Where |
 |---|---|---|---|---|---|
-| s11 | missed | -6.600 dB | at most -10 dB | -3.400 | slow ibias=110u |
-| s21 | missed | 8.392 dB | at least 12 dB | -3.608 | slow ibias=90u |
-| mu | met | 1.006  | at least 1.001  | +0.005 | fast ibias=90u |
-| s21_mismatch | missed | 7.950 dB | at least 12 dB | -4.050 | tt ibias=90u sample 4 |
-| s22 | missed | -3.572 dB | at most -8 dB | -4.428 | fast ibias=110u |
-| s12 | met | -45.035 dB | at most -30 dB | +15.035 | fast ibias=110u |
-| nf | missed | 4.654 dB | at most 4 dB | -0.654 | slow ibias=90u |
-| nf_ripple | met | 0.622 dB | at most 0.7 dB | +0.078 | slow ibias=90u |
-| idd | met | 6.031 mA | at most 10 mA | +3.969 | fast ibias=110u vdd=1.2 |
-| iip3 | missed | -10.622 dBm | at least -10 dBm | -0.622 | slow ibias=110u |
-
-The same rows on the refined schematic of commit 6bff1d9, beside these:
-
-| Row | Worst at 6bff1d9 | Margin | Where | Worst now | Margin | Where |
-|---|---|---|---|---|---|---|
-| s11 | -6.387 dB | -3.613 | slow ibias=90u | -6.600 dB | -3.400 | slow ibias=110u |
-| s21 | 7.281 dB | -4.719 | slow ibias=90u | 8.392 dB | -3.608 | slow ibias=90u |
-| mu | 1.024 | +0.023 | fast ibias=110u | 1.006  | +0.005 | fast ibias=90u |
-| s21_mismatch | 6.880 dB | -5.120 | tt ibias=90u sample 4 | 7.950 dB | -4.050 | tt ibias=90u sample 4 |
-| s22 | -4.069 dB | -3.931 | fast ibias=90u | -3.572 dB | -4.428 | fast ibias=110u |
-| s12 | -47.606 dB | +17.606 | tt ibias=90u | -45.035 dB | +15.035 | fast ibias=110u |
-| nf | 5.650 dB | -1.650 | slow ibias=90u | 4.654 dB | -0.654 | slow ibias=90u |
-| nf_ripple | 0.403 dB | +0.297 | slow ibias=90u | 0.622 dB | +0.078 | slow ibias=90u |
-| idd | 4.555 mA | +5.445 | fast ibias=110u vdd=1.2 | 6.031 mA | +3.969 | fast ibias=110u vdd=1.2 |
-| iip3 | -11.037 dBm | -1.037 | slow ibias=110u | -10.622 dBm | -0.622 | slow ibias=110u |
+| s11 | met | -11.769 dB | at most -10 dB | +1.769 | slow ibias=110u |
+| s21 | met | 12.372 dB | at least 12 dB | +0.372 | slow ibias=90u |
+| mu | met | 1.017  | at least 1.001  | +0.016 | fast ibias=110u |
+| s21_mismatch | met | 12.304 dB | at least 12 dB | +0.304 | tt ibias=90u sample 9 |
+| s22 | missed | -3.218 dB | at most -8 dB | -4.782 | fast ibias=110u |
+| s12 | met | -45.518 dB | at most -30 dB | +15.518 | fast ibias=90u |
+| nf | met | 3.175 dB | at most 4 dB | +0.825 | slow ibias=90u |
+| nf_ripple | met | 0.579 dB | at most 0.7 dB | +0.121 | slow ibias=90u |
+| idd | met | 8.406 mA | at most 10 mA | +1.594 | fast ibias=110u vdd=1.2 |
+| iip3 | missed | -13.463 dBm | at least -10 dBm | -3.463 | fast ibias=90u |
 
 | Bench | Corner | Conditions | Figures |
 |---|---|---|---|
-| sp | tt | ibias=90u | s11_max_db -7.203, s21_min_db 8.900, s22_max_db -3.784, s12_max_db -45.419, mu_min 1.011 |
-| sp | tt | ibias=100u | s11_max_db -7.069, s21_min_db 9.922, s22_max_db -3.793, s12_max_db -45.403, mu_min 1.011 |
-| sp | tt | ibias=110u | s11_max_db -6.896, s21_min_db 10.787, s22_max_db -3.803, s12_max_db -45.380, mu_min 1.011 |
-| sp | slow | ibias=90u | s11_max_db -6.736, s21_min_db 8.392, s22_max_db -3.952, s12_max_db -46.200, mu_min 1.018 |
-| sp | slow | ibias=100u | s11_max_db -6.682, s21_min_db 9.233, s22_max_db -3.992, s12_max_db -46.213, mu_min 1.018 |
-| sp | slow | ibias=110u | s11_max_db -6.600, s21_min_db 9.742, s22_max_db -4.062, s12_max_db -46.230, mu_min 1.018 |
-| sp | fast | ibias=90u | s11_max_db -7.681, s21_min_db 9.330, s22_max_db -3.574, s12_max_db -45.168, mu_min 1.006 |
-| sp | fast | ibias=100u | s11_max_db -7.445, s21_min_db 10.365, s22_max_db -3.573, s12_max_db -45.107, mu_min 1.006 |
-| sp | fast | ibias=110u | s11_max_db -7.174, s21_min_db 11.267, s22_max_db -3.572, s12_max_db -45.035, mu_min 1.006 |
-| noise | tt | ibias=90u | nf_max_db 3.996, nf_ripple_db 0.569 |
-| noise | tt | ibias=100u | nf_max_db 3.731, nf_ripple_db 0.505 |
-| noise | tt | ibias=110u | nf_max_db 3.521, nf_ripple_db 0.460 |
-| noise | slow | ibias=90u | nf_max_db 4.654, nf_ripple_db 0.622 |
-| noise | slow | ibias=100u | nf_max_db 4.414, nf_ripple_db 0.584 |
-| noise | slow | ibias=110u | nf_max_db 4.268, nf_ripple_db 0.592 |
-| noise | fast | ibias=90u | nf_max_db 3.284, nf_ripple_db 0.532 |
-| noise | fast | ibias=100u | nf_max_db 3.043, nf_ripple_db 0.467 |
-| noise | fast | ibias=110u | nf_max_db 2.849, nf_ripple_db 0.419 |
-| dc | tt | ibias=110u vdd=1.2 | idd_ma 5.903 |
-| dc | slow | ibias=110u vdd=1.2 | idd_ma 5.849 |
-| dc | fast | ibias=110u vdd=1.2 | idd_ma 6.031 |
-| iip3 | tt | ibias=90u | iip3_dbm -7.005, iip3_gain_db 12.922 |
-| iip3 | tt | ibias=110u | iip3_dbm -8.023, iip3_gain_db 14.840 |
-| iip3 | slow | ibias=90u | iip3_dbm -8.094, iip3_gain_db 12.498 |
-| iip3 | slow | ibias=110u | iip3_dbm -10.622, iip3_gain_db 13.803 |
-| iip3 | fast | ibias=90u | iip3_dbm -7.301, iip3_gain_db 13.206 |
-| iip3 | fast | ibias=110u | iip3_dbm -7.535, iip3_gain_db 15.159 |
-
-### DC headroom
-
-VDS less VDsat, 50 mV and the peak two-tone swing across each device (20 mV at the input times the device's gain at 4 GHz), for the chosen candidate. A negative value is a violated constraint.
-
-| Device and corner | Headroom mV |
-|---|---|
-| M1@slow | -31.7 |
-| M2@slow | -14.9 |
-| M3@slow | +310.5 |
-| M1@ss_cold | -24.1 |
-| M2@ss_cold | -32.5 |
-| M3@ss_cold | +389.3 |
-
-### Mismatch
-
-10 fixed-seed samples (seeds 1 to 10) at tt and 90 uA give a least S21 of 7.95 dB, against the limit of 12 dB. The first loop's samples gave 7.95 dB. The repeat with the S21 margin raised gave 9.94 dB.
-
-### The sizing against signoff sim
-
-The sizing's own ngspice runs (through spicelib) and `signoff sim ... --schematic` at tt and 100 uA:
-
-| Figure | Sizing | signoff sim |
-|---|---|---|
-| sp.s21_min_db | 9.9220 | 9.9220 |
-| sp.s11_max_db | -7.0686 | -7.0686 |
-| noise.nf_max_db | 3.7306 | 3.7306 |
-| dc.idd_ma | 5.3021 | 5.3021 |
+| sp | tt | ibias=90u | s11_max_db -12.757, s21_min_db 13.332, s22_max_db -3.482, s12_max_db -45.532, mu_min 1.032 |
+| sp | tt | ibias=100u | s11_max_db -13.077, s21_min_db 13.904, s22_max_db -3.464, s12_max_db -45.688, mu_min 1.032 |
+| sp | tt | ibias=110u | s11_max_db -13.305, s21_min_db 14.380, s22_max_db -3.447, s12_max_db -45.825, mu_min 1.032 |
+| sp | slow | ibias=90u | s11_max_db -12.162, s21_min_db 12.372, s22_max_db -3.657, s12_max_db -45.883, mu_min 1.052 |
+| sp | slow | ibias=100u | s11_max_db -12.077, s21_min_db 12.901, s22_max_db -3.663, s12_max_db -46.006, mu_min 1.052 |
+| sp | slow | ibias=110u | s11_max_db -11.769, s21_min_db 13.320, s22_max_db -3.645, s12_max_db -46.108, mu_min 1.052 |
+| sp | fast | ibias=90u | s11_max_db -12.103, s21_min_db 13.988, s22_max_db -3.245, s12_max_db -45.518, mu_min 1.017 |
+| sp | fast | ibias=100u | s11_max_db -11.990, s21_min_db 14.541, s22_max_db -3.230, s12_max_db -45.674, mu_min 1.017 |
+| sp | fast | ibias=110u | s11_max_db -11.796, s21_min_db 15.004, s22_max_db -3.218, s12_max_db -45.810, mu_min 1.017 |
+| noise | tt | ibias=90u | nf_max_db 2.603, nf_ripple_db 0.554 |
+| noise | tt | ibias=100u | nf_max_db 2.522, nf_ripple_db 0.541 |
+| noise | tt | ibias=110u | nf_max_db 2.459, nf_ripple_db 0.533 |
+| noise | slow | ibias=90u | nf_max_db 3.175, nf_ripple_db 0.579 |
+| noise | slow | ibias=100u | nf_max_db 3.098, nf_ripple_db 0.559 |
+| noise | slow | ibias=110u | nf_max_db 3.043, nf_ripple_db 0.545 |
+| noise | fast | ibias=90u | nf_max_db 2.054, nf_ripple_db 0.537 |
+| noise | fast | ibias=100u | nf_max_db 1.985, nf_ripple_db 0.526 |
+| noise | fast | ibias=110u | nf_max_db 1.930, nf_ripple_db 0.518 |
+| dc | tt | ibias=110u vdd=1.2 | idd_ma 8.030 |
+| dc | slow | ibias=110u vdd=1.2 | idd_ma 7.695 |
+| dc | fast | ibias=110u vdd=1.2 | idd_ma 8.406 |
+| iip3 | tt | ibias=90u | iip3_dbm -13.318, iip3_gain_db 16.655 |
+| iip3 | tt | ibias=110u | iip3_dbm -13.279, iip3_gain_db 17.589 |
+| iip3 | slow | ibias=90u | iip3_dbm -13.121, iip3_gain_db 15.843 |
+| iip3 | slow | ibias=110u | iip3_dbm -13.257, iip3_gain_db 16.674 |
+| iip3 | fast | ibias=90u | iip3_dbm -13.463, iip3_gain_db 17.099 |
+| iip3 | fast | ibias=110u | iip3_dbm -13.267, iip3_gain_db 17.988 |
