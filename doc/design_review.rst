@@ -66,13 +66,13 @@ Each finding of the design review of the plan has a row here. The failing case i
      - high
      - Every sizing evaluation also runs the crossings (R27 lists all four).
      - ``reports/lna_crossings.md`` from the crossings run on the extracted netlist
-     - open on the extracted netlist, done at schematic level. ``vilmar size lna`` evaluates every candidate at tt, slow, fast, ss_cold and ff_hot (commit 4101bc5), and ``reports/lna_crossings.md`` holds the crossings of the refined schematic from the same runs. ss_cold misses S21 (9.18 dB at 90 uA) and S11 (-7.42 dB), ff_hot misses S21 (6.64 dB), S11 (-7.21 dB) and NF (5.92 dB)
+     - open on the extracted netlist, done at schematic level. The refinement evaluates every candidate at tt, slow, fast, ss_cold and ff_hot, and ``reports/lna_crossings.md`` holds all four crossings of R27 on the first cut and the refined schematic (commit bb7e137, ``vilmar size-report``)
    * - R10
      - The stack's DC margin ignored the signal swing and the spirals' drop
      - high
      - The margin takes each series spiral's DC drop at the corner's sheet resistance and the two-tone swing into account for M1, M2 and M3. Replaced by R21 in the third round, which keeps the concern.
      - the sizing report's margin table at slow and slow-cold, and the IIP3 row at slow
-     - open. The refinement holds VDS - VDsat - 50 mV - the peak two-tone swing across each of M1, M2 and M3 at slow and ss_cold, on operating points that include the DC drop of Ld and the series spirals at each corner's TM2 sheet, and ``test_headroom_against_a_hand_calculation`` checks it against node voltages. The refined schematic still violates it (M1 -43 mV and M2 -29 mV at slow, M1 -37 mV and M2 -47 mV at ss_cold; ``reports/lna_sizing.md``, commit 4101bc5), and IIP3 at slow is -11.04 dBm
+     - replaced by R21 in the third round. The hard bound is gone from the refinement, which reports VDS - VDsat instead
    * - R11
      - The sizing loop could not afford IIP3 and mismatch
      - medium
@@ -132,13 +132,13 @@ Each finding of the design review of the plan has a row here. The failing case i
      - high
      - M2's gate comes from a filtered divider of VDD through a large resistor, so the split of VDD - VGS3 between M1 and M2 follows the supply and not IBIAS.
      - the operating point in ``reports/lna_sizing.md`` at slow and ss_cold with 90 and 110 uA, and the S21 row at slow with 110 uA by ``signoff sim --schematic``
-     - open
+     - closed at schematic level. Since commit bb7e137 M2's gate comes from the divider Rdiv1 and Rdiv2 across VDD, filtered by Cdiv, and the DC plan picks its ratio. On the first cut M2 keeps 8.7 mV of VDS - VDsat at slow with 110 uA by the plan, and S21 at slow with 110 uA is 13.54 dB by ``signoff sim --schematic`` (``reports/lna_sizing.md``)
    * - R21
      - The hard headroom bound of the refinement ruled out every point that meets the rows. A point that meets them all has M1 29 mV above VDsat at slow and 32 mV below it at ss_cold with 110 uA, and the simplex bought the bound with 4.7 dB of S21 and 1.3 dB of NF
      - high
      - Headroom is judged by the rows that it protects where it is least (IIP3 at slow and ss_cold, gain and noise at ss_cold), and VDS - VDsat of M1, M2 and M3 is reported for every candidate. The cascode gate stays at VDD. This replaces the bound of R10.
      - the two-tone bench at slow and ss_cold on the result, and the operating-point table of ``reports/lna_sizing.md``
-     - open
+     - open. The refinement has no headroom bound since commit bb7e137 and reports VDS - VDsat of M1, M2 and M3 at slow and ss_cold, and it runs the two-tone bench at slow with 90 and 110 uA. The two-tone bench at ss_cold and an IIP3 that the sizing can steer wait for the space mapping, and IIP3 still misses (``signoff/pending``)
    * - R22
      - Mref was one 2.57 um finger at L 0.13 um, so ten mismatch samples at tt and 90 uA spread S21 from 6.88 to 11.15 dB. The stack current at fast with 110 uA was 1.39 times that at slow with 90 uA, of which only 1.22 is the IBIAS range
      - high
@@ -156,7 +156,7 @@ Each finding of the design review of the plan has a row here. The failing case i
      - high
      - A DC plan at the worst corners comes before the small-signal sizing, and a nodal small-signal model of the whole amplifier at the plan's operating point gives every figure beyond Zin and Qin.
      - a test of the plan's current and node voltages against ngspice's operating point at tt, slow, fast and the crossings within 3% and 20 mV, and of the model against ngspice on the first cut within 1 dB on S11 and S21 and 0.3 dB on NF
-     - open
+     - closed. At commit bb7e137 ``tests/test_dcplan.py`` holds the plan's stack current within 3% and its node voltages within 20 mV of ngspice's operating point at tt, slow, fast and the four crossings with 90 and 110 uA, and ``tests/test_model_lna.py`` holds the model's S11 and S21 within 1 dB, NF within 0.3 dB and mu within 0.02 of ngspice on the first cut at tt, slow and fast
    * - R25
      - The amplifier model is linear, so the refinement's correction for IIP3 is a constant with no gradient, and the loop meets IIP3 only by chance while S21 and NF pull towards less VDS1
      - high
@@ -168,13 +168,13 @@ Each finding of the design review of the plan has a row here. The failing case i
      - high
      - Every evaluation takes S11, S21, NF and IIP3 at 90 and at 110 uA, and the DC plan splits the headroom at 110 uA.
      - the table of every row at both ends of the range in ``reports/lna_sizing.md``, and the two-tone bench at slow and ss_cold with 110 uA
-     - open
+     - open. Since commit bb7e137 the first cut takes every row at 90, 100 and 110 uA and the refinement S11, S21 and NF at 90 and 110 uA and the two-tone bench at slow with both, and the DC plan splits the headroom at 110 uA. The two-tone bench at ss_cold waits for the space mapping
    * - R27
      - The crossings ran ff at 85 C at the high supply and had no crossing of the passives against the transistors. With ss devices and bcs resistors the first-stage load and RL drop and S21 can lose its whole margin, and ff with wcs gains about 1 dB where mu is least
      - high
      - The crossings are ss_cold (ss, wcs, 1.14 V, -40 C), ff_hot (ff, bcs, 1.14 V, 85 C), ss_bcs (ss, bcs, 1.14 V, 85 C) and ff_wcs (ff, wcs, 1.26 V, -40 C). The refinement runs them on every candidate that meets the three corners.
      - ``reports/lna_crossings.md`` with the four crossings on the first cut and the refined schematic, and later on the extracted netlist
-     - open
+     - closed at schematic level, open on the extracted netlist. ``vilmar/kit.py`` holds ss_cold, ff_hot (at 1.14 V), ss_bcs and ff_wcs since commit bb7e137, the DC plan's agreement test runs at all four, and ``reports/lna_crossings.md`` holds them on the first cut and the refined schematic
    * - R28
      - The spiral model is more lossy than the kit's own EM simulation of its 2 nH octagon. The model reads Q of 6.7, 11.4 and 13.3 at 2, 4 and 6 GHz against 11.1, 16.4 and 19.4, and L of 1.82 to 1.92 nH against 1.68 to 1.76 nH
      - high

@@ -1,6 +1,6 @@
 # LNA sizing
 
-`vilmar size lna` sizes the LNA in three steps. A DC plan from the gm/ID tables picks the stack current from the supply-current row at its worst corner and the divider that sets M2's gate. The amplifier model (`vilmar/lna/model.py`), read from the schematic's netlist with every transistor at the plan's operating point, then finds the first cut: the best worst margin of the binding rows over tt, slow and fast at 90, 100 and 110 uA, with Lg tied to Qin = 0.707 by the equations. Last, the refinement moves the first cut on schematic simulations. The first cut is `design/lna/lna_first_cut.sch` and the result `design/lna/lna.sch`. Every figure below was made at commit dd4539d with uncommitted changes by `vilmar size lna && make netlists && vilmar size-report`.
+`vilmar size lna` sizes the LNA in three steps. A DC plan from the gm/ID tables picks the stack current from the supply-current row at its worst corner and the divider that sets M2's gate. The amplifier model (`vilmar/lna/model.py`), read from the schematic's netlist with every transistor at the plan's operating point, then finds the first cut: the best worst margin of the binding rows over tt, slow and fast at 90, 100 and 110 uA, with Lg tied to Qin = 0.707 by the equations. Last, the refinement moves the first cut on schematic simulations. The first cut is `design/lna/lna_first_cut.sch` and the result `design/lna/lna.sch`. Every figure below was made at commit bb7e137 by `vilmar size lna && make netlists && vilmar size-report`.
 
 ## DC plan
 
