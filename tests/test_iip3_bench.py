@@ -19,6 +19,7 @@ from vilmar.spice import SpiceError
 CASES = Path("tests/cases")
 POST = Path("benches/post/iip3.py")
 CUBIC = CASES / "cubic_amplifier.sp"
+FALSE_POINT = CASES / "op_false.raw"
 ATTENUATOR = CASES / "attenuator.sp"
 SUPPLY = {"vdd": 1.2, "ibias": 1e-4}
 
@@ -137,6 +138,10 @@ def remove(path):
     path.unlink()
 
 
+def false_point(path):
+    shutil.copyfile(FALSE_POINT, path)
+
+
 def cut_short(path):
     text = path.read_text()
     path.write_text(text[: text.index("\n", len(text) // 2) + 1])
@@ -161,6 +166,9 @@ def uneven_step(path):
     ("tones.txt", remove, "cannot read"),
     ("tones.txt", word_for_number, "garbled"),
     ("iip3.raw", uneven_step, "not uniform"),
+    ("op.raw", remove, "cannot read"),
+    ("op.raw", cut_short, r"op\.raw: plot 'Operating Point' lists variable"),
+    ("op.raw", false_point, r"node ibias sits at -3\.0303e\+06 V"),
 ])
 def test_broken_inputs_fail(cubic_run, tmp_path, name, change, message):
     print(f"post script with {name} changed by {change.__name__}")

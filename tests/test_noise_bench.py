@@ -1,19 +1,35 @@
 """Noise and DC benches on resistor networks"""
 
 import math
+import os
+import re
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from vilmar.bench import DECKS, run_bench
-from vilmar.measure import MeasureError
+from vilmar.lna.evaluate import EvaluationError, _measure
+from vilmar.measure import MeasureError, operating
 from vilmar.measure.noise import attenuator_factor, band_figures, decibels, figures, noise_factor
 from vilmar.spice import SpiceError
 
 ATTENUATOR = Path("tests/cases/attenuator.sp")
 DIVIDER = Path("tests/cases/divider.sp")
+FALSE_BIAS = Path("tests/cases/op_false_bias.sp")
+OPERATING_POINT = Path("tests/cases/op_bench.raw")
+FALSE_POINT = Path("tests/cases/op_false.raw")
+BLOCK = Path("build/lna/lna.spice")
 SUPPLY = {"vdd": 1.2, "ibias": "100u"}
+BENCHES = ("sp", "noise", "iip3", "dc")
+BIAS_NODES = {"ibias": "IBIAS", "xdut.g": "g", "xdut.r": "r", "xdut.vdiv": "vdiv", "xdut.g2": "g2"}
+
+# the false-bias case's diode, as its deck gives it
+SATURATION_CURRENT = 1e-14
+THERMAL_VOLTAGE = 0.025852
 
 
 @pytest.mark.parametrize("celsius", [85, -40])
@@ -151,3 +167,213 @@ def test_post_line_that_is_no_figure_fails(tmp_path, monkeypatch):
     monkeypatch.setattr("vilmar.bench.POST", posts)
     with pytest.raises(SpiceError, match="no figure"):
         run_bench("dc", tmp_path / "run", [ATTENUATOR], {"vdd": 1.2, "ibias": "100u", "loss_db": 6}, temp=27)
+
+
+def run_post(bench, folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, f"benches/post/{bench}.py"], capture_output=True, text=True,
+                          env=environment)
+
+
+def plant(text, vector, value):
+    """The text of an op.raw with one vector's value replaced."""
+    lines = text.splitlines()
+    start, end = lines.index("Variables:"), lines.index("Values:")
+    names = [line.split()[1] for line in lines[start + 1:end]]
+    row = end + 1 + names.index(vector)
+    lines[row] = (" 0\t" if row == end + 1 else "\t") + f"{value:.15e}"
+    return "\n".join(lines) + "\n"
+
+
+def planted(folder, *changes):
+    """An op.raw in folder from the case at tt, with each (vector, value) of changes put in."""
+    text = OPERATING_POINT.read_text()
+    for vector, value in changes:
+        text = plant(text, vector, value)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / operating.FILE
+    path.write_text(text)
+    return path
+
+
+def decks_without_node_set(folder):
+    """Copies of the bench decks with their .nodeset lines dropped."""
+    folder.mkdir()
+    for bench in BENCHES:
+        text = (DECKS / f"{bench}.spice").read_text()
+        assert ".nodeset" in text
+        kept = [line for line in text.splitlines() if not line.lower().startswith(".nodeset")]
+        (folder / f"{bench}.spice").write_text("\n".join(kept) + "\n")
+    return folder
+
+
+def test_every_bench_sets_the_bias_nodes():
+    print("each bench deck sets IBIAS, g, r, vdiv and g2 and writes its operating point; the block has those nets")
+    for bench in BENCHES:
+        text = (DECKS / f"{bench}.spice").read_text()
+        lines = [line for line in text.splitlines() if line.lower().startswith(".nodeset")]
+        assert len(lines) == 1, bench
+        values = {name.lower(): float(value) for name, value in re.findall(r"v\(([\w.]+)\)=(\S+)", lines[0])}
+        print(f"  {bench}: {values}")
+        assert set(values) == set(BIAS_NODES)
+        assert 0.55 <= values["ibias"] == values["xdut.g"] <= 0.75
+        assert 1.0 <= values["xdut.vdiv"] == values["xdut.g2"] <= 1.15
+        assert 0.2 <= values["xdut.r"] <= 0.45
+        assert "write op.raw all" in text
+
+    # ngspice only warns of a node set on a node that does not exist, so check the names in the block
+    lines = BLOCK.read_text().splitlines()
+    ports = next(line for line in lines if line.lower().startswith(".subckt lna")).split()[2:]
+    nets = {word for line in lines if line.strip() and not line.startswith(("*", ".", "+"))
+            for word in line.split()[1:] if "=" not in word}
+    for node, net in BIAS_NODES.items():
+        assert net in (ports if node == "ibias" else nets), f"{BLOCK} has no net {net}"
+
+
+@pytest.mark.parametrize("vector, offset, refused", [
+    ("v(xdut.o)", 0.51, True),
+    ("v(xdut.o)", 0.49, False),
+    ("v(xdut.x)", -0.51, True),
+    ("v(xdut.x)", -0.49, False),
+])
+def test_rail_limits(tmp_path, vector, offset, refused):
+    rail = 1.2 if offset > 0 else 0.0
+    print(f"{vector} at {rail + offset:g} V, {abs(offset):g} V {'above VDD' if offset > 0 else 'below VSS'}")
+    path = planted(tmp_path, (vector, rail + offset))
+    if refused:
+        node = vector[2:-1]
+        with pytest.raises(MeasureError, match=rf"node {re.escape(node)} sits at {rail + offset:g} V"):
+            operating.check_rails(path)
+    else:
+        assert operating.check_rails(path).voltages[vector[2:-1]] == pytest.approx(rail + offset)
+
+
+def test_rails_follow_the_supply_node(tmp_path):
+    print("with VDD at 1.26 V, a node at 1.75 V is inside and one at 1.77 V is not")
+    operating.check_rails(planted(tmp_path / "inside", ("v(vdd)", 1.26), ("v(xdut.o)", 1.75)))
+    with pytest.raises(MeasureError, match="node xdut.o sits at 1.77 V"):
+        operating.check_rails(planted(tmp_path / "outside", ("v(vdd)", 1.26), ("v(xdut.o)", 1.77)))
+
+
+def test_false_point_is_refused_with_its_node(tmp_path):
+    print("IBIAS near -3 MV, the false point of review R23")
+    with pytest.raises(MeasureError, match=r"node ibias sits at -3\.0303e\+06 V.*2 more nodes lie outside"):
+        operating.check_rails(FALSE_POINT)
+
+
+@pytest.mark.parametrize("changes, named", [
+    ((("v(xdut.x)", -0.8), ("v(xdut.o)", 3.2)), "xdut.o"),
+    ((("v(xdut.x)", -3.0), ("v(xdut.o)", 1.8)), "xdut.x"),
+])
+def test_furthest_node_is_named(tmp_path, changes, named):
+    print(f"two nodes outside the rails, {changes}: the one further out is named")
+    with pytest.raises(MeasureError, match=rf"node {named} sits.*1 more node lies outside"):
+        operating.check_rails(planted(tmp_path, *changes))
+
+
+def test_currents_and_model_flows_are_no_nodes(tmp_path):
+    print("a branch current and an OSDI flow far outside the rails are not node voltages")
+    path = planted(tmp_path, ("v(n.xdut.xrdiv1.nr1#flow(b_re1))", -3e6), ("i(vdd)", 2.0))
+    point = operating.check_rails(path)
+    assert "n.xdut.xrdiv1.nr1#flow(b_re1)" not in point.voltages
+    assert point.currents["vdd"] == 2.0
+
+
+def cut_short(text):
+    return text[: text.index("\t1.089340")]
+
+
+def without_supply(text):
+    return text.replace("v(vdd)", "v(vcc)")
+
+
+def two_plots(text):
+    return text + text
+
+
+def ac_plot(text):
+    return text.replace("Plotname: Operating Point", "Plotname: AC Analysis")
+
+
+def odd_type(text):
+    return text.replace("\tv(xdut.x)\tvoltage", "\tv(xdut.x)\tfrequency")
+
+
+def empty(text):
+    return ""
+
+
+def word_for_number(text):
+    return text.replace("3.987776000000000e-01", "0.39877x6")
+
+
+def not_a_number(text):
+    return text.replace("3.987776000000000e-01", "nan")
+
+
+@pytest.mark.parametrize("change, message", [
+    (None, "cannot read"),
+    (cut_short, "ends before point"),
+    (word_for_number, "not a number"),
+    (not_a_number, "not finite"),
+    (without_supply, "no node vdd"),
+    (two_plots, "2 plots"),
+    (ac_plot, "not an operating point"),
+    (odd_type, "type 'frequency'"),
+    (empty, "holds no plot"),
+])
+def test_missing_and_garbled_operating_point_fail(tmp_path, change, message):
+    name = getattr(change, "__name__", "missing")
+    print(f"op.raw {name}: the check raises and the dc post script exits 1")
+    if change is not None:
+        (tmp_path / operating.FILE).write_text(change(OPERATING_POINT.read_text()))
+    with pytest.raises(MeasureError, match=message):
+        operating.check_rails(tmp_path / operating.FILE)
+
+    done = run_post("dc", tmp_path)
+    assert done.returncode == 1
+    assert done.stdout == ""
+    assert message in done.stderr
+
+
+def test_dc_post_reads_the_supply_current(tmp_path):
+    print("dc post script on the case at tt prints -i(vdd) in mA")
+    shutil.copyfile(OPERATING_POINT, tmp_path / operating.FILE)
+    done = run_post("dc", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.strip() == "idd_ma = 7.369541"
+
+
+@pytest.mark.parametrize("bench", ["dc", "noise"])
+def test_post_scripts_refuse_a_false_point(tmp_path, bench):
+    print(f"{bench} post script on a good run whose op.raw holds IBIAS at -3 MV")
+    folder = tmp_path / "run"
+    run_bench(bench, folder, [ATTENUATOR], dict(SUPPLY, loss_db=6), temp=27)
+    shutil.copyfile(FALSE_POINT, folder / operating.FILE)
+    done = run_post(bench, folder)
+    assert done.returncode == 1
+    assert done.stdout == ""
+    assert "node ibias sits at -3.0303e+06 V" in done.stderr
+
+
+def test_sizing_measure_refuses_a_false_point(tmp_path):
+    print("the sizing's own measurement of a dc run shares the rail check")
+    shutil.copyfile(OPERATING_POINT, tmp_path / operating.FILE)
+    assert _measure("dc", tmp_path, {}, "tt") == {"idd_ma": pytest.approx(7.369541)}
+    shutil.copyfile(FALSE_POINT, tmp_path / operating.FILE)
+    with pytest.raises(EvaluationError, match="node ibias sits at -3.0303e"):
+        _measure("dc", tmp_path, {}, "tt")
+
+
+def test_false_bias_needs_the_node_set(tmp_path):
+    print("diode bias with a negative pull: refused without the node set, true point and current with it")
+    decks = decks_without_node_set(tmp_path / "decks")
+    with pytest.raises(SpiceError, match="node ibias sits at -3.03"):
+        run_bench("dc", tmp_path / "bare", [FALSE_BIAS], SUPPLY, temp=27, decks=decks)
+
+    got = run_bench("dc", tmp_path / "set", [FALSE_BIAS], SUPPLY, temp=27)
+    bias = operating.check_rails(tmp_path / "set" / operating.FILE).voltages["ibias"]
+    hand = THERMAL_VOLTAGE * math.log(1e-4 / SATURATION_CURRENT + 1)
+    print(f"  IBIAS {bias:.5f} V against {hand:.5f} V by hand, idd {got['idd_ma']:.4f} mA against 1.3 mA")
+    assert bias == pytest.approx(hand, abs=1e-3)
+    assert got["idd_ma"] == pytest.approx(1.2 + 0.1, rel=1e-6)

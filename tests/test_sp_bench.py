@@ -3,6 +3,7 @@
 import cmath
 import math
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -12,19 +13,29 @@ import pytest
 import skrf
 from skrf.media import DefinedGammaZ0
 
-from vilmar.bench import run_bench
-from vilmar.measure import MeasureError
+from vilmar.bench import DECKS, run_bench
+from vilmar.lna.evaluate import EvaluationError, _measure
+from vilmar.measure import MeasureError, operating
 from vilmar.measure.sparams import figures, measure, read, stability
+from vilmar.spice import SpiceError
 
 CASES = Path("tests/cases")
 POST = Path("benches/post/sp.py")
 SMALL = CASES / "sp_small.s2p"
 ONE_PORT = CASES / "sp_one_port.s1p"
+OPERATING_POINT = CASES / "op_bench.raw"
+FALSE_POINT = CASES / "op_false.raw"
+FALSE_BIAS = CASES / "op_false_bias.sp"
 SUPPLY = {"vdd": 1.2, "ibias": 1e-4}
 PARAMETERS = {"S11": (0, 0), "S21": (1, 0), "S12": (0, 1), "S22": (1, 1)}
 FIGURES = ("s11_max_db", "s21_min_db", "s22_max_db", "s12_max_db", "mu_min")
 
 DB_TOLERANCE = 0.01
+
+# the false-bias case's diode and transconductor, as its deck gives them
+SATURATION_CURRENT = 1e-14
+THERMAL_VOLTAGE = 0.025852
+GM_PER_VOLT = 0.168
 DEGREE_TOLERANCE = 0.5
 MU_TOLERANCE = 0.001
 
@@ -38,7 +49,10 @@ def polar(magnitude, degrees):
     return cmath.rect(magnitude, math.radians(degrees))
 
 
-def post(folder):
+def post(folder, point=OPERATING_POINT):
+    """Run the post script on folder, with the operating point given unless the folder holds one."""
+    if not (Path(folder) / operating.FILE).exists():
+        shutil.copyfile(point, Path(folder) / operating.FILE)
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     return subprocess.run([sys.executable, str(POST)], capture_output=True, text=True, env=environment)
 
@@ -257,3 +271,74 @@ def test_post_script_without_folder_fails():
     done = subprocess.run([sys.executable, str(POST)], capture_output=True, text=True, env=environment)
     assert done.returncode != 0
     assert "SIGNOFF_DIR" in done.stderr
+
+
+def test_post_script_refuses_a_false_point(tmp_path):
+    print("post script on a small Touchstone file beside an op.raw with IBIAS at -3 MV")
+    (tmp_path / "sparams.s2p").write_text(SMALL.read_text())
+    done = post(tmp_path, FALSE_POINT)
+    assert done.returncode == 1
+    assert done.stdout == ""
+    assert "node ibias sits at -3.0303e+06 V" in done.stderr
+
+
+def test_post_script_without_operating_point_fails(tmp_path):
+    print("post script on a small Touchstone file with no op.raw")
+    (tmp_path / "sparams.s2p").write_text(SMALL.read_text())
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    done = subprocess.run([sys.executable, str(POST)], capture_output=True, text=True, env=environment)
+    assert done.returncode == 1
+    assert done.stdout == ""
+    assert "cannot read" in done.stderr and "op.raw" in done.stderr
+
+
+def test_sizing_measure_refuses_a_false_point(tmp_path):
+    print("the sizing's own measurement of an sp run shares the rail check")
+    (tmp_path / "sparams.s2p").write_text(SMALL.read_text())
+    shutil.copyfile(OPERATING_POINT, tmp_path / operating.FILE)
+    assert _measure("sp", tmp_path, {}, "tt") == pytest.approx(measure(SMALL))
+    shutil.copyfile(FALSE_POINT, tmp_path / operating.FILE)
+    with pytest.raises(EvaluationError, match="node ibias sits at -3.0303e"):
+        _measure("sp", tmp_path, {}, "tt")
+
+
+def sparams_db(s):
+    return 20 * np.log10(np.abs(s))
+
+
+def false_bias_y(frequencies):
+    """Y-parameters of tests/cases/op_false_bias.sp at its true point, where the diode carries IBIAS."""
+    bias = THERMAL_VOLTAGE * math.log(SUPPLY["ibias"] / SATURATION_CURRENT + 1)
+    transconductance = GM_PER_VOLT * bias
+    y = np.zeros((len(frequencies), 2, 2), dtype=complex)
+    y[:, 0, 0] = 1 / 100 + 1 / 10e3
+    y[:, 0, 1] = -1 / 10e3
+    y[:, 1, 0] = -1 / 10e3 - transconductance
+    y[:, 1, 1] = 1 / 100 + 1 / 10e3
+    return y
+
+
+def test_false_bias_needs_the_node_set(tmp_path):
+    print("diode bias with a negative pull: without the node set the post script refuses it, with it the "
+          "figures are those of the network at its true point")
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    text = (DECKS / "sp.spice").read_text()
+    assert ".nodeset v(ibias)=" in text
+    (decks / "sp.spice").write_text("\n".join(line for line in text.splitlines()
+                                              if not line.lower().startswith(".nodeset")) + "\n")
+    with pytest.raises(SpiceError, match="node ibias sits at -3.03"):
+        run_bench("sp", tmp_path / "bare", includes=[FALSE_BIAS], params=SUPPLY, decks=decks)
+    false_s21 = figures(*read(tmp_path / "bare" / "sparams.s2p"))["s21_min_db"]
+
+    printed = run_bench("sp", tmp_path / "set", includes=[FALSE_BIAS], params=SUPPLY)
+    frequencies, measured = read(tmp_path / "set" / "sparams.s2p")
+    expected = skrf.network.y2s(false_bias_y(frequencies), z0=50)
+    assert np.max(np.abs(sparams_db(measured) - sparams_db(expected))) < DB_TOLERANCE
+    for name, value in figures(frequencies, expected).items():
+        tolerance = MU_TOLERANCE if name == "mu_min" else DB_TOLERANCE
+        print(f"  {name} = {printed[name]:.6f} against {value:.6f}")
+        assert printed[name] == pytest.approx(value, abs=tolerance)
+    print(f"  s21_min_db at the false point would have read {false_s21:.2f} dB")
+    assert abs(false_s21 - printed["s21_min_db"]) > 20
+

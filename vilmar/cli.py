@@ -167,35 +167,34 @@ def bench_sizing(args):
     import time
 
     from vilmar.layout.tech import Tech
-    from vilmar.lna.refine import blind, refine, summary_of
+    from vilmar.lna.refine import blind, size_refined
     from vilmar.lna.size import SizingError, load_targets, size
 
     try:
         targets = load_targets(args.targets)
         tech = Tech(Kit(args.kit))
-        design = size(targets, tech, report=lambda line: None)
+        design = size(targets, tech, report=print)
         rows = []
-        for label, method in (("refinement", refine), ("differential evolution", blind)):
-            started = time.perf_counter()
-            try:
-                run = method(design.values, tech, targets, Path("design/lna/lna.sch"),
-                             Path(args.folder) / label.replace(" ", "_"), args.jobs, report=print)
-            except SizingError as error:
-                print(f"vilmar: bench-sizing: {label}: {error}", file=sys.stderr)
-                return 1
-            summary = summary_of(run, label)
-            summary["seconds"] = time.perf_counter() - started
-            rows.append(summary)
+        started = time.perf_counter()
+        _, record = size_refined(design, tech, targets, Path("design/lna/lna.sch"), Path(args.folder) / "space_mapping",
+                                 args.jobs, report=print)
+        rows.append(dict(label="space mapping", evaluations=record["evaluations"],
+                         first_meeting=record["first_meeting"], score=record["best"]["merit"],
+                         seconds=time.perf_counter() - started))
+        rows.append(blind(design, tech, targets, Path("design/lna/lna.sch"), Path(args.folder) / "differential_evolution",
+                          args.jobs, report=print))
     except SizingError as error:
         print(f"vilmar: bench-sizing: {error}", file=sys.stderr)
         return 1
-    print("| optimizer | evaluations | to the first design meeting every row | best worst margin | time s |")
+    print("| optimizer | evaluations | to the first design meeting every row | best worst margin past the targets | time s |")
     print("|---|---|---|---|---|")
     for row in rows:
         first = row["first_meeting"] if row["first_meeting"] is not None else "none"
-        print(f"| {row['label']} | {row['evaluations']} | {first} | {row['score']:+.3f} | {row['seconds']:.0f} |")
+        print(f"| {row['label']} | {row['evaluations']} | {first} | {row['score']:+.4f} | {row['seconds']:.0f} |")
     Path(args.folder).mkdir(parents=True, exist_ok=True)
     (Path(args.folder) / "bench.json").write_text(json.dumps(rows, indent=1))
+    from vilmar.lna.report import _made
+    (Path(args.folder) / "commit.txt").write_text(f"{_made()}, `make bench-sizing`\n")
     return 0
 
 

@@ -23,10 +23,14 @@ C {gnd.sym} -180 160 0 0 {name=l3 lab=0}
 C {res.sym} 180 130 0 0 {name=Rload value=50 m=1}
 C {lab_pin.sym} 180 100 2 0 {name=p9 sig_type=std_logic lab=rfout}
 C {gnd.sym} 180 160 0 0 {name=l4 lab=0}
-C {code_shown.sym} -440 -340 0 0 {name=analysis only_toplevel=false value=".control
+C {code_shown.sym} -440 -340 0 0 {name=analysis only_toplevel=false value="* Bias nodes near their true operating point, so that ngspice cannot settle on a false one.
+* The values are plain volts, because ngspice 45 stops with a syntax error on an expression
+* for a node that the netlist lacks.
+.nodeset v(ibias)=0.67 v(xdut.g)=0.67 v(xdut.r)=0.32 v(xdut.vdiv)=1.09 v(xdut.g2)=1.09
+.control
 set num_threads=1
+set filetype=ascii
 op
-* Iref is fed from VDD, so the supply current holds IBIAS
-let idd_ma = -i(vdd) * 1e3
-print idd_ma
+* the post script takes the supply current from here
+write op.raw all
 .endc"}

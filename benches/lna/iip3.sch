@@ -40,9 +40,16 @@ C {code_shown.sym} -440 -340 0 0 {name=analysis only_toplevel=false value="* ton
 .csparam settle=\{settle\}
 .csparam tstop=\{settle+window\}
 .csparam tstep=\{tstep\}
+* Bias nodes near their true operating point, so that ngspice cannot settle on a false one.
+* The values are plain volts, because ngspice 45 stops with a syntax error on an expression
+* for a node that the netlist lacks.
+.nodeset v(ibias)=0.67 v(xdut.g)=0.67 v(xdut.r)=0.32 v(xdut.vdiv)=1.09 v(xdut.g2)=1.09
 .control
 set num_threads=1
 set filetype=ascii
+* write the operating point before save narrows the vectors kept
+op
+write op.raw all
 save v(rfin) v(rfout)
 tran $&tstep $&tstop $&settle $&tstep
 linearize v(rfin) v(rfout)

@@ -26,13 +26,18 @@ C {lab_pin.sym} -180 100 0 0 {name=p10 sig_type=std_logic lab=rfin}
 C {res.sym} 180 130 0 0 {name=Rload value=50 m=1}
 C {lab_pin.sym} 180 100 2 0 {name=p11 sig_type=std_logic lab=rfout}
 C {gnd.sym} 180 160 0 0 {name=l4 lab=0}
-C {code_shown.sym} -440 -340 0 0 {name=analysis only_toplevel=false value="* the circuit temperature as a node voltage, for the post script
-btemp temp_c 0 v=temper
+C {code_shown.sym} -440 -340 0 0 {name=analysis only_toplevel=false value="* Bias nodes near their true operating point, so that ngspice cannot settle on a false one.
+* The values are plain volts, because ngspice 45 stops with a syntax error on an expression
+* for a node that the netlist lacks.
+.nodeset v(ibias)=0.67 v(xdut.g)=0.67 v(xdut.r)=0.32 v(xdut.vdiv)=1.09 v(xdut.g2)=1.09
+* the circuit temperature at 1 mV a degree, which keeps the node inside the rails, for the post script
+btemp tsense 0 v=temper*1e-3
 .control
 set num_threads=1
 set filetype=ascii
 op
-write noise.raw v(temp_c)
+write op.raw all
+write noise.raw v(tsense)
 set appendwrite
 noise v(rfout) vsrc lin 41 2g 6g 1
 setplot noise1

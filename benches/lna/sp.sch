@@ -23,8 +23,15 @@ C {gnd.sym} -200 160 0 0 {name=l3 lab=0}
 C {vsource.sym} 200 130 0 0 {name=Vout value="dc 0 ac 0 portnum 2 z0 50" savecurrent=false}
 C {lab_pin.sym} 200 100 2 0 {name=p9 sig_type=std_logic lab=rfout}
 C {gnd.sym} 200 160 0 0 {name=l4 lab=0}
-C {code_shown.sym} -440 -340 0 0 {name=analysis only_toplevel=false value=".control
+C {code_shown.sym} -440 -340 0 0 {name=analysis only_toplevel=false value="* Bias nodes near their true operating point, so that ngspice cannot settle on a false one.
+* The values are plain volts, because ngspice 45 stops with a syntax error on an expression
+* for a node that the netlist lacks.
+.nodeset v(ibias)=0.67 v(xdut.g)=0.67 v(xdut.r)=0.32 v(xdut.vdiv)=1.09 v(xdut.g2)=1.09
+.control
 set num_threads=1
+set filetype=ascii
+op
+write op.raw all
 sp lin 399 0.1g 20g
 * wrs2p takes the reference resistance from a vector
 let rbase = 50

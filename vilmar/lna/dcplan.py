@@ -4,18 +4,18 @@ import math
 from dataclasses import dataclass, field
 
 import numpy as np
-from scipy.optimize import brentq, root
+from scipy.optimize import root
 
 from vilmar import gmid
 from vilmar.gmid import TableError
 from vilmar.kit import CORNERS
-from vilmar.lna import passives
+from vilmar.lna import distortion, passives
 from vilmar.lna.model import ModelError
 from vilmar.spiral import Spiral, dc_resistance
 
 NMOS = "sg13_lv_nmos"
 STACK = ("M1", "M2", "M3")
-DEVICES = ("Mref",) + STACK
+DEVICES = ("Mref", "Mrep") + STACK
 
 
 class PlanError(Exception):
@@ -124,12 +124,22 @@ def solve(sizes, corner, ibias, vdd=None, tables=gmid.DEFAULT_FOLDER):
     r_load = passives.resistance(corner, *sizes.resistors["RL"])
     r_top, r_bottom = (passives.resistance(corner, *sizes.resistors[name]) for name in ("Rdiv1", "Rdiv2"))
     r_output = r_ll * r_load / (r_ll + r_load)
-    (w_ref, l_ref, n_ref), (w1, l1, n1), (w2, l2, n2), (w3, l3, n3) = (sizes.mos[name] for name in DEVICES)
+    (w_ref, l_ref, n_ref), (w_rep, l_rep, n_rep), (w1, l1, n1), (w2, l2, n2), (w3, l3, n3) = (
+        sizes.mos[name] for name in DEVICES)
 
     try:
-        # the diode-connected mirror device carries IBIAS at VDS = VGS
-        vref = brentq(lambda v: current(table, w_ref, l_ref, v, v, 0.0) - ibias, 0.2, 1.1, xtol=1e-7)
+        # Mref carries IBIAS with its drain held down by the replica of M2, whose gate is M2's
         gate2 = vdd * r_bottom / (r_top + r_bottom)
+
+        def mirror(point):
+            vref, drain = point
+            return [(current(table, w_ref, l_ref, vref, drain, 0.0) - ibias) / ibias,
+                    (current(table, w_rep, l_rep, gate2 - drain, vref - drain, drain) - ibias) / ibias]
+
+        found = root(mirror, [0.65, 0.3], method="hybr", options={"xtol": 1e-10})
+        if not found.success or max(abs(value) for value in found.fun) > 1e-6:
+            raise PlanError(f"no operating point of the mirror at {corner}, IBIAS {ibias * 1e6:g} uA: {found.message}")
+        vref, replica = found.x
 
         def stack(x, z):
             """M1's current for a drain voltage x, and M2's and M3's for it at M3's source z."""
@@ -155,10 +165,12 @@ def solve(sizes, corner, ibias, vdd=None, tables=gmid.DEFAULT_FOLDER):
     flowing, source1, y, output, _, _ = stack(x, z)
 
     point = Operating(corner, ibias, vdd)
-    point.nodes = dict(IBIAS=vref, s1=source1, x=x, y=y, g2=gate2, vdiv=gate2, z=z, o=output, g=vref, g3=vdd)
+    point.nodes = dict(IBIAS=vref, r=replica, s1=source1, x=x, y=y, g2=gate2, vdiv=gate2, z=z, o=output, g=vref,
+                       g3=vdd)
     point.divider_current = vdd / (r_top + r_bottom)
     biases = {
-        "Mref": (vref, vref, 0.0, ibias),
+        "Mref": (vref, replica, 0.0, ibias),
+        "Mrep": (gate2 - replica, vref - replica, replica, ibias),
         "M1": (vref - source1, x - source1, source1, flowing),
         "M2": (gate2 - y, z - y, y, flowing),
         "M3": (vdd - z, output - z, z, flowing),
@@ -188,6 +200,11 @@ def small_signal(table, device):
     return dict(gm=per_width("GM_W"), gds=per_width("GDS_W"), gmb=per_width("GMB_W"), cgs=cgs, cgd=cgd,
                 cgb=cgg - cgs - cgd, cdb=cdd - cgd - cds, csb=css - cgs - cds, cds=cds, cdg=cdg, csg=csg, csd=csd,
                 gamma=table.lookup("GAMMA", **bias))
+
+
+def nonlinear(table, device, vgs_steps=distortion.VGS_STEPS, vds_lines=distortion.VDS_LINES):
+    """The Taylor series of a device's drain current in VGS and VDS at its operating point, for the whole width."""
+    return distortion.fit(table, device.l, device.vgs, device.vds, device.vsb, device.w, vgs_steps, vds_lines)
 
 
 SUPPLY_BIAS = 110e-6

@@ -16,7 +16,7 @@ from vilmar.kit import CORNERS, Kit
 from vilmar.measure import MeasureError
 from vilmar.measure import iip3 as iip3_measure
 from vilmar.measure import noise as noise_measure
-from vilmar.measure import sparams
+from vilmar.measure import operating, sparams
 
 EVALUATED = ("tt", "slow", "fast", "ss_cold", "ff_hot")
 HEADROOM_CORNERS = ("slow", "ss_cold")
@@ -155,18 +155,27 @@ def _run(text, folder):
 def _measure(kind, folder, printed, corner):
     folder = Path(folder)
     try:
+        # refuse a false operating point before any figure is taken from the run
+        operating.check_rails(folder / operating.FILE)
         if kind == "sp":
             return sparams.measure(folder / "sparams.s2p")
         if kind == "noise":
             return noise_measure.figures(folder / "noise.raw", expected_celsius=CORNERS[corner].temp)
         if kind == "iip3":
             return iip3_measure.measure(folder / "iip3.raw", folder / "tones.txt")
+        if kind == "dc":
+            return {"idd_ma": operating.supply_current_ma(folder / operating.FILE)}
     except MeasureError as error:
         raise EvaluationError(f"{kind} in {folder}: {error}") from None
-    if kind == "dc":
-        if "idd_ma" not in printed:
-            raise EvaluationError(f"the dc run in {folder} printed no idd_ma")
-        return {"idd_ma": printed["idd_ma"]}
+    return printed
+
+
+def _checked(folder, printed):
+    """What a run printed, once its operating point lies inside the supply rails."""
+    try:
+        operating.check_rails(Path(folder) / operating.FILE)
+    except MeasureError as error:
+        raise EvaluationError(f"the run in {folder}: {error}") from None
     return printed
 
 
@@ -196,7 +205,7 @@ def evaluate(schematic, folder, jobs=2, corners=EVALUATED, two_tone=True):
         name = f"{bench}{'_headroom' if extra else ''}_{corner}_{ibias}"
         where = folder / name
         printed = _run(deck(bench, cells, corner, ibias, vdd, extra), where)
-        return item, (printed if extra else _measure(bench, where, printed, corner))
+        return item, (_checked(where, printed) if extra else _measure(bench, where, printed, corner))
 
     try:
         with ThreadPoolExecutor(max_workers=jobs) as pool:

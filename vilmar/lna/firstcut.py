@@ -148,7 +148,12 @@ def devices(values, targets, tech, tables=gmid.DEFAULT_FOLDER):
     current = values["ratio"] / reference * ibias
     finger = targets["devices.finger"]
     fingers3 = max(1, round(current / density(table, values["gm_id3"], 0.5, 0.6, length) / finger))
-    return dict(values, finger1=round(finger1, 6), ref_fingers=reference, fingers3=fingers3)
+
+    # the replica of M2 carries IBIAS at M2's current density, one finger on the grid
+    replica = values["fingers2"] * finger * ibias / current
+    replica = max(tech.rule("nmos_minW"), round(replica / step) * step)
+    return dict(values, finger1=round(finger1, 6), ref_fingers=reference, fingers3=fingers3,
+                replica_width=round(replica, 6))
 
 
 def plan_current(values, circuit_of, targets, tables, report):

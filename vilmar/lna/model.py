@@ -393,6 +393,10 @@ class AmplifierModel:
         y = self.spirals[element.name].y_parameters(f)
         return ((la, lb, -y[:, 0, 1]), (la, sub, y[:, 0, 0] + y[:, 0, 1]), (lb, sub, y[:, 1, 1] + y[:, 1, 0]))
 
+    def impedance(self, f):
+        """Nodal impedance matrix with both ports terminated, the inverse of the admittance, shaped like it."""
+        return self._impedance(f)
+
     def _impedance(self, f):
         matrix = self.admittance(f)
         identity = np.broadcast_to(np.eye(matrix.shape[-1]), matrix.shape)

@@ -141,6 +141,41 @@ def simulate_schematic(schematic, folder, benches=BENCHES, report=print):
     return lines
 
 
+def model_of(schematic, folder):
+    """The model's figures and the DC plan's points of a schematic at the corners and IBIAS values."""
+    import os
+
+    from vilmar.kit import CROSSINGS
+    from vilmar.lna import dcplan, predict
+    from vilmar.lna.dcplan import PlanError, Sizes
+    from vilmar.lna.evaluate import EvaluationError, netlist
+    from vilmar.lna.model import Circuit, ModelError
+
+    os.environ["PDK"] = "ihp-sg13g2"
+    where = Path(folder)
+    where.mkdir(parents=True, exist_ok=True)
+    scratch = where / "lna.sch"
+    shutil.copyfile(schematic, scratch)
+    try:
+        circuit = Circuit.from_netlist(netlist(scratch, where / "netlist"))
+        model, points = [], []
+        for corner in ("tt", "slow", "fast") + CROSSINGS:
+            for ibias in (90e-6, 100e-6, 110e-6):
+                points.append(dcplan.solve(Sizes.from_circuit(circuit), corner, ibias))
+                if corner in ("tt", "slow", "fast"):
+                    found, _ = predict.at_corner(circuit, corner, ibias)
+                    model.append(dict(corner=corner, ibias=ibias, figures=found.figures()))
+    except (EvaluationError, ModelError, PlanError) as error:
+        raise SizingError(f"the model of {schematic}: {error}") from None
+    return model, points
+
+
+def bench_made(path):
+    """The commit that the bench-sizing record names beside it, or that it was not recorded."""
+    stamp = Path(path).with_name("commit.txt")
+    return stamp.read_text().strip() if stamp.exists() else "a commit that its record does not name"
+
+
 def _made():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
@@ -251,24 +286,75 @@ def write_sizing(output, command, first_cut=Path("design/lna/lna_first_cut.sch")
     for resistance, score, worst in choices["damping"]:
         text.append(f"| {'none' if resistance is None else f'{resistance:g}'} | {score:+.3f} | {worst} |")
     if refined:
+        first = refined["first_meeting"] if refined["first_meeting"] is not None else "none"
+        best = refined["best"]
         text += ["", "## Refinement", "",
-                 f"The refinement is the simplex of the first sizing on {len(refined['knobs'])} knobs "
-                 f"({', '.join(refined['knobs'])}) with schematic simulations at tt, slow, fast, ss_cold and ff_hot, "
-                 "match, gain and noise at 90 and 110 uA and the two-tone bench at slow with both, with no headroom "
-                 "bound. VDS - VDsat is reported instead.", "",
-                 "| Run | Evaluations | First meeting every row | Best worst margin | Time s |", "|---|---|---|---|---|"]
-        for run_ in refined["runs"]:
-            first = run_["first_meeting"] if run_["first_meeting"] is not None else "none"
-            text.append(f"| {run_['label']} | {run_['evaluations']} | {first} | {run_['score']:+.3f} | "
-                        f"{run_['seconds']:.0f} |")
-        text += ["", "| Device and corner | VDS - VDsat mV |", "|---|---|"]
-        for key, value in refined["best"]["headroom"].items():
-            text.append(f"| {key} at 90 uA | {value * 1e3:+.1f} |")
-        samples = refined["mismatch"]
-        text += ["", f"{len(samples)} fixed-seed mismatch samples at tt and 90 uA give a least S21 of "
-                 f"{min(samples):.2f} dB.", ""]
+                 f"The refinement corrects the model by simulation (space mapping) on {len(refined['knobs'])} knobs "
+                 f"({', '.join(refined['knobs'])}), each a factor on its first-cut value. Each evaluation simulates "
+                 "one candidate: `sp` and `noise` at tt, slow and fast with 90 and 110 uA and `dc` at fast, and, once "
+                 "those rows keep their margins, the two-tone bench at slow and ss_cold with both IBIAS values and "
+                 "`sp`, `noise` and `dc` at the four crossings, and then the ten mismatch samples. Each row's "
+                 "difference between the simulation and the model at its worst point corrects the model, which is "
+                 "optimised again inside a trust region.", "",
+                 f"It stopped because {refined['stopped']}, after {refined['evaluations']} evaluations in "
+                 f"{refined['seconds']:.0f} s. The first candidate meeting every row was evaluation {first}, and the "
+                 f"chosen one is evaluation {best['count']}, whose least margin past the targets is "
+                 f"{best['merit']:+.4f} (normalised to each row's limit).", "",
+                 "| Evaluation | Least margin past the targets | Predicted | Trust radius | Accepted | Every row run | "
+                 "M1, M2, M3 VDS - VDsat at slow, 110 uA, mV | at ss_cold, mV |", "|---|---|---|---|---|---|---|---|"]
+        for step in refined["steps"]:
+            room = step["headroom"]
+            slow = ", ".join(f"{room.get(f'{name}@slow', float('nan')) * 1e3:+.0f}" for name in ("M1", "M2", "M3"))
+            cold = ", ".join(f"{room.get(f'{name}@ss_cold', float('nan')) * 1e3:+.0f}" for name in ("M1", "M2", "M3"))
+            predicted = "first cut" if step["predicted"] != step["predicted"] else f"{step['predicted']:+.4f}"
+            text.append(f"| {step['count']} | {step['merit']:+.4f} | {predicted} | {step['radius']:.3f} | "
+                        f"{'yes' if step['accepted'] else 'no'} | {'yes' if step['complete'] else 'no'} | {slow} | "
+                        f"{cold} |")
+        samples = best["mismatch"]
+        if samples:
+            text += ["", f"{len(samples)} fixed-seed mismatch samples at tt and 90 uA give a least S21 of "
+                     f"{min(samples):.2f} dB and a greatest of {max(samples):.2f} dB.", ""]
+        else:
+            text += ["", "The chosen candidate did not reach the mismatch samples.", ""]
+        bench_path = Path("build/lna/bench_sizing/bench.json")
+        if bench_path.exists():
+            bench = json.loads(bench_path.read_text())
+            text += ["`make bench-sizing` runs the space mapping and scipy's differential evolution (seed 1, the same "
+                     "bounds and simulations, at most 300 evaluations) side by side from the same first cut. "
+                     f"It was run at {bench_made(bench_path)}.", "",
+                     "| Optimizer | Evaluations | First meeting every row | Best least margin past the targets | Time s |",
+                     "|---|---|---|---|---|"]
+            for entry in bench:
+                found = entry["first_meeting"] if entry["first_meeting"] is not None else "none"
+                text.append(f"| {entry['label']} | {entry['evaluations']} | {found} | {entry['score']:+.4f} | "
+                            f"{entry['seconds']:.0f} |")
+            text.append("")
+        text += ["The chosen candidate's simulated rows, the worst of each over its corners and IBIAS values:", "",
+                 "| Row | Worst | Where |", "|---|---|---|"]
+        for name, values in best["simulated"].items():
+            if values:
+                sense = max if name in ("s11", "nf", "idd", "s11_x", "nf_x", "idd_x") else min
+                where = sense(values, key=values.get)
+                text.append(f"| {name} | {values[where]:.3f} | {where} |")
+        text.append("")
+    model, points = model_of(schematic, folder / "refined_model")
     text += ["## Refined schematic", "", "Binding rows from `signoff sim signoff/lna.toml BENCH --schematic`:", ""]
     text += _row_table(rows)
+    text += ["", "The model beside `signoff sim --schematic` on the refined schematic:", ""]
+    text += _model_table(model, figures)
+    if refined and "qin" in refined:
+        text += ["", f"With the drawn Lg, Qin at 4 GHz is {refined['qin']:.3f} by the equations."]
+    text += ["", "The stack current and VDS - VDsat by the DC plan from the tables, at the corner's own VDD:", "",
+             "| Corner | IBIAS | Stack mA | M1 VDS - VDsat mV | M2 | M3 |", "|---|---|---|---|---|---|"]
+    for entry in points:
+        devices = entry.devices
+        room = [1e3 * devices[name].headroom for name in ("M1", "M2", "M3")]
+        text.append(f"| {entry.corner} | {entry.ibias * 1e6:.0f}u | {entry.stack_current * 1e3:.3f} | {room[0]:+.1f} | "
+                    f"{room[1]:+.1f} | {room[2]:+.1f} |")
+    by_place = {(entry.corner, round(entry.ibias * 1e6)): entry.stack_current for entry in points}
+    spread = by_place[("fast", 110)] / by_place[("slow", 90)]
+    text += ["", f"From slow with 90 uA to fast with 110 uA the stack current grows {spread:.3f} times, against the "
+             f"{110 / 90:.3f} of the IBIAS range alone."]
     text += ["", "| Bench | Corner | Conditions | Figures |", "|---|---|---|---|"]
     for bench in figures:
         for (corner, conditions), shown_values in figures[bench].items():

@@ -27,7 +27,7 @@ DAMPING_GAIN = 0.005
 TARGETS = Path("design/lna/targets.toml")
 SCHEMATIC = Path("design/lna/lna.sch")
 SPIRALS = ("Lg", "Ls", "Ld", "LL", "Lout")
-MOS = ("M1", "Mref", "M2", "M3")
+MOS = ("M1", "Mref", "Mrep", "M2", "M3")
 
 # every key of the targets file, with its section
 KEYS = {
@@ -42,7 +42,8 @@ KEYS = {
     "passives": ("block", "feedback_block", "bypass", "decoupling", "divider_filter", "bias_resistance",
                  "cascode_gate", "rf_width", "bias_width"),
     "first_cut": ("rounds", "evaluations"),
-    "refinement": ("evaluations", "seed", "s11", "s21", "nf", "idd", "mu", "iip3", "span"),
+    "refinement": ("evaluations", "seed", "s11", "s21", "nf", "idd", "mu", "iip3", "s21_mismatch", "span", "radius",
+                   "inner"),
 }
 
 
@@ -302,6 +303,7 @@ def realise(values, tech, targets, spirals=None):
     ratio, reference = int(values["ratio"]), int(values["ref_fingers"])
     sizes["M1"] = dict(w=f"{ratio * values['finger1']:.6g}u", l=length, ng=str(ratio))
     sizes["Mref"] = dict(w=f"{reference * values['finger1']:.6g}u", l=length, ng=str(reference))
+    sizes["Mrep"] = dict(w=f"{values['replica_width']:.6g}u", l=length, ng="1")
     for name, key in (("M2", "fingers2"), ("M3", "fingers3")):
         fingers = int(values[key])
         sizes[name] = dict(w=f"{fingers * finger:.6g}u", l=length, ng=str(fingers))

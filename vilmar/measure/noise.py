@@ -12,6 +12,10 @@ T0 = 290.0
 SOURCE = "rsrc"
 LOAD = "rload"
 
+# the bench writes the circuit temperature as a node at 1 mV a degree C
+TEMPERATURE = "v(tsense)"
+DEGREES_PER_VOLT = 1e3
+
 
 def noise_factor(total, source, load, kelvin):
     """F = 1 + (Ntot - Nsrc) T / (T0 Nsrc), with the load's own noise left out of Ntot.
@@ -44,7 +48,7 @@ def read(path):
     if op.name != "Operating Point" or not spectrum.name.startswith("Noise Spectral Density"):
         raise MeasureError(f"{path} holds the plots '{op.name}' and '{spectrum.name}'")
     try:
-        celsius = op["v(temp_c)"][0]
+        celsius = op[TEMPERATURE][0] * DEGREES_PER_VOLT
         frequency = np.asarray(spectrum["frequency"], dtype=float)
         densities = [np.asarray(spectrum[name], dtype=float) ** 2
                      for name in ("onoise_spectrum", f"onoise_{SOURCE}", f"onoise_{LOAD}")]

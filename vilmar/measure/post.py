@@ -5,15 +5,17 @@ import sys
 from pathlib import Path
 
 from vilmar.measure import MeasureError
+from vilmar.measure.operating import FILE, check_rails
 
 
 def main(label, measure, digits):
-    """Measure what the deck wrote in $SIGNOFF_DIR and print each figure; exit 1 on any failure."""
+    """Check the operating point in $SIGNOFF_DIR, then measure and print each figure; exit 1 on any failure."""
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print(f"{label}: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
+        check_rails(Path(folder) / FILE)
         values = measure(Path(folder))
     except (MeasureError, ValueError) as error:
         print(f"{label}: {error}", file=sys.stderr)
