@@ -163,8 +163,9 @@ def model_of(schematic, folder):
             for ibias in (90e-6, 100e-6, 110e-6):
                 points.append(dcplan.solve(Sizes.from_circuit(circuit), corner, ibias))
                 if corner in ("tt", "slow", "fast"):
-                    found, _ = predict.at_corner(circuit, corner, ibias)
-                    model.append(dict(corner=corner, ibias=ibias, figures=found.figures()))
+                    estimate, found, _ = predict.two_tone(circuit, corner, ibias)
+                    model.append(dict(corner=corner, ibias=ibias,
+                                      figures=dict(found.figures(), iip3_dbm=estimate.iip3_dbm)))
     except (EvaluationError, ModelError, PlanError) as error:
         raise SizingError(f"the model of {schematic}: {error}") from None
     return model, points
@@ -192,15 +193,17 @@ def _row_table(rows):
 
 def _model_table(model, figures):
     """The model beside signoff sim for every binding row at each corner and IBIAS value."""
-    text = ["| Corner | IBIAS | S11 model | S11 sim | S21 model | S21 sim | NF model | NF sim | mu model | mu sim |",
-            "|---|---|---|---|---|---|---|---|---|---|"]
+    text = ["| Corner | IBIAS | S11 model | S11 sim | S21 model | S21 sim | NF model | NF sim | mu model | mu sim | "
+            "IIP3 model | IIP3 sim |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for entry in model:
         corner, ibias = entry["corner"], f"{entry['ibias'] * 1e6:.0f}u"
         predicted = entry["figures"]
         sp = figures["sp"].get((corner, f"ibias={ibias}"), {})
         noise = figures["noise"].get((corner, f"ibias={ibias}"), {})
+        tones = figures["iip3"].get((corner, f"ibias={ibias}"), {})
         cells = []
-        for name, source in (("s11_max_db", sp), ("s21_min_db", sp), ("nf_max_db", noise), ("mu_min", sp)):
+        for name, source in (("s11_max_db", sp), ("s21_min_db", sp), ("nf_max_db", noise), ("mu_min", sp),
+                             ("iip3_dbm", tones)):
             shown = "{:.3f}" if name == "mu_min" else "{:.2f}"
             cells += [shown.format(predicted[name]), shown.format(source[name]) if name in source else "not run"]
         text.append(f"| {corner} | {ibias} | " + " | ".join(cells) + " |")
@@ -268,8 +271,10 @@ def write_sizing(output, command, first_cut=Path("design/lna/lna_first_cut.sch")
              f"{choices['qin']:.3f} by the equations (R' {choices['gate_resistance']:.1f} ohm, C "
              f"{choices['gate_capacitance'] * 1e15:.1f} fF).", "",
              "The model beside `signoff sim --schematic` on the first cut, the worst value over the band of each "
-             "figure:", ""]
-    text += _model_table(plan["model"], first_figures)
+             "figure. IIP3 is the model's third-order estimate from the tables (`vilmar/lna/distortion.py`), which "
+             "the signoff benches run at 90 and 110 uA only:", ""]
+    first_model, _ = model_of(first_cut, folder / "first_cut_model")
+    text += _model_table(first_model, first_figures)
     text += ["", "Binding rows of the first cut, from `signoff sim signoff/lna.toml BENCH --schematic`:", ""]
     text += _row_table(first_rows)
     if against:
@@ -292,10 +297,12 @@ def write_sizing(output, command, first_cut=Path("design/lna/lna_first_cut.sch")
                  f"The refinement corrects the model by simulation (space mapping) on {len(refined['knobs'])} knobs "
                  f"({', '.join(refined['knobs'])}), each a factor on its first-cut value. Each evaluation simulates "
                  "one candidate: `sp` and `noise` at tt, slow and fast with 90 and 110 uA and `dc` at fast, and, once "
-                 "those rows keep their margins, the two-tone bench at slow and ss_cold with both IBIAS values and "
-                 "`sp`, `noise` and `dc` at the four crossings, and then the ten mismatch samples. Each row's "
-                 "difference between the simulation and the model at its worst point corrects the model, which is "
-                 "optimised again inside a trust region.", "",
+                 "those rows are met, the two-tone bench at slow and ss_cold with both IBIAS values and "
+                 "`sp`, `noise` and `dc` at the four crossings, and once those are met, the ten mismatch samples. "
+                 "Each row's difference between the simulation and the model corrects the model, at each simulated "
+                 "point and elsewhere by the difference at the row's worst point, and the corrected model is "
+                 "optimised again inside a trust region. The rows stop at the targets' margins at tt, slow and fast "
+                 "and at their limits at the crossings.", "",
                  f"It stopped because {refined['stopped']}, after {refined['evaluations']} evaluations in "
                  f"{refined['seconds']:.0f} s. The first candidate meeting every row was evaluation {first}, and the "
                  f"chosen one is evaluation {best['count']}, whose least margin past the targets is "

@@ -1,86 +1,86 @@
 # LNA sizing
 
-`vilmar size lna` sizes the LNA in three steps. A DC plan from the gm/ID tables picks the stack current from the supply-current row at its worst corner and the divider that sets M2's gate. The amplifier model (`vilmar/lna/model.py`), read from the schematic's netlist with every transistor at the plan's operating point, then finds the first cut: the best worst margin of the binding rows over tt, slow and fast at 90, 100 and 110 uA, with Lg tied to Qin = 0.707 by the equations. Last, the refinement moves the first cut on schematic simulations. The first cut is `design/lna/lna_first_cut.sch` and the result `design/lna/lna.sch`. Every figure below was made at commit bb7e137 by `vilmar size lna && make netlists && vilmar size-report`.
+`vilmar size lna` sizes the LNA in three steps. A DC plan from the gm/ID tables picks the stack current from the supply-current row at its worst corner and the divider that sets M2's gate. The amplifier model (`vilmar/lna/model.py`), read from the schematic's netlist with every transistor at the plan's operating point, then finds the first cut: the best worst margin of the binding rows over tt, slow and fast at 90, 100 and 110 uA, with Lg tied to Qin = 0.707 by the equations. Last, the refinement moves the first cut on schematic simulations. The first cut is `design/lna/lna_first_cut.sch` and the result `design/lna/lna.sch`. Every figure below was made at commit 606e598 by `vilmar size lna && make netlists && vilmar size-report`.
 
 ## DC plan
 
 | Choice | Value |
 |---|---|
-| Mref | 1 finger of 2.71 um |
-| M1 | 95 fingers of 2.71 um, gm/ID 8.33 at tt |
-| M2, M3 | 104 and 161 fingers of 5 um |
-| divider | Rdiv2 / (Rdiv1 + Rdiv2) = 0.8654, 30 uA at 1.2 V |
-| supply current at 1.2 V and 110 uA | 9.639 mA at its worst corner ff_hot |
-| least VDS - VDsat of M1 and M2 at slow and ss_cold, 110 uA | 8.7 mV |
+| Mref | 1 finger of 2.38 um |
+| M1 | 88 fingers of 2.38 um, gm/ID 7.89 at tt |
+| M2, M3 | 138 and 149 fingers of 5 um |
+| divider | Rdiv2 / (Rdiv1 + Rdiv2) = 0.8512, 30 uA at 1.2 V |
+| supply current at 1.2 V and 110 uA | 9.620 mA at its worst corner ff_hot |
+| least VDS - VDsat of M1 and M2 at slow and ss_cold, 110 uA | 2.6 mV |
 
 The plan's operating points of the first cut, from the tables:
 
 | Corner | IBIAS | Stack mA | Supply mA | V(X) | V(Y) | V(Z) | M1 VDS - VDsat mV | M2 | M3 |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 90u | 7.251 | 7.371 | 0.363 | 0.422 | 0.628 | +154.8 | +25.7 | +362.0 |
-| tt | 110u | 8.686 | 8.826 | 0.337 | 0.408 | 0.615 | +116.3 | +19.2 | +358.3 |
-| slow | 90u | 6.701 | 6.817 | 0.282 | 0.357 | 0.557 | +65.7 | +14.8 | +352.3 |
-| slow | 110u | 7.986 | 8.121 | 0.253 | 0.342 | 0.544 | +24.5 | +8.7 | +346.8 |
-| fast | 90u | 7.794 | 7.919 | 0.444 | 0.485 | 0.694 | +246.5 | +38.7 | +384.5 |
-| fast | 110u | 9.365 | 9.510 | 0.422 | 0.471 | 0.682 | +211.4 | +31.5 | +382.7 |
-| ss_cold | 90u | 6.484 | 6.600 | 0.237 | 0.309 | 0.500 | +48.0 | +36.4 | +443.8 |
-| ss_cold | 110u | 7.728 | 7.864 | 0.210 | 0.296 | 0.489 | +8.7 | +30.2 | +435.7 |
-| ff_hot | 90u | 7.771 | 7.892 | 0.404 | 0.445 | 0.646 | +177.3 | +0.2 | +280.5 |
-| ff_hot | 110u | 9.277 | 9.419 | 0.381 | 0.429 | 0.632 | +141.7 | -5.9 | +281.3 |
-| ss_bcs | 90u | 6.994 | 7.115 | 0.317 | 0.353 | 0.556 | +101.4 | +16.2 | +388.9 |
-| ss_bcs | 110u | 8.406 | 8.548 | 0.294 | 0.338 | 0.543 | +66.2 | +10.2 | +390.2 |
-| ff_wcs | 90u | 7.492 | 7.611 | 0.404 | 0.488 | 0.695 | +205.9 | +37.5 | +343.7 |
-| ff_wcs | 110u | 8.947 | 9.087 | 0.374 | 0.474 | 0.682 | +163.4 | +30.3 | +334.2 |
+| tt | 90u | 7.571 | 7.691 | 0.382 | 0.424 | 0.619 | +159.5 | +24.5 | +362.4 |
+| tt | 110u | 9.175 | 9.315 | 0.359 | 0.409 | 0.605 | +121.9 | +17.0 | +357.3 |
+| slow | 90u | 7.386 | 7.502 | 0.300 | 0.355 | 0.544 | +65.8 | +9.8 | +350.1 |
+| slow | 110u | 8.876 | 9.012 | 0.274 | 0.341 | 0.529 | +25.2 | +2.6 | +342.3 |
+| fast | 90u | 7.738 | 7.864 | 0.462 | 0.489 | 0.690 | +251.8 | +42.1 | +385.9 |
+| fast | 110u | 9.403 | 9.549 | 0.442 | 0.475 | 0.676 | +217.7 | +34.2 | +383.6 |
+| ss_cold | 90u | 7.342 | 7.458 | 0.249 | 0.304 | 0.488 | +40.5 | +34.6 | +437.6 |
+| ss_cold | 110u | 8.784 | 8.920 | 0.226 | 0.292 | 0.475 | +2.6 | +27.4 | +427.0 |
+| ff_hot | 90u | 7.757 | 7.878 | 0.424 | 0.452 | 0.640 | +185.5 | -2.0 | +282.8 |
+| ff_hot | 110u | 9.401 | 9.542 | 0.403 | 0.436 | 0.625 | +149.7 | -8.8 | +283.3 |
+| ss_bcs | 90u | 7.632 | 7.753 | 0.326 | 0.353 | 0.544 | +92.8 | +11.7 | +391.9 |
+| ss_bcs | 110u | 9.256 | 9.397 | 0.305 | 0.337 | 0.529 | +57.1 | +4.4 | +392.3 |
+| ff_wcs | 90u | 7.509 | 7.628 | 0.434 | 0.491 | 0.689 | +224.1 | +40.6 | +343.3 |
+| ff_wcs | 110u | 9.086 | 9.225 | 0.409 | 0.478 | 0.676 | +184.3 | +32.5 | +332.3 |
 
 The supply column holds the corner's own VDD, so it is not the supply-current row, which is taken at 1.2 V.
 
 ## First cut
 
-The model's worst normalised margin is +0.016 (mu@fast/110u) after 265 model evaluations. With the drawn Lg, Qin at 4 GHz is 0.707 by the equations (R' 65.3 ohm, C 228.6 fF).
+The model's worst normalised margin is +0.017 (mu@fast/110u) after 280 model evaluations. With the drawn Lg, Qin at 4 GHz is 0.707 by the equations (R' 80.4 ohm, C 123.9 fF).
 
 The model beside `signoff sim --schematic` on the first cut, the worst value over the band of each figure:
 
 | Corner | IBIAS | S11 model | S11 sim | S21 model | S21 sim | NF model | NF sim | mu model | mu sim |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 90u | -15.64 | -15.77 | 13.71 | 13.71 | 2.31 | 2.50 | 1.033 | 1.033 |
-| tt | 100u | -15.42 | -15.93 | 14.30 | 14.31 | 2.25 | 2.43 | 1.033 | 1.033 |
-| tt | 110u | -14.32 | -14.76 | 14.78 | 14.80 | 2.20 | 2.37 | 1.033 | 1.033 |
-| slow | 90u | -12.24 | -12.03 | 12.66 | 12.66 | 2.87 | 3.09 | 1.053 | 1.053 |
-| slow | 100u | -11.66 | -11.49 | 13.16 | 13.16 | 2.82 | 3.03 | 1.053 | 1.053 |
-| slow | 110u | -10.98 | -10.74 | 13.55 | 13.54 | 2.80 | 3.00 | 1.053 | 1.053 |
-| fast | 90u | -13.62 | -13.89 | 14.43 | 14.43 | 1.81 | 1.96 | 1.017 | 1.018 |
-| fast | 100u | -12.74 | -13.10 | 15.01 | 15.02 | 1.75 | 1.89 | 1.017 | 1.018 |
-| fast | 110u | -11.81 | -12.14 | 15.50 | 15.51 | 1.71 | 1.83 | 1.017 | 1.017 |
+| tt | 90u | -11.38 | -11.37 | 13.97 | 13.96 | 2.40 | 2.62 | 1.035 | 1.035 |
+| tt | 100u | -11.90 | -11.91 | 14.64 | 14.64 | 2.32 | 2.53 | 1.035 | 1.035 |
+| tt | 110u | -12.40 | -12.47 | 15.21 | 15.20 | 2.26 | 2.45 | 1.035 | 1.035 |
+| slow | 90u | -11.08 | -11.00 | 13.19 | 13.21 | 2.96 | 3.21 | 1.056 | 1.056 |
+| slow | 100u | -10.93 | -10.68 | 13.73 | 13.77 | 2.92 | 3.13 | 1.056 | 1.056 |
+| slow | 110u | -10.28 | -10.08 | 14.15 | 14.20 | 2.89 | 3.09 | 1.056 | 1.056 |
+| fast | 90u | -11.41 | -11.49 | 14.42 | 14.37 | 1.90 | 2.09 | 1.018 | 1.019 |
+| fast | 100u | -11.58 | -11.72 | 15.12 | 15.07 | 1.83 | 2.00 | 1.018 | 1.018 |
+| fast | 110u | -11.70 | -11.87 | 15.70 | 15.65 | 1.77 | 1.93 | 1.018 | 1.018 |
 
 Binding rows of the first cut, from `signoff sim signoff/lna.toml BENCH --schematic`:
 
 | Row | State | Worst | Limit | Margin | Where |
 |---|---|---|---|---|---|
-| s11 | met | -10.743 dB | at most -10 dB | +0.743 | slow ibias=110u |
-| s21 | met | 12.658 dB | at least 12 dB | +0.658 | slow ibias=90u |
-| mu | met | 1.017  | at least 1.001  | +0.016 | fast ibias=110u |
-| s21_mismatch | met | 13.042 dB | at least 12 dB | +1.042 | tt ibias=90u sample 9 |
-| s22 | missed | -3.264 dB | at most -8 dB | -4.736 | fast ibias=110u |
-| s12 | met | -45.217 dB | at most -30 dB | +15.217 | fast ibias=90u |
-| nf | met | 3.094 dB | at most 4 dB | +0.906 | slow ibias=90u |
-| nf_ripple | met | 0.559 dB | at most 0.7 dB | +0.141 | slow ibias=90u |
-| idd | met | 9.219 mA | at most 10 mA | +0.781 | fast ibias=110u vdd=1.2 |
-| iip3 | missed | -12.281 dBm | at least -10 dBm | -2.281 | slow ibias=110u |
+| s11 | met | -10.083 dB | at most -10 dB | +0.083 | slow ibias=110u |
+| s21 | met | 13.213 dB | at least 12 dB | +1.213 | slow ibias=90u |
+| mu | met | 1.018  | at least 1.001  | +0.017 | fast ibias=110u |
+| s21_mismatch | met | 12.763 dB | at least 12 dB | +0.763 | tt ibias=90u sample 9 |
+| s22 | missed | -2.457 dB | at most -8 dB | -5.543 | fast ibias=110u |
+| s12 | met | -43.945 dB | at most -30 dB | +13.945 | fast ibias=90u |
+| nf | met | 3.206 dB | at most 4 dB | +0.794 | slow ibias=90u |
+| nf_ripple | met | 0.495 dB | at most 0.7 dB | +0.205 | tt ibias=90u |
+| idd | met | 9.462 mA | at most 10 mA | +0.538 | fast ibias=110u vdd=1.2 |
+| iip3 | missed | -12.166 dBm | at least -10 dBm | -2.166 | slow ibias=110u |
 
 The first cut beside the refined schematic of commit 6bff1d9:
 
 | Row | Worst at 6bff1d9 | Margin | First cut | Margin |
 |---|---|---|---|---|
-| s11 | -6.387 dB | -3.613 | -10.743 dB | +0.743 |
-| s21 | 7.281 dB | -4.719 | 12.658 dB | +0.658 |
-| mu | 1.024 | +0.023 | 1.017  | +0.016 |
-| s21_mismatch | 6.880 dB | -5.120 | 13.042 dB | +1.042 |
-| s22 | -4.069 dB | -3.931 | -3.264 dB | -4.736 |
-| s12 | -47.606 dB | +17.606 | -45.217 dB | +15.217 |
-| nf | 5.650 dB | -1.650 | 3.094 dB | +0.906 |
-| nf_ripple | 0.403 dB | +0.297 | 0.559 dB | +0.141 |
-| idd | 4.555 mA | +5.445 | 9.219 mA | +0.781 |
-| iip3 | -11.037 dBm | -1.037 | -12.281 dBm | -2.281 |
+| s11 | -6.387 dB | -3.613 | -10.083 dB | +0.083 |
+| s21 | 7.281 dB | -4.719 | 13.213 dB | +1.213 |
+| mu | 1.024 | +0.023 | 1.018  | +0.017 |
+| s21_mismatch | 6.880 dB | -5.120 | 12.763 dB | +0.763 |
+| s22 | -4.069 dB | -3.931 | -2.457 dB | -5.543 |
+| s12 | -47.606 dB | +17.606 | -43.945 dB | +13.945 |
+| nf | 5.650 dB | -1.650 | 3.206 dB | +0.794 |
+| nf_ripple | 0.403 dB | +0.297 | 0.495 dB | +0.205 |
+| idd | 4.555 mA | +5.445 | 9.462 mA | +0.538 |
+| iip3 | -11.037 dBm | -1.037 | -12.166 dBm | -2.166 |
 
 ### Rd across Ld
 
@@ -88,32 +88,51 @@ The model's worst margin of the first cut without Rd and with an rppd Rd across 
 
 | Rd ohm | Worst margin | Row |
 |---|---|---|
-| none | +0.016 | mu@fast/110u |
-| 100 | -0.112 | s11@slow/110u |
-| 200 | -0.013 | s11@slow/110u |
-| 400 | +0.016 | mu@fast/110u |
-| 800 | +0.016 | mu@fast/110u |
-| 1600 | +0.016 | mu@fast/110u |
-| 3200 | +0.016 | mu@fast/110u |
+| none | +0.017 | mu@fast/110u |
+| 100 | -0.160 | s11@slow/110u |
+| 200 | -0.072 | s11@slow/110u |
+| 400 | -0.023 | s11@slow/110u |
+| 800 | +0.003 | s11@slow/110u |
+| 1600 | +0.015 | s11@slow/110u |
+| 3200 | +0.017 | mu@fast/110u |
 
 ## Refinement
 
-The refinement is the simplex of the first sizing on 8 knobs (lg, ls, rfb, rl, divider, current, m2, ll) with schematic simulations at tt, slow, fast, ss_cold and ff_hot, match, gain and noise at 90 and 110 uA and the two-tone bench at slow with both, with no headroom bound. VDS - VDsat is reported instead.
+The refinement corrects the model by simulation (space mapping) on 12 knobs (gm_id1, fingers2, current, ls, lg, rfb, ld, cd, ll, rl, lout, divider), each a factor on its first-cut value. Each evaluation simulates one candidate: `sp` and `noise` at tt, slow and fast with 90 and 110 uA and `dc` at fast, and, once those rows keep their margins, the two-tone bench at slow and ss_cold with both IBIAS values and `sp`, `noise` and `dc` at the four crossings, and then the ten mismatch samples. Each row's difference between the simulation and the model at its worst point corrects the model, which is optimised again inside a trust region.
 
-| Run | Evaluations | First meeting every row | Best worst margin | Time s |
-|---|---|---|---|---|
-| refinement | 97 | none | -0.000 | 253 |
+It stopped because every row keeps its margin, after 10 evaluations in 204 s. The first candidate meeting every row was evaluation 5, and the chosen one is evaluation 10, whose least margin past the targets is +0.0016 (normalised to each row's limit).
 
-| Device and corner | VDS - VDsat mV |
-|---|---|
-| M1@slow at 90 uA | +111.3 |
-| M2@slow at 90 uA | -29.5 |
-| M3@slow at 90 uA | +361.5 |
-| M1@ss_cold at 90 uA | +94.1 |
-| M2@ss_cold at 90 uA | -8.6 |
-| M3@ss_cold at 90 uA | +451.8 |
+| Evaluation | Least margin past the targets | Predicted | Trust radius | Accepted | Every row run | M1, M2, M3 VDS - VDsat at slow, 110 uA, mV | at ss_cold, mV |
+|---|---|---|---|---|---|---|---|
+| 1 | -0.4166 | first cut | 0.150 | yes | no | +23, +3, +343 | -1, +27, +428 |
+| 2 | -0.2472 | -0.2472 | 0.150 | yes | no | +7, +31, +345 | -17, +56, +430 |
+| 3 | -0.0840 | -0.0357 | 0.150 | yes | no | +2, +56, +355 | -23, +84, +440 |
+| 4 | -0.0289 | -0.0263 | 0.300 | yes | no | -10, +72, +370 | -35, +100, +456 |
+| 5 | -0.0249 | -0.0151 | 0.300 | yes | yes | -10, +74, +378 | -35, +102, +463 |
+| 6 | -0.0387 | -0.0113 | 0.300 | no | yes | -5, +77, +370 | -30, +105, +456 |
+| 7 | -0.0168 | -0.0091 | 0.150 | yes | yes | -11, +77, +384 | -36, +104, +470 |
+| 8 | -0.0248 | +0.0016 | 0.150 | no | yes | -13, +82, +378 | -38, +109, +463 |
+| 9 | -0.0346 | -0.0006 | 0.075 | no | yes | -14, +80, +383 | -39, +108, +469 |
+| 10 | +0.0016 | +0.0016 | 0.037 | yes | yes | -12, +81, +378 | -37, +109, +464 |
 
-10 fixed-seed mismatch samples at tt and 90 uA give a least S21 of 12.30 dB.
+10 fixed-seed mismatch samples at tt and 90 uA give a least S21 of 13.09 dB and a greatest of 14.25 dB.
+
+The chosen candidate's simulated rows, the worst of each over its corners and IBIAS values:
+
+| Row | Worst | Where |
+|---|---|---|
+| s11 | -11.194 | slow/110u |
+| s21 | 13.070 | slow/90u |
+| nf | 3.605 | slow/90u |
+| mu | 1.013 | fast/110u |
+| idd | 9.128 | fast/110u |
+| iip3 | -8.948 | ss_cold/90u |
+| s11_x | -10.051 | ss_cold/110u |
+| s21_x | 12.354 | ff_hot/90u |
+| nf_x | 3.668 | ss_bcs/90u |
+| mu_x | 1.013 | ff_hot/110u |
+| idd_x | 9.213 | ff_hot/110u |
+| s21_mismatch | 13.089 | tt/90u |
 
 ## Refined schematic
 
@@ -121,43 +140,87 @@ Binding rows from `signoff sim signoff/lna.toml BENCH --schematic`:
 
 | Row | State | Worst | Limit | Margin | Where |
 |---|---|---|---|---|---|
-| s11 | met | -11.769 dB | at most -10 dB | +1.769 | slow ibias=110u |
-| s21 | met | 12.372 dB | at least 12 dB | +0.372 | slow ibias=90u |
-| mu | met | 1.017  | at least 1.001  | +0.016 | fast ibias=110u |
-| s21_mismatch | met | 12.304 dB | at least 12 dB | +0.304 | tt ibias=90u sample 9 |
-| s22 | missed | -3.218 dB | at most -8 dB | -4.782 | fast ibias=110u |
-| s12 | met | -45.518 dB | at most -30 dB | +15.518 | fast ibias=90u |
-| nf | met | 3.175 dB | at most 4 dB | +0.825 | slow ibias=90u |
-| nf_ripple | met | 0.579 dB | at most 0.7 dB | +0.121 | slow ibias=90u |
-| idd | met | 8.406 mA | at most 10 mA | +1.594 | fast ibias=110u vdd=1.2 |
-| iip3 | missed | -13.463 dBm | at least -10 dBm | -3.463 | fast ibias=90u |
+| s11 | met | -11.194 dB | at most -10 dB | +1.194 | slow ibias=110u |
+| s21 | met | 13.070 dB | at least 12 dB | +1.070 | slow ibias=90u |
+| mu | met | 1.013  | at least 1.001  | +0.012 | fast ibias=110u |
+| s21_mismatch | met | 13.089 dB | at least 12 dB | +1.089 | tt ibias=90u sample 9 |
+| s22 | missed | -2.224 dB | at most -8 dB | -5.776 | fast ibias=110u |
+| s12 | met | -42.590 dB | at most -30 dB | +12.590 | fast ibias=90u |
+| nf | met | 3.605 dB | at most 4 dB | +0.395 | slow ibias=90u |
+| nf_ripple | missed | 0.883 dB | at most 0.7 dB | -0.183 | slow ibias=90u |
+| idd | met | 9.128 mA | at most 10 mA | +0.872 | fast ibias=110u vdd=1.2 |
+| iip3 | met | -8.610 dBm | at least -10 dBm | +1.390 | slow ibias=110u |
+
+The model beside `signoff sim --schematic` on the refined schematic:
+
+| Corner | IBIAS | S11 model | S11 sim | S21 model | S21 sim | NF model | NF sim | mu model | mu sim |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 90u | -14.48 | -14.57 | 13.75 | 13.77 | 2.79 | 3.01 | 1.024 | 1.024 |
+| tt | 100u | -14.31 | -14.47 | 14.45 | 14.47 | 2.71 | 2.91 | 1.024 | 1.024 |
+| tt | 110u | -13.35 | -13.57 | 15.02 | 15.05 | 2.65 | 2.83 | 1.023 | 1.024 |
+| slow | 90u | -12.92 | -12.89 | 13.03 | 13.07 | 3.38 | 3.61 | 1.038 | 1.038 |
+| slow | 100u | -12.04 | -12.13 | 13.56 | 13.62 | 3.34 | 3.54 | 1.038 | 1.038 |
+| slow | 110u | -11.11 | -11.19 | 13.96 | 14.02 | 3.32 | 3.51 | 1.038 | 1.038 |
+| fast | 90u | -12.62 | -12.76 | 14.11 | 14.14 | 2.28 | 2.45 | 1.013 | 1.013 |
+| fast | 100u | -12.06 | -12.21 | 14.82 | 14.86 | 2.20 | 2.35 | 1.013 | 1.013 |
+| fast | 110u | -11.51 | -11.66 | 15.43 | 15.47 | 2.13 | 2.28 | 1.012 | 1.013 |
+
+With the drawn Lg, Qin at 4 GHz is 0.671 by the equations.
+
+The stack current and VDS - VDsat by the DC plan from the tables, at the corner's own VDD:
+
+| Corner | IBIAS | Stack mA | M1 VDS - VDsat mV | M2 | M3 |
+|---|---|---|---|---|---|
+| tt | 90u | 7.315 | +110.4 | +106.5 | +384.7 |
+| tt | 100u | 8.086 | +93.2 | +103.0 | +384.8 |
+| tt | 110u | 8.847 | +76.9 | +99.5 | +384.5 |
+| slow | 90u | 7.099 | +24.1 | +87.8 | +379.6 |
+| slow | 100u | 7.814 | +5.6 | +84.3 | +379.0 |
+| slow | 110u | 8.513 | -11.8 | +81.0 | +377.9 |
+| fast | 90u | 7.473 | +196.1 | +129.4 | +400.6 |
+| fast | 100u | 8.278 | +180.4 | +125.5 | +401.2 |
+| fast | 110u | 9.081 | +165.5 | +121.8 | +401.6 |
+| ss_cold | 90u | 7.006 | -3.4 | +115.5 | +467.8 |
+| ss_cold | 100u | 7.684 | -20.5 | +112.0 | +465.6 |
+| ss_cold | 110u | 8.338 | -36.5 | +108.6 | +463.4 |
+| ff_hot | 90u | 7.499 | +141.0 | +73.3 | +297.3 |
+| ff_hot | 100u | 8.300 | +124.5 | +70.0 | +299.3 |
+| ff_hot | 110u | 9.090 | +108.9 | +66.9 | +300.9 |
+| ss_bcs | 90u | 7.364 | +46.1 | +88.4 | +406.2 |
+| ss_bcs | 100u | 8.152 | +29.5 | +84.8 | +408.2 |
+| ss_bcs | 110u | 8.912 | +14.0 | +81.5 | +409.7 |
+| ff_wcs | 90u | 7.248 | +172.9 | +128.8 | +373.6 |
+| ff_wcs | 100u | 8.009 | +154.9 | +124.9 | +371.5 |
+| ff_wcs | 110u | 8.762 | +137.6 | +121.3 | +369.1 |
+
+From slow with 90 uA to fast with 110 uA the stack current grows 1.279 times, against the 1.222 of the IBIAS range alone.
 
 | Bench | Corner | Conditions | Figures |
 |---|---|---|---|
-| sp | tt | ibias=90u | s11_max_db -12.757, s21_min_db 13.332, s22_max_db -3.482, s12_max_db -45.532, mu_min 1.032 |
-| sp | tt | ibias=100u | s11_max_db -13.077, s21_min_db 13.904, s22_max_db -3.464, s12_max_db -45.688, mu_min 1.032 |
-| sp | tt | ibias=110u | s11_max_db -13.305, s21_min_db 14.380, s22_max_db -3.447, s12_max_db -45.825, mu_min 1.032 |
-| sp | slow | ibias=90u | s11_max_db -12.162, s21_min_db 12.372, s22_max_db -3.657, s12_max_db -45.883, mu_min 1.052 |
-| sp | slow | ibias=100u | s11_max_db -12.077, s21_min_db 12.901, s22_max_db -3.663, s12_max_db -46.006, mu_min 1.052 |
-| sp | slow | ibias=110u | s11_max_db -11.769, s21_min_db 13.320, s22_max_db -3.645, s12_max_db -46.108, mu_min 1.052 |
-| sp | fast | ibias=90u | s11_max_db -12.103, s21_min_db 13.988, s22_max_db -3.245, s12_max_db -45.518, mu_min 1.017 |
-| sp | fast | ibias=100u | s11_max_db -11.990, s21_min_db 14.541, s22_max_db -3.230, s12_max_db -45.674, mu_min 1.017 |
-| sp | fast | ibias=110u | s11_max_db -11.796, s21_min_db 15.004, s22_max_db -3.218, s12_max_db -45.810, mu_min 1.017 |
-| noise | tt | ibias=90u | nf_max_db 2.603, nf_ripple_db 0.554 |
-| noise | tt | ibias=100u | nf_max_db 2.522, nf_ripple_db 0.541 |
-| noise | tt | ibias=110u | nf_max_db 2.459, nf_ripple_db 0.533 |
-| noise | slow | ibias=90u | nf_max_db 3.175, nf_ripple_db 0.579 |
-| noise | slow | ibias=100u | nf_max_db 3.098, nf_ripple_db 0.559 |
-| noise | slow | ibias=110u | nf_max_db 3.043, nf_ripple_db 0.545 |
-| noise | fast | ibias=90u | nf_max_db 2.054, nf_ripple_db 0.537 |
-| noise | fast | ibias=100u | nf_max_db 1.985, nf_ripple_db 0.526 |
-| noise | fast | ibias=110u | nf_max_db 1.930, nf_ripple_db 0.518 |
-| dc | tt | ibias=110u vdd=1.2 | idd_ma 8.030 |
-| dc | slow | ibias=110u vdd=1.2 | idd_ma 7.695 |
-| dc | fast | ibias=110u vdd=1.2 | idd_ma 8.406 |
-| iip3 | tt | ibias=90u | iip3_dbm -13.318, iip3_gain_db 16.655 |
-| iip3 | tt | ibias=110u | iip3_dbm -13.279, iip3_gain_db 17.589 |
-| iip3 | slow | ibias=90u | iip3_dbm -13.121, iip3_gain_db 15.843 |
-| iip3 | slow | ibias=110u | iip3_dbm -13.257, iip3_gain_db 16.674 |
-| iip3 | fast | ibias=90u | iip3_dbm -13.463, iip3_gain_db 17.099 |
-| iip3 | fast | ibias=110u | iip3_dbm -13.267, iip3_gain_db 17.988 |
+| sp | tt | ibias=90u | s11_max_db -14.566, s21_min_db 13.771, s22_max_db -2.590, s12_max_db -42.757, mu_min 1.024 |
+| sp | tt | ibias=100u | s11_max_db -14.468, s21_min_db 14.472, s22_max_db -2.566, s12_max_db -42.916, mu_min 1.024 |
+| sp | tt | ibias=110u | s11_max_db -13.569, s21_min_db 15.054, s22_max_db -2.542, s12_max_db -43.055, mu_min 1.024 |
+| sp | slow | ibias=90u | s11_max_db -12.886, s21_min_db 13.070, s22_max_db -2.861, s12_max_db -43.218, mu_min 1.038 |
+| sp | slow | ibias=100u | s11_max_db -12.127, s21_min_db 13.619, s22_max_db -2.828, s12_max_db -43.334, mu_min 1.038 |
+| sp | slow | ibias=110u | s11_max_db -11.194, s21_min_db 14.015, s22_max_db -2.796, s12_max_db -43.432, mu_min 1.038 |
+| sp | fast | ibias=90u | s11_max_db -12.764, s21_min_db 14.137, s22_max_db -2.262, s12_max_db -42.590, mu_min 1.013 |
+| sp | fast | ibias=100u | s11_max_db -12.206, s21_min_db 14.860, s22_max_db -2.241, s12_max_db -42.751, mu_min 1.013 |
+| sp | fast | ibias=110u | s11_max_db -11.665, s21_min_db 15.473, s22_max_db -2.224, s12_max_db -42.895, mu_min 1.013 |
+| noise | tt | ibias=90u | nf_max_db 3.005, nf_ripple_db 0.875 |
+| noise | tt | ibias=100u | nf_max_db 2.905, nf_ripple_db 0.839 |
+| noise | tt | ibias=110u | nf_max_db 2.829, nf_ripple_db 0.812 |
+| noise | slow | ibias=90u | nf_max_db 3.605, nf_ripple_db 0.883 |
+| noise | slow | ibias=100u | nf_max_db 3.542, nf_ripple_db 0.848 |
+| noise | slow | ibias=110u | nf_max_db 3.513, nf_ripple_db 0.821 |
+| noise | fast | ibias=90u | nf_max_db 2.450, nf_ripple_db 0.850 |
+| noise | fast | ibias=100u | nf_max_db 2.353, nf_ripple_db 0.812 |
+| noise | fast | ibias=110u | nf_max_db 2.275, nf_ripple_db 0.784 |
+| dc | tt | ibias=110u vdd=1.2 | idd_ma 8.918 |
+| dc | slow | ibias=110u vdd=1.2 | idd_ma 8.704 |
+| dc | fast | ibias=110u vdd=1.2 | idd_ma 9.128 |
+| iip3 | tt | ibias=90u | iip3_dbm -7.696, iip3_gain_db 17.256 |
+| iip3 | tt | ibias=110u | iip3_dbm -8.278, iip3_gain_db 18.326 |
+| iip3 | slow | ibias=90u | iip3_dbm -8.176, iip3_gain_db 16.657 |
+| iip3 | slow | ibias=110u | iip3_dbm -8.610, iip3_gain_db 17.379 |
+| iip3 | fast | ibias=90u | iip3_dbm -7.455, iip3_gain_db 17.414 |
+| iip3 | fast | ibias=110u | iip3_dbm -7.780, iip3_gain_db 18.508 |
