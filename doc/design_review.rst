@@ -78,7 +78,7 @@ Each finding of the design review of the plan has a row here. The failing case i
      - medium
      - Each evaluation runs ``sp``, ``noise`` and ``dc`` only, the two-tone bench runs on candidates that meet every other row, and the mismatch samples run once on the result, repeated once with a raised margin after a miss.
      - the sizing run's evaluation count and time on 2 cores in ``reports/lna_sizing.md``
-     - closed for the loop's cost. Each evaluation runs only sp, noise and dc at the five corners (22 ngspice runs), the two-tone bench runs only on candidates that meet every other row, and the ten mismatch samples run once after the loop. ``vilmar size lna`` with its 150 evaluations and both mismatch sets took 317 s pinned to 2 cores (``taskset -c 6,7 vilmar size lna --jobs 2``, commit 4101bc5's code), and wrote the same schematic as an 8-core run. The rows themselves are still missed, see R10 and the pending list
+     - closed for the loop's cost. Since commit 606e598 the refinement is a space mapping whose every evaluation runs ``sp``, ``noise`` and ``dc`` at the three corners and the two-tone bench, the crossings and the ten mismatch samples only on candidates that meet the earlier rows. ``vilmar size lna`` met every row with its margin after 10 evaluations in 204 s on 6 workers (``reports/lna_sizing.md``)
    * - R12
      - The IIP3 transient on the extracted netlist could not fit CI
      - medium
@@ -138,19 +138,19 @@ Each finding of the design review of the plan has a row here. The failing case i
      - high
      - Headroom is judged by the rows that it protects where it is least (IIP3 at slow and ss_cold, gain and noise at ss_cold), and VDS - VDsat of M1, M2 and M3 is reported for every candidate. The cascode gate stays at VDD. This replaces the bound of R10.
      - the two-tone bench at slow and ss_cold on the result, and the operating-point table of ``reports/lna_sizing.md``
-     - open. The refinement has no headroom bound since commit bb7e137 and reports VDS - VDsat of M1, M2 and M3 at slow and ss_cold, and it runs the two-tone bench at slow with 90 and 110 uA. The two-tone bench at ss_cold and an IIP3 that the sizing can steer wait for the space mapping, and IIP3 still misses (``signoff/pending``)
+     - closed at schematic level. The refinement has no headroom bound, runs the two-tone bench at slow and ss_cold with 90 and 110 uA on every candidate that meets the corner rows, and reports VDS - VDsat of M1, M2 and M3 at slow and ss_cold for every candidate. The refined schematic keeps IIP3 at -8.61 dBm at slow with 110 uA by ``signoff sim --schematic`` and -8.95 dBm at ss_cold with 90 uA by the refinement's own run, with M1 37 mV below its VDsat at ss_cold with 110 uA (commit 643daef, ``reports/lna_sizing.md``)
    * - R22
      - Mref was one 2.57 um finger at L 0.13 um, so ten mismatch samples at tt and 90 uA spread S21 from 6.88 to 11.15 dB. The stack current at fast with 110 uA was 1.39 times that at slow with 90 uA, of which only 1.22 is the IBIAS range
      - high
      - Mref is sized for matching as well as for its ratio, and the mirror is arranged so that the stack current follows the corners less than a plain diode-connected device at VDS = VGS lets it.
      - the ten mismatch samples of the sizing and the ``s21_mismatch`` row of signoff, and the stack current at every corner and bias in ``reports/lna_sizing.md``
-     - open
+     - closed at schematic level. Mref's drain is held by Mrep, a replica of M2, so Mref sits near M1's VDS, and the refinement carries the mismatch row with a margin of 1 dB. The ten samples of the refined schematic give a least S21 of 13.09 dB at tt with 90 uA, and the stack current grows 1.28 times from slow with 90 uA to fast with 110 uA against the 1.22 of the IBIAS range (commit 643daef, ``reports/lna_sizing.md``)
    * - R23
      - ngspice converged to a false operating point with the IBIAS node near -3 MV in 28 of 864 runs at slow with 100 uA and reported no error, so S21 read -145 dB and NF 150 dB
      - high
      - Every bench sets the bias nodes with ``.nodeset``, and the post scripts refuse an operating point with a node more than 0.5 V outside the supply rails.
      - a test in which a planted operating point outside the rails is refused by the post script, and a deck that needs the node set reads the true figures with it
-     - open
+     - closed. Every bench sets IBIAS, g, r, vdiv and g2 with ``.nodeset`` and writes its operating point, and ``check_rails`` refuses a node more than 0.5 V outside the rails in every post script and in the sizing's own runs. ``tests/test_noise_bench.py`` refuses planted points at -3 MV and 0.51 V outside and passes 0.49 V, and the two-state deck ``tests/cases/op_false_bias.sp`` is refused without its node set and reads the hand figures with it (commit 606e598)
    * - R24
      - The first cut came out of no DC plan. It planned 6 mA while the stack carried 4.55 mA with M1 at VDS 0.24 V against a VDsat of 0.22 V, so the equations put S21 5 dB above the simulation and Re(Zin) 20 ohm below it
      - high
@@ -162,13 +162,13 @@ Each finding of the design review of the plan has a row here. The failing case i
      - high
      - The model estimates IIP3 from the second and third derivatives of each transistor's drain current with respect to its gate and drain voltages, from the tables' fine grids, and the two-tone runs correct that estimate.
      - the estimate against the two-tone bench on a one-transistor stage within 1 dB and on the first cut, and the refinement's IIP3 at slow and ss_cold in ``reports/lna_sizing.md``
-     - open
+     - closed. ``vilmar/lna/distortion.py`` fits each transistor's drain current to third order in VGS and VDS from the tables and gives IIP3 by nonlinear currents. ``tests/test_distortion.py`` holds it within 0.05 dB of the two-tone bench on a one-transistor stage at two biases, and on the first cut of commit bb7e137 it read 0.26 to 0.38 dB above the bench at slow and tt from ngspice's operating point. The space mapping corrects it by the two-tone runs (commit 606e598)
    * - R26
      - With M2's gate on a VDD divider VDS1 falls as IBIAS rises, and M1 loses about 30 mV at slow with 110 uA, while the plan judged gain, noise and IIP3 at 90 uA only
      - high
      - Every evaluation takes S11, S21, NF and IIP3 at 90 and at 110 uA, and the DC plan splits the headroom at 110 uA.
      - the table of every row at both ends of the range in ``reports/lna_sizing.md``, and the two-tone bench at slow and ss_cold with 110 uA
-     - open. Since commit bb7e137 the first cut takes every row at 90, 100 and 110 uA and the refinement S11, S21 and NF at 90 and 110 uA and the two-tone bench at slow with both, and the DC plan splits the headroom at 110 uA. The two-tone bench at ss_cold waits for the space mapping
+     - closed at schematic level. The first cut takes every row at 90, 100 and 110 uA, the refinement S11, S21 and NF at 90 and 110 uA and the two-tone bench at slow and ss_cold with both, and the DC plan splits the headroom at 110 uA (commit 606e598, ``reports/lna_sizing.md``)
    * - R27
      - The crossings ran ff at 85 C at the high supply and had no crossing of the passives against the transistors. With ss devices and bcs resistors the first-stage load and RL drop and S21 can lose its whole margin, and ff with wcs gains about 1 dB where mu is least
      - high

@@ -13,7 +13,7 @@ from vilmar.lna.evaluate import _run, deck, netlist
 from vilmar.lna.model import Circuit
 
 SCHEMATIC = Path("design/lna/lna.sch")
-NODES = ("x", "y", "z", "vdiv", "o", "s1")
+NODES = ("x", "y", "z", "vdiv", "o", "s1", "r")
 CURRENT_TOLERANCE = 0.03
 VOLTAGE_TOLERANCE = 0.020
 

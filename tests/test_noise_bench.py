@@ -217,7 +217,7 @@ def test_every_bench_sets_the_bias_nodes():
         print(f"  {bench}: {values}")
         assert set(values) == set(BIAS_NODES)
         assert 0.55 <= values["ibias"] == values["xdut.g"] <= 0.75
-        assert 1.0 <= values["xdut.vdiv"] == values["xdut.g2"] <= 1.15
+        assert 0.8 <= values["xdut.vdiv"] == values["xdut.g2"] <= 1.15
         assert 0.2 <= values["xdut.r"] <= 0.45
         assert "write op.raw all" in text
 

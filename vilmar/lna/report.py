@@ -319,8 +319,8 @@ def write_sizing(output, command, first_cut=Path("design/lna/lna_first_cut.sch")
                         f"{cold} |")
         samples = best["mismatch"]
         if samples:
-            text += ["", f"{len(samples)} fixed-seed mismatch samples at tt and 90 uA give a least S21 of "
-                     f"{min(samples):.2f} dB and a greatest of {max(samples):.2f} dB.", ""]
+            text += ["", f"{len(samples)} fixed-seed mismatch samples at tt and 90 uA (seeds 1 to {len(samples)}) give S21 "
+                     f"of {', '.join(f'{value:.2f}' for value in samples)} dB, the least {min(samples):.2f} dB.", ""]
         else:
             text += ["", "The chosen candidate did not reach the mismatch samples.", ""]
         bench_path = Path("build/lna/bench_sizing/bench.json")

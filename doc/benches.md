@@ -17,12 +17,13 @@ ngspice can converge to a false operating point and report no error. In review R
 
 | Node | Set to | True point at tt, slow and fast, 90 to 110 uA |
 |---|---|---|
-| `ibias` | 0.65 V | 0.616 to 0.695 V (Mref's gate and drain) |
-| `xdut.g` | 0.65 V | the same as `ibias`, because Rb1 carries no DC current |
-| `xdut.vdiv` | 1.09 V | 1.035 to 1.144 V (0.908 of VDD, from Rdiv1 and Rdiv2) |
+| `ibias` | 0.67 V | 0.592 to 0.681 V (the gates of Mref and, through Rb1, M1) |
+| `xdut.g` | 0.67 V | the same as `ibias`, because Rb1 carries no DC current |
+| `xdut.r` | 0.32 V | 0.277 to 0.401 V (Mref's drain, held by the replica Mrep) |
+| `xdut.vdiv` | 1.09 V | 0.879 to 0.971 V (Rdiv2 over Rdiv1 and Rdiv2 of VDD) |
 | `xdut.g2` | 1.09 V | the same as `xdut.vdiv`, because Rb2 carries no DC current |
 
-The true points are read from the `op.raw` files of `signoff sim signoff/lna.toml sp --schematic` (commit 170aa8d, with the node set in the working tree). The divider tracks VDD to within 1 mV, but its node set is written in plain volts. ngspice 45 stops with a syntax error on a node set given as an expression for a node that the netlist lacks, and the test networks of `tests/cases/` lack the block's inner nodes. A node set in plain volts on a missing node is ignored with a warning. Note that a renamed net, for example in an extracted netlist, therefore loses its node set without an error, and `tests/test_noise_bench.py` checks the names against `build/lna/lna.spice`.
+The true points are the DC plan's at commit 643daef (`vilmar.lna.dcplan.solve` on the netlist of `design/lna/lna.sch`), which agrees with ngspice's operating point within 13 mV on these nodes (`tests/test_dcplan.py`). The sizing moves them, and the node set stays where the first sizing with the divider put them (a divider of 0.908 of VDD), because a node set is only the start of the Newton iteration and every bench converged from it at every corner that the sizing and signoff run. The divider tracks VDD to within 1 mV, but its node set is written in plain volts. ngspice 45 stops with a syntax error on a node set given as an expression for a node that the netlist lacks, and the test networks of `tests/cases/` lack the block's inner nodes. A node set in plain volts on a missing node is ignored with a warning. Note that a renamed net, for example in an extracted netlist, therefore loses its node set without an error, and `tests/test_noise_bench.py` checks the names against `build/lna/lna.spice`.
 
 Each bench runs `op` before its analysis and writes every node voltage and branch current to `op.raw` in its run folder. Before any figure is taken, `check_rails` in `vilmar/measure/operating.py` refuses the run when a node lies more than 0.5 V below VSS (0 V) or more than 0.5 V above VDD, which is the voltage of the bench's `vdd` node. The message names the node furthest outside and its voltage. The post frame `vilmar/measure/post.py` runs the check for every post script, and `_measure` in `vilmar/lna/evaluate.py` runs it on the sizing's own runs. Branch currents are not checked, nor are the branch flows that OSDI models list among their nodes (names with `#flow(`), because they hold currents. A missing or garbled `op.raw` fails the run.
 
