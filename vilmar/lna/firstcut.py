@@ -9,7 +9,7 @@ from scipy.optimize import minimize, minimize_scalar
 from vilmar import gmid
 from vilmar.gmid import TableError
 from vilmar.kit import CORNERS, CROSSINGS, SPEC_CORNERS
-from vilmar.lna import dcplan, equations, predict
+from vilmar.lna import dcplan, equations, evaluate, predict
 from vilmar.lna.dcplan import NMOS, PlanError, Sizes
 from vilmar.lna.model import ModelError
 from vilmar.lna.synthesis import SynthesisError, synthesize
@@ -19,13 +19,8 @@ SUPPLY_LIMIT = 10e-3
 SUPPLY_BIAS = 110e-6
 BIASES = (90e-6, 100e-6, 110e-6)
 
-# the binding rows the model gives, as (figure, sense, limit)
-ROWS = {
-    "s11": ("s11_max_db", "max", -10.0),
-    "s21": ("s21_min_db", "min", 12.0),
-    "nf": ("nf_max_db", "max", 4.0),
-    "mu": ("mu_min", "min", 1.001),
-}
+# the binding rows the model gives, by their names in vilmar.lna.evaluate
+ROWS = ("s11", "s21", "nf", "mu")
 
 # knobs of the first cut, each a factor on its starting value
 KNOBS = ("gm_id1", "fingers2", "ls", "rfb", "ld", "cd", "ll", "rl", "lout")
@@ -34,16 +29,6 @@ SPAN = math.log(4.0)
 
 class FirstCutError(Exception):
     """The plan or the first cut cannot be made."""
-
-
-def margin(row, value):
-    """A row's margin in its unit, positive where it is met."""
-    _, sense, limit = ROWS[row]
-    return limit - value if sense == "max" else value - limit
-
-
-def normalised(row, value):
-    return margin(row, value) / abs(ROWS[row][2])
 
 
 @dataclass
@@ -110,10 +95,11 @@ class FirstCut:
                     model, _ = predict.at_corner(circuit, corner, ibias, self.tables)
                     figures = model.figures()
                     result.figures[(corner, ibias)] = figures
-                    for row, (figure, _, _) in ROWS.items():
+                    for row in ROWS:
+                        figure = evaluate.ROWS[row][0]
                         if row == "mu" and ibias != max(self.biases):
                             continue
-                        result.margins[f"{row}@{corner}/{ibias * 1e6:.0f}u"] = normalised(row, figures[figure])
+                        result.margins[f"{row}@{corner}/{ibias * 1e6:.0f}u"] = evaluate.normalised(row, figures[figure])
         except (PlanError, ModelError, SynthesisError, FirstCutError) as error:
             result.error = str(error)
             return result
