@@ -107,3 +107,13 @@ def test_sizing_runs_agree_with_signoff_sim(tmp_path):
         assert own == pytest.approx(theirs, abs=0.1), name
     own, theirs = pairs["dc.idd_ma"]
     assert own == pytest.approx(theirs, rel=0.01)
+
+
+def test_a_candidate_that_cannot_be_drawn_is_a_clear_error(tech, first_cut, tmp_path):
+    print("knobs that ask for a spiral no primitive can draw stop the simulation with a clear error")
+    targets = load_targets()
+    _, _, simulate, _, _ = refining.problem(first_cut, tech, targets, SCHEMATIC, tmp_path, 1, lambda line: None)
+    vector = np.zeros(len(KNOBS))
+    vector[KNOBS.index("ls")] = -3.0
+    with pytest.raises(MappingError, match="cannot be drawn"):
+        simulate(vector)

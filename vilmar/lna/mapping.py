@@ -153,7 +153,10 @@ class SimulatedRows:
         from vilmar.lna.size import SizingError, write
 
         self.count += 1
-        values, spirals, _ = self.candidates.values(vector)
+        try:
+            values, spirals, _ = self.candidates.values(vector)
+        except (SynthesisError, firstcut.FirstCutError, PlanError, ModelError) as error:
+            raise MappingError(f"candidate {self.count} cannot be drawn: {error}") from None
         where = self.folder / f"candidate_{self.count:03d}"
         if where.exists():
             shutil.rmtree(where)
