@@ -61,4 +61,10 @@ The bias is given by exactly one of `VGS`, `GM_ID` and `ID_W`, at an L, VDS and 
 
 The sweep is split into one deck a VSB because ngspice's time grows faster than the number of transistors in a deck: a deck of 15 (VDS, VSB) pairs took about 3.0 s, one of 52 pairs 17.9 s and one of 13 pairs 2.3 s. Each deck also saves only the currents it writes and the noise vectors (`save`), which brings one deck of 13 pairs from 2.7 to 1.5 s on one core with the same numbers in its raw file.
 
-The tables' budget is 4 minutes on 2 cores, and the lengths are as many as fit with a margin of about 20%. With seven lengths (0.13, 0.18, 0.24, 0.36, 0.5, 1 and 2 um, 280 runs) and the nine capacitances, one build by `taskset -c 2,3 make bench-tables` took 246 s while other work ran on four other cores of the machine, over the budget, so 0.18 and 0.36 um were dropped.
+The tables' budget is 4 minutes on 2 cores, and the lengths are as many as fit with a margin of about 20%. With seven lengths (0.13, 0.18, 0.24, 0.36, 0.5, 1 and 2 um, 280 runs) and the nine capacitances, one build by `taskset -c 2,3 make bench-tables` took 246 s while other work ran on four other cores, over the budget, so 0.18 and 0.36 um were dropped. With the five lengths of the grid above, three fresh builds at commit b478e3c by
+
+```
+taskset -c 6,7 make bench-tables
+```
+
+on 2 cores of an 8-core machine, while a sizing run used the other six, took a median of 185 s (183 to 197 s) as whole processes, or 1.80 to 1.94 s a run.
