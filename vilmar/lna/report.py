@@ -9,6 +9,7 @@ from vilmar.lna.size import SizingError
 
 CONFIG = "signoff/lna.toml"
 BENCHES = ("sp", "noise", "dc", "iip3")
+BINDING = ("s11", "s21", "nf", "iip3", "idd", "mu", "s21_mismatch")
 FIGURE = re.compile(r"^(\w+) (\w+) ((?:\w+=[\w.]+ ?)+): (.*)$")
 ROW = re.compile(r"^row (\w+), (met|missed) on the schematic: ([-+0-9.eE]+) (\S*) ?\((at (?:most|least)) ([-+0-9.eE]+)\)")
 
@@ -277,6 +278,20 @@ def write_sizing(output, command, first_cut=Path("design/lna/lna_first_cut.sch")
     text += _model_table(first_model, first_figures)
     text += ["", "Binding rows of the first cut, from `signoff sim signoff/lna.toml BENCH --schematic`:", ""]
     text += _row_table(first_rows)
+    missed = [row for row in first_rows if row[1] == "missed" and row[0] in BINDING]
+    if missed:
+        text += ["", "The first cut misses " + ", ".join(f"{name} ({value:.3f} {unit} at {where})"
+                                                    for name, _, value, unit, _, _, _, where in missed) + "."]
+        for name, _, value, unit, _, _, _, where in missed:
+            if name == "iip3":
+                place = where.split()
+                corner, ibias = place[0], float(place[1].split("=")[1].rstrip("u")) * 1e-6
+                estimate = next(entry["figures"]["iip3_dbm"] for entry in first_model
+                                if entry["corner"] == corner and abs(entry["ibias"] - ibias) < 1e-9)
+                text.append(f"The first cut's search holds S11, S21, NF and mu only, because IIP3 is not linear: the "
+                            f"model's estimate there is {estimate:.2f} dBm, and the DC plan leaves M1 and M2 at least "
+                            f"{choices['headroom'] * 1e3:.1f} mV of VDS - VDsat at slow and ss_cold with 110 uA, which "
+                            "leaves little room for the two-tone swing. The refinement carries IIP3 as a row.")
     if against:
         before = earlier_rows(against)
         text += ["", f"The first cut beside the refined schematic of commit {against}:", "",
