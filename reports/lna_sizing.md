@@ -1,6 +1,6 @@
 # LNA sizing
 
-`vilmar size lna` sizes the LNA in three steps. A DC plan from the gm/ID tables picks the stack current from the supply-current row at its worst corner and the divider that sets M2's gate. The amplifier model (`vilmar/lna/model.py`), read from the schematic's netlist with every transistor at the plan's operating point, then finds the first cut: the best worst margin of the binding rows over tt, slow and fast at 90, 100 and 110 uA, with Lg tied to Qin = 0.707 by the equations. Last, the refinement moves the first cut on schematic simulations. The first cut is `design/lna/lna_first_cut.sch` and the result `design/lna/lna.sch`. Every figure below was made at commit 606e598 by `vilmar size lna && make netlists && vilmar size-report`.
+`vilmar size lna` sizes the LNA in three steps. A DC plan from the gm/ID tables picks the stack current from the supply-current row at its worst corner and the divider that sets M2's gate. The amplifier model (`vilmar/lna/model.py`), read from the schematic's netlist with every transistor at the plan's operating point, then finds the first cut: the best worst margin of the binding rows over tt, slow and fast at 90, 100 and 110 uA, with Lg tied to Qin = 0.707 by the equations. Last, the refinement moves the first cut on schematic simulations. The first cut is `design/lna/lna_first_cut.sch` and the result `design/lna/lna.sch`. Every figure below was made at commit 202dc0a by `vilmar size lna && make netlists && vilmar size-report`.
 
 ## DC plan
 
@@ -38,19 +38,19 @@ The supply column holds the corner's own VDD, so it is not the supply-current ro
 
 The model's worst normalised margin is +0.017 (mu@fast/110u) after 280 model evaluations. With the drawn Lg, Qin at 4 GHz is 0.707 by the equations (R' 80.4 ohm, C 123.9 fF).
 
-The model beside `signoff sim --schematic` on the first cut, the worst value over the band of each figure:
+The model beside `signoff sim --schematic` on the first cut, the worst value over the band of each figure. IIP3 is the model's third-order estimate from the tables (`vilmar/lna/distortion.py`), which the signoff benches run at 90 and 110 uA only:
 
-| Corner | IBIAS | S11 model | S11 sim | S21 model | S21 sim | NF model | NF sim | mu model | mu sim |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 90u | -11.38 | -11.37 | 13.97 | 13.96 | 2.40 | 2.62 | 1.035 | 1.035 |
-| tt | 100u | -11.90 | -11.91 | 14.64 | 14.64 | 2.32 | 2.53 | 1.035 | 1.035 |
-| tt | 110u | -12.40 | -12.47 | 15.21 | 15.20 | 2.26 | 2.45 | 1.035 | 1.035 |
-| slow | 90u | -11.08 | -11.00 | 13.19 | 13.21 | 2.96 | 3.21 | 1.056 | 1.056 |
-| slow | 100u | -10.93 | -10.68 | 13.73 | 13.77 | 2.92 | 3.13 | 1.056 | 1.056 |
-| slow | 110u | -10.28 | -10.08 | 14.15 | 14.20 | 2.89 | 3.09 | 1.056 | 1.056 |
-| fast | 90u | -11.41 | -11.49 | 14.42 | 14.37 | 1.90 | 2.09 | 1.018 | 1.019 |
-| fast | 100u | -11.58 | -11.72 | 15.12 | 15.07 | 1.83 | 2.00 | 1.018 | 1.018 |
-| fast | 110u | -11.70 | -11.87 | 15.70 | 15.65 | 1.77 | 1.93 | 1.018 | 1.018 |
+| Corner | IBIAS | S11 model | S11 sim | S21 model | S21 sim | NF model | NF sim | mu model | mu sim | IIP3 model | IIP3 sim |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 90u | -11.38 | -11.37 | 13.97 | 13.96 | 2.40 | 2.62 | 1.035 | 1.035 | -10.68 | -11.60 |
+| tt | 100u | -11.90 | -11.91 | 14.64 | 14.64 | 2.32 | 2.53 | 1.035 | 1.035 | -11.08 | not run |
+| tt | 110u | -12.40 | -12.47 | 15.21 | 15.20 | 2.26 | 2.45 | 1.035 | 1.035 | -11.42 | -12.05 |
+| slow | 90u | -11.08 | -11.00 | 13.19 | 13.21 | 2.96 | 3.21 | 1.056 | 1.056 | -11.01 | -11.71 |
+| slow | 100u | -10.93 | -10.68 | 13.73 | 13.77 | 2.92 | 3.13 | 1.056 | 1.056 | -11.38 | not run |
+| slow | 110u | -10.28 | -10.08 | 14.15 | 14.20 | 2.89 | 3.09 | 1.056 | 1.056 | -11.70 | -12.17 |
+| fast | 90u | -11.41 | -11.49 | 14.42 | 14.37 | 1.90 | 2.09 | 1.018 | 1.019 | -10.40 | -11.51 |
+| fast | 100u | -11.58 | -11.72 | 15.12 | 15.07 | 1.83 | 2.00 | 1.018 | 1.018 | -10.76 | not run |
+| fast | 110u | -11.70 | -11.87 | 15.70 | 15.65 | 1.77 | 1.93 | 1.018 | 1.018 | -11.05 | -11.86 |
 
 Binding rows of the first cut, from `signoff sim signoff/lna.toml BENCH --schematic`:
 
@@ -66,6 +66,9 @@ Binding rows of the first cut, from `signoff sim signoff/lna.toml BENCH --schema
 | nf_ripple | met | 0.495 dB | at most 0.7 dB | +0.205 | tt ibias=90u |
 | idd | met | 9.462 mA | at most 10 mA | +0.538 | fast ibias=110u vdd=1.2 |
 | iip3 | missed | -12.166 dBm | at least -10 dBm | -2.166 | slow ibias=110u |
+
+The first cut misses iip3 (-12.166 dBm at slow ibias=110u).
+The first cut's search holds S11, S21, NF and mu only, because IIP3 is not linear: the model's estimate there is -11.70 dBm, and the DC plan leaves M1 and M2 at least 2.6 mV of VDS - VDsat at slow and ss_cold with 110 uA, which leaves little room for the two-tone swing. The refinement carries IIP3 as a row.
 
 The first cut beside the refined schematic of commit 6bff1d9:
 
@@ -98,9 +101,9 @@ The model's worst margin of the first cut without Rd and with an rppd Rd across 
 
 ## Refinement
 
-The refinement corrects the model by simulation (space mapping) on 12 knobs (gm_id1, fingers2, current, ls, lg, rfb, ld, cd, ll, rl, lout, divider), each a factor on its first-cut value. Each evaluation simulates one candidate: `sp` and `noise` at tt, slow and fast with 90 and 110 uA and `dc` at fast, and, once those rows keep their margins, the two-tone bench at slow and ss_cold with both IBIAS values and `sp`, `noise` and `dc` at the four crossings, and then the ten mismatch samples. Each row's difference between the simulation and the model at its worst point corrects the model, which is optimised again inside a trust region.
+The refinement corrects the model by simulation (space mapping) on 12 knobs (gm_id1, fingers2, current, ls, lg, rfb, ld, cd, ll, rl, lout, divider), each a factor on its first-cut value. Each evaluation simulates one candidate: `sp` and `noise` at tt, slow and fast with 90 and 110 uA and `dc` at fast, and, once those rows are met, the two-tone bench at slow and ss_cold with both IBIAS values and `sp`, `noise` and `dc` at the four crossings, and once those are met, the ten mismatch samples. Each row's difference between the simulation and the model corrects the model, at each simulated point and elsewhere by the difference at the row's worst point, and the corrected model is optimised again inside a trust region. The rows stop at the targets' margins at tt, slow and fast and at their limits at the crossings.
 
-It stopped because every row keeps its margin, after 10 evaluations in 204 s. The first candidate meeting every row was evaluation 5, and the chosen one is evaluation 10, whose least margin past the targets is +0.0016 (normalised to each row's limit).
+It stopped because every row keeps its margin, after 10 evaluations in 196 s. The first candidate meeting every row was evaluation 5, and the chosen one is evaluation 10, whose least margin past the targets is +0.0016 (normalised to each row's limit).
 
 | Evaluation | Least margin past the targets | Predicted | Trust radius | Accepted | Every row run | M1, M2, M3 VDS - VDsat at slow, 110 uA, mV | at ss_cold, mV |
 |---|---|---|---|---|---|---|---|
@@ -115,7 +118,14 @@ It stopped because every row keeps its margin, after 10 evaluations in 204 s. Th
 | 9 | -0.0346 | -0.0006 | 0.075 | no | yes | -14, +80, +383 | -39, +108, +469 |
 | 10 | +0.0016 | +0.0016 | 0.037 | yes | yes | -12, +81, +378 | -37, +109, +464 |
 
-10 fixed-seed mismatch samples at tt and 90 uA give a least S21 of 13.09 dB and a greatest of 14.25 dB.
+10 fixed-seed mismatch samples at tt and 90 uA (seeds 1 to 10) give S21 of 14.25, 13.74, 14.00, 13.97, 13.85, 13.67, 13.54, 13.85, 13.09, 13.51 dB, the least 13.09 dB.
+
+`make bench-sizing` runs the space mapping and scipy's differential evolution (seed 1, the same bounds and simulations, at most 300 evaluations) side by side from the same first cut. It was run at commit b478e3c, `make bench-sizing`.
+
+| Optimizer | Evaluations | First meeting every row | Best least margin past the targets | Time s |
+|---|---|---|---|---|
+| space mapping | 10 | 5 | +0.0016 | 145 |
+| differential evolution | 300 | none | -0.1872 | 52 |
 
 The chosen candidate's simulated rows, the worst of each over its corners and IBIAS values:
 
@@ -153,17 +163,17 @@ Binding rows from `signoff sim signoff/lna.toml BENCH --schematic`:
 
 The model beside `signoff sim --schematic` on the refined schematic:
 
-| Corner | IBIAS | S11 model | S11 sim | S21 model | S21 sim | NF model | NF sim | mu model | mu sim |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 90u | -14.48 | -14.57 | 13.75 | 13.77 | 2.79 | 3.01 | 1.024 | 1.024 |
-| tt | 100u | -14.31 | -14.47 | 14.45 | 14.47 | 2.71 | 2.91 | 1.024 | 1.024 |
-| tt | 110u | -13.35 | -13.57 | 15.02 | 15.05 | 2.65 | 2.83 | 1.023 | 1.024 |
-| slow | 90u | -12.92 | -12.89 | 13.03 | 13.07 | 3.38 | 3.61 | 1.038 | 1.038 |
-| slow | 100u | -12.04 | -12.13 | 13.56 | 13.62 | 3.34 | 3.54 | 1.038 | 1.038 |
-| slow | 110u | -11.11 | -11.19 | 13.96 | 14.02 | 3.32 | 3.51 | 1.038 | 1.038 |
-| fast | 90u | -12.62 | -12.76 | 14.11 | 14.14 | 2.28 | 2.45 | 1.013 | 1.013 |
-| fast | 100u | -12.06 | -12.21 | 14.82 | 14.86 | 2.20 | 2.35 | 1.013 | 1.013 |
-| fast | 110u | -11.51 | -11.66 | 15.43 | 15.47 | 2.13 | 2.28 | 1.012 | 1.013 |
+| Corner | IBIAS | S11 model | S11 sim | S21 model | S21 sim | NF model | NF sim | mu model | mu sim | IIP3 model | IIP3 sim |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 90u | -14.48 | -14.57 | 13.75 | 13.77 | 2.79 | 3.01 | 1.024 | 1.024 | -5.86 | -7.70 |
+| tt | 100u | -14.31 | -14.47 | 14.45 | 14.47 | 2.71 | 2.91 | 1.024 | 1.024 | -6.31 | not run |
+| tt | 110u | -13.35 | -13.57 | 15.02 | 15.05 | 2.65 | 2.83 | 1.023 | 1.024 | -6.66 | -8.28 |
+| slow | 90u | -12.92 | -12.89 | 13.03 | 13.07 | 3.38 | 3.61 | 1.038 | 1.038 | -6.54 | -8.18 |
+| slow | 100u | -12.04 | -12.13 | 13.56 | 13.62 | 3.34 | 3.54 | 1.038 | 1.038 | -6.95 | not run |
+| slow | 110u | -11.11 | -11.19 | 13.96 | 14.02 | 3.32 | 3.51 | 1.038 | 1.038 | -7.20 | -8.61 |
+| fast | 90u | -12.62 | -12.76 | 14.11 | 14.14 | 2.28 | 2.45 | 1.013 | 1.013 | -5.57 | -7.45 |
+| fast | 100u | -12.06 | -12.21 | 14.82 | 14.86 | 2.20 | 2.35 | 1.013 | 1.013 | -5.83 | not run |
+| fast | 110u | -11.51 | -11.66 | 15.43 | 15.47 | 2.13 | 2.28 | 1.012 | 1.013 | -6.04 | -7.78 |
 
 With the drawn Lg, Qin at 4 GHz is 0.671 by the equations.
 
