@@ -15,11 +15,10 @@ from vilmar.layout.cmim import Cmim
 from vilmar.layout.rppd import Rppd
 from vilmar.layout.tech import LayoutError
 from vilmar.lna import dcplan
+from vilmar.lna.firstcut import SUPPLY_LIMIT
 from vilmar.lna.dcplan import PlanError, Sizes
 from vilmar.lna.synthesis import SynthesisError, synthesize
 from vilmar.views.schematic import SchematicError, render
-
-SUPPLY_LIMIT = 10e-3
 
 # the least gain in the model's worst normalised margin that puts Rd into the schematic
 DAMPING_GAIN = 0.005
@@ -27,7 +26,6 @@ DAMPING_GAIN = 0.005
 TARGETS = Path("design/lna/targets.toml")
 SCHEMATIC = Path("design/lna/lna.sch")
 SPIRALS = ("Lg", "Ls", "Ld", "LL", "Lout")
-MOS = ("M1", "Mref", "Mrep", "M2", "M3")
 
 # every key of the targets file, with its section
 KEYS = {
