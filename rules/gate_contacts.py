@@ -11,7 +11,7 @@ for folder in (ROOT, ROOT / "rules"):
 
 import klayout.db as kdb  # noqa: E402
 
-from guard_ring import Cell, Check, InputError, count, fail, write_json  # noqa: E402
+from guard_ring import Cell, Check, InputError, count, drop_report, fail, write_json  # noqa: E402
 from vilmar.kit import DEFAULT_KIT, Kit, KitError  # noqa: E402
 from vilmar.layout.tech import Tech  # noqa: E402
 
@@ -138,12 +138,8 @@ def main(argv=None):
     report = {"rule": "gate_contacts", "layout": args.gds, "cell": args.cell, "checks": [], "verdict": "error"}
 
     # drop an old report so a crash cannot leave a pass behind
-    if args.json:
-        try:
-            Path(args.json).unlink(missing_ok=True)
-        except OSError as error:
-            print(f"{title}: error (cannot replace {args.json}, {error.strerror})", file=sys.stderr)
-            return 2
+    if args.json and not drop_report(args.json, title):
+        return 2
 
     # read the kit and the cell, and refuse a cell without a MOS
     try:

@@ -269,6 +269,16 @@ def write_json(path, data):
     path.write_text(json.dumps(data, indent=2) + "\n")
 
 
+def drop_report(path, title):
+    """Remove an old JSON report; print why and give False when it cannot be removed."""
+    try:
+        Path(path).unlink(missing_ok=True)
+    except OSError as error:
+        print(f"{title}: error (cannot replace {path}, {error.strerror})", file=sys.stderr)
+        return False
+    return True
+
+
 def net_names(text):
     names = [name.strip() for name in text.split(",")]
     if not all(names):
@@ -294,12 +304,8 @@ def main(argv=None):
     report = {"rule": "guard_ring", "layout": args.gds, "cell": args.cell, "checks": [], "verdict": "error"}
 
     # drop an old report so a crash cannot leave a pass behind
-    if args.json:
-        try:
-            Path(args.json).unlink(missing_ok=True)
-        except OSError as error:
-            print(f"{title}: error (cannot replace {args.json}, {error.strerror})", file=sys.stderr)
-            return 2
+    if args.json and not drop_report(args.json, title):
+        return 2
 
     # read the kit and the cell
     try:

@@ -14,6 +14,8 @@ class Plot:
     complex: bool
     points: int
     vectors: dict = field(default_factory=dict)
+    # the type ngspice gave each vector (voltage, current, ...), by lower-case name
+    kinds: dict = field(default_factory=dict)
 
     def __getitem__(self, name):
         try:
@@ -69,11 +71,13 @@ def parse(text, where="raw file"):
             raise RawError(f"{where}: plot '{name}' has a garbled variable or point count") from None
         _header(lines, position, "Variables", where)
         names = []
+        kinds = {}
         for index in range(count):
             fields = lines[position + 1 + index].split() if position + 1 + index < len(lines) else []
             if len(fields) < 3 or fields[0] != str(index):
                 raise RawError(f"{where}: plot '{name}' lists variable {index} wrongly")
             names.append(fields[1].lower())
+            kinds[fields[1].lower()] = fields[2].lower()
         position += 1 + count
         _header(lines, position, "Values", where)
         position += 1
@@ -97,7 +101,7 @@ def parse(text, where="raw file"):
                     value = fields[0]
                 columns[variable].append(_number(value, complex_values, f"{where}: plot '{name}'"))
                 position += 1
-        plots.append(Plot(name, complex_values, points, columns))
+        plots.append(Plot(name, complex_values, points, columns, kinds))
     if not plots:
         raise RawError(f"{where}: holds no plot")
     return plots

@@ -21,19 +21,6 @@ class OperatingPoint:
     currents: dict
 
 
-def _kinds(text):
-    """Type of every vector of a parsed one-plot raw file, by lower-case name, from its Variables block."""
-    lines = text.splitlines()
-    start = next(number for number, line in enumerate(lines) if line.startswith("Variables:"))
-    kinds = {}
-    for line in lines[start + 1:]:
-        if line.startswith("Values:"):
-            break
-        fields = line.split()
-        kinds[fields[1].lower()] = fields[2].lower()
-    return kinds
-
-
 def _bare(name, prefix, suffix=""):
     if name.startswith(prefix + "(") and name.endswith(")"):
         return name[len(prefix) + 1:-1]
@@ -58,11 +45,10 @@ def read(path):
         raise MeasureError(f"{path} holds the plot '{plot.name}' of {plot.points} points, not an operating point")
 
     # sort the vectors by the type ngspice gave them
-    kinds = _kinds(text)
     voltages, currents = {}, {}
     for name, values in plot.vectors.items():
         value = values[0]
-        kind = kinds[name]
+        kind = plot.kinds[name]
         if kind == "notype":
             continue
         if kind == "voltage":
