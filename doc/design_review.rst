@@ -181,3 +181,23 @@ Each finding of the design review of the plan has a row here. The failing case i
      - The series resistance keeps the TopMetal2 sheet, takes the skin effect of a strip that carries its current on both broad faces and follows frequency through a small ladder. The substrate branch is set from the EM stack and never reads kinder than the field solution, and the inductance stays the current-sheet formula with its difference stated.
      - the model against the EM Touchstone file from 1 to 10 GHz in ``make test``, with its tolerances stated in the spiral document
      - closed for Q, open for L. At commit b9761b7 (``make test``, ``tests/test_spiral_em.py``) the model with the EM case's leads reads Q 1.1% to 9.2% below the EM result from 1 to 10 GHz (9.2% at most from 2 to 6 GHz, aim 15%) and never above it on either mesh, and R 5.8% to 16.7% above it. L reads 0.1% to 7.4% above it, 5.8% at 2 GHz against the aim of 5%, because the current-sheet expression reads 7.7% above the EM result at low frequency. ``test_inductance_aim_from_2_to_6_ghz`` is a listed miss on ``signoff/pending``
+
+Random fault draw
+-----------------
+
+At the review, six one-place bugs were drawn at random and each was run through the build, ``make rules``, ``make spiral-check``, ``make test``, ``make size-check`` and ``signoff run``. Five were caught. The draw showed the weaknesses below, which are not findings of the plan and so stand outside the table.
+
+D1. Met rows did not gate
+   *Case:* the pending rows ``lna:spec:s11*`` to ``lna:spec:mu*`` also covered the items ``s11/schematic`` to ``s21_mismatch/schematic``, which pass. With S21 read as 10 log10 of its magnitude signoff printed ``fail s21/schematic: 6.534893 dB (at least 12)``, and the verdict stayed OPEN. *Severity:* high. *Fix:* each row names only the extracted item that is still open (``lna:spec:s11``, ``lna:spec:s21``, ``lna:spec:s21_mismatch`` and so on), so a schematic item that fails makes ``signoff run`` fail. *Covered by:* ``signoff run signoff/lna.toml`` in ``.ci/run``. With S21 halved again in ``vilmar/measure/sparams.py`` on a copy of the working tree, ``signoff run signoff/lna.toml --only spec`` printed ``fail s21/schematic: 6.534893 dB (at least 12)`` and ended with ``SIGNOFF FAIL``. *State:* closed.
+
+D2. A short sizing wrote its schematic
+   *Case:* with gm read from the wrong column, and with a crossing row's sense swapped, ``vilmar size lna`` ended its refinement 1.671 and 0.0166 short of its targets, wrote the schematic and exited with status 0, so ``make size-check`` failed only on the diff. *Severity:* medium. *Fix:* a refinement that ends short raises an error whose message is the last line printed, the best candidate goes only to a file named ``*_short_of_targets.sch`` in the run folder, and the command exits with status 1. *Covered by:* ``test_shortfall_just_past_the_targets``, ``test_shortfall_names_the_worst_row_in_both_orders``, ``test_short_refinement_is_an_error_with_its_best_candidate`` and ``test_short_sizing_exits_with_an_error_on_its_last_line`` in ``tests/test_refine.py``. *State:* closed.
+
+D3. A row's sense was held by nothing
+   *Case:* the sense of ``mu_x`` swapped in the refinement's rows passed all 732 tests. *Severity:* high. *Fix:* each row of the refinement names its bench and figure in ``BENCHED`` of ``vilmar/lna/mapping.py``, which files every simulated figure under its row, and the sizing report takes each row's sense from the refinement's rows. *Covered by:* ``tests/test_rows.py``, which holds every row and crossing row of the refinement, the evaluation and the first cut to the figure, sense and limit of ``signoff/lna.limits.toml``. With ``mu_x`` given the sense ``max`` four of its tests fail. *State:* closed.
+
+D4. The guard ring's width was not checked
+   *Case:* the ring of ``lna_m1`` drawn 0.30 um wide with one row of contacts instead of 0.64 um with two passed ``make rules``, drc, lvs and pex. *Severity:* medium. *Fix:* ``rules/guard_ring.py`` measures the narrowest side of the ring and counts the contact rows across each side, against ``RING_LEAST_WIDTH`` (0.64 um) and ``RING_LEAST_ROWS`` (2) in ``vilmar/layout/lna.py``. *Covered by:* the planted rings one grid step narrower and wider than the least width, a three-row ring with one and with two rows left on a side, unequal sides in both orders and a ring that is no rectangular frame (``tests/test_guard_ring.py``), and the fault entry ``guard_ring_narrowed``, which draws the one-row ring and must fail the rule. *State:* closed.
+
+D5. A plate's sides are not read back
+   *Case:* Cfb drawn as a 73 by 18.25 um plate for a 36.5 um square passed drc, lvs, the own rules, the tests and ``make size-check``. *Severity:* medium. *Fix:* none yet. The layout generator's test is to read each plate's two sides back from the drawn shapes. *Covered by:* the row ``draw:cmim_plate_shape`` on ``signoff/pending``. *State:* open.

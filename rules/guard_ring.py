@@ -12,9 +12,12 @@ if str(ROOT) not in sys.path:
 import klayout.db as kdb  # noqa: E402
 
 from vilmar.kit import DEFAULT_KIT, Kit, KitError  # noqa: E402
+from vilmar.layout.lna import RING_LEAST_ROWS, RING_LEAST_WIDTH  # noqa: E402
 from vilmar.layout.tech import Tech  # noqa: E402
 
 CLOSED, CONTACTS, TIED, ENCLOSES = "closed ring", "contacts and Metal1", "tied to VSS", "encloses M1"
+WIDTH, ROWS = "ring width", "contact rows"
+SIDES = ("bottom", "top", "left", "right")
 
 
 class InputError(Exception):
@@ -254,9 +257,68 @@ class GuardRing:
             return fail(ENCLOSES, f"{shapes} outside the ring, one at {where}")
         return Check(ENCLOSES)
 
+    def sides(self):
+        """The ring's four sides between its corners as {side: (box, width)}, or None for a ring that is no frame."""
+        outer, inner = self.ring.bbox(), self.hole.bbox()
+        if self.hole.count() != 1 or not (self.ring ^ (kdb.Region(outer) - kdb.Region(inner))).is_empty():
+            return None
+        return {
+            "bottom": (kdb.Box(inner.left, outer.bottom, inner.right, inner.bottom), inner.bottom - outer.bottom),
+            "top": (kdb.Box(inner.left, inner.top, inner.right, outer.top), outer.top - inner.top),
+            "left": (kdb.Box(outer.left, inner.bottom, inner.left, inner.top), inner.left - outer.left),
+            "right": (kdb.Box(inner.right, inner.bottom, outer.right, inner.top), outer.right - inner.right),
+        }
+
+    def framed(self, name, what):
+        """The ring's sides, or a check that cannot go on because there is no ring or it is no frame."""
+        if self.ring is None:
+            return None, not_run(name)
+        sides = self.sides()
+        if sides is None:
+            return None, fail(name, f"the ring is not a rectangular frame, so {what}")
+        return sides, None
+
+    def width(self):
+        sides, stopped = self.framed(WIDTH, "its sides cannot be measured")
+        if stopped:
+            return stopped
+
+        # take the narrowest side, the first in SIDES on a tie
+        side = min(SIDES, key=lambda name: sides[name][1])
+        measured = sides[side][1] * self.cell.dbu
+        found = f"{side} side {measured:.3f} um, least {RING_LEAST_WIDTH:g} um"
+        if measured < RING_LEAST_WIDTH - 1e-9:
+            return fail(WIDTH, found)
+        return Check(WIDTH, reason=found)
+
+    def rows(self):
+        sides, stopped = self.framed(ROWS, "its contact rows cannot be counted")
+        if stopped:
+            return stopped
+        contacts = [polygon.bbox() for polygon in self.cell.region("Cont").interacting(self.ring).each()]
+
+        # count the contacts that a line across each side meets at every contact's place along the side
+        counted = {}
+        for side in SIDES:
+            box = sides[side][0]
+            inside = [cut for cut in contacts if box.contains(cut.p1) and box.contains(cut.p2)]
+            across = side in ("bottom", "top")
+            least = 0
+            if inside:
+                least = min(sum(1 for other in inside
+                                if (other.left <= cut.center().x <= other.right if across
+                                    else other.bottom <= cut.center().y <= other.top))
+                            for cut in inside)
+            counted[side] = least
+        side = min(SIDES, key=lambda name: counted[name])
+        found = f"{side} side {count(counted[side], 'row')}, least {RING_LEAST_ROWS}"
+        if counted[side] < RING_LEAST_ROWS:
+            return fail(ROWS, found)
+        return Check(ROWS, reason=found)
+
     def run(self, report):
         checks = []
-        for step in (self.closed_ring, self.contacts, self.tied, self.encloses):
+        for step in (self.closed_ring, self.contacts, self.tied, self.encloses, self.width, self.rows):
             check = step()
             report(check.line())
             checks.append(check)

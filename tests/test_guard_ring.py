@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from vilmar.layout.lna import RING_LEAST_ROWS, RING_LEAST_WIDTH, RING_ROWS
+from vilmar.layout.primitives import SubstrateRing
 from vilmar.layout.tech import Tech
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -57,7 +59,7 @@ def test_clean_ring_passes(cases, tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     data = json.loads(report.read_text())
     assert data["verdict"] == "pass"
-    assert [check["status"] for check in data["checks"]] == ["pass"] * 4
+    assert [check["status"] for check in data["checks"]] == ["pass"] * 6
 
 
 @pytest.mark.parametrize("name", FAULTS)
@@ -147,7 +149,7 @@ def test_drain_finger_outside_fails(cases, tmp_path, nets):
     assert result.returncode == 1, result.stdout + result.stderr
     assert "encloses M1: fail (1 n+ Activ shape on D or S outside the ring" in result.stdout
     assert statuses(report) == {"closed ring": "pass", "contacts and Metal1": "pass", "tied to VSS": "pass",
-                                "encloses M1": "fail"}
+                                "encloses M1": "fail", "ring width": "pass", "contact rows": "pass"}
 
 
 @pytest.mark.parametrize("nets", ["D,NOPE", "NOPE,D"])
@@ -231,3 +233,44 @@ def test_built_lna_m1_with_nets(tmp_path):
     assert BUILT.exists(), f"{name} is not built (make test builds it first with make layouts)"
     result = run_rule(f"built cell {name} with --nets D,S", BUILT, "--cell", "lna_m1", "--nets", "D,S")
     assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_drawn_ring_sits_at_the_least_width(tech):
+    drawn = SubstrateRing.width_for_rows(tech, RING_ROWS)
+    print(f"M1's ring is drawn {drawn:g} um wide with {RING_ROWS} rows; the rule wants {RING_LEAST_WIDTH:g} um and "
+          f"{RING_LEAST_ROWS} rows")
+    assert drawn == pytest.approx(RING_LEAST_WIDTH)
+    assert RING_ROWS == RING_LEAST_ROWS
+
+
+@pytest.mark.parametrize("name, verdict, width, rows", [
+    ("clean", 0, "bottom side 0.640 um", "bottom side 2 rows"),
+    ("wide_side", 0, "bottom side 0.640 um", "bottom side 2 rows"),
+    ("narrow_side", 1, "fail (left side 0.635 um", "pass (bottom side 2 rows"),
+    ("narrow_left_more", 1, "fail (left side 0.630 um", "pass (bottom side 2 rows"),
+    ("narrow_right_more", 1, "fail (right side 0.630 um", "pass (bottom side 2 rows"),
+    ("one_row", 1, "fail (bottom side 0.300 um", "fail (bottom side 1 row,"),
+    ("rows_two_of_three", 0, "pass (bottom side 0.980 um", "pass (left side 2 rows"),
+    ("rows_one_of_three", 1, "pass (bottom side 0.980 um", "fail (left side 1 row,"),
+    ("rows_left_fewer", 1, "pass (bottom side 0.980 um", "fail (left side 1 row,"),
+    ("rows_right_fewer", 1, "pass (bottom side 0.980 um", "fail (right side 1 row,"),
+])
+def test_ring_width_and_rows(cases, tmp_path, name, verdict, width, rows):
+    report = tmp_path / f"{name}.json"
+    for nets in ((), ("--nets", "D,S")):
+        result = run_rule(f"{planted(name)} {' '.join(nets)}", cases[name], "--cell", CELL, *nets, "--json", report)
+        assert result.returncode == verdict, result.stdout + result.stderr
+        lines = {line.split(": ", 2)[1]: line.split(": ", 2)[2] for line in result.stdout.splitlines()
+                 if line.count(": ") >= 2}
+        assert width in lines["ring width"], lines["ring width"]
+        assert rows in lines["contact rows"], lines["contact rows"]
+        checks = statuses(report)
+        assert [checks[key] for key in ("closed ring", "contacts and Metal1", "tied to VSS", "encloses M1")] == \
+            ["pass"] * 4
+
+
+def test_ring_that_is_no_frame_fails(cases):
+    result = run_rule(planted("bump"), cases["bump"], "--cell", CELL)
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert "ring width: fail (the ring is not a rectangular frame" in result.stdout
+    assert "contact rows: fail (the ring is not a rectangular frame" in result.stdout

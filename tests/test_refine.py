@@ -117,3 +117,76 @@ def test_a_candidate_that_cannot_be_drawn_is_a_clear_error(tech, first_cut, tmp_
     vector[KNOBS.index("ls")] = -3.0
     with pytest.raises(MappingError, match="cannot be drawn"):
         simulate(vector)
+
+
+def step(merit, complete, simulated=None):
+    from vilmar.lna.spacemap import Step
+
+    return Step(7, (0.0,) * len(KNOBS), simulated or {}, merit, merit >= 0 and complete, 0.0, 0.1, True, complete)
+
+
+ROWS_OF_TWO = (mapping.Row("s11", "max", -10.0, 0.5), mapping.Row("s21", "min", 12.0, 0.5))
+MET = {"s11": {"tt/90u": -10.6}, "s21": {"tt/90u": 12.6}}
+
+
+@pytest.mark.parametrize("merit_value, complete, short", [
+    (0.0, True, False),
+    (-1e-4, True, True),
+    (0.1, False, True),
+])
+def test_shortfall_just_past_the_targets(merit_value, complete, short):
+    print(f"best candidate {merit_value:+g} past the targets, every row simulated {complete}: short {short}")
+    simulated = MET if complete else {"s11": MET["s11"]}
+    found = refining.shortfall(ROWS_OF_TWO, step(merit_value, complete, simulated))
+    assert (found is not None) == short
+    if not complete:
+        assert "never simulated for s21" in found
+
+
+@pytest.mark.parametrize("s11, s21, worst", [(-10.45, 12.55, "s11"), (-10.55, 12.45, "s21")])
+def test_shortfall_names_the_worst_row_in_both_orders(s11, s21, worst):
+    simulated = {"s11": {"tt/90u": s11}, "s21": {"tt/90u": s21}}
+    found = refining.shortfall(ROWS_OF_TWO, step(-0.0045, True, simulated))
+    print(f"S11 {s11} dB, S21 {s21} dB: {found}")
+    assert found.endswith(f"worst at {worst}")
+
+
+def short_outcome(merit_value):
+    from vilmar.lna.spacemap import Outcome
+
+    best = step(merit_value, True, {"s11_x": {"ss_cold/110u": -9.9}})
+    return Outcome(evaluations=10, best=best, steps=[best], stopped="the count of 10 evaluations is used")
+
+
+def test_short_refinement_is_an_error_with_its_best_candidate(tech, first_cut, tmp_path, monkeypatch):
+    print("a refinement that ends 0.0166 short raises with the best candidate's sizes and writes no schematic")
+    monkeypatch.setattr(refining.SpaceMapping, "run", lambda self, start: short_outcome(-0.0166))
+    before = SCHEMATIC.read_bytes()
+    with pytest.raises(refining.ShortOfTargets, match="ended short of its targets") as caught:
+        refining.size_refined(first_cut, tech, load_targets(), SCHEMATIC, tmp_path, report=lambda line: None)
+    assert "worst at s11_x" in str(caught.value)
+    assert set(caught.value.sizes) >= {"M1", "M2", "M3", "Lg", "Ls"}
+    assert caught.value.record["best"]["merit"] == pytest.approx(-0.0166)
+    assert SCHEMATIC.read_bytes() == before
+
+
+def test_short_sizing_exits_with_an_error_on_its_last_line(first_cut, tmp_path, monkeypatch, capsys):
+    print("vilmar size lna ends with status 1, says so last and writes only the file named short of targets")
+    import copy
+
+    from vilmar import cli
+    from vilmar.lna import size as sizing
+
+    monkeypatch.setattr(sizing, "size", lambda *args, **kwargs: copy.deepcopy(first_cut))
+    monkeypatch.setattr(refining.SpaceMapping, "run", lambda self, start: short_outcome(-1.671))
+    output = tmp_path / "lna_sized.sch"
+    folder = tmp_path / "refine"
+    status = cli.main(["size", "lna", "--output", str(output), "--folder", str(folder)])
+    captured = capsys.readouterr()
+    last = (captured.out + captured.err).strip().splitlines()[-1]
+    print(f"  exit {status}: {last}")
+    assert status == 1
+    assert "ended short of its targets" in last and "lna_sized_short_of_targets.sch" in last
+    assert not output.exists()
+    assert (folder / "lna_sized_short_of_targets.sch").exists()
+    assert (tmp_path / "lna_sized_first_cut.sch").exists()

@@ -124,14 +124,14 @@ def size_block(args):
         return 1
     import json
 
-    from vilmar.lna.refine import size_refined
+    from vilmar.lna.refine import ShortOfTargets, size_refined
 
     started = time.perf_counter()
+    output = Path(args.output) if args.output else Path(args.schematic)
     try:
         targets = load_targets(args.targets)
         tech = Tech(Kit(args.kit))
         design = size(targets, tech, Path(args.tables), report=print, schematic=Path(args.schematic))
-        output = Path(args.output) if args.output else Path(args.schematic)
         first = write(design, Path(args.schematic), output.with_name(f"{output.stem}_first_cut{output.suffix}"))
         progress(f"size lna: first cut written to {first}")
         Path(args.folder).mkdir(parents=True, exist_ok=True)
@@ -143,11 +143,37 @@ def size_block(args):
             Path(args.folder).mkdir(parents=True, exist_ok=True)
             (Path(args.folder) / "record.json").write_text(json.dumps(record, indent=1))
         written = write(design, Path(args.schematic), Path(args.output) if args.output else None)
+    except ShortOfTargets as error:
+        return short_of_targets(error, design, args, output, started)
     except SizingError as error:
         print(f"vilmar: size lna: {error}; the schematic is left as it was", file=sys.stderr)
         return 1
     progress(f"size lna: sizes written to {written} in {time.perf_counter() - started:.1f} s")
     return 0
+
+
+def short_of_targets(error, design, args, output, started):
+    """Write a short refinement's best candidate under a name that says so, and end on the error."""
+    import json
+    import time
+
+    from vilmar.lna.size import SizingError, write
+
+    folder = Path(args.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    error.record["seconds"] = time.perf_counter() - started
+    (folder / "record_short_of_targets.json").write_text(json.dumps(error.record, indent=1))
+    design.sizes = error.sizes
+    best = folder / f"{output.stem}_short_of_targets{output.suffix}"
+    try:
+        write(design, Path(args.schematic), best)
+    except SizingError as failed:
+        print(f"vilmar: size lna: {error}; its best candidate could not be written ({failed}), and {output} is "
+              "left as it was", file=sys.stderr)
+        return 1
+    print(f"vilmar: size lna: {error}; that candidate is written to {best} only, and {output} is left as it was",
+          file=sys.stderr)
+    return 1
 
 
 def size_report(args):

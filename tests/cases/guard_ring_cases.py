@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from vilmar.layout.lna import RING_ROWS, enclose_in_ring, via1_array
+from vilmar.layout.lna import enclose_in_ring, via1_array
 from vilmar.layout.primitives import Mos, Shapes, SubstrateRing
 from vilmar.layout.tech import Tech
 
@@ -26,6 +26,16 @@ PLANTED = {
     "stray_label": "extra S text on Metal2 with no Metal2 under it",
     "stage1": "lna_m1 placed in lna_stage1 with the bias nmos and X and S labelled in the top cell",
     "stage1_child_labels": "the stage1 case with the bias nmos in a child cell that labels its own source S",
+    "wide_side": "clean with the ring's left side one grid step wider than the least width",
+    "narrow_side": "clean with the ring's left side one grid step narrower than the least width",
+    "narrow_left_more": "left side two grid steps and right side one grid step narrower than the least width",
+    "narrow_right_more": "left side one grid step and right side two grid steps narrower than the least width",
+    "one_row": "4-finger nmos in a ring one contact row wide, as the guard_ring_narrowed fault draws it",
+    "rows_two_of_three": "three-row ring with the left side's innermost contact row removed",
+    "rows_one_of_three": "three-row ring with the left side's two inner contact rows removed",
+    "rows_left_fewer": "three-row ring with two rows left on the right side and one on the left",
+    "rows_right_fewer": "three-row ring with one row left on the right side and two on the left",
+    "bump": "clean with a 1 um square of p+ Activ and Metal1 grown out of the ring's left side",
     "empty": "the cell with no shapes",
     "missing": "a path that does not exist",
     "garbled": "4 kB of random bytes named .gds",
@@ -37,13 +47,12 @@ def small_cell(tech):
 
 
 def ring_box(cell, tech):
-    """The outer and inner box of the ring, from its p+ Activ."""
+    """The outer and inner box of the drawn ring, from its p+ Activ and the hole in it."""
     layout = cell.layout()
     activ = kdb.Region(cell.shapes(layout.layer(*tech.layer("Activ"))))
     psd = kdb.Region(cell.shapes(layout.layer(*tech.layer("pSD"))))
-    outer = (activ & psd).bbox()
-    width = tech.to_dbu(SubstrateRing.width_for_rows(tech, RING_ROWS))
-    return outer, outer.enlarged(-width, -width)
+    ring = activ & psd
+    return ring.bbox(), ring.holes().bbox()
 
 
 def left_side_cut(cell, tech):
@@ -255,6 +264,75 @@ def stage1_child_labels(tech):
     return layout
 
 
+def move_side(cell, tech, side, steps):
+    """Move the outer edge of one side of the ring out by grid steps (in for negative steps) on Activ and Metal1."""
+    layout = cell.layout()
+    outer, inner = ring_box(cell, tech)
+    shift = steps * tech.to_dbu(tech.grid)
+    if side == "left":
+        old, new = kdb.Box(outer.left, outer.bottom, inner.left, outer.top), \
+            kdb.Box(outer.left - shift, outer.bottom, inner.left, outer.top)
+    else:
+        old, new = kdb.Box(inner.right, outer.bottom, outer.right, outer.top), \
+            kdb.Box(inner.right, outer.bottom, outer.right + shift, outer.top)
+    for name in ("Activ", "Metal1"):
+        shapes = cell.shapes(layout.layer(*tech.layer(name)))
+        region = kdb.Region(shapes)
+        inside = region & kdb.Region(old)
+        region = (region - inside) + (kdb.Region(new) if not inside.is_empty() else kdb.Region())
+        shapes.clear()
+        shapes.insert(region.merged())
+
+
+def sided(steps):
+    def draw(tech):
+        layout = small_cell(tech)
+        for side, step in steps.items():
+            move_side(layout.top_cell(), tech, side, step)
+        return layout
+    return draw
+
+
+def bump(tech):
+    layout = small_cell(tech)
+    top = layout.top_cell()
+    outer, _ = ring_box(top, tech)
+    size = tech.to_dbu(1.0)
+    square = kdb.Box(outer.left - size, outer.center().y - size // 2, outer.left, outer.center().y + size // 2)
+    for name in ("Activ", "Metal1", "pSD"):
+        top.shapes(layout.layer(*tech.layer(name))).insert(square.enlarged(tech.to_dbu(tech.rule("pSD_c1")))
+                                                           if name == "pSD" else square)
+    return layout
+
+
+def one_row(tech):
+    return enclose_in_ring(tech, CELL, Mos(tech, DEVICE, 4.0, 0.13, 4), ring_rows=1)
+
+
+def drop_rows(cell, tech, side, keep):
+    """Keep only the outermost rows of contacts on one side of the ring, between its corners."""
+    layout = cell.layout()
+    outer, inner = ring_box(cell, tech)
+    strip = kdb.Box(outer.left, inner.bottom, inner.left, inner.top) if side == "left" else \
+        kdb.Box(inner.right, inner.bottom, outer.right, inner.top)
+    shapes = cell.shapes(layout.layer(*tech.layer("Cont")))
+    contacts = kdb.Region(shapes)
+    on_side = contacts.inside(kdb.Region(strip))
+    columns = sorted({polygon.bbox().left for polygon in on_side.each()}, reverse=(side == "right"))
+    dropped = kdb.Region([polygon for polygon in on_side.each() if polygon.bbox().left not in columns[:keep]])
+    shapes.clear()
+    shapes.insert(contacts - dropped)
+
+
+def three_rows(kept):
+    def draw(tech):
+        layout = enclose_in_ring(tech, CELL, Mos(tech, DEVICE, 4.0, 0.13, 4), ring_rows=3)
+        for side, keep in kept.items():
+            drop_rows(layout.top_cell(), tech, side, keep)
+        return layout
+    return draw
+
+
 def empty(tech):
     layout = kdb.Layout()
     layout.dbu = tech.dbu
@@ -266,6 +344,10 @@ DRAWN = {"clean": clean, "gap": gap, "untied": untied, "finger_outside": finger_
          "metal_open": metal_open, "bias_outside": bias_outside, "bias_ringed": bias_ringed,
          "drain_finger_outside": drain_finger_outside, "stray_label": stray_label, "stage1": stage1,
          "stage1_child_labels": stage1_child_labels,
+         "wide_side": sided({"left": 1}), "narrow_side": sided({"left": -1}),
+         "narrow_left_more": sided({"left": -2, "right": -1}), "narrow_right_more": sided({"left": -1, "right": -2}),
+         "bump": bump, "one_row": one_row, "rows_two_of_three": three_rows({"left": 2}), "rows_one_of_three": three_rows({"left": 1}),
+         "rows_left_fewer": three_rows({"left": 1, "right": 2}), "rows_right_fewer": three_rows({"left": 2, "right": 1}),
          "empty": empty}
 
 

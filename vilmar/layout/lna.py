@@ -9,7 +9,10 @@ from vilmar.layout.spiral import Spiral
 from vilmar.layout.tech import LayoutError
 from vilmar.netlist import read_subckt
 
+# M1's ring as drawn, and the least ring that the guard-ring rule accepts (width in um)
 RING_ROWS = 2
+RING_LEAST_ROWS = 2
+RING_LEAST_WIDTH = 0.64
 
 
 def via1_array(tech, shapes, box):

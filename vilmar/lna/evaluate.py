@@ -38,6 +38,10 @@ ROWS = {
     "iip3": ("iip3_dbm", "min", -10.0),
 }
 
+# the rows judged at every corner, with their benches' figures and IBIAS values
+JUDGED = (("s11", "sp.s11_max_db", BIASES), ("s21", "sp.s21_min_db", BIASES), ("nf", "noise.nf_max_db", BIASES),
+          ("mu", "sp.mu_min", (SUPPLY_BIAS,)), ("idd", "dc.idd_ma", (SUPPLY_BIAS,)))
+
 # spicelib's default compatibility mode changes how ngspice reads the kit's models
 NGspiceSimulator.set_compatibility_mode(None)
 
@@ -228,9 +232,7 @@ def evaluate(schematic, folder, jobs=2, corners=EVALUATED, two_tone=True):
             result.figures[f"{bench}.{figure}@{corner}/{ibias}"] = value
     # match, gain and noise at both ends of the bias range, the supply current and mu at its top
     for corner in corners:
-        for row, figure, biases in (("s11", "sp.s11_max_db", BIASES), ("s21", "sp.s21_min_db", BIASES),
-                                    ("nf", "noise.nf_max_db", BIASES), ("mu", "sp.mu_min", (SUPPLY_BIAS,)),
-                                    ("idd", "dc.idd_ma", (SUPPLY_BIAS,))):
+        for row, figure, biases in JUDGED:
             worst_value = min(normalised(row, result.figures[f"{figure}@{corner}/{ibias}"]) for ibias in biases)
             result.margins[f"{row}@{corner}"] = worst_value
     if two_tone and "slow" in corners and result.feasible and min(result.margins.values()) >= 0:

@@ -28,7 +28,12 @@ KNOBS = ("gm_id1", "fingers2", "current", "ls", "lg", "rfb", "ld", "cd", "ll", "
 STAGES = (("s11", "s21", "nf", "mu", "idd"),
           ("iip3", "s11_x", "s21_x", "nf_x", "mu_x", "idd_x"),
           ("s21_mismatch",))
-FIGURES = {"s11": "s11_max_db", "s21": "s21_min_db", "nf": "nf_max_db", "mu": "mu_min"}
+
+# the bench and printed figure of each row, as in the locked limits
+BENCHED = {"s11": ("sp", "s11_max_db"), "s21": ("sp", "s21_min_db"), "nf": ("noise", "nf_max_db"),
+           "mu": ("sp", "mu_min"), "idd": ("dc", "idd_ma"), "iip3": ("iip3", "iip3_dbm"),
+           "s21_mismatch": ("sp", "s21_min_db")}
+FIGURES = {row: BENCHED[row][1] for row in ("s11", "s21", "nf", "mu")}
 
 
 def rows(targets):
@@ -227,22 +232,16 @@ class SimulatedRows:
 
     def _mismatch(self, cells, where):
         plan = [("sp", "tt", GAIN_BIAS, None, "", seed) for seed in range(1, MISMATCH_SAMPLES + 1)]
-        return [values["s21_min_db"] for _, values in self._runs(plan, cells, where)]
+        return [values[BENCHED["s21_mismatch"][1]] for _, values in self._runs(plan, cells, where)]
 
     @staticmethod
     def _collect(figures, bench, corner, ibias, values, suffix):
+        """File a run's printed figures under its rows; mu is taken at the top of the range and IIP3 has no crossing row."""
         place = point(corner, ibias)
-        if bench == "sp":
-            for row in ("s11", "s21"):
-                figures[row + suffix][place] = values[FIGURES[row]]
-            if ibias == SUPPLY_BIAS:
-                figures["mu" + suffix][place] = values["mu_min"]
-        elif bench == "noise":
-            figures["nf" + suffix][place] = values["nf_max_db"]
-        elif bench == "dc":
-            figures["idd" + suffix][place] = values["idd_ma"]
-        elif bench == "iip3":
-            figures["iip3"][place] = values["iip3_dbm"]
+        for row, (source, figure) in BENCHED.items():
+            if source != bench or row == "s21_mismatch" or (row == "mu" and ibias != SUPPLY_BIAS):
+                continue
+            figures[row if row == "iip3" else row + suffix][place] = values[figure]
 
 
 @dataclass

@@ -18,6 +18,26 @@ from vilmar.lna.size import SizingError, netlist_of, realise
 BLIND_EVALUATIONS = 300
 
 
+class ShortOfTargets(SizingError):
+    """The refinement ended on a candidate that misses a row's margin; its sizes and record come along."""
+
+    def __init__(self, message, sizes, record):
+        super().__init__(message)
+        self.sizes, self.record = sizes, record
+
+
+def shortfall(rows, best):
+    """Why the best candidate falls short of the targets, or None when it keeps every row's margin."""
+    if best.complete and best.merit >= 0:
+        return None
+    if not best.complete:
+        missing = [row.name for row in rows if row.name not in best.simulated]
+        return (f"the best candidate ({best.count}) was never simulated for {', '.join(missing)}, and the model puts "
+                f"it {best.merit:+.4f} past the targets")
+    value, name = merit(rows, best.simulated)
+    return f"the best candidate ({best.count}) is {value:+.4f} past the targets, worst at {name}"
+
+
 def _drawable(values, tech, targets, spirals=None):
     try:
         return realise(values, tech, targets, spirals)
@@ -56,20 +76,29 @@ def size_refined(design, tech, targets, schematic, folder, jobs=2, report=print)
     values, spirals, _ = candidates.values(best.vector)
     report(f"refine: {outcome.stopped}; best candidate {best.count}, worst {best.merit:+.4f} past the targets, "
            f"{outcome.evaluations} evaluations in {time.perf_counter() - started:.0f} s")
+
+    def held(count):
+        return simulate.records.get(count) or mapping.Simulated(count, Path(), {}, [])
+
     record = dict(method="space mapping", knobs=list(KNOBS), evaluations=outcome.evaluations,
                   first_meeting=outcome.first_meeting, stopped=outcome.stopped, seconds=time.perf_counter() - started,
                   best=dict(count=best.count, merit=best.merit, vector=list(best.vector), simulated=best.simulated,
-                            headroom=simulate.records[best.count].headroom,
-                            mismatch=simulate.records[best.count].samples),
+                            headroom=held(best.count).headroom, mismatch=held(best.count).samples),
                   steps=[dict(count=step.count, merit=step.merit, predicted=step.predicted, radius=step.radius,
                               accepted=step.accepted, complete=step.complete, met=step.met,
-                              headroom=simulate.records[step.count].headroom) for step in outcome.steps],
+                              headroom=held(step.count).headroom) for step in outcome.steps],
                   values={key: float(value) for key, value in values.items()})
+    sizes = realise(values, tech, targets, spirals)
+
+    # a refinement that ends short hands back its best candidate only through the error
+    short = shortfall(rows, best)
+    if short:
+        raise ShortOfTargets(f"the refinement ended short of its targets ({outcome.stopped}): {short}", sizes, record)
     try:
         record["qin"] = float(firstcut.qin_of(candidates.cut, values)[0])
     except (FirstCutError, ModelError) as error:
         raise SizingError(f"Qin of the refined values: {error}") from None
-    return realise(values, tech, targets, spirals), record
+    return sizes, record
 
 
 def blind(design, tech, targets, schematic, folder, jobs=2, report=print):

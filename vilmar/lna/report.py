@@ -5,7 +5,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from vilmar.lna.size import SizingError
+from vilmar.lna import mapping
+from vilmar.lna.size import SizingError, load_targets
 
 CONFIG = "signoff/lna.toml"
 BENCHES = ("sp", "noise", "dc", "iip3")
@@ -353,10 +354,10 @@ def write_sizing(output, command, first_cut=Path("design/lna/lna_first_cut.sch")
             text.append("")
         text += ["The chosen candidate's simulated rows, the worst of each over its corners and IBIAS values:", "",
                  "| Row | Worst | Where |", "|---|---|---|"]
+        judged = {row.name: row for row in mapping.rows(load_targets())}
         for name, values in best["simulated"].items():
             if values:
-                sense = max if name in ("s11", "nf", "idd", "s11_x", "nf_x", "idd_x") else min
-                where = sense(values, key=values.get)
+                where = judged[name].worst(values)
                 text.append(f"| {name} | {values[where]:.3f} | {where} |")
         text.append("")
     model, points = model_of(schematic, folder / "refined_model")

@@ -4,7 +4,7 @@ The LNA is a 2 to 6 GHz resistive-feedback current-reuse amplifier. Its first st
 
 ## M1 in its guard ring (`lna_m1`)
 
-M1 is an `sg13_lv_nmos` at L = 0.13 um inside a closed p+ substrate-tie ring on Activ and Metal1 that is tied to VSS. The ring keeps substrate noise and the other stages' return currents away from the input device. Extraction cannot see the ring, so `rules/guard_ring.py` checks it on the built GDS (`make rules`).
+M1 is an `sg13_lv_nmos` at L = 0.13 um inside a closed p+ substrate-tie ring on Activ and Metal1 that is tied to VSS. The ring keeps substrate noise and the other stages' return currents away from the input device. The ring is drawn 0.64 um wide with two rows of contacts on every side. Extraction cannot see the ring, so `rules/guard_ring.py` checks it on the built GDS (`make rules`): closed, contacted on Metal1, tied to VSS, around M1, at least `RING_LEAST_WIDTH` wide and with at least `RING_LEAST_ROWS` rows of contacts across each side (both in `vilmar/layout/lna.py`).
 
 The gate strap runs below the fingers and the drain bus above them, so no drain metal crosses the gate and the gate-drain overlap stays that of the device. The source reaches its Metal2 bus over the gate strap, which adds a little gate-source capacitance instead. The ring is closed on Metal1, so G, D and S leave the cell on Metal2.
 
@@ -136,4 +136,4 @@ IBIAS flows into the node that drives the gates of Mref and, through Rb1, of M1,
 
 After the first cut, `vilmar size lna` refines twelve values by space mapping: M1's gm/ID, M2's finger count, the stack current through M1's finger count, Ls, Lg, Rfb, Ld, Cd, LL, RL, Lout and the divider's ratio, each as a factor of at most 3 either way on its first-cut value. Each evaluation simulates one candidate on the schematic with the `sp` and `noise` benches at tt, slow and fast with 90 and 110 uA and the `dc` bench at fast, through spicelib with one ngspice thread a run and one folder a run. Once those rows are met, it also runs the two-tone bench at slow and ss_cold with both IBIAS values and `sp`, `noise` and `dc` at the four crossings, and once those are met, the ten fixed-seed mismatch samples at tt and 90 uA. VDS - VDsat of M1, M2 and M3 at slow and ss_cold with 110 uA is taken from the operating point of every candidate and reported, and is no bound.
 
-The model gives every row at every corner and IBIAS value, IIP3 included (`vilmar/lna/distortion.py`, a third-order Volterra estimate from each transistor's drain current fitted to the tables' fine VGS and VDS grids). Each simulated row corrects the model: at every simulated point by its own difference, and at the points between by the difference at the row's worst point. The corrected model is then optimised inside a trust region around the current candidate, and the result is simulated. A step that gains is kept and the region grows when the model promised the gain, and a step that loses halves the region. The loop stops once every row keeps the margin that the targets leave for extraction (1 dB on S11, S21, IIP3 and the mismatch row, 0.3 dB on NF, 0.01 on mu, 0.3 mA on the supply current) at the three corners and is met at the four crossings, or at the count of evaluations in the targets, or when the region shrinks below a factor of 1.005. Every step is deterministic, so two runs write the same schematic. `make bench-sizing` runs scipy's differential evolution on the same simulations and bounds beside it. The results are in `reports/lna_sizing.md` and `reports/lna_crossings.md`, written by `vilmar size-report`.
+The model gives every row at every corner and IBIAS value, IIP3 included (`vilmar/lna/distortion.py`, a third-order Volterra estimate from each transistor's drain current fitted to the tables' fine VGS and VDS grids). Each simulated row corrects the model: at every simulated point by its own difference, and at the points between by the difference at the row's worst point. The corrected model is then optimised inside a trust region around the current candidate, and the result is simulated. A step that gains is kept and the region grows when the model promised the gain, and a step that loses halves the region. The loop stops once every row keeps the margin that the targets leave for extraction (1 dB on S11, S21, IIP3 and the mismatch row, 0.3 dB on NF, 0.01 on mu, 0.3 mA on the supply current) at the three corners and is met at the four crossings, or at the count of evaluations in the targets, or when the region shrinks below a factor of 1.005. Every step is deterministic, so two runs write the same schematic. A refinement that stops short of those margins is an error. `vilmar size lna` then writes its best candidate only to `lna_short_of_targets.sch` in its run folder (`build/lna/refine/` by default, `lna_sized_short_of_targets.sch` under `make size-check`), leaves the schematic as it was, names the worst row in its last line and exits with status 1. `make bench-sizing` runs scipy's differential evolution on the same simulations and bounds beside it. The results are in `reports/lna_sizing.md` and `reports/lna_crossings.md`, written by `vilmar size-report`.
