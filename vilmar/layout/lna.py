@@ -331,7 +331,15 @@ def spiral_cell(tech, netlist, name):
     return layout
 
 
+def lna_cell(tech, netlist):
+    """The whole LNA, drawn by vilmar.layout.block."""
+    from vilmar.layout.block import lna_cell as whole
+
+    return whole(tech, netlist)[0].finish()
+
+
 CELLS = {
+    "lna": lna_cell,
     "lna_m1": m1_cell,
     "lna_stage1": stage1_cell,
     "lna_spiral2": lambda tech, netlist: spiral_cell(tech, netlist, "lna_spiral2"),
