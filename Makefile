@@ -9,16 +9,17 @@ XSCHEM_HOME := $(CURDIR)/build/home
 
 LNA_CELLS := lna_m1 lna_stage1 lna_spiral2 lna_spiral3
 SPIRAL_CELLS := lna_spiral2 lna_spiral3
-MOS_CELLS := lna_m1 lna_stage1
+MOS_CELLS := lna lna_m1 lna_stage1
 NETLISTS := $(LNA_CELLS:%=build/lna/%.spice) build/lna/lna.spice
 BENCHES := sp noise iip3 dc
 BENCH_DECKS := $(BENCHES:%=build/benches/lna/%.spice)
-LAYOUTS := $(LNA_CELLS:%=build/gds/%.gds)
+LAYOUTS := $(LNA_CELLS:%=build/gds/%.gds) build/gds/lna.gds
+PICTURES := doc/lna_layout.png
 EXTRACTED := $(SPIRAL_CELLS:%=build/pex/%.spice)
 TABLE_CORNERS := tt slow fast ss_cold ff_hot
 TABLES := $(foreach device,sg13_lv_nmos sg13_lv_pmos,$(TABLE_CORNERS:%=build/gmid/$(device)_%.npz))
 
-.PHONY: all env tables bench-tables bench-sizing benches size-check netlists layouts pex rules spiral-check signoff test estimate clean
+.PHONY: all env pictures tables bench-tables bench-sizing benches size-check netlists layouts pex rules spiral-check signoff test estimate clean
 
 # drop a half-written netlist or layout so the next run remakes it
 .DELETE_ON_ERROR:
@@ -83,13 +84,20 @@ layouts: $(LAYOUTS)
 build/gds/%.gds: build/lna/%.spice $(wildcard vilmar/*.py vilmar/layout/*.py) | $(PY)
 	$(VILMAR) layout $*
 
-# the guard ring around M1, and a gate contact on every finger of every cell that holds a MOS
+# the guard ring around M1, as drawn in the LNA and alone, and a gate contact on every finger of every cell that holds a MOS
 rules: $(MOS_CELLS:%=build/gds/%.gds) | $(PY)
 	@mkdir -p build/rules
+	$(PY) rules/guard_ring.py build/gds/lna.gds --cell lna_m1 --json build/rules/lna_ring.json
 	$(PY) rules/guard_ring.py build/gds/lna_m1.gds --cell lna_m1 --json build/rules/lna_m1.json
 	$(PY) rules/guard_ring.py build/gds/lna_stage1.gds --cell lna_stage1 --nets X,S --json build/rules/lna_stage1.json
 	$(foreach cell,$(MOS_CELLS),$(PY) rules/gate_contacts.py build/gds/$(cell).gds --cell $(cell) \
 		--json build/rules/$(cell)_gate_contacts.json &&) true
+
+# the committed picture of the LNA, redrawn from its built layout
+pictures: $(PICTURES)
+
+doc/%_layout.png: build/gds/%.gds vilmar/layout/render.py | $(PY)
+	$(VILMAR) render $*
 
 # own extraction of the cells that hold spirals, which Magic cannot extract
 pex: $(EXTRACTED)

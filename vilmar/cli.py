@@ -33,6 +33,16 @@ def layout(args):
     return 0
 
 
+def render(args):
+    from vilmar.layout.render import render as picture
+
+    gds = Path(args.layout or f"build/gds/{args.cell}.gds")
+    output = Path(args.output or f"doc/{args.cell}_layout.png")
+    picture(gds, output, cell=args.cell, width=args.width)
+    progress(f"render {args.cell}: {gds} drawn into {output}, {args.width} pixels wide")
+    return 0
+
+
 def extract(args):
     from vilmar.extract import extract as own_extraction
     from vilmar.layout.tech import Tech
@@ -234,6 +244,13 @@ def parser():
     step.add_argument("--netlist", help="schematic netlist (default build/lna/CELL.spice)")
     step.add_argument("--output", help="GDS file (default build/gds/CELL.gds)")
     step.set_defaults(run=layout)
+
+    step = steps.add_parser("render", help="draw a built cell's layout into a PNG with the kit's colours")
+    step.add_argument("cell", metavar="CELL")
+    step.add_argument("--layout", help="GDS file (default build/gds/CELL.gds)")
+    step.add_argument("--output", help="PNG file (default doc/CELL_layout.png)")
+    step.add_argument("--width", type=int, default=900, help="picture width in pixels (default 900)")
+    step.set_defaults(run=render)
 
     step = steps.add_parser("extract", help="write a cell's own extracted netlist with its spirals put back")
     step.add_argument("cell", metavar="CELL")

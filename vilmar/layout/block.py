@@ -90,6 +90,7 @@ class Block:
         self.top = self.layout.create_cell(name)
         self.shapes = Shapes()
         self.ports = {}
+        self.leads = {}
 
     def d(self, value):
         grid = self.tech.to_dbu(self.tech.grid)
@@ -123,13 +124,21 @@ class Block:
     def edges(self, name, port):
         return self.um(self.ports[name][port])
 
-    def wire(self, layer, width, *points):
-        """A Manhattan wire through points in um, square at its ends and corners."""
+    def wire(self, layer, width, *points, lead=None):
+        """A Manhattan wire through points in um, square at its ends and corners, counted under a lead's name."""
         half = width / 2
+        length = 0.0
         for (x0, y0), (x1, y1) in zip(points, points[1:]):
             if abs(x0 - x1) > 1e-6 and abs(y0 - y1) > 1e-6:
                 raise LayoutError(f"wire from ({x0:g}, {y0:g}) to ({x1:g}, {y1:g}) is not Manhattan")
             self.rect(layer, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+            length += abs(x1 - x0) + abs(y1 - y0)
+        if lead:
+            self.note(lead, layer, width, length)
+
+    def note(self, lead, layer, width, length):
+        """Add a straight piece to a lead, as its layer, width and length in um."""
+        self.leads.setdefault(lead, []).append((layer, width, length))
 
     def rect(self, layer, x0, y0, x1, y1):
         self.shapes.add(layer, self.box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
@@ -388,8 +397,8 @@ def lna_cell(tech, netlist):
     # RFIN between two ground pins, joined to the bottom plates of Cin1 and Cin2
     plates = [bottom_plate_riser(block, name, "MINUS", (block.edges(name, "BOX")[1] + block.edges(name, "BOX")[3]) / 2)
               for name in ("Cin1", "Cin2")]
-    wire("TopMetal2", RF_WIDTH, plates[0], plates[1])
-    wire("TopMetal2", RF_WIDTH, (RF_WIDTH / 2, rfin_y), (plates[0][0], rfin_y))
+    wire("TopMetal2", RF_WIDTH, plates[0], plates[1], lead="RFIN to Cin")
+    wire("TopMetal2", RF_WIDTH, (RF_WIDTH / 2, rfin_y), (plates[0][0], rfin_y), lead="RFIN to Cin")
     block.label("TopMetal2", 0.0, rfin_y - RF_WIDTH / 2, PIN, rfin_y + RF_WIDTH / 2, "RFIN")
     pins = {"low": rfin_y - GROUND_PIN_OFFSET - GROUND_WIDTH, "high": rfin_y + GROUND_PIN_OFFSET}
     for low in pins.values():
@@ -400,6 +409,8 @@ def lna_cell(tech, netlist):
     ls_ground = block.edges("Ls", "LB")
     block.rect("TopMetal2", 0.0, low_rail[0], ls_ground[2], low_rail[0] + GROUND_WIDTH)
     block.rect("TopMetal2", 0.0, low_rail[0], GROUND_WIDTH, pins["low"] + GROUND_WIDTH)
+    block.note("Ls to RFIN's ground pin", "TopMetal2", GROUND_WIDTH, ls_ground[2] - GROUND_WIDTH / 2)
+    block.note("Ls to RFIN's ground pin", "TopMetal2", GROUND_WIDTH, pins["low"] + GROUND_WIDTH / 2 - low_rail[0])
     block.stack(0.0, low_rail[0], GROUND_WIDTH, low_rail[1], "Metal3", "TopMetal2")
     block.stack(ls_ground[2] - GROUND_WIDTH, low_rail[0], ls_ground[2], low_rail[1], "Metal3", "TopMetal2")
 
@@ -408,32 +419,35 @@ def lna_cell(tech, netlist):
               for name in ("Cin1", "Cin2")]
     a_x = plates[0][0]
     lg_a = tip("Lg", "LA")
-    wire("TopMetal2", RF_WIDTH, (a_x, plates[1][1]), (a_x, over_high), (lg_a[0], over_high), lg_a)
+    wire("TopMetal2", RF_WIDTH, (a_x, plates[1][1]), (a_x, over_high), (lg_a[0], over_high), lg_a, lead="a: Cin to Lg")
 
     # g: M1's gate up to Lg's LB
     m1_gate = lead_stack(block, "M1", "G", "TopMetal2")
     lg_g = tip("Lg", "LB")
-    wire("TopMetal2", RF_WIDTH, m1_gate, (gate_x, m1_gate[1]), (gate_x, over_high), (lg_g[0], over_high), lg_g)
+    wire("TopMetal2", RF_WIDTH, m1_gate, (gate_x, m1_gate[1]), (gate_x, over_high), (lg_g[0], over_high), lg_g, lead="g: M1 to Lg")
 
     # s1: M1's source bus straight down onto Ls's LA
     x0, y0, x1, y1 = block.edges("M1", "S")
     block.stack(x0, y0, x1, y1, "Metal2", "TopMetal2")
     la = block.edges("Ls", "LA")
     block.rect("TopMetal2", la[0], la[1], la[2], y1)
+    block.note("s1: M1's source to Ls", "TopMetal2", la[2] - la[0], y1 - la[3])
+    block.note("M1's source bus", "Metal2 to TopMetal2", y1 - y0, (x1 - x0) / 2)
 
     # x: M1's drain up, under the gate wire on TopMetal1, to Ld's LA, Cfb and the top plates of Cd1 and Cd2
     drain = lead_stack(block, "M1", "D", "TopMetal2")
     bridge = (gate_x - RF_WIDTH / 2 - 3.0 - RISER / 2, gate_x + RF_WIDTH / 2 + 3.0 + RISER / 2)
-    wire("TopMetal2", RF_WIDTH, drain, (drain[0], drain_y), (bridge[0], drain_y))
+    wire("TopMetal2", RF_WIDTH, drain, (drain[0], drain_y), (bridge[0], drain_y), lead="x: M1 to Ld")
     for x in bridge:
         block.stack_at(x, drain_y, "TopMetal1", "TopMetal2")
-    wire("TopMetal1", RISER, (bridge[0], drain_y), (bridge[1], drain_y))
+    wire("TopMetal1", RISER, (bridge[0], drain_y), (bridge[1], drain_y), lead="x: M1 to Ld")
     ld_x = tip("Ld", "LA")
     feeds = [top_plate_riser(block, "Cfb", "PLUS", drain_y + 30.0)]
     feeds += [top_plate_riser(block, name, "PLUS", (block.edges(name, "BOX")[1] + block.edges(name, "BOX")[3]) / 2)
               for name in ("Cd1", "Cd2")]
-    wire("TopMetal2", RF_WIDTH, (bridge[1], drain_y), (max(x for x, _ in feeds), drain_y))
-    wire("TopMetal2", RF_WIDTH, (ld_x[0], drain_y), ld_x)
+    wire("TopMetal2", RF_WIDTH, (bridge[1], drain_y), (ld_x[0], drain_y), lead="x: M1 to Ld")
+    wire("TopMetal2", RF_WIDTH, (ld_x[0], drain_y), (max(x for x, _ in feeds), drain_y), lead="x: to Cd2")
+    wire("TopMetal2", RF_WIDTH, (ld_x[0], drain_y), ld_x, lead="x: M1 to Ld")
     for x, y in feeds:
         wire("TopMetal2", RF_WIDTH, (x, drain_y), (x, y))
 
@@ -455,7 +469,8 @@ def lna_cell(tech, netlist):
     byp = [top_plate_riser(block, name, "PLUS", (block.edges(name, "BOX")[1] + block.edges(name, "BOX")[3]) / 2)
            for name in ("Cbyp1", "Cbyp2")]
     y_bus = over_low
-    wire("TopMetal2", RF_WIDTH, ld_y, (ld_y[0], y_bus), (max(x for x, _ in sources + byp), y_bus))
+    wire("TopMetal2", RF_WIDTH, ld_y, (ld_y[0], y_bus), (max(x for x, _ in sources + byp), y_bus),
+         lead="y: Ld to M2's sources")
     for x, y in sources + byp:
         wire("TopMetal2", RF_WIDTH, (x, y_bus), (x, y))
     for name in ("Cbyp1", "Cbyp2"):
@@ -468,10 +483,10 @@ def lna_cell(tech, netlist):
     g2_x = block.edges(m2[0], "BOX")[0] - 10.0
     for x, y in feeds:
         wire("TopMetal2", RF_WIDTH, (x, y), (x, over_high))
-    wire("TopMetal2", RF_WIDTH, (feeds[0][0], over_high), (g2_x, over_high))
+    wire("TopMetal2", RF_WIDTH, (feeds[0][0], over_high), (g2_x, over_high), lead="g2: Cd to M2")
     gates = [lead_stack(block, name, "G", "TopMetal2") for name in m2]
     g2_y = block.edges(m2[0], "G")[3] + RF_WIDTH / 2 - 1.0
-    wire("TopMetal2", RF_WIDTH, (g2_x, over_high), (g2_x, g2_y), (gates[-1][0], g2_y))
+    wire("TopMetal2", RF_WIDTH, (g2_x, over_high), (g2_x, g2_y), (gates[-1][0], g2_y), lead="g2: Cd to M2")
 
     # z: each M2 drain up to the M3 source above it, and the two M3 sources joined
     for lower, upper in zip(m2, m3):
@@ -488,22 +503,22 @@ def lna_cell(tech, netlist):
     o_x = outs[0][0]
     for x, y in drains:
         wire("TopMetal2", RF_WIDTH, (x, y), (x, o_y))
-    wire("TopMetal2", RF_WIDTH, (drains[0][0], o_y), (o_x, o_y))
+    wire("TopMetal2", RF_WIDTH, (drains[0][0], o_y), (o_x, o_y), lead="o: M3 to Cout")
     wire("TopMetal2", RF_WIDTH, (o_x, outs[1][1]), (o_x, o_y))
     ll_o = tip("LL", "LB")
-    wire("TopMetal2", RF_WIDTH, ll_o, (ll_o[0], o_y))
+    wire("TopMetal2", RF_WIDTH, ll_o, (ll_o[0], o_y), lead="o: LL to the o wire")
 
     # o2: the bottom plates of Cout1 and Cout2 down to Lout's LA
     outs = [bottom_plate_riser(block, name, "MINUS", (block.edges(name, "BOX")[1] + block.edges(name, "BOX")[3]) / 2)
             for name in ("Cout1", "Cout2")]
     lout_a = tip("Lout", "LA")
     o2_y = band[0]
-    wire("TopMetal2", RF_WIDTH, outs[0], (outs[0][0], o2_y), (lout_a[0], o2_y), lout_a)
+    wire("TopMetal2", RF_WIDTH, outs[0], (outs[0][0], o2_y), (lout_a[0], o2_y), lout_a, lead="o2: Cout to Lout")
 
     # RFOUT from Lout's LB to the right edge, between two ground pins
     lout_b = tip("Lout", "LB")
     rfout_y = over_low + 4.0
-    wire("TopMetal2", RF_WIDTH, lout_b, (lout_b[0], rfout_y), (right - RF_WIDTH / 2, rfout_y))
+    wire("TopMetal2", RF_WIDTH, lout_b, (lout_b[0], rfout_y), (right - RF_WIDTH / 2, rfout_y), lead="RFOUT: Lout to the pin")
     block.label("TopMetal2", right - PIN, rfout_y - RF_WIDTH / 2, right, rfout_y + RF_WIDTH / 2, "RFOUT")
     for low in (rfout_y - GROUND_PIN_OFFSET - GROUND_WIDTH, rfout_y + GROUND_PIN_OFFSET):
         block.stack(right - GROUND_WIDTH, low, right, low + GROUND_WIDTH, "Metal3", "TopMetal2")
@@ -599,13 +614,13 @@ def lna_cell(tech, netlist):
     vdd_side = block.edges("Cout2", "PLUS")[0] - 2.0 - 12.0
     vdd_top = block.edges("LL", "BOX")[0] - 16.0
     rg3 = head_pad(block, "Rg3", "P")
+    ll_vdd = tip("LL", "LA")
     wire("TopMetal1", VDD_WIDTH, (vdd_x, VDD_WIDTH / 2), (vdd_x, vdd_low), (vdd_side, vdd_low), (vdd_side, over_high),
-         (vdd_top, over_high), (vdd_top, rg3[1]))
+         (ll_vdd[0], over_high), (ll_vdd[0], ll_vdd[1]), lead="VDD: the pin to LL")
+    wire("TopMetal1", VDD_WIDTH, (vdd_side, over_high), (vdd_top, over_high), (vdd_top, rg3[1]))
     block.label("TopMetal1", vdd_x - VDD_WIDTH / 2, 0.0, vdd_x + VDD_WIDTH / 2, PIN, "VDD")
     wire("Metal2", BIAS_WIDTH, rg3, (vdd_top, rg3[1]))
     block.stack_at(vdd_top, rg3[1], "Metal2", "TopMetal1", 2.0)
-    ll_vdd = tip("LL", "LA")
-    wire("TopMetal1", VDD_WIDTH, (ll_vdd[0], over_high), (ll_vdd[0], ll_vdd[1]))
     block.stack_at(ll_vdd[0], ll_vdd[1], "TopMetal1", "TopMetal2")
     pad = head_pad(block, "Rdiv1", "P")
     wire("Metal2", BIAS_WIDTH, pad, (pad[0], pad[1] - 3.0), (vdd_x, pad[1] - 3.0))
