@@ -18,11 +18,20 @@ SPINE = 200.0
 RAIL = 20.0
 RAIL_GAP = 2.0
 SIDE_STRIP = 18.0
-LS_LEFT = 78.0
+CLUSTER = 100.0
+CHANNEL_GAP = 3.0
+LS_X = 60.0
+LS_DROP = 95.0
+S1_LENGTH = 12.0
 CIN_LEFT = 26.0
+COUT_INSET = 70.0
+VDD_GAP = 12.0
+IBIAS_X = 21.0
 CAP_GAP = 4.0
 PART_GAP = 8.0
 RF_WIDTH = 4.0
+GATE_WIDTH = 3.0
+LEAD_IN = 1.5
 VDD_WIDTH = 6.0
 SOURCE_WIDTH = 10.0
 GROUND_WIDTH = 16.0
@@ -283,16 +292,17 @@ def lna_cell(tech, netlist):
         least = SPIRAL_SPACING * min(spiral[first].outer_diameter, spiral[second].outer_diameter)
         return least - clearance[first] - clearance[second]
 
+    # Ld and LL below the spine with their ports up, Lout above it with its ports down, and Lg at the top left
+    # turned so that both its ports face the input at RFIN, where Cin, M1 and Ls sit in a column
     bottom = EDGE + 2 * half["Ld"]
     top = bottom + SPINE
-    corner = {"Ls": (LS_LEFT, bottom - 2 * half["Ls"]), "Lg": (EDGE, top)}
-    corner["Ld"] = (LS_LEFT + 2 * half["Ls"] + apart("Ls", "Ld"), EDGE)
-    corner["LL"] = (EDGE + 2 * half["Lg"] + apart("Lg", "LL"), top)
-    lout_left = max(corner["Ld"][0] + 2 * half["Ld"] + apart("Ld", "Lout"),
-                    corner["LL"][0] + 2 * half["LL"] - 100.0)
-    corner["Lout"] = (lout_left, bottom - 2 * half["Lout"])
-    turns = {"Lg": kdb.Trans.R0, "LL": kdb.Trans.R0, "Ls": kdb.Trans.R180, "Ld": kdb.Trans.M0,
-             "Lout": kdb.Trans.M0}
+    lg_centre = (CLUSTER + half["Lg"], top + half["Lg"])
+    corner = {"Ld": (EDGE, EDGE), "Lg": (CLUSTER, top)}
+    corner["LL"] = (EDGE + 2 * half["Ld"] + apart("Ld", "LL"), bottom - 2 * half["LL"])
+    corner["Lout"] = (CLUSTER + 2 * half["Lg"] + apart("Lg", "Lout"), top)
+    corner["Ls"] = (LS_X - half["Ls"], lg_centre[1] - LS_DROP - half["Ls"])
+    turns = {"Lg": kdb.Trans.R270, "Lout": kdb.Trans.R0, "Ls": kdb.Trans.R180, "Ld": kdb.Trans.M0,
+             "LL": kdb.Trans.M0}
     for name, (x, y) in corner.items():
         cell = block.layout.create_cell(f"lna_{name.lower()}")
         spiral[name].insert(cell)
@@ -304,33 +314,36 @@ def lna_cell(tech, netlist):
     band = (low_rail[1] + 4.0, high_rail[0] - 4.0)
     over_low = low_rail[0] + 6.0
     over_high = high_rail[1] - 8.0
+    lg_a, lg_g = tip("Lg", "LA"), tip("Lg", "LB")
+    channel = block.edges("Lg", "LA")[0] - CHANNEL_GAP - RF_WIDTH / 2
 
-    # input: Cin1 over Cin2 at the left edge, bottom plates on RFIN, top plates on a
-    for index, name in enumerate(("Cin1", "Cin2")):
+    # M1 mirrored, its gate to the right at Lg's LB, its drain up and its source bus down onto Ls's LA
+    ((m1, m1_cell, m1_ports),) = ringed_parts("M1", M1_BUS, M1_GATE_STRAP)
+    turned = m1_cell.bbox().transformed(kdb.Trans.M90)
+    m1_low = block.edges("Ls", "LA")[3] + S1_LENGTH
+    put_parts([(m1, m1_cell, m1_ports)], channel - RF_WIDTH / 2 - CHANNEL_GAP - turned.width() * dbu, m1_low,
+              kdb.Trans.M90)
+    m1_box = block.edges("M1", "BOX")
+
+    # Cfb over M1, turned so that its top plate meets M1's drain, and Rfb between its bottom plate and the gate wire
+    cfb = cmim("Cfb")
+    block.place("Cfb", cfb, block.edges("M1", "D")[0] - 2.0 - 1.64, m1_box[3] + 3.0, kdb.Trans.R180)
+    rfb = rppd("Rfb")
+    block.place("Rfb", rfb, block.edges("Cfb", "BOX")[2] + 3.0, block.edges("Cfb", "BOX")[1] + 1.0)
+
+    # Rb1 left of M1, its heads up
+    block.place("Rb1", rppd("Rb1"), SIDE_STRIP + 6.0, m1_box[1] + 2.0, kdb.Trans.M0)
+
+    # Cin1 over Cin2 above them, bottom plates on RFIN at the edge, top plates on a at Lg's LA
+    cin_low = block.edges("Cfb", "BOX")[3] + 4.0
+    for index, name in enumerate(("Cin2", "Cin1")):
         plate = cmim(name)
         _, plate_height = measure(plate)
-        block.place(name, plate, CIN_LEFT, band[1] - (index + 1) * plate_height - index * CAP_GAP)
+        block.place(name, plate, CIN_LEFT, cin_low + index * (plate_height + CAP_GAP))
     rfin_y = (block.edges("Cin1", "BOX")[1] + block.edges("Cin2", "BOX")[3]) / 2
 
-    # M1 mirrored, so that its gate leaves to the right, its drain up and its source down onto Ls
-    ls_x = tip("Ls", "LA")[0]
-    ((m1, m1_cell, m1_ports),) = ringed_parts("M1", M1_BUS, M1_GATE_STRAP)
-    source = m1_ports["S"][1].transformed(kdb.Trans.M90)
-    turned = m1_cell.bbox().transformed(kdb.Trans.M90)
-    m1_x = ls_x - (source.left - turned.left) * dbu - 4.0
-    put_parts([(m1, m1_cell, m1_ports)], m1_x, band[0] + 8.0, kdb.Trans.M90)
-
-    # Cfb above the drain wire and Rfb between it and the gate wire
-    drain_y = band[0] + 72.0
-    gate_x = block.edges("M1", "G")[2] + 6.0
-    cfb = cmim("Cfb")
-    block.place("Cfb", cfb, gate_x + 14.0, drain_y + 20.0)
-    rfb = rppd("Rfb")
-    rfb_x = gate_x + 5.0
-    block.place("Rfb", rfb, rfb_x, drain_y + 14.0)
-
     # Cd1 and Cd2 along the band's top, turned so that their top plates face the drain wire on the left
-    cd_left = block.edges("Cfb", "BOX")[2] + 10.0
+    cd_left = channel + 16.0
     for name in ("Cd1", "Cd2"):
         plate = cmim(name)
         width, plate_height = measure(plate)
@@ -351,16 +364,14 @@ def lna_cell(tech, netlist):
     m3_y = max(block.edges(name, "BOX")[3] for name in m2) + 14.0
     m3 = put_parts(ringed_parts("M3", STAGE2_BUS), stage_x, m3_y)
 
-    # Cout1 over Cout2 right of LL's ports, turned so that the top plates (o) face left
-    cout_left = tip("LL", "LB")[0] + 12.0
+    # Cout1 over Cout2 between LL's and Lout's ports, turned so that the top plates (o) face left
+    cout_left = tip("Lout", "LA")[0] - COUT_INSET
     for index, name in enumerate(("Cout1", "Cout2")):
         plate = cmim(name)
         _, plate_height = measure(plate)
         block.place(name, plate, cout_left, band[1] - (index + 1) * plate_height - index * CAP_GAP, kdb.Trans.R180)
 
-    # bias: Rb1 right of the gate wire, the mirror, divider and Rb2 between Ld and Lout, Cdec over the spine
-    rb1 = rppd("Rb1")
-    block.place("Rb1", rb1, gate_x + 8.0, band[0] + 6.0, kdb.Trans.M90)
+    # bias: the mirror, divider and Rb2 between Ld and Lout, Cdec between Lg and LL
     bias_left = block.edges("Ld", "BOX")[2] + 6.0
     mref = put_parts(ringed_parts("Mref", BIAS_BUS), bias_left, 60.0)
     mrep = put_parts(ringed_parts("Mrep", BIAS_BUS), bias_left, 110.0)
@@ -373,8 +384,9 @@ def lna_cell(tech, netlist):
     block.place("Rdiv1", rppd("Rdiv1"), vdd_x - 12.0, 90.0, kdb.Trans.M90)
     cdec_left = block.edges("Lg", "BOX")[2] + 6.0 + 10.0 + 4.0
     block.place("Cdec", cmim("Cdec"), cdec_left, high_rail[1] + 12.0)
-    block.place("Rg3", rppd("Rg3"), block.edges("Cdec", "BOX")[2] + 12.0, high_rail[1] + 28.0)
-    block.place("RL", rppd("RL"), vdd_x + 14.0, band[0] + 80.0)
+    block.place("Rg3", rppd("Rg3"), block.edges("Cdec", "BOX")[2] - 20.0, block.edges("Cdec", "BOX")[3] + 6.0)
+    vdd_riser = block.edges("Cout1", "BOX")[0] - VDD_GAP
+    block.place("RL", rppd("RL"), tip("LL", "LB")[0] + 6.0, band[0] + 6.0)
     wire = block.wire
 
     # ground: rails along the spine, strips at the sides, to the VSS pin and beside Cdec, Metal1 to Metal3
@@ -386,45 +398,43 @@ def lna_cell(tech, netlist):
 
     ground(0.0, low_rail[0], right, low_rail[1])
     ground(0.0, high_rail[0], right, high_rail[1])
-    for x0, x1 in ((0.0, SIDE_STRIP), (right - SIDE_STRIP, right)):
-        ground(x0, EDGE, x1, low_rail[0])
-        ground(x0, low_rail[1], x1, high_rail[0])
+    ground(right - SIDE_STRIP, EDGE, right, low_rail[0])
+    ground(right - SIDE_STRIP, low_rail[1], right, high_rail[0])
+    ground(right - SIDE_STRIP, high_rail[1], right, height - EDGE)
+    ground(0.0, low_rail[1], SIDE_STRIP, high_rail[0])
+    ground(0.0, high_rail[1], SIDE_STRIP, height - EDGE)
     ground(strip[0], 0.0, strip[1], low_rail[0])
     cdec_strip = (block.edges("Lg", "BOX")[2] + 6.0, block.edges("Lg", "BOX")[2] + 16.0)
     ground(cdec_strip[0], high_rail[1], cdec_strip[1], block.edges("Cdec", "BOX")[3])
     block.label("Metal3", strip[0], 0.0, strip[1], PIN, "VSS")
 
     # RFIN between two ground pins, joined to the bottom plates of Cin1 and Cin2
-    plates = [bottom_plate_riser(block, name, "MINUS", (block.edges(name, "BOX")[1] + block.edges(name, "BOX")[3]) / 2)
+    plates = [bottom_plate_riser(block, name, "MINUS", centre_of(block.edges(name, "BOX"))[1])
               for name in ("Cin1", "Cin2")]
     wire("TopMetal2", RF_WIDTH, plates[0], plates[1], lead="RFIN to Cin")
     wire("TopMetal2", RF_WIDTH, (RF_WIDTH / 2, rfin_y), (plates[0][0], rfin_y), lead="RFIN to Cin")
     block.label("TopMetal2", 0.0, rfin_y - RF_WIDTH / 2, PIN, rfin_y + RF_WIDTH / 2, "RFIN")
-    pins = {"low": rfin_y - GROUND_PIN_OFFSET - GROUND_WIDTH, "high": rfin_y + GROUND_PIN_OFFSET}
-    for low in pins.values():
-        block.stack(0.0, low, GROUND_WIDTH, low + GROUND_WIDTH, "Metal3", "TopMetal2")
-        block.label("TopMetal2", 0.0, low, PIN, low + GROUND_WIDTH, "VSS")
 
-    # Ls's ground end tied to RFIN's lower ground pin by a wide TopMetal2 strap over the rail
+    # Ls's ground end tied to RFIN's lower ground pin by a wide TopMetal2 strap under M1
     ls_ground = block.edges("Ls", "LB")
-    block.rect("TopMetal2", 0.0, low_rail[0], ls_ground[2], low_rail[0] + GROUND_WIDTH)
-    block.rect("TopMetal2", 0.0, low_rail[0], GROUND_WIDTH, pins["low"] + GROUND_WIDTH)
-    block.note("Ls to RFIN's ground pin", "TopMetal2", GROUND_WIDTH, ls_ground[2] - GROUND_WIDTH / 2)
-    block.note("Ls to RFIN's ground pin", "TopMetal2", GROUND_WIDTH, pins["low"] + GROUND_WIDTH / 2 - low_rail[0])
-    block.stack(0.0, low_rail[0], GROUND_WIDTH, low_rail[1], "Metal3", "TopMetal2")
-    block.stack(ls_ground[2] - GROUND_WIDTH, low_rail[0], ls_ground[2], low_rail[1], "Metal3", "TopMetal2")
+    strap = (ls_ground[1] + LEAD_IN, m1_box[1] - 2.0)
+    block.rect("TopMetal2", 0.0, strap[0], ls_ground[2], strap[1])
+    block.note("Ls to RFIN's ground pin", "TopMetal2", strap[1] - strap[0], ls_ground[2])
+    pins = [strap, (block.edges("Cin1", "BOX")[3] - GROUND_WIDTH, block.edges("Cin1", "BOX")[3])]
+    for low, high in pins:
+        block.stack(0.0, low, GROUND_WIDTH, high, "Metal3", "TopMetal2")
+        block.label("TopMetal2", 0.0, low, PIN, high, "VSS")
 
-    # a: the top plates of Cin1 and Cin2 to Lg's LA
-    plates = [top_plate_riser(block, name, "PLUS", (block.edges(name, "BOX")[1] + block.edges(name, "BOX")[3]) / 2)
-              for name in ("Cin1", "Cin2")]
+    # a: the top plates of Cin1 and Cin2 down to Lg's LA
+    plates = [top_plate_riser(block, name, "PLUS", centre_of(block.edges(name, "BOX"))[1]) for name in ("Cin1", "Cin2")]
     a_x = plates[0][0]
-    lg_a = tip("Lg", "LA")
-    wire("TopMetal2", RF_WIDTH, (a_x, plates[1][1]), (a_x, over_high), (lg_a[0], over_high), lg_a, lead="a: Cin to Lg")
+    wire("TopMetal2", RF_WIDTH, (a_x, plates[0][1]), (a_x, lg_a[1]), lg_a, lead="a: Cin to Lg")
 
-    # g: M1's gate up to Lg's LB
-    m1_gate = lead_stack(block, "M1", "G", "TopMetal2")
-    lg_g = tip("Lg", "LB")
-    wire("TopMetal2", RF_WIDTH, m1_gate, (gate_x, m1_gate[1]), (gate_x, over_high), (lg_g[0], over_high), lg_g, lead="g: M1 to Lg")
+    # g: M1's gate to Lg's LB on TopMetal1, which passes under the drain wire
+    m1_gate = lead_stack(block, "M1", "G", "TopMetal1")
+    gate_x = block.edges("Lg", "LB")[0] + 1.5
+    wire("TopMetal1", GATE_WIDTH, m1_gate, (gate_x, m1_gate[1]), (gate_x, lg_g[1]), lead="g: M1 to Lg")
+    block.stack_at(gate_x, lg_g[1], "TopMetal1", "TopMetal2", 2.0)
 
     # s1: M1's source bus straight down onto Ls's LA
     x0, y0, x1, y1 = block.edges("M1", "S")
@@ -434,22 +444,19 @@ def lna_cell(tech, netlist):
     block.note("s1: M1's source to Ls", "TopMetal2", la[2] - la[0], y1 - la[3])
     block.note("M1's source bus", "Metal2 to TopMetal2", y1 - y0, (x1 - x0) / 2)
 
-    # x: M1's drain up, under the gate wire on TopMetal1, to Ld's LA, Cfb and the top plates of Cd1 and Cd2
+    # x: M1's drain up into Cfb's top plate, then down the channel beside Lg to Ld's LA, Cd1 and Cd2
     drain = lead_stack(block, "M1", "D", "TopMetal2")
-    bridge = (gate_x - RF_WIDTH / 2 - 3.0 - RISER / 2, gate_x + RF_WIDTH / 2 + 3.0 + RISER / 2)
-    wire("TopMetal2", RF_WIDTH, drain, (drain[0], drain_y), (bridge[0], drain_y), lead="x: M1 to Ld")
-    for x in bridge:
-        block.stack_at(x, drain_y, "TopMetal1", "TopMetal2")
-    wire("TopMetal1", RISER, (bridge[0], drain_y), (bridge[1], drain_y), lead="x: M1 to Ld")
+    cfb_plus = top_plate_riser(block, "Cfb", "PLUS", drain[1] + 6.0)
+    drain_y = drain[1] + 2.0
     ld_x = tip("Ld", "LA")
-    feeds = [top_plate_riser(block, "Cfb", "PLUS", drain_y + 30.0)]
-    feeds += [top_plate_riser(block, name, "PLUS", (block.edges(name, "BOX")[1] + block.edges(name, "BOX")[3]) / 2)
-              for name in ("Cd1", "Cd2")]
-    wire("TopMetal2", RF_WIDTH, (bridge[1], drain_y), (ld_x[0], drain_y), lead="x: M1 to Ld")
-    wire("TopMetal2", RF_WIDTH, (ld_x[0], drain_y), (max(x for x, _ in feeds), drain_y), lead="x: to Cd2")
-    wire("TopMetal2", RF_WIDTH, (ld_x[0], drain_y), ld_x, lead="x: M1 to Ld")
+    wire("TopMetal2", RF_WIDTH, cfb_plus, (drain[0], cfb_plus[1]), (drain[0], drain_y))
+    wire("TopMetal2", RF_WIDTH, (drain[0], drain_y), (channel, drain_y), (channel, over_low), (ld_x[0], over_low), ld_x,
+         lead="x: M1 to Ld")
+    feeds = [top_plate_riser(block, name, "PLUS", centre_of(block.edges(name, "BOX"))[1]) for name in ("Cd1", "Cd2")]
+    x_y = band[1] - 60.0
+    wire("TopMetal2", RF_WIDTH, (channel, x_y), (max(x for x, _ in feeds), x_y), lead="x: to Cd1 and Cd2")
     for x, y in feeds:
-        wire("TopMetal2", RF_WIDTH, (x, drain_y), (x, y))
+        wire("TopMetal2", RF_WIDTH, (x, x_y), (x, y))
 
     # fb: Rfb's lower head to Cfb's bottom plate, its upper head to the gate wire
     low = head_pad(block, "Rfb", "P")
@@ -457,7 +464,7 @@ def lna_cell(tech, netlist):
     minus = block.edges("Cfb", "MINUS")
     wire("Metal2", BIAS_WIDTH, low, ((minus[0] + minus[2]) / 2, low[1]), ((minus[0] + minus[2]) / 2, minus[1] + 1.0))
     wire("Metal2", BIAS_WIDTH, high, (gate_x, high[1]))
-    block.stack_at(gate_x, high[1], "Metal2", "TopMetal2")
+    block.stack_at(gate_x, high[1], "Metal2", "TopMetal1", 2.0)
 
     # y: Ld's LB along the lower rail to Cbyp1, Cbyp2 and the sources of M2
     ld_y = tip("Ld", "LB")
@@ -508,16 +515,14 @@ def lna_cell(tech, netlist):
     ll_o = tip("LL", "LB")
     wire("TopMetal2", RF_WIDTH, ll_o, (ll_o[0], o_y), lead="o: LL to the o wire")
 
-    # o2: the bottom plates of Cout1 and Cout2 down to Lout's LA
-    outs = [bottom_plate_riser(block, name, "MINUS", (block.edges(name, "BOX")[1] + block.edges(name, "BOX")[3]) / 2)
-            for name in ("Cout1", "Cout2")]
+    # o2: the bottom plates of Cout1 and Cout2 up to Lout's LA
+    outs = [bottom_plate_riser(block, name, "MINUS", centre_of(block.edges(name, "BOX"))[1]) for name in ("Cout1", "Cout2")]
     lout_a = tip("Lout", "LA")
-    o2_y = band[0]
-    wire("TopMetal2", RF_WIDTH, outs[0], (outs[0][0], o2_y), (lout_a[0], o2_y), lout_a, lead="o2: Cout to Lout")
+    wire("TopMetal2", RF_WIDTH, outs[1], (outs[1][0], over_high), (lout_a[0], over_high), lout_a, lead="o2: Cout to Lout")
 
     # RFOUT from Lout's LB to the right edge, between two ground pins
     lout_b = tip("Lout", "LB")
-    rfout_y = over_low + 4.0
+    rfout_y = over_high
     wire("TopMetal2", RF_WIDTH, lout_b, (lout_b[0], rfout_y), (right - RF_WIDTH / 2, rfout_y), lead="RFOUT: Lout to the pin")
     block.label("TopMetal2", right - PIN, rfout_y - RF_WIDTH / 2, right, rfout_y + RF_WIDTH / 2, "RFOUT")
     for low in (rfout_y - GROUND_PIN_OFFSET - GROUND_WIDTH, rfout_y + GROUND_PIN_OFFSET):
@@ -557,16 +562,20 @@ def lna_cell(tech, netlist):
     wire("Metal2", BIAS_WIDTH, drain, (drain[0], over), (ibias_x, over))
     block.stack_at(ibias_x, over, "Metal2", "Metal4", 1.0)
     wire("Metal4", BIAS_WIDTH, (ibias_x, ibias_y), (ibias_x, over))
+    # up the left side to Rb1's first head
     pad = head_pad(block, "Rb1", "P")
-    wire("Metal2", BIAS_WIDTH, pad, (pad[0], ibias_y))
-    block.stack_at(pad[0], ibias_y, "Metal2", "Metal4", 1.0)
-    wire("Metal4", BIAS_WIDTH, (ibias_x, ibias_y), (pad[0], ibias_y))
+    up = (pad[0], pad[1] + 3.0)
+    wire("Metal2", BIAS_WIDTH, pad, up)
+    block.stack_at(up[0], up[1], "Metal2", "Metal4", 1.0)
+    wire("Metal4", BIAS_WIDTH, (ibias_x, ibias_y), (IBIAS_X, ibias_y), (IBIAS_X, up[1]), up)
 
-    # Rb1's other head to the gate wire
+    # Rb1's other head over M1 to the gate wire on Metal4
     pad = head_pad(block, "Rb1", "M")
-    wire("Metal2", BIAS_WIDTH, pad, (pad[0], pad[1] - 2.0), (gate_x, pad[1] - 2.0))
-    block.stack_at(gate_x, pad[1] - 2.0, "Metal2", "TopMetal2")
-    wire("TopMetal2", RF_WIDTH, (gate_x, pad[1] - 2.0), (gate_x, m1_gate[1]))
+    over = (pad[0], m1_box[3] + 1.5)
+    wire("Metal2", BIAS_WIDTH, pad, over)
+    block.stack_at(over[0], over[1], "Metal2", "Metal4", 1.0)
+    wire("Metal4", BIAS_WIDTH, over, (gate_x, over[1]))
+    block.stack_at(gate_x, over[1], "Metal4", "TopMetal1", 2.0)
 
     # vdiv: a Metal4 bus over the divider joins Mrep's gate, Rdiv1, Rdiv2, Rb2 and Cdiv
     vdiv_y = 140.0
@@ -589,48 +598,48 @@ def lna_cell(tech, netlist):
     minus = block.edges("Cdiv", "MINUS")
     block.rect("Metal2", strip[1] - 1.0, minus[1], minus[2], minus[1] + 4.0)
 
-    # Rb2 to M2's second gate on TopMetal1, clear of the vdiv bus
+    # Rb2 to M2's first gate on TopMetal1, clear of the vdiv bus
     pad = head_pad(block, "Rb2", "M")
     up = (pad[0] - 3.0, pad[1] - 2.0)
     wire("Metal2", BIAS_WIDTH, pad, (pad[0], up[1]), up)
     block.stack_at(up[0], up[1], "Metal2", "TopMetal1", 2.0)
-    gate = centre_of(block.edges(m2[-1], "G"))
+    gate = centre_of(block.edges(m2[0], "G"))
     wire("TopMetal1", 2.0, up, (up[0], vdiv_y + 10.0), (gate[0] + 2.0, vdiv_y + 10.0), (gate[0] + 2.0, gate[1]), gate)
 
     # g3: Cdec's top plate, Rg3 and the gates of M3 on Metal4
     plus = block.edges("Cdec", "PLUS")
-    g3_x = plus[2] + 6.0
+    g3_x = plus[2] + 3.0
     g3_top = (plus[1] + plus[3]) / 2
     gates = [lead_stack(block, name, "G", "Metal4") for name in m3]
-    wire("Metal4", RF_WIDTH / 2, (plus[0], g3_top), (g3_x, g3_top), (g3_x, gates[0][1]), (gates[-1][0], gates[0][1]))
+    wire("Metal4", RF_WIDTH / 2, (plus[0], g3_top), (g3_x, g3_top), (g3_x, gates[0][1]), (gates[0][0], gates[0][1]))
     minus = block.edges("Cdec", "MINUS")
     block.rect("Metal2", cdec_strip[1] - 1.0, minus[1], minus[2], minus[3])
     pad = head_pad(block, "Rg3", "M")
-    wire("Metal2", BIAS_WIDTH, pad, (g3_x, pad[1]))
-    block.stack_at(g3_x, pad[1], "Metal2", "Metal4", 1.0)
+    wire("Metal2", BIAS_WIDTH, pad, (pad[0], pad[1] + 2.0), (g3_x, pad[1] + 2.0))
+    block.stack_at(g3_x, pad[1] + 2.0, "Metal2", "Metal4", 1.0)
+    wire("Metal4", RF_WIDTH / 2, (g3_x, g3_top), (g3_x, pad[1] + 2.0))
 
-    # VDD on TopMetal1: the pin, Rdiv1, RL, LL's LA and Rg3
+    # VDD on TopMetal1: the pin, Rdiv1, LL's LA, RL and up beside Cout to Rg3
     vdd_low = low_rail[1] + 9.0
-    vdd_side = block.edges("Cout2", "PLUS")[0] - 2.0 - 12.0
-    vdd_top = block.edges("LL", "BOX")[0] - 16.0
     rg3 = head_pad(block, "Rg3", "P")
     ll_vdd = tip("LL", "LA")
-    wire("TopMetal1", VDD_WIDTH, (vdd_x, VDD_WIDTH / 2), (vdd_x, vdd_low), (vdd_side, vdd_low), (vdd_side, over_high),
-         (ll_vdd[0], over_high), (ll_vdd[0], ll_vdd[1]), lead="VDD: the pin to LL")
-    wire("TopMetal1", VDD_WIDTH, (vdd_side, over_high), (vdd_top, over_high), (vdd_top, rg3[1]))
+    wire("TopMetal1", VDD_WIDTH, (vdd_x, VDD_WIDTH / 2), (vdd_x, vdd_low), (ll_vdd[0], vdd_low), ll_vdd,
+         lead="VDD: the pin to LL")
+    wire("TopMetal1", VDD_WIDTH, (ll_vdd[0], vdd_low), (vdd_riser, vdd_low), (vdd_riser, rg3[1]))
     block.label("TopMetal1", vdd_x - VDD_WIDTH / 2, 0.0, vdd_x + VDD_WIDTH / 2, PIN, "VDD")
-    wire("Metal2", BIAS_WIDTH, rg3, (vdd_top, rg3[1]))
-    block.stack_at(vdd_top, rg3[1], "Metal2", "TopMetal1", 2.0)
     block.stack_at(ll_vdd[0], ll_vdd[1], "TopMetal1", "TopMetal2")
+    wire("Metal2", BIAS_WIDTH, rg3, (vdd_riser, rg3[1]))
+    block.stack_at(vdd_riser, rg3[1], "Metal2", "TopMetal1", 2.0)
     pad = head_pad(block, "Rdiv1", "P")
     wire("Metal2", BIAS_WIDTH, pad, (pad[0], pad[1] - 3.0), (vdd_x, pad[1] - 3.0))
     block.stack_at(vdd_x, pad[1] - 3.0, "Metal2", "TopMetal1", 2.0)
     pad = head_pad(block, "RL", "P")
-    wire("Metal2", BIAS_WIDTH, pad, (vdd_side, pad[1]))
-    block.stack_at(vdd_side, pad[1], "Metal2", "TopMetal1", 2.0)
+    wire("Metal2", BIAS_WIDTH, pad, (pad[0], pad[1] - 2.0), (vdd_riser, pad[1] - 2.0))
+    block.stack_at(vdd_riser, pad[1] - 2.0, "Metal2", "TopMetal1", 2.0)
     pad = head_pad(block, "RL", "M")
-    wire("Metal2", BIAS_WIDTH, pad, (pad[0], o_y))
-    block.stack_at(pad[0], o_y, "Metal2", "TopMetal2")
+    ll_o = tip("LL", "LB")
+    wire("Metal2", BIAS_WIDTH, pad, (pad[0], pad[1] + 2.0), (ll_o[0], pad[1] + 2.0))
+    block.stack_at(ll_o[0], pad[1] + 2.0, "Metal2", "TopMetal2")
 
     unused = set(lna.instances) - set(drawn)
     if unused:
