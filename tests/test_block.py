@@ -156,6 +156,44 @@ def test_spirals_one_outer_diameter_apart(tech):
         assert close.is_empty()
 
 
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+
+
+def foreign_metal(tech, path):
+    """Metal of every cell but the spirals' own that lies inside an IND marker, in um."""
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.cell("lna")
+    markers = kdb.Region(top.begin_shapes_rec(layout.layer(*tech.layer("IND")))).merged()
+    found = []
+    for name in METALS:
+        shapes = top.begin_shapes_rec(layout.layer(*tech.layer(name)))
+        shapes.unselect_cells("lna_l*")
+        inside = kdb.Region(shapes) & markers
+        found += [(name, str(piece.bbox().to_dtype(layout.dbu))) for piece in inside.each()]
+    return found
+
+
+def test_no_other_metal_inside_a_spiral_marker(tech):
+    found = foreign_metal(tech, built(GDS))
+    print("metal of other cells inside a marker:", found or "none")
+    assert not found
+
+
+def test_metal_inside_a_marker_is_seen(tech, tmp_path):
+    # a TopMetal2 bar of the top cell planted across Ls's marker
+    layout = kdb.Layout()
+    layout.read(str(built(GDS)))
+    top = layout.cell("lna")
+    marker = next(piece.bbox() for piece in kdb.Region(top.begin_shapes_rec(layout.layer(*tech.layer("IND")))).merged().each()
+                  if piece.bbox().width() < tech.to_dbu(100))
+    top.shapes(layout.layer(*tech.layer("TopMetal2"))).insert(kdb.Box(marker.left - 2000, marker.center().y - 1000,
+                                                                       marker.left + 2000, marker.center().y + 1000))
+    path = tmp_path / "bar.gds"
+    layout.write(str(path))
+    assert [name for name, _ in foreign_metal(tech, path)] == ["TopMetal2"]
+
+
 def test_spacing_check_sees_two_spirals_too_close(tech, tmp_path):
     # the spacing test above on two spirals planted half an outer diameter apart
     layout = kdb.Layout()

@@ -8,6 +8,7 @@ from vilmar.layout.cmim import Cmim
 from vilmar.layout.lna import RING_ROWS, _size, ringed, spiral_of, via1_array
 from vilmar.layout.primitives import Mos, Shapes, SubstrateRing, _box
 from vilmar.layout.rppd import Rppd
+from vilmar.layout.spiral import LEAD as SPIRAL_LEAD
 from vilmar.layout.tech import LayoutError
 from vilmar.layout.vias import via_stack
 from vilmar.netlist import read_subckt
@@ -20,7 +21,7 @@ RAIL_GAP = 2.0
 SIDE_STRIP = 18.0
 CLUSTER = 100.0
 CHANNEL_GAP = 3.0
-LS_X = 60.0
+LS_X = 55.0
 LS_DROP = 95.0
 S1_LENGTH = 12.0
 CIN_LEFT = 26.0
@@ -279,8 +280,16 @@ def lna_cell(tech, netlist):
         return names
 
     def tip(name, port):
+        """A point 1 um in from the outer end of a spiral's lead, so that a wire joined there stays out of the marker."""
         x0, y0, x1, y1 = block.edges(name, port)
-        return (x0 + x1) / 2, (y0 + y1) / 2
+        m0, n0, m1, n1 = block.edges(name, "BOX")
+        if y0 < n0:
+            return (x0 + x1) / 2, y0 + 1.0
+        if y1 > n1:
+            return (x0 + x1) / 2, y1 - 1.0
+        if x0 < m0:
+            return x0 + 1.0, (y0 + y1) / 2
+        return x1 - 1.0, (y0 + y1) / 2
 
     # spirals: the lower row mirrored so that LA stays on the left and the ports face the spine
     spiral = {name: spiral_of(tech, device(name, "inductor")) for name in ("Lg", "Ls", "Ld", "LL", "Lout")}
@@ -332,7 +341,7 @@ def lna_cell(tech, netlist):
     block.place("Rfb", rfb, block.edges("Cfb", "BOX")[2] + 3.0, block.edges("Cfb", "BOX")[1] + 1.0)
 
     # Rb1 left of M1, its heads up
-    block.place("Rb1", rppd("Rb1"), SIDE_STRIP + 6.0, m1_box[1] + 2.0, kdb.Trans.M0)
+    block.place("Rb1", rppd("Rb1"), SIDE_STRIP + 6.0, m1_box[1] + 8.0, kdb.Trans.M0)
 
     # Cin1 over Cin2 above them, bottom plates on RFIN at the edge, top plates on a at Lg's LA
     cin_low = block.edges("Cfb", "BOX")[3] + 4.0
@@ -440,7 +449,7 @@ def lna_cell(tech, netlist):
     x0, y0, x1, y1 = block.edges("M1", "S")
     block.stack(x0, y0, x1, y1, "Metal2", "TopMetal2")
     la = block.edges("Ls", "LA")
-    block.rect("TopMetal2", la[0], la[1], la[2], y1)
+    block.rect("TopMetal2", la[0], la[3] - SPIRAL_LEAD, la[2], y1)
     block.note("s1: M1's source to Ls", "TopMetal2", la[2] - la[0], y1 - la[3])
     block.note("M1's source bus", "Metal2 to TopMetal2", y1 - y0, (x1 - x0) / 2)
 
@@ -531,7 +540,9 @@ def lna_cell(tech, netlist):
 
     # rings tied to the rails and the strip on Metal1
     # Each strap reaches only half-way into the ring's side, so that it cannot touch the device inside.
-    for name in ["M1"] + m2:
+    ring = block.edges("M1", "RING")
+    block.rect("Metal1", SIDE_STRIP - 1.0, ring[1] - 1.7, ring[0] + STRAP_INTO_RING, ring[1] + STRAP_INTO_RING)
+    for name in m2:
         ring = block.edges(name, "RING")
         block.rect("Metal1", ring[2] - 2.0, low_rail[1] - 1.0, ring[2], ring[1] + STRAP_INTO_RING)
     for name in m3:
@@ -623,8 +634,8 @@ def lna_cell(tech, netlist):
     vdd_low = low_rail[1] + 9.0
     rg3 = head_pad(block, "Rg3", "P")
     ll_vdd = tip("LL", "LA")
-    wire("TopMetal1", VDD_WIDTH, (vdd_x, VDD_WIDTH / 2), (vdd_x, vdd_low), (ll_vdd[0], vdd_low), ll_vdd,
-         lead="VDD: the pin to LL")
+    wire("TopMetal1", VDD_WIDTH, (vdd_x, VDD_WIDTH / 2), (vdd_x, vdd_low), (ll_vdd[0], vdd_low), lead="VDD: the pin to LL")
+    wire("TopMetal1", RF_WIDTH, (ll_vdd[0], vdd_low), ll_vdd, lead="VDD: the pin to LL")
     wire("TopMetal1", VDD_WIDTH, (ll_vdd[0], vdd_low), (vdd_riser, vdd_low), (vdd_riser, rg3[1]))
     block.label("TopMetal1", vdd_x - VDD_WIDTH / 2, 0.0, vdd_x + VDD_WIDTH / 2, PIN, "VDD")
     block.stack_at(ll_vdd[0], ll_vdd[1], "TopMetal1", "TopMetal2")
