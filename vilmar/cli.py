@@ -43,6 +43,16 @@ def render(args):
     return 0
 
 
+def floorplan_report(args):
+    from vilmar.layout.floorplan import write_report
+    from vilmar.layout.tech import Tech
+
+    output = write_report(Tech(Kit(args.kit)), Path(args.netlist), Path(args.layout), Path(args.report),
+                          Path(args.output), args.picture, args.command)
+    progress(f"floorplan-report: {output} written")
+    return 0
+
+
 def extract(args):
     from vilmar.extract import extract as own_extraction
     from vilmar.layout.tech import Tech
@@ -251,6 +261,16 @@ def parser():
     step.add_argument("--output", help="PNG file (default doc/CELL_layout.png)")
     step.add_argument("--width", type=int, default=900, help="picture width in pixels (default 900)")
     step.set_defaults(run=render)
+
+    step = steps.add_parser("floorplan-report", help="write reports/lna_floorplan.md from the drawn LNA")
+    step.add_argument("--netlist", default="build/lna/lna.spice", help="the LNA's schematic netlist")
+    step.add_argument("--layout", default="build/gds/lna.gds", help="the built LNA")
+    step.add_argument("--report", default="build/signoff/lna/report.json", help="signoff's report with lna.area_um2")
+    step.add_argument("--output", default="reports/lna_floorplan.md", help="report to write")
+    step.add_argument("--picture", default="../doc/lna_layout.png", help="the picture's path as the report links it")
+    step.add_argument("--command", default="make layouts pictures && signoff run signoff/lna.toml --only lvs && "
+                      ".venv/bin/python -m vilmar floorplan-report", help="the command named in the report")
+    step.set_defaults(run=floorplan_report)
 
     step = steps.add_parser("extract", help="write a cell's own extracted netlist with its spirals put back")
     step.add_argument("cell", metavar="CELL")

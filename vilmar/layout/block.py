@@ -44,7 +44,8 @@ GROUND_PIN_OFFSET = 20.0
 RISER = 3.0
 RESISTOR_SEGMENT = 20.0
 
-# the spacings between spirals, as multiples of the smaller outer diameter
+# the spirals, and the spacings between them as multiples of the smaller outer diameter
+SPIRALS_DRAWN = ("Lg", "Ls", "Ld", "LL", "Lout")
 SPIRAL_SPACING = 1.0
 
 # M1's straps: a wide source bus for the source path and a tall gate strap for the gate resistance
@@ -292,7 +293,7 @@ def lna_cell(tech, netlist):
         return x1 - 1.0, (y0 + y1) / 2
 
     # spirals: the lower row mirrored so that LA stays on the left and the ports face the spine
-    spiral = {name: spiral_of(tech, device(name, "inductor")) for name in ("Lg", "Ls", "Ld", "LL", "Lout")}
+    spiral = {name: spiral_of(tech, device(name, "inductor")) for name in SPIRALS_DRAWN}
     half = {name: primitive.marker.bbox().width() / 2 * dbu for name, primitive in spiral.items()}
     clearance = {name: half[name] - primitive.outer_diameter / 2 for name, primitive in spiral.items()}
 
