@@ -181,6 +181,48 @@ Each finding of the design review of the plan has a row here. The failing case i
      - The series resistance keeps the TopMetal2 sheet, takes the skin effect of a strip that carries its current on both broad faces and follows frequency through a small ladder. The substrate branch is set from the EM stack and never reads kinder than the field solution, and the inductance stays the current-sheet formula with its difference stated.
      - the model against the EM Touchstone file from 1 to 10 GHz in ``make test``, with its tolerances stated in the spiral document
      - closed for Q, open for L. At commit b9761b7 (``make test``, ``tests/test_spiral_em.py``) the model with the EM case's leads reads Q 1.1% to 9.2% below the EM result from 1 to 10 GHz (9.2% at most from 2 to 6 GHz, aim 15%) and never above it on either mesh, and R 5.8% to 16.7% above it. L reads 0.1% to 7.4% above it, 5.8% at 2 GHz against the aim of 5%, because the current-sheet expression reads 7.7% above the EM result at low frequency. ``test_inductance_aim_from_2_to_6_ghz`` is a listed miss on ``signoff/pending``
+   * - R29
+     - The own wide-line check on TopMetal2 flags the spirals' own turns (Lg's 12 um turns at 2 um over about 88 um), which the kit's TM2.bR exempts inside the IND marker
+     - high
+     - The script measures the rule with the kit's scope, which takes no TopMetal2 inside the IND marker as a wide line, and says so in its report. Its tests add a two-turn spiral of 12 um turns at 2 um with and without its marker.
+     - the wide-line script's planted spiral cases in ``make test``, and the script on the whole LNA in ``make rules``
+     - open. The LNA is drawn and passes the kit's deck, and the own script is still to come (``rule:wide_metal_spacing`` on ``signoff/pending``)
+   * - R30
+     - The kit's LU.b passes an N+ area when any part of it reaches the grown tie, so a 75 um strip of M2's fingers with ties at its ends only passes the deck and breaks the rule
+     - medium
+     - The script measures every part of each area. Long devices get ties along their long sides.
+     - the LU.b script's planted 60 um strip in ``make test``, and the script on the whole LNA in ``make rules``
+     - open for the script (``rule:lu_b`` on ``signoff/pending``). In the drawn LNA every MOS sits in a closed two-row substrate-tie ring, and M2 and M3 are drawn as two parts each, of 74 and 72 fingers of 5 um in rings of their own, so every finger has a tie along both long sides
+   * - R31
+     - The budget started from the slow corner's margins, which the crossings do not have, and entries sized one at a time may together break a row
+     - high
+     - The budget is computed at the three corners and the four crossings at 90 and 110 uA, each row's margin is split across the entries by sensitivity, one run with every entry at its budget confirms the sum, and a row with no margin is re-centred by the sizing.
+     - ``vilmar budget lna`` and the combined run in ``reports/lna_floorplan.md``, and the crossings on the extracted netlist with the leads
+     - open. ``reports/lna_floorplan.md`` lists each drawn lead's hand estimate beside the plan's starting budget and marks each entry over it, and the computed budget is still to come (``vilmar:lna_leads`` on ``signoff/pending``)
+   * - R32
+     - The benches return the 50 ohm source and load to the block's VSS pin on the lower edge, so the input's return through the block is in no netlist
+     - high
+     - Each RF port sits between two ground pins tied to the wide ground, the benches return the source and the load at those pins, and ``vilmar leads`` splits VSS at each of them.
+     - the leads netlist with VSS split at the RF ports' ground pins, run through the ``sp`` and ``noise`` benches at the three corners
+     - open for the benches and the leads netlist (``vilmar:lna_return_leads`` on ``signoff/pending``). RFIN and RFOUT are drawn on TopMetal2 at opposite edges, each between two TopMetal2 ground pins stacked down to the wide ground and labelled VSS, which ``test_ports_on_their_edges`` in ``tests/test_block.py`` holds
+   * - R33
+     - The leads step left out short pieces at M1's source, where 20 to 30 pH of strap and via stacks is 30 to 45% of Ls
+     - medium
+     - A lead is left out only below 2% of the inductance of the spiral on its node, M1's source strap is written in segments by finger group, and the via stacks count.
+     - ``reports/lna_leads.md`` listing the source node's leads, and one bar's inductance against a hand calculation
+     - open for the leads step. M1's source bus is drawn 4 um wide with a stack up to TopMetal2 over its whole length, straight over Ls's LA, and the floorplan report gives the hand estimates of the source path's pieces. The bar formula of the report is held to a hand calculation in ``tests/test_floorplan.py``
+   * - R34
+     - A ground shared by the input loop and the output stage breaks S11 at about 22 pH and mu near 52 pH
+     - high
+     - The input loop closes at RFIN's ground pins within a few tens of um, the output stage returns at RFOUT's ground pins, and the shared segment is written by ``vilmar leads`` and held to 10 pH.
+     - the leads netlist with VSS split at the ports' ground pins and the shared segment, every binding row on it at the three corners and the crossings
+     - open for the leads netlist. Drawn: Lg is turned so that both ports face RFIN, Cin, M1 and Ls stand in one column at the left edge, and Ls's ground end runs to RFIN's lower ground pin on a 14 um TopMetal2 strap under M1. The output stage returns on the rails to RFOUT's ground pins
+   * - R35
+     - A VDD to VSS capacitor added without damping resonates with the ground inductance near 10 GHz and takes mu below 1
+     - medium
+     - A VDD to VSS capacitor is added only with a series damping resistor and only where the leads netlist shows that it helps.
+     - the leads netlist's ``sp`` bench to 20 GHz with and without the capacitor, in ``reports/lna_leads.md``
+     - open. No VDD to VSS capacitor is drawn, as in the schematic
 
 Random fault draw
 -----------------
@@ -188,7 +230,7 @@ Random fault draw
 At the review, six one-place bugs were drawn at random and each was run through the build, ``make rules``, ``make spiral-check``, ``make test``, ``make size-check`` and ``signoff run``. Five were caught. The draw showed the weaknesses below, which are not findings of the plan and so stand outside the table.
 
 D1. Met rows did not gate
-   *Case:* the pending rows ``lna:spec:s11*`` to ``lna:spec:mu*`` also covered the items ``s11/schematic`` to ``s21_mismatch/schematic``, which pass. With S21 read as 10 log10 of its magnitude signoff printed ``fail s21/schematic: 6.534893 dB (at least 12)``, and the verdict stayed OPEN. *Severity:* high. *Fix:* each row names only the extracted item that is still open (``lna:spec:s11``, ``lna:spec:s21``, ``lna:spec:s21_mismatch`` and so on), so a schematic item that fails makes ``signoff run`` fail. *Covered by:* ``signoff run signoff/lna.toml`` in ``.ci/run``. With S21 halved again in ``vilmar/measure/sparams.py`` on a copy of the working tree, ``signoff run signoff/lna.toml --only spec`` printed ``fail s21/schematic: 6.534893 dB (at least 12)`` and ended with ``SIGNOFF FAIL``. *State:* closed.
+   *Case:* the pending rows ``lna:spec:s11*`` to ``lna:spec:mu*`` also covered the items ``s11/schematic`` to ``s21_mismatch/schematic``, which pass. With S21 read as 10 log10 of its magnitude signoff printed ``fail s21/schematic: 6.534893 dB (at least 12)``, and the verdict stayed OPEN. *Severity:* high. *Fix:* each row names only the extracted item that is still open (``lna:spec:s11``, ``lna:spec:s21``, ``lna:spec:s21_mismatch`` and so on), so a schematic item that fails makes ``signoff run`` fail. *Covered by:* ``signoff run signoff/lna.toml`` in ``.ci/run``. With S21 halved again in ``vilmar/measure/sparams.py`` on a copy of the working tree, ``signoff run signoff/lna.toml --only spec`` printed ``fail s21/schematic: 6.534893 dB (at least 12)`` and ended with ``SIGNOFF FAIL``. Once the LNA has a layout, signoff runs the spec benches on the extracted netlist only and the schematic items leave the run, so the schematic level then gates through ``make size-check``, whose sizing stops with an error when it ends short of its targets (D2). *State:* closed.
 
 D2. A short sizing wrote its schematic
    *Case:* with gm read from the wrong column, and with a crossing row's sense swapped, ``vilmar size lna`` ended its refinement 1.671 and 0.0166 short of its targets, wrote the schematic and exited with status 0, so ``make size-check`` failed only on the diff. *Severity:* medium. *Fix:* a refinement that ends short raises an error whose message is the last line printed, the best candidate goes only to a file named ``*_short_of_targets.sch`` in the run folder, and the command exits with status 1. *Covered by:* ``test_shortfall_just_past_the_targets``, ``test_shortfall_names_the_worst_row_in_both_orders``, ``test_short_refinement_is_an_error_with_its_best_candidate`` and ``test_short_sizing_exits_with_an_error_on_its_last_line`` in ``tests/test_refine.py``. *State:* closed.
@@ -199,5 +241,5 @@ D3. A row's sense was held by nothing
 D4. The guard ring's width was not checked
    *Case:* the ring of ``lna_m1`` drawn 0.30 um wide with one row of contacts instead of 0.64 um with two passed ``make rules``, drc, lvs and pex. *Severity:* medium. *Fix:* ``rules/guard_ring.py`` measures the narrowest side of the ring and counts the contact rows across each side, against ``RING_LEAST_WIDTH`` (0.64 um) and ``RING_LEAST_ROWS`` (2) in ``vilmar/layout/lna.py``. *Covered by:* the planted rings one grid step narrower and wider than the least width, a three-row ring with one and with two rows left on a side, unequal sides in both orders and a ring that is no rectangular frame (``tests/test_guard_ring.py``), and the fault entry ``guard_ring_narrowed``, which draws the one-row ring and must fail the rule. *State:* closed.
 
-D5. A plate's sides are not read back
-   *Case:* Cfb drawn as a 73 by 18.25 um plate for a 36.5 um square passed drc, lvs, the own rules, the tests and ``make size-check``. *Severity:* medium. *Fix:* none yet. The layout generator's test is to read each plate's two sides back from the drawn shapes. *Covered by:* the row ``draw:cmim_plate_shape`` on ``signoff/pending``. *State:* open.
+D5. A plate's sides were not read back
+   *Case:* Cfb drawn as a 73 by 18.25 um plate for a 36.5 um square passed drc, lvs, the own rules, the tests and ``make size-check``. Both plates have the same area, so only the perimeter tells them apart. *Severity:* medium. *Fix:* ``vilmar/layout/readback.py`` reads every device's sizes back from the drawn shapes, each cap_cmim plate's two sides among them, and matches them to the schematic. *Covered by:* ``test_every_instance_drawn_once_with_its_sizes`` and ``test_a_plate_drawn_long_is_caught`` in ``tests/test_block.py``, which draws the LNA with Cfb's plate twice as long and half as wide and must see the read-back report it, and the planted plates of ``tests/test_readback.py``. *State:* closed.

@@ -137,3 +137,15 @@ IBIAS flows into the node that drives the gates of Mref and, through Rb1, of M1,
 After the first cut, `vilmar size lna` refines twelve values by space mapping: M1's gm/ID, M2's finger count, the stack current through M1's finger count, Ls, Lg, Rfb, Ld, Cd, LL, RL, Lout and the divider's ratio, each as a factor of at most 3 either way on its first-cut value. Each evaluation simulates one candidate on the schematic with the `sp` and `noise` benches at tt, slow and fast with 90 and 110 uA and the `dc` bench at fast, through spicelib with one ngspice thread a run and one folder a run. Once those rows are met, it also runs the two-tone bench at slow and ss_cold with both IBIAS values and `sp`, `noise` and `dc` at the four crossings, and once those are met, the ten fixed-seed mismatch samples at tt and 90 uA. VDS - VDsat of M1, M2 and M3 at slow and ss_cold with 110 uA is taken from the operating point of every candidate and reported, and is no bound.
 
 The model gives every row at every corner and IBIAS value, IIP3 included (`vilmar/lna/distortion.py`, a third-order Volterra estimate from each transistor's drain current fitted to the tables' fine VGS and VDS grids). Each simulated row corrects the model: at every simulated point by its own difference, and at the points between by the difference at the row's worst point. The corrected model is then optimised inside a trust region around the current candidate, and the result is simulated. A step that gains is kept and the region grows when the model promised the gain, and a step that loses halves the region. The loop stops once every row keeps the margin that the targets leave for extraction (1 dB on S11, S21, IIP3 and the mismatch row, 0.3 dB on NF, 0.01 on mu, 0.3 mA on the supply current) at the three corners and is met at the four crossings, or at the count of evaluations in the targets, or when the region shrinks below a factor of 1.005. Every step is deterministic, so two runs write the same schematic. A refinement that stops short of those margins is an error. `vilmar size lna` then writes its best candidate only to `lna_short_of_targets.sch` in its run folder (`build/lna/refine/` by default, `lna_sized_short_of_targets.sch` under `make size-check`), leaves the schematic as it was, names the worst row in its last line and exits with status 1. `make bench-sizing` runs scipy's differential evolution on the same simulations and bounds beside it. The results are in `reports/lna_sizing.md` and `reports/lna_crossings.md`, written by `vilmar size-report`.
+
+### Layout
+
+`vilmar layout lna` (`make layouts`) draws the whole block from `build/lna/lna.spice` with the project's primitives, every instance of the schematic once, into `build/gds/lna.gds`. The floorplan and each lead's estimate against the plan's parasitic budget are in `reports/lna_floorplan.md`, with the picture `doc/lna_layout.png` that `vilmar render lna` (`make pictures`) draws from the built GDS.
+
+Lg is turned so that both of its ports face the left edge. RFIN enters there between two ground pins, and Cin1 and Cin2, M1 in its substrate-tie ring and Ls stand in one column between the edge and Lg, so the input loop closes at the left edge. Ls's ground end is tied to RFIN's lower ground pin by a 14 um TopMetal2 strap under M1. M1 is mirrored, so that its gate leaves towards Lg's LB, its source bus lies straight over Ls's LA and its drain goes up into Cfb. Its source bus is 4 um wide and carries a stack up to TopMetal2 over its whole length, and its gate strap is 2 um of Metal1 with a contact on every finger. The drain leaves down a channel beside Lg to Ld in the lower row.
+
+Ld and LL sit below the spine with their ports up, and Lout above it with its ports down next to RFOUT on the right edge. M2 and M3 have 148 and 144 fingers, more than the kit's 100 in one device, so each is drawn as two equal parts side by side, each in a ring of its own. LVS merges the parts. Every MOS sits in a closed two-row substrate-tie ring, so every long device has ties along its long sides. The mirror, the divider, Cdiv and Rb2 sit between Ld and LL above the IBIAS, VSS and VDD pins on the lower edge, and Cdec with Rg3 between Lg and Lout. The wide ground is a mesh of 20 um rails above and below the spine and 18 um strips at the sides and down to the VSS pin, each Metal1 to Metal3 with its cuts inset by 1 um from its ends, so that the arrays of two abutting pieces keep the big-array spacing. Every ring is tied to it on Metal1, by a strap that reaches only half-way into the ring's side.
+
+RF wires run on TopMetal2, 4 um wide, and join a spiral 1 um inside the outer end of its lead, so that no metal of another cell enters a spiral's marker (`tests/test_block.py` holds that). The gate wire runs on TopMetal1, under the drain wire. Bias and supply wires run on Metal4 and TopMetal1. Spirals keep their metal at least one outer diameter of the smaller neighbour apart.
+
+`tests/test_block.py` reads every device back from the built GDS (`vilmar/layout/readback.py`): each MOS's fingers and their width and length, each rppd's width and length, each cap_cmim plate's two sides and each spiral's w, s, d and turns must equal the schematic's, with M2 and M3 read as their two parts. It also holds the ports on their edges, the spirals' spacing and a Cfb plate drawn twice as long and half as wide, which the read-back must report. `make rules` runs the guard-ring rule on M1 as the LNA draws it and the gate-contact rule on every MOS of the LNA.
