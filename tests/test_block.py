@@ -25,13 +25,17 @@ def built(path):
 
 
 def drawn_parts(expected):
-    """The schematic's devices as the generator must draw them: a MOS of more fingers than the kit draws in equal parts."""
+    """The schematic's devices as the generator must draw them: a MOS of more fingers than the kit draws in parts."""
     parts = []
     for item in expected:
         if item.kind.startswith("sg13_") and item.sizes["ng"] > block.MOST_FINGERS:
-            count = -(-int(item.sizes["ng"]) // block.MOST_FINGERS)
-            sizes = dict(item.sizes, w=item.sizes["w"] / count, ng=item.sizes["ng"] / count)
-            parts += [Expected(f"{item.name}/{index + 1}", item.kind, sizes) for index in range(count)]
+            fingers = int(item.sizes["ng"])
+            count = -(-fingers // block.MOST_FINGERS)
+            finger = item.sizes["w"] / fingers
+            for index in range(count):
+                share = fingers // count + (1 if index < fingers % count else 0)
+                sizes = dict(item.sizes, w=finger * share, ng=share)
+                parts.append(Expected(f"{item.name}/{index + 1}", item.kind, sizes))
         else:
             parts.append(item)
     return parts
@@ -218,18 +222,18 @@ def test_mos_parts():
     from vilmar.netlist import Instance
 
     tech = Tech()
-    for fingers, parts in ((100, 1), (148, 2), (144, 2), (201, 3)):
+    for fingers, shares in ((100, [100]), (101, [51, 50]), (148, [74, 74]), (145, [73, 72]), (201, [67, 67, 67])):
         device = Instance("M9", ["d", "g", "s", "b"], "sg13_lv_nmos",
                           {"w": f"{fingers * 5}u", "l": "0.13u", "ng": str(fingers)})
         drawn = block.mos_parts(tech, device, 2.0)
-        print(f"{fingers} fingers drawn in {len(drawn)} parts of {drawn[0].fingers}")
-        assert len(drawn) == parts and sum(part.fingers for part in drawn) == fingers
-    device = Instance("M9", ["d", "g", "s", "b"], "sg13_lv_nmos", {"w": "505u", "l": "0.13u", "ng": "101"})
-    with pytest.raises(LayoutError, match="do not split"):
-        block.mos_parts(tech, device, 2.0)
-    device = Instance("M9", ["d", "g", "s", "b"], "sg13_lv_nmos", {"w": "5u", "l": "0.13u", "ng": "1.5"})
-    with pytest.raises(LayoutError, match="whole number"):
-        block.mos_parts(tech, device, 2.0)
+        print(f"{fingers} fingers drawn in parts of {[part.fingers for part in drawn]}")
+        assert [part.fingers for part in drawn] == shares
+        assert all(part.finger == pytest.approx(5.0) for part in drawn)
+        assert sum(part.w for part in drawn) == pytest.approx(fingers * 5.0)
+    for fingers in ("1.5", "0"):
+        device = Instance("M9", ["d", "g", "s", "b"], "sg13_lv_nmos", {"w": "5u", "l": "0.13u", "ng": fingers})
+        with pytest.raises(LayoutError, match="whole number"):
+            block.mos_parts(tech, device, 2.0)
 
 
 @pytest.mark.parametrize("length, count", [(7.17, 1), (20.0, 1), (20.005, None), (38.42, 2), (118.98, 6)])

@@ -54,7 +54,7 @@ M1_GATE_STRAP = 2.0
 STAGE2_BUS = 2.0
 BIAS_BUS = 1.0
 
-# most fingers the kit draws in one device; a longer device is drawn as equal halves in parallel
+# most fingers the kit draws in one device; a longer device is drawn in parts side by side, in parallel
 MOST_FINGERS = 100
 
 
@@ -68,18 +68,16 @@ def segments_for(tech, length):
 
 
 def mos_parts(tech, device, bus):
-    """The MOS primitives of one instance: one, or equal parts where it has more fingers than the kit draws."""
+    """The MOS primitives of one instance: one, or parts of as near equal finger counts as the kit allows in one device."""
     w, l = device.number("w") * 1e6, device.number("l") * 1e6
     fingers = device.number("ng")
-    if fingers != int(fingers):
+    if fingers != int(fingers) or fingers < 1:
         raise LayoutError(f"{device.name} has ng = {fingers:g}, which is not a whole number of fingers")
     fingers = int(fingers)
+    finger = w / fingers
     parts = math.ceil(fingers / MOST_FINGERS)
-    if fingers % parts:
-        raise LayoutError(f"{device.name} has {fingers} fingers, which do not split into {parts} equal parts")
-    share = fingers // parts
-    return [Mos(tech, device.model, round(w * share / fingers, 6), round(l, 6), share, bus=bus)
-            for _ in range(parts)]
+    shares = [fingers // parts + (1 if index < fingers % parts else 0) for index in range(parts)]
+    return [Mos(tech, device.model, round(finger * share, 6), round(l, 6), share, bus=bus) for share in shares]
 
 
 def strong_gate(tech, mos, height):
@@ -266,7 +264,8 @@ def lna_cell(tech, netlist):
         cells = []
         for index, part in enumerate(parts):
             if gate_strap:
-                strong_gate(tech, part, gate_strap)
+                strap = strong_gate(tech, part, gate_strap).ports["G"][1]
+                block.note(f"{name}'s gate strap", "Metal1", strap.height() * dbu, strap.width() * dbu / 3)
             label = name if len(parts) == 1 else f"{name}{'ab'[index]}"
             cell, ports = ringed(tech, block.layout, f"lna_{label.lower()}", part)
             cells.append((label, cell, ports))

@@ -23,6 +23,7 @@ BUDGET = {
     "g: M1 to Lg": ("Lg's leads and M1's gate resistance; capacitance on g", "50 pH, 2 ohm; 5 fF"),
     "s1: M1's source to Ls": ("M1's source path", "25 pH and 0.3 ohm in all"),
     "M1's source bus": ("M1's source path", "25 pH and 0.3 ohm in all"),
+    "M1's gate strap": ("M1's gate resistance", "2 ohm with the gate wire"),
     "Ls to RFIN's ground pin": ("M1's source path (Ls's return)", "25 pH and 0.3 ohm in all"),
     "x: M1 to Ld": ("Ld's leads; capacitance on x", "50 pH, 0.3 ohm; 20 fF"),
     "x: to Cd1 and Cd2": ("capacitance on x", "20 fF"),
@@ -205,8 +206,9 @@ def write_report(tech, netlist, gds, report, output, picture, command):
                      f"{_pico(inductance)} | {resistance:.3f} | {shown} | {entry} | {budget} | {over} |")
     lines += [
         "",
-        "M1's source bus is counted over half its length, because the fingers feed it evenly. Its resistance and the "
-        "gate strap's are distributed along the fingers, and the leads step will split them by finger group.",
+        "M1's source bus is counted over half its length, because the fingers feed it evenly, and its gate strap over a "
+        "third of its length, because it is fed from one end and the fingers draw along it. The poly of each finger "
+        "is left out. The leads step will split both straps by finger group.",
         "",
         f"Written by `{command}` from the built layout and signoff's report.",
         "",
