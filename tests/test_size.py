@@ -1,5 +1,7 @@
 """First-cut sizing of the LNA"""
 
+import copy
+import math
 import re
 import shutil
 from pathlib import Path
@@ -7,6 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from vilmar.layout.cmim import Cmim, si_value
 from vilmar.lna import size as sizing
 from vilmar.lna.size import SizingError, cmim_size, least, load_targets, rppd_size
 from vilmar.views.schematic import read_instances
@@ -135,6 +138,55 @@ def test_rppd_and_cmim_sizes_round_trip(tech):
         rppd_size(tech, 50.0, 2.0)
 
 
+def _kit_with(tech, **params):
+    kit = copy.copy(tech)
+    kit.params = {key: value for key, value in dict(tech.params, **params).items() if value is not None}
+    return kit
+
+
+def test_cmim_side_nearest_above_the_kit_limit_steps_down(tech):
+    most = si_value(tech, "cmim_maxC")
+    step = 2 * tech.grid
+    area, edge = si_value(tech, "cmim_caspec") * 1e-12, 4 * si_value(tech, "cmim_cpspec") * 1e-6
+    exact = (-edge + math.sqrt(edge**2 + 4 * area * most)) / (2 * area)
+    nearest = round(exact / step) * step
+    print(f"{most * 1e12:g} pF wants a {exact:.4f} um side, nearest on the grid {nearest:.2f} um")
+    assert Cmim.capacitance_of(tech, nearest, nearest) > most
+    side, held = cmim_size(tech, most)
+    print(f"  cmim_size gives {side:g} um, {held * 1e12:.5f} pF")
+    assert side == pytest.approx(nearest - step)
+    assert held <= most < Cmim.capacitance_of(tech, side + step, side + step)
+    assert Cmim(tech, side, side).capacitance == pytest.approx(held)
+
+
+def test_cmim_above_the_kit_limit_fails(tech):
+    most = si_value(tech, "cmim_maxC")
+    print(f"one plate above {most * 1e12:g} pF (cmim_maxC)")
+    for capacitance in (most * 1.001, most * 1.01, 2 * most):
+        with pytest.raises(SizingError, match="cmim_maxC"):
+            cmim_size(tech, capacitance)
+
+
+@pytest.mark.parametrize("capacitance", [math.nan, math.inf, -2e-12, 0.0, None, "2p", True])
+def test_cmim_garbled_capacitance_fails(tech, capacitance):
+    print(f"cap_cmim of {capacitance!r} F")
+    with pytest.raises(SizingError, match="not a positive value"):
+        cmim_size(tech, capacitance)
+
+
+@pytest.mark.parametrize("value, message", [
+    (None, "no value cmim_maxC"),
+    ("flat", "not a number"),
+    ("nanp", "not a positive value"),
+    ("-8p", "not a positive value"),
+    ("0p", "not a positive value"),
+])
+def test_cmim_garbled_kit_limit_fails(tech, value, message):
+    print(f"cmim_maxC = {value!r} in the kit's tech JSON")
+    with pytest.raises(SizingError, match=message):
+        cmim_size(_kit_with(tech, cmim_maxC=value), 2e-12)
+
+
 def test_symbol_pins_match_the_schematic_ports():
     print("lna.sym has the pins of lna.sch's ports, with the same directions")
     symbol = {match.group(1): match.group(2) for match in
@@ -180,3 +232,17 @@ def test_rd_joins_only_when_it_helps():
     assert damping_choice([]) is None
     with pytest.raises(SizingError, match="without Rd"):
         damping_choice([(200.0, 0.1, "mu"), base])
+
+
+def test_first_cut_weighs_rows_as_the_refinement():
+    print("the first cut's margin of each row is the refinement's, past the same wanted margin")
+    from vilmar.lna import firstcut, mapping
+
+    targets = load_targets(TARGETS)
+    rows = {row.name: row for row in mapping.rows(targets)}
+    for name, values in (("s11", (-12.0, -11.0, -9.5)), ("s21", (11.0, 13.0, 14.5)), ("nf", (3.0, 3.7, 4.2)),
+                         ("mu", (1.0, 1.011, 1.05))):
+        for value in values:
+            assert firstcut.past_target(name, value, targets) == pytest.approx(rows[name].normalised(value)), \
+                (name, value)
+    assert firstcut.past_target("s11", -11.0, targets) == pytest.approx(0.0)

@@ -27,8 +27,8 @@ SPIRAL = ("sg13g2_pr/inductor.sym", (("p", 0, -30), ("m", 0, 30), ("sub", 30, 30
 
 # name, kind, nets in pin order
 DEVICES = (
-    ("Cin1", CMIM, ("RFIN", "a")),
-    ("Cin2", CMIM, ("RFIN", "a")),
+    ("Cin1", CMIM, ("a", "RFIN")),
+    ("Cin2", CMIM, ("a", "RFIN")),
     ("Lg", SPIRAL, ("a", "g", "VSS")),
     ("M1", NMOS, ("x", "g", "s1", "VSS")),
     ("Ls", SPIRAL, ("s1", "VSS", "VSS")),
@@ -37,7 +37,8 @@ DEVICES = (
     ("Ld", SPIRAL, ("x", "y", "VSS")),
     ("Cbyp1", CMIM, ("y", "VSS")),
     ("Cbyp2", CMIM, ("y", "VSS")),
-    ("Cd", CMIM, ("x", "g2")),
+    ("Cd1", CMIM, ("x", "g2")),
+    ("Cd2", CMIM, ("x", "g2")),
     ("M2", NMOS, ("z", "g2", "y", "VSS")),
     ("M3", NMOS, ("o", "g3", "z", "VSS")),
     ("Rg3", RPPD, ("VDD", "g3")),

@@ -8,7 +8,7 @@ from scipy.optimize import root
 
 from vilmar import gmid
 from vilmar.gmid import TableError
-from vilmar.kit import CORNERS
+from vilmar.kit import CORNERS, CROSSINGS, SPEC_CORNERS
 from vilmar.lna import distortion, passives
 from vilmar.lna.model import ModelError
 from vilmar.spiral import Spiral, dc_resistance
@@ -20,6 +20,10 @@ DEVICES = ("Mref", "Mrep") + STACK
 
 class PlanError(Exception):
     """The DC operating point cannot be found, or the plan cannot meet its own constraints."""
+
+
+class StackError(PlanError):
+    """The stack's operating point cannot be found or leaves the tables, which a change of its current can mend."""
 
 
 @dataclass
@@ -114,6 +118,41 @@ def current(table, w, l, vgs, vds, vsb):
     return w * table.lookup("ID_W", L=l, VDS=vds, VSB=vsb, VGS=vgs)
 
 
+def _check_inside(table, name, corner, ibias, vdd, vgs, vds, vsb):
+    if inside(table, vgs, vds, vsb) != (vgs, vds, vsb):
+        kind = StackError if name in STACK else PlanError
+        raise kind(f"{name} at {corner}, IBIAS {ibias * 1e6:g} uA, VDD {vdd:g} V lies outside the tables: "
+                   f"VGS {vgs:.3f} V, VDS {vds:.3f} V, VSB {vsb:.3f} V")
+
+
+def mirror(sizes, corner, ibias, vdd=None, tables=gmid.DEFAULT_FOLDER):
+    """Mref's gate and drain and M2's gate in V; a mirror outside the tables raises PlanError."""
+    info = CORNERS[corner]
+    vdd = info.vdd if vdd is None else vdd
+    table = _table(corner, tables)
+    r_top, r_bottom = (passives.resistance(corner, *sizes.resistors[name]) for name in ("Rdiv1", "Rdiv2"))
+    (w_ref, l_ref, _), (w_rep, l_rep, _) = (sizes.mos[name] for name in ("Mref", "Mrep"))
+
+    # Mref carries IBIAS with its drain held down by the replica of M2, whose gate is M2's
+    gate2 = vdd * r_bottom / (r_top + r_bottom)
+
+    def balance(point):
+        vref, drain = point
+        return [(current(table, w_ref, l_ref, vref, drain, 0.0) - ibias) / ibias,
+                (current(table, w_rep, l_rep, gate2 - drain, vref - drain, drain) - ibias) / ibias]
+
+    try:
+        found = root(balance, [0.65, 0.3], method="hybr", options={"xtol": 1e-10})
+    except TableError as error:
+        raise PlanError(f"no operating point of the mirror at {corner}, IBIAS {ibias * 1e6:g} uA: {error}") from None
+    if not found.success or max(abs(value) for value in found.fun) > 1e-6:
+        raise PlanError(f"no operating point of the mirror at {corner}, IBIAS {ibias * 1e6:g} uA: {found.message}")
+    vref, replica = found.x
+    _check_inside(table, "Mref", corner, ibias, vdd, vref, replica, 0.0)
+    _check_inside(table, "Mrep", corner, ibias, vdd, gate2 - replica, vref - replica, replica)
+    return vref, replica, gate2
+
+
 def solve(sizes, corner, ibias, vdd=None, tables=gmid.DEFAULT_FOLDER):
     """The operating point of the stack, the mirror and the divider from the tables."""
     info = CORNERS[corner]
@@ -124,43 +163,33 @@ def solve(sizes, corner, ibias, vdd=None, tables=gmid.DEFAULT_FOLDER):
     r_load = passives.resistance(corner, *sizes.resistors["RL"])
     r_top, r_bottom = (passives.resistance(corner, *sizes.resistors[name]) for name in ("Rdiv1", "Rdiv2"))
     r_output = r_ll * r_load / (r_ll + r_load)
-    (w_ref, l_ref, n_ref), (w_rep, l_rep, n_rep), (w1, l1, n1), (w2, l2, n2), (w3, l3, n3) = (
-        sizes.mos[name] for name in DEVICES)
+    (w1, l1, _), (w2, l2, _), (w3, l3, _) = (sizes.mos[name] for name in STACK)
+
+    # the mirror comes first, because no change of the stack can move it
+    vref, replica, gate2 = mirror(sizes, corner, ibias, vdd, tables)
+
+    def stack(x, z):
+        """M1's current for a drain voltage x, and M2's and M3's for it at M3's source z."""
+        flowing = current(table, w1, l1, vref, x, 0.0)
+        source1 = flowing * r_ls
+        flowing = current(table, w1, l1, vref - source1, x - source1, source1)
+        y = x + flowing * r_ld
+        second = current(table, w2, l2, gate2 - y, z - y, y)
+        output = vdd - flowing * r_output
+        third = current(table, w3, l3, vdd - z, output - z, z)
+        return flowing, source1, y, output, second, third
+
+    def residual(point):
+        flowing, _, _, _, second, third = stack(*point)
+        return [(second - flowing) / flowing, (third - flowing) / flowing]
 
     try:
-        # Mref carries IBIAS with its drain held down by the replica of M2, whose gate is M2's
-        gate2 = vdd * r_bottom / (r_top + r_bottom)
-
-        def mirror(point):
-            vref, drain = point
-            return [(current(table, w_ref, l_ref, vref, drain, 0.0) - ibias) / ibias,
-                    (current(table, w_rep, l_rep, gate2 - drain, vref - drain, drain) - ibias) / ibias]
-
-        found = root(mirror, [0.65, 0.3], method="hybr", options={"xtol": 1e-10})
-        if not found.success or max(abs(value) for value in found.fun) > 1e-6:
-            raise PlanError(f"no operating point of the mirror at {corner}, IBIAS {ibias * 1e6:g} uA: {found.message}")
-        vref, replica = found.x
-
-        def stack(x, z):
-            """M1's current for a drain voltage x, and M2's and M3's for it at M3's source z."""
-            flowing = current(table, w1, l1, vref, x, 0.0)
-            source1 = flowing * r_ls
-            flowing = current(table, w1, l1, vref - source1, x - source1, source1)
-            y = x + flowing * r_ld
-            second = current(table, w2, l2, gate2 - y, z - y, y)
-            output = vdd - flowing * r_output
-            third = current(table, w3, l3, vdd - z, output - z, z)
-            return flowing, source1, y, output, second, third
-
-        def residual(point):
-            flowing, _, _, _, second, third = stack(*point)
-            return [(second - flowing) / flowing, (third - flowing) / flowing]
-
         solution = root(residual, [0.3, 0.62], method="hybr", options={"xtol": 1e-10})
     except TableError as error:
         raise PlanError(f"no operating point at {corner}, IBIAS {ibias * 1e6:g} uA: {error}") from None
     if not solution.success or max(abs(value) for value in solution.fun) > 1e-6:
-        raise PlanError(f"no operating point at {corner}, IBIAS {ibias * 1e6:g} uA: {solution.message}")
+        raise StackError(f"no operating point of the stack at {corner}, IBIAS {ibias * 1e6:g} uA: "
+                         f"{solution.message}")
     x, z = solution.x
     flowing, source1, y, output, _, _ = stack(x, z)
 
@@ -177,9 +206,7 @@ def solve(sizes, corner, ibias, vdd=None, tables=gmid.DEFAULT_FOLDER):
     }
     for name, (vgs, vds, vsb, drain) in biases.items():
         w, l, fingers = sizes.mos[name]
-        if inside(table, vgs, vds, vsb) != (vgs, vds, vsb):
-            raise PlanError(f"{name} at {corner}, IBIAS {ibias * 1e6:g} uA lies outside the tables: VGS {vgs:.3f} V, "
-                            f"VDS {vds:.3f} V, VSB {vsb:.3f} V")
+        _check_inside(table, name, corner, ibias, vdd, vgs, vds, vsb)
         device = Device(name, w, l, fingers, vgs, vds, vsb, drain)
         device.vdsat = table.lookup("VDSAT", L=l, VDS=vds, VSB=vsb, VGS=vgs)
         point.devices[name] = device
@@ -210,6 +237,10 @@ def nonlinear(table, device, vgs_steps=distortion.VGS_STEPS, vds_lines=distortio
 SUPPLY_BIAS = 110e-6
 HEADROOM_CORNERS = ("slow", "ss_cold")
 
+# every DC point that the plan, the first cut and the refinement's model solve, as (corner, IBIAS, VDD)
+PLAN_POINTS = tuple((corner, ibias, vdd) for corner in SPEC_CORNERS + CROSSINGS
+                    for ibias, vdd in ((90e-6, None), (110e-6, None), (SUPPLY_BIAS, 1.2)))
+
 
 def worst_supply(sizes, corners, tables=gmid.DEFAULT_FOLDER):
     """The greatest supply current at 1.2 V and 110 uA over the corners, and its corner."""
@@ -226,3 +257,8 @@ def headroom(sizes, tables=gmid.DEFAULT_FOLDER, corners=HEADROOM_CORNERS, ibias=
         for name in ("M1", "M2"):
             found.append((point.devices[name].headroom, name, corner))
     return min(found)
+
+
+def covered(sizes, tables=gmid.DEFAULT_FOLDER, points=PLAN_POINTS):
+    """The operating points at every point of the plan; the first that leaves the tables raises its PlanError."""
+    return [solve(sizes, corner, ibias, vdd, tables) for corner, ibias, vdd in points]

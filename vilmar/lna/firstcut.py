@@ -1,6 +1,7 @@
 """DC plan and first cut of the LNA on the amplifier model"""
 
 import math
+import numbers
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -10,7 +11,7 @@ from vilmar import gmid
 from vilmar.gmid import TableError
 from vilmar.kit import CORNERS, CROSSINGS, SPEC_CORNERS
 from vilmar.lna import dcplan, equations, evaluate, predict
-from vilmar.lna.dcplan import NMOS, PlanError, Sizes
+from vilmar.lna.dcplan import NMOS, PlanError, Sizes, StackError
 from vilmar.lna.model import ModelError
 from vilmar.lna.synthesis import SynthesisError, synthesize
 from vilmar.spiral import LumpedModel
@@ -25,6 +26,9 @@ ROWS = ("s11", "s21", "nf", "mu")
 # knobs of the first cut, each a factor on its starting value
 KNOBS = ("gm_id1", "fingers2", "ls", "rfb", "ld", "cd", "ll", "rl", "lout")
 SPAN = math.log(4.0)
+
+# the divider's ratio of VDD that the plan searches
+DIVIDER_RANGE = (0.55, 0.97)
 
 
 class FirstCutError(Exception):
@@ -90,6 +94,7 @@ class FirstCut:
         result = Scored(dict(values))
         try:
             circuit = self.circuit(values, spirals)
+            dcplan.covered(Sizes.from_circuit(circuit), self.tables)
             for corner in self.corners:
                 for ibias in self.biases:
                     model, _ = predict.at_corner(circuit, corner, ibias, self.tables)
@@ -99,12 +104,18 @@ class FirstCut:
                         figure = evaluate.ROWS[row][0]
                         if row == "mu" and ibias != max(self.biases):
                             continue
-                        result.margins[f"{row}@{corner}/{ibias * 1e6:.0f}u"] = evaluate.normalised(row, figures[figure])
+                        result.margins[f"{row}@{corner}/{ibias * 1e6:.0f}u"] = past_target(row, figures[figure],
+                                                                                           self.targets)
         except (PlanError, ModelError, SynthesisError, FirstCutError) as error:
             result.error = str(error)
             return result
         result.score = min(result.margins.values())
         return result
+
+
+def past_target(row, value, targets):
+    """A row's margin past the one the refinement stops at, over the size of its limit, as the refinement weighs it."""
+    return (evaluate.margin(row, value) - targets[f"refinement.{row}"]) / abs(evaluate.ROWS[row][2])
 
 
 def si_sizes(sizes):
@@ -147,6 +158,10 @@ def plan_current(values, circuit_of, targets, tables, report):
     limit = SUPPLY_LIMIT - targets["plan.supply_margin"]
     corners = SPEC_CORNERS + CROSSINGS
     values = dict(values)
+    start = values.get("ratio")
+    if isinstance(start, bool) or not isinstance(start, numbers.Real) or not math.isfinite(start) or start < 1 \
+            or start != int(start):
+        raise FirstCutError(f"M1's finger count {start!r} is not a whole number of at least 1")
     tried = {}
     for _ in range(12):
         ratio = int(values["ratio"])
@@ -154,11 +169,14 @@ def plan_current(values, circuit_of, targets, tables, report):
             break
         try:
             supply, corner = dcplan.worst_supply(Sizes.from_circuit(circuit_of(values)), corners, tables)
-        except PlanError as error:
+        except StackError as error:
             report(f"plan: M1 {ratio} fingers: {error}")
             tried[ratio] = (math.inf, "none")
             values["ratio"] = max(1, math.floor(0.9 * ratio))
             continue
+        except PlanError as error:
+            # fewer M1 fingers cannot mend the mirror, a table or the netlist, so the cause ends the plan
+            raise FirstCutError(f"the DC plan fails whatever M1's finger count: {error}") from None
         tried[ratio] = (supply, corner)
         stack = supply - SUPPLY_BIAS - values.get("divider_current", 0.0)
         wanted = (limit - (supply - stack)) / stack * ratio
@@ -174,24 +192,67 @@ def plan_current(values, circuit_of, targets, tables, report):
     return dict(values, ratio=ratio), supply, corner
 
 
-def plan_divider(values, circuit_of, tables, report):
-    """The divider ratio that keeps the least VDS - VDsat of M1 and M2 greatest at slow and ss_cold, 110 uA."""
+def divided(values, ratio):
+    """The values with the divider at a ratio of VDD on a step of 1e-4, its total resistance kept."""
+    ratio = round(float(ratio), 4)
     total = values["rdiv1"] + values["rdiv2"]
+    return dict(values, rdiv1=(1 - ratio) * total, rdiv2=ratio * total)
+
+
+def plan_divider(values, circuit_of, tables, report):
+    """The divider ratio that keeps the least VDS - VDsat of M1 and M2 greatest at slow and ss_cold, 110 uA,
+    among those that keep every device inside the tables at every point of the plan."""
 
     def worst(ratio):
-        trial = dict(values, rdiv1=(1 - ratio) * total, rdiv2=ratio * total)
         try:
-            return -dcplan.headroom(Sizes.from_circuit(circuit_of(trial)), tables)[0]
+            sizes = Sizes.from_circuit(circuit_of(divided(values, ratio)))
+            dcplan.covered(sizes, tables)
+            return -dcplan.headroom(sizes, tables)[0]
         except PlanError:
             return 1.0
 
-    found = minimize_scalar(worst, bounds=(0.55, 0.97), method="bounded", options={"xatol": 1e-4})
+    # the search sees the rounded ratio, so the point it returns is one it has tried
+    found = minimize_scalar(worst, bounds=DIVIDER_RANGE, method="bounded", options={"xatol": 1e-4})
     ratio = round(float(found.x), 4)
-    chosen = dict(values, rdiv1=(1 - ratio) * total, rdiv2=ratio * total)
-    least, device, corner = dcplan.headroom(Sizes.from_circuit(circuit_of(chosen)), tables)
+    chosen = divided(values, ratio)
+    sizes = Sizes.from_circuit(circuit_of(chosen))
+    dcplan.covered(sizes, tables)
+    least, device, corner = dcplan.headroom(sizes, tables)
     report(f"plan: divider at {ratio:.4f} of VDD, least VDS - VDsat {least * 1e3:.1f} mV ({device} at {corner}, "
            f"110 uA)")
     return chosen, least
+
+
+def hold_mirror(values, circuit_of, tables, points=dcplan.PLAN_POINTS):
+    """The values with the divider lowered, where need be, to the highest ratio on a step of 1e-4 that keeps Mref
+    and Mrep inside the tables at every point of the plan."""
+
+    def held(trial):
+        sizes = Sizes.from_circuit(circuit_of(trial))
+        try:
+            for corner, ibias, vdd in points:
+                dcplan.mirror(sizes, corner, ibias, vdd, tables)
+        except PlanError:
+            return False
+        return True
+
+    if held(values):
+        return values
+
+    # step down until the mirror holds, then halve the step; a mirror that never holds is left to the plan's error
+    high = round(values["rdiv2"] / (values["rdiv1"] + values["rdiv2"]), 4)
+    low = round(high - 0.01, 4)
+    while not held(divided(values, low)):
+        high, low = low, round(low - 0.01, 4)
+        if low < DIVIDER_RANGE[0]:
+            return values
+    while high - low > 1.5e-4:
+        middle = round((low + high) / 2, 4)
+        if held(divided(values, middle)):
+            low = middle
+        else:
+            high = middle
+    return divided(values, low)
 
 
 _NUMERIC = []
@@ -318,6 +379,7 @@ def optimise(cut, values, budget, report):
         trial = knob_values(start, np.clip(vector, -SPAN, SPAN))
         try:
             trial = devices(trial, cut.targets, cut.tech, cut.tables)
+            trial = hold_mirror(trial, cut.circuit, cut.tables)
             trial = tie_gate(cut, trial)
         except (FirstCutError, PlanError, ModelError, SynthesisError) as error:
             return 10.0 + float(np.sum(np.square(vector)))

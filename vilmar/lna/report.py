@@ -243,7 +243,8 @@ def write_sizing(output, command, first_cut=Path("design/lna/lna_first_cut.sch")
             "from the supply-current row at its worst corner and the divider that sets M2's gate. The amplifier "
             "model (`vilmar/lna/model.py`), read from the schematic's netlist with every transistor at the plan's "
             "operating point, then finds the first cut: the best worst margin of the binding rows over tt, slow and "
-            "fast at 90, 100 and 110 uA, with Lg tied to Qin = 0.707 by the equations. Last, the refinement moves the "
+            "fast at 90, 100 and 110 uA, past the margins that the refinement stops at, with Lg tied to Qin = 0.707 "
+            "by the equations. Last, the refinement moves the "
             "first cut on schematic simulations. The first cut is `design/lna/lna_first_cut.sch` and the result "
             f"`design/lna/lna.sch`. Every figure below was made at {made} by `{command}`.", "",
             "## DC plan", "",
@@ -268,7 +269,8 @@ def write_sizing(output, command, first_cut=Path("design/lna/lna_first_cut.sch")
     text += ["", "The supply column holds the corner's own VDD, so it is not the supply-current row, which is "
              "taken at 1.2 V.", "",
              "## First cut", "",
-             f"The model's worst normalised margin is {choices['score']:+.3f} ({choices['worst']}) after "
+             f"The model's worst margin past the refinement's margins, normalised to each row's limit, is "
+             f"{choices['score']:+.3f} ({choices['worst']}) after "
              f"{int(choices['evaluations'])} model evaluations. With the drawn Lg, Qin at 4 GHz is "
              f"{choices['qin']:.3f} by the equations (R' {choices['gate_resistance']:.1f} ohm, C "
              f"{choices['gate_capacitance'] * 1e15:.1f} fF).", "",

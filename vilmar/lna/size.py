@@ -10,8 +10,8 @@ from scipy.optimize import brentq
 
 from vilmar import gmid
 from vilmar.gmid import TableError
-from vilmar.kit import CROSSINGS
-from vilmar.layout.cmim import Cmim
+from vilmar.kit import CROSSINGS, KitError
+from vilmar.layout.cmim import Cmim, si_value
 from vilmar.layout.rppd import Rppd
 from vilmar.layout.tech import LayoutError
 from vilmar.lna import dcplan
@@ -130,15 +130,39 @@ def rppd_size(tech, resistance, width):
 
 
 def cmim_size(tech, capacitance):
-    """Side of a square cap_cmim plate with the capacitance, on the grid."""
+    """Side of a square cap_cmim plate with the capacitance, on the grid and at most the kit's cmim_maxC."""
+    if isinstance(capacitance, bool) or not isinstance(capacitance, (int, float)) or not math.isfinite(capacitance) \
+            or capacitance <= 0:
+        raise SizingError(f"capacitance {capacitance!r} F is not a positive value")
+    try:
+        most = si_value(tech, "cmim_maxC")
+    except KitError as error:
+        raise SizingError(str(error)) from None
+    if not math.isfinite(most) or most <= 0:
+        raise SizingError(f"cmim_maxC = {tech.params['cmim_maxC']!r} in the kit's tech JSON is not a positive value")
     step = 2 * tech.grid
     low, high = tech.rule("cmim_minLW"), math.sqrt(tech.rule("Mim_g"))
-    if Cmim.capacitance_of(tech, high, high) < capacitance:
-        raise SizingError(f"{capacitance * 1e12:.3g} pF needs more than one plate of at most "
-                          f"{tech.rule('Mim_g'):g} um2")
-    side = brentq(lambda a: Cmim.capacitance_of(tech, a, a) - capacitance, low, high, xtol=1e-6)
-    side = max(low, round(side / step) * step)
-    return round(side, 4), Cmim.capacitance_of(tech, side, side)
+
+    def held(side):
+        return Cmim.capacitance_of(tech, side, side)
+
+    # largest grid side within cmim_maxC and Mim_g
+    largest = high
+    if held(high) > most:
+        largest = brentq(lambda a: held(a) - most, low, high, xtol=1e-9)
+    count = math.floor(largest / step + 1e-9)
+    while count * step > low and held(round(count * step, 6)) > most * (1 + 1e-9):
+        count -= 1
+    largest = round(count * step, 6)
+    if capacitance > most * (1 + 1e-9) or capacitance > held(largest + step):
+        raise SizingError(f"{capacitance * 1e12:.6g} pF needs more than one plate of at most "
+                          f"{most * 1e12:g} pF (the kit's cmim_maxC) and {tech.rule('Mim_g'):g} um2 (Mim_g)")
+    if capacitance >= held(largest):
+        side = largest
+    else:
+        side = brentq(lambda a: held(a) - capacitance, low, largest, xtol=1e-6) if capacitance > held(low) else low
+        side = min(largest, max(low, round(side / step) * step))
+    return round(side, 4), held(side)
 
 
 def netlist_of(schematic, folder):
@@ -312,8 +336,8 @@ def realise(values, tech, targets, spirals=None):
         resistor_length, _ = rppd_size(tech, values[key], targets[width])
         sizes[name] = dict(w=_micrometres(targets[width]), l=_micrometres(resistor_length))
     for name, key, share in (("Cin1", "cin", 0.5), ("Cin2", "cin", 0.5), ("Cout1", "cout", 0.5),
-                             ("Cout2", "cout", 0.5), ("Cfb", "cfb", 1), ("Cd", "cd", 1), ("Cdec", "cdec", 1),
-                             ("Cbyp1", "cbyp", 0.5), ("Cbyp2", "cbyp", 0.5), ("Cdiv", "cdiv", 1)):
+                             ("Cout2", "cout", 0.5), ("Cfb", "cfb", 1), ("Cd1", "cd", 0.5), ("Cd2", "cd", 0.5),
+                             ("Cdec", "cdec", 1), ("Cbyp1", "cbyp", 0.5), ("Cbyp2", "cbyp", 0.5), ("Cdiv", "cdiv", 1)):
         side, _ = cmim_size(tech, values[key] * share)
         sizes[name] = dict(w=_micrometres(side), l=_micrometres(side))
     for name in SPIRALS:
