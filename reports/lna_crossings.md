@@ -1,6 +1,6 @@
 # LNA at the corner crossings
 
-The four crossings of the plan at schematic level, from the sizing's own runs of the sp, noise and dc benches (IBIAS 90 and 110 uA) on the first cut and the refined schematic, at commit 202dc0a, `vilmar size lna && make netlists && vilmar size-report`. They are to be run again on the extracted netlist once the layout exists.
+The four crossings of the plan at schematic level, from the sizing's own runs of the sp, noise and dc benches (IBIAS 90 and 110 uA) on the first cut and the refined schematic, at commit d33cee2, `vilmar size lna && make netlists && vilmar size-report`. They are to be run again on the extracted netlist once the layout exists.
 
 | Crossing | MOS | Resistor and capacitor | VDD | Temperature |
 |---|---|---|---|---|
@@ -13,146 +13,146 @@ The four crossings of the plan at schematic level, from the sizing's own runs of
 
 | Figure | Corner | IBIAS | Value | Row | Margin |
 |---|---|---|---|---|---|
-| dc.idd_ma | ff_hot | 110u | 9.542 | idd | +0.458 |
-| dc.idd_ma | ff_wcs | 110u | 9.133 | idd | +0.867 |
-| dc.idd_ma | ss_bcs | 110u | 9.400 | idd | +0.600 |
-| dc.idd_ma | ss_cold | 110u | 9.015 | idd | +0.985 |
-| noise.nf_max_db | ff_hot | 110u | 3.024 | nf | +0.976 |
-| noise.nf_max_db | ff_hot | 90u | 3.238 | nf | +0.762 |
-| noise.nf_max_db | ff_wcs | 110u | 1.884 | nf | +2.116 |
-| noise.nf_max_db | ff_wcs | 90u | 2.026 | nf | +1.974 |
-| noise.nf_max_db | ss_bcs | 110u | 3.115 | nf | +0.885 |
-| noise.nf_max_db | ss_bcs | 90u | 3.273 | nf | +0.727 |
-| noise.nf_max_db | ss_cold | 110u | 2.069 | nf | +1.931 |
-| noise.nf_max_db | ss_cold | 90u | 2.123 | nf | +1.877 |
-| noise.nf_ripple_db | ff_hot | 110u | 0.637 |  |  |
-| noise.nf_ripple_db | ff_hot | 90u | 0.704 |  |  |
-| noise.nf_ripple_db | ff_wcs | 110u | 0.361 |  |  |
-| noise.nf_ripple_db | ff_wcs | 90u | 0.400 |  |  |
-| noise.nf_ripple_db | ss_bcs | 110u | 0.548 |  |  |
-| noise.nf_ripple_db | ss_bcs | 90u | 0.618 |  |  |
-| noise.nf_ripple_db | ss_cold | 110u | 0.310 |  |  |
-| noise.nf_ripple_db | ss_cold | 90u | 0.354 |  |  |
-| sp.mu_min | ff_hot | 110u | 1.019 | mu | +0.018 |
-| sp.mu_min | ff_hot | 90u | 1.019 | mu | +0.018 |
-| sp.mu_min | ff_wcs | 110u | 1.056 | mu | +0.055 |
-| sp.mu_min | ff_wcs | 90u | 1.056 | mu | +0.055 |
-| sp.mu_min | ss_bcs | 110u | 1.019 | mu | +0.018 |
-| sp.mu_min | ss_bcs | 90u | 1.019 | mu | +0.018 |
-| sp.mu_min | ss_cold | 110u | 1.057 | mu | +0.056 |
-| sp.mu_min | ss_cold | 90u | 1.057 | mu | +0.056 |
-| sp.s11_max_db | ff_hot | 110u | -12.941 | s11 | +2.941 |
-| sp.s11_max_db | ff_hot | 90u | -11.853 | s11 | +1.853 |
-| sp.s11_max_db | ff_wcs | 110u | -11.710 | s11 | +1.710 |
-| sp.s11_max_db | ff_wcs | 90u | -10.882 | s11 | +0.882 |
-| sp.s11_max_db | ss_bcs | 110u | -12.162 | s11 | +2.162 |
-| sp.s11_max_db | ss_bcs | 90u | -11.988 | s11 | +1.988 |
-| sp.s11_max_db | ss_cold | 110u | -10.570 | s11 | +0.570 |
-| sp.s11_max_db | ss_cold | 90u | -12.279 | s11 | +2.279 |
-| sp.s12_max_db | ff_hot | 110u | -42.669 |  |  |
-| sp.s12_max_db | ff_hot | 90u | -42.489 |  |  |
-| sp.s12_max_db | ff_wcs | 110u | -45.005 |  |  |
-| sp.s12_max_db | ff_wcs | 90u | -44.852 |  |  |
-| sp.s12_max_db | ss_bcs | 110u | -43.948 |  |  |
-| sp.s12_max_db | ss_bcs | 90u | -43.839 |  |  |
-| sp.s12_max_db | ss_cold | 110u | -46.195 |  |  |
-| sp.s12_max_db | ss_cold | 90u | -46.229 |  |  |
-| sp.s21_min_db | ff_hot | 110u | 13.538 | s21 | +1.538 |
-| sp.s21_min_db | ff_hot | 90u | 12.344 | s21 | +0.344 |
-| sp.s21_min_db | ff_wcs | 110u | 16.113 | s21 | +4.113 |
-| sp.s21_min_db | ff_wcs | 90u | 14.820 | s21 | +2.820 |
-| sp.s21_min_db | ss_bcs | 110u | 13.952 | s21 | +1.952 |
-| sp.s21_min_db | ss_bcs | 90u | 12.885 | s21 | +0.885 |
-| sp.s21_min_db | ss_cold | 110u | 15.844 | s21 | +3.844 |
-| sp.s21_min_db | ss_cold | 90u | 14.987 | s21 | +2.987 |
-| sp.s22_max_db | ff_hot | 110u | -2.593 |  |  |
-| sp.s22_max_db | ff_hot | 90u | -2.628 |  |  |
-| sp.s22_max_db | ff_wcs | 110u | -2.811 |  |  |
-| sp.s22_max_db | ff_wcs | 90u | -2.875 |  |  |
-| sp.s22_max_db | ss_bcs | 110u | -2.525 |  |  |
-| sp.s22_max_db | ss_bcs | 90u | -2.555 |  |  |
-| sp.s22_max_db | ss_cold | 110u | -2.691 |  |  |
-| sp.s22_max_db | ss_cold | 90u | -2.763 |  |  |
+| dc.idd_ma | ff_hot | 110u | 9.570 | idd | +0.430 |
+| dc.idd_ma | ff_wcs | 110u | 9.194 | idd | +0.806 |
+| dc.idd_ma | ss_bcs | 110u | 9.425 | idd | +0.575 |
+| dc.idd_ma | ss_cold | 110u | 9.087 | idd | +0.913 |
+| noise.nf_max_db | ff_hot | 110u | 3.119 | nf | +0.881 |
+| noise.nf_max_db | ff_hot | 90u | 3.359 | nf | +0.641 |
+| noise.nf_max_db | ff_wcs | 110u | 1.941 | nf | +2.059 |
+| noise.nf_max_db | ff_wcs | 90u | 2.101 | nf | +1.899 |
+| noise.nf_max_db | ss_bcs | 110u | 3.185 | nf | +0.815 |
+| noise.nf_max_db | ss_bcs | 90u | 3.372 | nf | +0.628 |
+| noise.nf_max_db | ss_cold | 110u | 2.084 | nf | +1.916 |
+| noise.nf_max_db | ss_cold | 90u | 2.169 | nf | +1.831 |
+| noise.nf_ripple_db | ff_hot | 110u | 0.750 |  |  |
+| noise.nf_ripple_db | ff_hot | 90u | 0.835 |  |  |
+| noise.nf_ripple_db | ff_wcs | 110u | 0.424 |  |  |
+| noise.nf_ripple_db | ff_wcs | 90u | 0.477 |  |  |
+| noise.nf_ripple_db | ss_bcs | 110u | 0.659 |  |  |
+| noise.nf_ripple_db | ss_bcs | 90u | 0.743 |  |  |
+| noise.nf_ripple_db | ss_cold | 110u | 0.380 |  |  |
+| noise.nf_ripple_db | ss_cold | 90u | 0.430 |  |  |
+| sp.mu_min | ff_hot | 110u | 1.008 | mu | +0.007 |
+| sp.mu_min | ff_hot | 90u | 1.008 | mu | +0.007 |
+| sp.mu_min | ff_wcs | 110u | 1.025 | mu | +0.024 |
+| sp.mu_min | ff_wcs | 90u | 1.025 | mu | +0.024 |
+| sp.mu_min | ss_bcs | 110u | 1.008 | mu | +0.007 |
+| sp.mu_min | ss_bcs | 90u | 1.008 | mu | +0.007 |
+| sp.mu_min | ss_cold | 110u | 1.025 | mu | +0.024 |
+| sp.mu_min | ss_cold | 90u | 1.025 | mu | +0.024 |
+| sp.s11_max_db | ff_hot | 110u | -13.276 | s11 | +3.276 |
+| sp.s11_max_db | ff_hot | 90u | -12.246 | s11 | +2.246 |
+| sp.s11_max_db | ff_wcs | 110u | -11.917 | s11 | +1.917 |
+| sp.s11_max_db | ff_wcs | 90u | -11.162 | s11 | +1.162 |
+| sp.s11_max_db | ss_bcs | 110u | -11.803 | s11 | +1.803 |
+| sp.s11_max_db | ss_bcs | 90u | -12.190 | s11 | +2.190 |
+| sp.s11_max_db | ss_cold | 110u | -11.316 | s11 | +1.316 |
+| sp.s11_max_db | ss_cold | 90u | -12.388 | s11 | +2.388 |
+| sp.s12_max_db | ff_hot | 110u | -41.527 |  |  |
+| sp.s12_max_db | ff_hot | 90u | -41.330 |  |  |
+| sp.s12_max_db | ff_wcs | 110u | -43.951 |  |  |
+| sp.s12_max_db | ff_wcs | 90u | -43.764 |  |  |
+| sp.s12_max_db | ss_bcs | 110u | -42.786 |  |  |
+| sp.s12_max_db | ss_bcs | 90u | -42.660 |  |  |
+| sp.s12_max_db | ss_cold | 110u | -45.157 |  |  |
+| sp.s12_max_db | ss_cold | 90u | -45.145 |  |  |
+| sp.s21_min_db | ff_hot | 110u | 13.716 | s21 | +1.716 |
+| sp.s21_min_db | ff_hot | 90u | 12.448 | s21 | +0.448 |
+| sp.s21_min_db | ff_wcs | 110u | 16.357 | s21 | +4.357 |
+| sp.s21_min_db | ff_wcs | 90u | 14.979 | s21 | +2.979 |
+| sp.s21_min_db | ss_bcs | 110u | 14.215 | s21 | +2.215 |
+| sp.s21_min_db | ss_bcs | 90u | 13.057 | s21 | +1.057 |
+| sp.s21_min_db | ss_cold | 110u | 16.327 | s21 | +4.327 |
+| sp.s21_min_db | ss_cold | 90u | 15.312 | s21 | +3.312 |
+| sp.s22_max_db | ff_hot | 110u | -2.072 |  |  |
+| sp.s22_max_db | ff_hot | 90u | -2.098 |  |  |
+| sp.s22_max_db | ff_wcs | 110u | -2.525 |  |  |
+| sp.s22_max_db | ff_wcs | 90u | -2.561 |  |  |
+| sp.s22_max_db | ss_bcs | 110u | -2.009 |  |  |
+| sp.s22_max_db | ss_bcs | 90u | -2.030 |  |  |
+| sp.s22_max_db | ss_cold | 110u | -2.461 |  |  |
+| sp.s22_max_db | ss_cold | 90u | -2.485 |  |  |
 
 | Device and corner | VDS - VDsat mV |
 |---|---|
-| M1@slow at 90 uA | +63.4 |
-| M2@slow at 90 uA | +10.3 |
-| M3@slow at 90 uA | +350.8 |
-| M1@ss_cold at 90 uA | +37.7 |
-| M2@ss_cold at 90 uA | +35.0 |
-| M3@ss_cold at 90 uA | +438.2 |
+| M1@slow at 90 uA | +75.6 |
+| M2@slow at 90 uA | +22.8 |
+| M3@slow at 90 uA | +398.3 |
+| M1@ss_cold at 90 uA | +48.4 |
+| M2@ss_cold at 90 uA | +48.6 |
+| M3@ss_cold at 90 uA | +486.2 |
 
 ## Refined schematic
 
 | Figure | Corner | IBIAS | Value | Row | Margin |
 |---|---|---|---|---|---|
-| dc.idd_ma | ff_hot | 110u | 9.213 | idd | +0.787 |
-| dc.idd_ma | ff_wcs | 110u | 8.801 | idd | +1.199 |
-| dc.idd_ma | ss_bcs | 110u | 9.050 | idd | +0.950 |
-| dc.idd_ma | ss_cold | 110u | 8.613 | idd | +1.387 |
-| noise.nf_max_db | ff_hot | 110u | 3.408 | nf | +0.592 |
-| noise.nf_max_db | ff_hot | 90u | 3.636 | nf | +0.364 |
-| noise.nf_max_db | ff_wcs | 110u | 2.221 | nf | +1.779 |
-| noise.nf_max_db | ff_wcs | 90u | 2.378 | nf | +1.622 |
-| noise.nf_max_db | ss_bcs | 110u | 3.517 | nf | +0.483 |
-| noise.nf_max_db | ss_bcs | 90u | 3.668 | nf | +0.332 |
-| noise.nf_max_db | ss_cold | 110u | 2.547 | nf | +1.453 |
-| noise.nf_max_db | ss_cold | 90u | 2.546 | nf | +1.454 |
-| noise.nf_ripple_db | ff_hot | 110u | 1.042 |  |  |
-| noise.nf_ripple_db | ff_hot | 90u | 1.122 |  |  |
-| noise.nf_ripple_db | ff_wcs | 110u | 0.677 |  |  |
-| noise.nf_ripple_db | ff_wcs | 90u | 0.733 |  |  |
-| noise.nf_ripple_db | ss_bcs | 110u | 0.967 |  |  |
-| noise.nf_ripple_db | ss_bcs | 90u | 1.039 |  |  |
-| noise.nf_ripple_db | ss_cold | 110u | 0.668 |  |  |
-| noise.nf_ripple_db | ss_cold | 90u | 0.704 |  |  |
-| sp.mu_min | ff_hot | 110u | 1.013 | mu | +0.012 |
-| sp.mu_min | ff_hot | 90u | 1.013 | mu | +0.012 |
-| sp.mu_min | ff_wcs | 110u | 1.038 | mu | +0.037 |
-| sp.mu_min | ff_wcs | 90u | 1.038 | mu | +0.037 |
-| sp.mu_min | ss_bcs | 110u | 1.013 | mu | +0.012 |
-| sp.mu_min | ss_bcs | 90u | 1.013 | mu | +0.012 |
-| sp.mu_min | ss_cold | 110u | 1.038 | mu | +0.037 |
-| sp.mu_min | ss_cold | 90u | 1.038 | mu | +0.037 |
-| sp.s11_max_db | ff_hot | 110u | -13.525 | s11 | +3.525 |
-| sp.s11_max_db | ff_hot | 90u | -14.949 | s11 | +4.949 |
-| sp.s11_max_db | ff_wcs | 110u | -13.208 | s11 | +3.208 |
-| sp.s11_max_db | ff_wcs | 90u | -13.680 | s11 | +3.680 |
-| sp.s11_max_db | ss_bcs | 110u | -12.589 | s11 | +2.589 |
-| sp.s11_max_db | ss_bcs | 90u | -13.872 | s11 | +3.872 |
-| sp.s11_max_db | ss_cold | 110u | -10.051 | s11 | +0.051 |
-| sp.s11_max_db | ss_cold | 90u | -12.955 | s11 | +2.955 |
-| sp.s12_max_db | ff_hot | 110u | -41.406 |  |  |
-| sp.s12_max_db | ff_hot | 90u | -41.084 |  |  |
-| sp.s12_max_db | ff_wcs | 110u | -43.783 |  |  |
-| sp.s12_max_db | ff_wcs | 90u | -43.504 |  |  |
-| sp.s12_max_db | ss_bcs | 110u | -42.728 |  |  |
-| sp.s12_max_db | ss_bcs | 90u | -42.467 |  |  |
-| sp.s12_max_db | ss_cold | 110u | -45.030 |  |  |
-| sp.s12_max_db | ss_cold | 90u | -44.892 |  |  |
-| sp.s21_min_db | ff_hot | 110u | 13.644 | s21 | +1.644 |
-| sp.s21_min_db | ff_hot | 90u | 12.354 | s21 | +0.354 |
-| sp.s21_min_db | ff_wcs | 110u | 15.910 | s21 | +3.910 |
-| sp.s21_min_db | ff_wcs | 90u | 14.554 | s21 | +2.554 |
-| sp.s21_min_db | ss_bcs | 110u | 13.889 | s21 | +1.889 |
-| sp.s21_min_db | ss_bcs | 90u | 12.820 | s21 | +0.820 |
-| sp.s21_min_db | ss_cold | 110u | 15.032 | s21 | +3.032 |
-| sp.s21_min_db | ss_cold | 90u | 14.438 | s21 | +2.438 |
-| sp.s22_max_db | ff_hot | 110u | -2.319 |  |  |
-| sp.s22_max_db | ff_hot | 90u | -2.364 |  |  |
-| sp.s22_max_db | ff_wcs | 110u | -2.759 |  |  |
-| sp.s22_max_db | ff_wcs | 90u | -2.823 |  |  |
-| sp.s22_max_db | ss_bcs | 110u | -2.262 |  |  |
-| sp.s22_max_db | ss_bcs | 90u | -2.298 |  |  |
-| sp.s22_max_db | ss_cold | 110u | -2.616 |  |  |
-| sp.s22_max_db | ss_cold | 90u | -2.696 |  |  |
+| dc.idd_ma | ff_hot | 110u | 9.339 | idd | +0.661 |
+| dc.idd_ma | ff_wcs | 110u | 8.959 | idd | +1.041 |
+| dc.idd_ma | ss_bcs | 110u | 9.185 | idd | +0.815 |
+| dc.idd_ma | ss_cold | 110u | 8.795 | idd | +1.205 |
+| noise.nf_max_db | ff_hot | 110u | 3.470 | nf | +0.530 |
+| noise.nf_max_db | ff_hot | 90u | 3.718 | nf | +0.282 |
+| noise.nf_max_db | ff_wcs | 110u | 2.223 | nf | +1.777 |
+| noise.nf_max_db | ff_wcs | 90u | 2.393 | nf | +1.607 |
+| noise.nf_max_db | ss_bcs | 110u | 3.589 | nf | +0.411 |
+| noise.nf_max_db | ss_bcs | 90u | 3.762 | nf | +0.238 |
+| noise.nf_max_db | ss_cold | 110u | 2.508 | nf | +1.492 |
+| noise.nf_max_db | ss_cold | 90u | 2.543 | nf | +1.457 |
+| noise.nf_ripple_db | ff_hot | 110u | 0.985 |  |  |
+| noise.nf_ripple_db | ff_hot | 90u | 1.076 |  |  |
+| noise.nf_ripple_db | ff_wcs | 110u | 0.601 |  |  |
+| noise.nf_ripple_db | ff_wcs | 90u | 0.660 |  |  |
+| noise.nf_ripple_db | ss_bcs | 110u | 0.911 |  |  |
+| noise.nf_ripple_db | ss_bcs | 90u | 0.996 |  |  |
+| noise.nf_ripple_db | ss_cold | 110u | 0.572 |  |  |
+| noise.nf_ripple_db | ss_cold | 90u | 0.620 |  |  |
+| sp.mu_min | ff_hot | 110u | 1.011 | mu | +0.010 |
+| sp.mu_min | ff_hot | 90u | 1.011 | mu | +0.010 |
+| sp.mu_min | ff_wcs | 110u | 1.034 | mu | +0.033 |
+| sp.mu_min | ff_wcs | 90u | 1.034 | mu | +0.033 |
+| sp.mu_min | ss_bcs | 110u | 1.011 | mu | +0.010 |
+| sp.mu_min | ss_bcs | 90u | 1.011 | mu | +0.010 |
+| sp.mu_min | ss_cold | 110u | 1.034 | mu | +0.033 |
+| sp.mu_min | ss_cold | 90u | 1.034 | mu | +0.033 |
+| sp.s11_max_db | ff_hot | 110u | -13.043 | s11 | +3.043 |
+| sp.s11_max_db | ff_hot | 90u | -13.496 | s11 | +3.496 |
+| sp.s11_max_db | ff_wcs | 110u | -13.184 | s11 | +3.184 |
+| sp.s11_max_db | ff_wcs | 90u | -13.376 | s11 | +3.376 |
+| sp.s11_max_db | ss_bcs | 110u | -11.752 | s11 | +1.752 |
+| sp.s11_max_db | ss_bcs | 90u | -12.519 | s11 | +2.519 |
+| sp.s11_max_db | ss_cold | 110u | -10.557 | s11 | +0.557 |
+| sp.s11_max_db | ss_cold | 90u | -12.777 | s11 | +2.777 |
+| sp.s12_max_db | ff_hot | 110u | -40.693 |  |  |
+| sp.s12_max_db | ff_hot | 90u | -40.404 |  |  |
+| sp.s12_max_db | ff_wcs | 110u | -43.103 |  |  |
+| sp.s12_max_db | ff_wcs | 90u | -42.854 |  |  |
+| sp.s12_max_db | ss_bcs | 110u | -41.980 |  |  |
+| sp.s12_max_db | ss_bcs | 90u | -41.748 |  |  |
+| sp.s12_max_db | ss_cold | 110u | -44.335 |  |  |
+| sp.s12_max_db | ss_cold | 90u | -44.221 |  |  |
+| sp.s21_min_db | ff_hot | 110u | 13.860 | s21 | +1.860 |
+| sp.s21_min_db | ff_hot | 90u | 12.528 | s21 | +0.528 |
+| sp.s21_min_db | ff_wcs | 110u | 16.302 | s21 | +4.302 |
+| sp.s21_min_db | ff_wcs | 90u | 14.896 | s21 | +2.896 |
+| sp.s21_min_db | ss_bcs | 110u | 14.143 | s21 | +2.143 |
+| sp.s21_min_db | ss_bcs | 90u | 13.015 | s21 | +1.015 |
+| sp.s21_min_db | ss_cold | 110u | 15.685 | s21 | +3.685 |
+| sp.s21_min_db | ss_cold | 90u | 14.921 | s21 | +2.921 |
+| sp.s22_max_db | ff_hot | 110u | -2.105 |  |  |
+| sp.s22_max_db | ff_hot | 90u | -2.139 |  |  |
+| sp.s22_max_db | ff_wcs | 110u | -2.574 |  |  |
+| sp.s22_max_db | ff_wcs | 90u | -2.622 |  |  |
+| sp.s22_max_db | ss_bcs | 110u | -2.056 |  |  |
+| sp.s22_max_db | ss_bcs | 90u | -2.083 |  |  |
+| sp.s22_max_db | ss_cold | 110u | -2.474 |  |  |
+| sp.s22_max_db | ss_cold | 90u | -2.528 |  |  |
 
 | Device and corner | VDS - VDsat mV |
 |---|---|
-| M1@slow at 90 uA | +24.1 |
-| M2@slow at 90 uA | +88.0 |
-| M3@slow at 90 uA | +380.1 |
-| M1@ss_cold at 90 uA | -3.6 |
-| M2@ss_cold at 90 uA | +115.9 |
-| M3@ss_cold at 90 uA | +468.1 |
+| M1@slow at 90 uA | +31.4 |
+| M2@slow at 90 uA | +85.9 |
+| M3@slow at 90 uA | +385.5 |
+| M1@ss_cold at 90 uA | +3.0 |
+| M2@ss_cold at 90 uA | +114.1 |
+| M3@ss_cold at 90 uA | +473.3 |
