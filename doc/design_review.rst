@@ -192,7 +192,7 @@ Each finding of the design review of the plan has a row here. The failing case i
      - medium
      - The script measures every part of each area. Long devices get ties along their long sides.
      - the LU.b script's planted 60 um strip in ``make test``, and the script on the whole LNA in ``make rules``
-     - open for the script (``rule:lu_b`` on ``signoff/pending``). In the drawn LNA every MOS sits in a closed two-row substrate-tie ring, and M2 and M3 are drawn as two parts each, of 74 and 72 fingers of 5 um in rings of their own, so every finger has a tie along both long sides
+     - open for the script (``rule:lu_b`` on ``signoff/pending``). In the drawn LNA every MOS sits in a closed two-row substrate-tie ring, and M2 and M3 are drawn as two parts each, of 78 and 78 and of 73 and 72 fingers of 5 um, in rings of their own, so every finger has a tie along both long sides
    * - R31
      - The budget started from the slow corner's margins, which the crossings do not have, and entries sized one at a time may together break a row
      - high

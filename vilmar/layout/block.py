@@ -309,7 +309,7 @@ def lna_cell(tech, netlist):
     corner = {"Ld": (EDGE, EDGE), "Lg": (CLUSTER, top)}
     corner["LL"] = (EDGE + 2 * half["Ld"] + apart("Ld", "LL"), bottom - 2 * half["LL"])
     corner["Lout"] = (CLUSTER + 2 * half["Lg"] + apart("Lg", "Lout"), top)
-    corner["Ls"] = (LS_X - half["Ls"], lg_centre[1] - LS_DROP - half["Ls"])
+    corner["Ls"] = (LS_X - half["Ls"], max(lg_centre[1] - LS_DROP - half["Ls"], top + RAIL_GAP))
     turns = {"Lg": kdb.Trans.R270, "Lout": kdb.Trans.R0, "Ls": kdb.Trans.R180, "Ld": kdb.Trans.M0,
              "LL": kdb.Trans.M0}
     for name, (x, y) in corner.items():
@@ -394,7 +394,7 @@ def lna_cell(tech, netlist):
     cdec_left = block.edges("Lg", "BOX")[2] + 6.0 + 10.0 + 4.0
     block.place("Cdec", cmim("Cdec"), cdec_left, high_rail[1] + 12.0)
     block.place("Rg3", rppd("Rg3"), block.edges("Cdec", "BOX")[2] - 20.0, block.edges("Cdec", "BOX")[3] + 6.0)
-    vdd_riser = block.edges("Cout1", "BOX")[0] - VDD_GAP
+    vdd_riser = min(block.edges("Cout1", "BOX")[0], block.edges("Lout", "BOX")[0]) - VDD_GAP
     block.place("RL", rppd("RL"), tip("LL", "LB")[0] + 6.0, band[0] + 6.0)
     wire = block.wire
 

@@ -144,8 +144,8 @@ The model gives every row at every corner and IBIAS value, IIP3 included (`vilma
 
 Lg is turned so that both of its ports face the left edge. RFIN enters there between two ground pins, and Cin1 and Cin2, M1 in its substrate-tie ring and Ls stand in one column between the edge and Lg, so the input loop closes at the left edge. Ls's ground end is tied to RFIN's lower ground pin by a 14 um TopMetal2 strap under M1. M1 is mirrored, so that its gate leaves towards Lg's LB, its source bus lies straight over Ls's LA and its drain goes up into Cfb. Its source bus is 4 um wide and carries a stack up to TopMetal2 over its whole length, and its gate strap is 2 um of Metal1 with a contact on every finger. The drain leaves down a channel beside Lg to Ld in the lower row.
 
-Ld and LL sit below the spine with their ports up, and Lout above it with its ports down next to RFOUT on the right edge. M2 and M3 have 148 and 144 fingers, more than the kit's 100 in one device, so each is drawn as two equal parts side by side, each in a ring of its own. LVS merges the parts. Every MOS sits in a closed two-row substrate-tie ring, so every long device has ties along its long sides. The mirror, the divider, Cdiv and Rb2 sit between Ld and LL above the IBIAS, VSS and VDD pins on the lower edge, and Cdec with Rg3 between Lg and Lout. The wide ground is a mesh of 20 um rails above and below the spine and 18 um strips at the sides and down to the VSS pin, each Metal1 to Metal3 with its cuts inset by 1 um from its ends, so that the arrays of two abutting pieces keep the big-array spacing. Every ring is tied to it on Metal1, by a strap that reaches only half-way into the ring's side.
+Ld and LL sit below the spine with their ports up, and Lout above it with its ports down next to RFOUT on the right edge. M2 and M3 have more fingers than the kit's 100 in one device (156 and 145 at this sizing), so each is drawn as two parts of near equal finger counts (78 and 78, 73 and 72) side by side, each in a ring of its own. LVS merges the parts. Every MOS sits in a closed two-row substrate-tie ring, so every long device has ties along its long sides. The mirror, the divider, Cdiv and Rb2 sit between Ld and LL above the IBIAS, VSS and VDD pins on the lower edge, and Cdec with Rg3 between Lg and Lout. The wide ground is a mesh of 20 um rails above and below the spine and 18 um strips at the sides and down to the VSS pin, each Metal1 to Metal3 with its cuts inset by 1 um from its ends, so that the arrays of two abutting pieces keep the big-array spacing. Every ring is tied to it on Metal1, by a strap that reaches only half-way into the ring's side.
 
 RF wires run on TopMetal2, 4 um wide, and join a spiral 1 um inside the outer end of its lead, so that no metal of another cell enters a spiral's marker (`tests/test_block.py` holds that). The gate wire runs on TopMetal1, under the drain wire. Bias and supply wires run on Metal4 and TopMetal1. Spirals keep their metal at least one outer diameter of the smaller neighbour apart.
 
-`tests/test_block.py` reads every device back from the built GDS (`vilmar/layout/readback.py`): each MOS's fingers and their width and length, each rppd's width and length, each cap_cmim plate's two sides and each spiral's w, s, d and turns must equal the schematic's, with M2 and M3 read as their two parts. It also holds the ports on their edges, the spirals' spacing and a Cfb plate drawn twice as long and half as wide, which the read-back must report. `make rules` runs the guard-ring rule on M1 as the LNA draws it and the gate-contact rule on every MOS of the LNA.
+`tests/test_block.py` reads every device back from the built GDS (`vilmar/layout/readback.py`): each MOS's fingers and their width and length, each rppd's width and length, each cap_cmim plate's two sides and each spiral's w, s, d and turns must equal the schematic's, with M2 and M3 read as their parts. It also holds the ports on their edges, the spirals' spacing and a Cfb plate drawn twice as long and half as wide, which the read-back must report. `make rules` runs the guard-ring rule on M1 as the LNA draws it and the gate-contact rule on every MOS of the LNA.
