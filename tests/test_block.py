@@ -1,6 +1,7 @@
 """The whole LNA as drawn."""
 
 import itertools
+import sys
 from pathlib import Path
 
 import klayout.db as kdb
@@ -12,6 +13,9 @@ from vilmar.layout.readback import Expected, devices, match, schematic_devices
 from vilmar.layout.render import render
 from vilmar.layout.tech import LayoutError
 from vilmar.netlist import read_subckt
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tests" / "cases"))
+from planted import two_spirals  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "gds" / "lna.gds"
@@ -200,20 +204,9 @@ def test_metal_inside_a_marker_is_seen(tech, tmp_path):
 
 def test_spacing_check_sees_two_spirals_too_close(tech, tmp_path):
     # the spacing test above on two spirals planted half an outer diameter apart
-    layout = kdb.Layout()
-    layout.dbu = tech.dbu
-    top = layout.create_cell("lna")
-    from vilmar.layout.spiral import Spiral
-
-    spiral = Spiral(tech, 5.0, 2.0, 60.0, 2)
-    cell = layout.create_cell("spiral")
-    spiral.insert(cell)
-    step = tech.to_dbu(spiral.outer_diameter * 1.5)
-    for x in (0, step):
-        top.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(x, 0)))
-    path = tmp_path / "close.gds"
-    layout.write(str(path))
-    (_, first, _), (_, second, _) = spiral_metal(tech, path)
+    spiral = two_spirals(tech, tmp_path / "close.gds", 0.0)
+    spiral = two_spirals(tech, tmp_path / "close.gds", spiral.outer_diameter / 2)
+    (_, first, _), (_, second, _) = spiral_metal(tech, tmp_path / "close.gds")
     assert not first.separation_check(second, first.bbox().width()).is_empty()
 
 

@@ -2,14 +2,17 @@
 
 import json
 import math
+import sys
+from pathlib import Path
 
-import klayout.db as kdb
 import pytest
 
 from vilmar.layout.floorplan import (bar_capacitance, bar_inductance, bar_resistance, estimate, over_budget,
                                      signoff_area, spiral_spacing)
-from vilmar.layout.spiral import Spiral
 from vilmar.layout.tech import LayoutError
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tests" / "cases"))
+from planted import two_spirals  # noqa: E402
 
 
 def test_bar_inductance_against_a_hand_calculation():
@@ -84,18 +87,9 @@ def test_signoff_area(tmp_path):
 
 
 def test_spiral_spacing_reads_a_planted_gap(tech, tmp_path):
-    layout = kdb.Layout()
-    layout.dbu = tech.dbu
-    top = layout.create_cell("lna")
-    spiral = Spiral(tech, 5.0, 2.0, 60.0, 2)
-    cell = layout.create_cell("spiral")
-    spiral.insert(cell)
     planted = 80.0
-    step = tech.to_dbu(spiral.outer_diameter + planted)
-    for x in (0, step):
-        top.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(x, 0)))
     path = tmp_path / "two.gds"
-    layout.write(str(path))
+    two_spirals(tech, path, planted)
     places, gaps = spiral_spacing(path, "lna", tech)
     print(f"planted {planted} um apart, read {gaps[0][2]:.3f} um")
     assert len(places) == 2 and gaps[0][2] == pytest.approx(planted, abs=tech.grid)

@@ -1,6 +1,5 @@
 """Planted guard ring layouts."""
 
-import random
 import sys
 from pathlib import Path
 
@@ -9,6 +8,9 @@ import klayout.db as kdb
 from vilmar.layout.lna import enclose_in_ring, via1_array
 from vilmar.layout.primitives import Mos, Shapes, SubstrateRing
 from vilmar.layout.tech import Tech
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from planted import unreadable  # noqa: E402
 
 CELL = "lna_m1"
 STAGE = "lna_stage1"
@@ -353,12 +355,8 @@ DRAWN = {"clean": clean, "gap": gap, "untied": untied, "finger_outside": finger_
 
 def build(name, folder, tech=None):
     """Write one planted case into a folder and return its path."""
-    path = Path(folder) / f"{name}.gds"
-    if name == "missing":
-        path.unlink(missing_ok=True)
-        return path
-    if name == "garbled":
-        path.write_bytes(random.Random(2).randbytes(4096))
+    path = unreadable(name, folder, 2) or Path(folder) / f"{name}.gds"
+    if name in ("missing", "garbled"):
         return path
     layout = DRAWN[name](tech if tech is not None else Tech())
     layout.write(str(path))

@@ -1,6 +1,5 @@
 """Planted layouts for the device read-back."""
 
-import random
 import sys
 from pathlib import Path
 
@@ -13,6 +12,9 @@ from vilmar.layout.rppd import Rppd
 from vilmar.layout.spiral import Spiral
 from vilmar.layout.tech import LayoutError, Tech
 from vilmar.netlist import read_subckt
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from planted import unreadable  # noqa: E402
 
 CELL = "planted"
 SCHEMATICS = Path(__file__).resolve().parent / "readback_schematics.spice"
@@ -226,12 +228,8 @@ def lna_devices(tech, netlist, name="lna"):
 
 def build(name, folder, tech=None):
     """Write one planted case into a folder and return its path."""
-    path = Path(folder) / f"{name}.gds"
-    if name == "missing":
-        path.unlink(missing_ok=True)
-        return path
-    if name == "garbled":
-        path.write_bytes(random.Random(3).randbytes(4096))
+    path = unreadable(name, folder, 3) or Path(folder) / f"{name}.gds"
+    if name in ("missing", "garbled"):
         return path
     if name == "truncated":
         whole = build("cap_exact", folder, tech).read_bytes()

@@ -1,0 +1,35 @@
+"""Shared planted inputs."""
+
+import random
+from pathlib import Path
+
+import klayout.db as kdb
+
+from vilmar.layout.spiral import Spiral
+
+
+def unreadable(name, folder, seed):
+    """The path of a missing or garbled GDS for those two case names, else None."""
+    path = Path(folder) / f"{name}.gds"
+    if name == "missing":
+        path.unlink(missing_ok=True)
+        return path
+    if name == "garbled":
+        path.write_bytes(random.Random(seed).randbytes(4096))
+        return path
+    return None
+
+
+def two_spirals(tech, path, gap):
+    """Two equal two-turn spirals in a cell named lna, their metal gap um apart."""
+    layout = kdb.Layout()
+    layout.dbu = tech.dbu
+    top = layout.create_cell("lna")
+    spiral = Spiral(tech, 5.0, 2.0, 60.0, 2)
+    cell = layout.create_cell("spiral")
+    spiral.insert(cell)
+    step = tech.to_dbu(spiral.outer_diameter + gap)
+    for x in (0, step):
+        top.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(x, 0)))
+    layout.write(str(path))
+    return spiral
