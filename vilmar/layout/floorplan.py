@@ -132,6 +132,7 @@ def write_report(tech, netlist, gds, report, output, picture, command):
     from vilmar.layout.block import SPIRALS_DRAWN, lna_cell
 
     from vilmar.layout.lna import spiral_of
+    from vilmar.lna.report import _made
     from vilmar.netlist import read_subckt
 
     block = lna_cell(tech, netlist)[0]
@@ -210,7 +211,7 @@ def write_report(tech, netlist, gds, report, output, picture, command):
         "third of its length, because it is fed from one end and the fingers draw along it. The poly of each finger "
         "is left out. The leads step will split both straps by finger group.",
         "",
-        f"Written by `{command}` from the built layout and signoff's report.",
+        f"Written at {_made()} by `{command}` from the built layout and signoff's report.",
         "",
     ]
     Path(output).parent.mkdir(parents=True, exist_ok=True)
