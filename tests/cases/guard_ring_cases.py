@@ -10,7 +10,7 @@ from vilmar.layout.primitives import Mos, Shapes, SubstrateRing
 from vilmar.layout.tech import Tech
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from planted import unreadable  # noqa: E402
+from planted import unreadable, write_all  # noqa: E402
 
 CELL = "lna_m1"
 STAGE = "lna_stage1"
@@ -364,8 +364,4 @@ def build(name, folder, tech=None):
 
 
 if __name__ == "__main__":
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/cases/guard_ring")
-    folder.mkdir(parents=True, exist_ok=True)
-    tech = Tech()
-    for name, planted in PLANTED.items():
-        print(f"{name}: {planted}, written to {build(name, folder, tech)}")
+    write_all(PLANTED, build, "build/cases/guard_ring", sys.argv)

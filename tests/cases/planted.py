@@ -33,3 +33,14 @@ def two_spirals(tech, path, gap):
         top.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(x, 0)))
     layout.write(str(path))
     return spiral
+
+
+def write_all(planted, build, default, arguments):
+    """Write every planted case of a module into the folder named on the command line, or into its default."""
+    from vilmar.layout.tech import Tech
+
+    folder = Path(arguments[1] if len(arguments) > 1 else default)
+    folder.mkdir(parents=True, exist_ok=True)
+    tech = Tech()
+    for name, description in planted.items():
+        print(f"{name}: {description}, written to {build(name, folder, tech)}")

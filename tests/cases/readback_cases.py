@@ -14,7 +14,7 @@ from vilmar.layout.tech import LayoutError, Tech
 from vilmar.netlist import read_subckt
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from planted import unreadable  # noqa: E402
+from planted import unreadable, write_all  # noqa: E402
 
 CELL = "planted"
 SCHEMATICS = Path(__file__).resolve().parent / "readback_schematics.spice"
@@ -258,8 +258,4 @@ def render(path, cell, image, window=None, width=900, height=700):
 
 
 if __name__ == "__main__":
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/cases/readback")
-    folder.mkdir(parents=True, exist_ok=True)
-    tech = Tech()
-    for name, planted in PLANTED.items():
-        print(f"{name}: {planted}, written to {build(name, folder, tech)}")
+    write_all(PLANTED, build, "build/cases/readback", sys.argv)
