@@ -201,22 +201,34 @@ def test_symbol_pins_match_the_schematic_ports():
 
 
 def test_refined_rows_of_a_report():
-    from vilmar.lna.report import refined_rows
+    from vilmar.lna.report import REFINED, _row_table, refined_rows
 
-    text = "\n".join([
-        "## Refinement", "", "### Binding rows at the three corners", "",
-        "| Row | State | Worst | Limit | Margin | Where |", "|---|---|---|---|---|---|",
-        "| s11 | missed | -6.387 dB | at most -10 dB | -3.613 | slow ibias=90u |",
-        "| mu | met | 1.024  | at least 1.001  | +0.023 | fast ibias=110u |",
-        "", "| Bench | Corner | Conditions | Figures |", "| sp | tt | ibias=90u | s11_max_db -7.241 |",
-    ])
-    rows = refined_rows(text, "case")
-    print(f"rows read: {rows}")
-    assert rows == {"s11": ("-6.387 dB", "-3.613", "slow ibias=90u"), "mu": ("1.024", "+0.023", "fast ibias=110u")}
+    rows = [("s11", "missed", -6.387, "dB", "at most", -10, -3.613, "slow ibias=90u"),
+            ("mu", "met", 1.024, "", "at least", 1.001, 0.023, "fast ibias=110u")]
+    text = "\n".join(["## Refinement", "", "| Row | State | Worst | Limit | Margin | Where |", "|---|---|---|---|---|---|",
+                      "| s21 | met | 13.000 dB | at least 12 dB | +1.000 | tt ibias=90u |", "", REFINED, "",
+                      "Binding rows from `signoff sim signoff/lna.toml BENCH --schematic`:", ""]
+                     + _row_table(rows) + ["", "| Corner | IBIAS | S11 model |", "| tt | 90u | -11.71 |"])
+    read = refined_rows(text, "case")
+    print(f"rows read: {read}")
+    assert read == {"s11": ("-6.387 dB", "-3.613", "slow ibias=90u"), "mu": ("1.024", "+0.023", "fast ibias=110u")}
     with pytest.raises(SizingError, match="has no table"):
-        refined_rows(text.replace("### Binding rows at the three corners", "### Rows"), "case")
+        refined_rows(text.replace(REFINED, "## Rows"), "case")
+    with pytest.raises(SizingError, match="has no table"):
+        refined_rows(text.split("| s11")[0].rsplit("| Row", 1)[0], "case")
     with pytest.raises(SizingError, match="lists no binding rows"):
         refined_rows(text.split("| s11")[0], "case")
+    with pytest.raises(SizingError, match="garbled row"):
+        refined_rows(text.replace("| mu | met |", "| mu met |"), "case")
+
+
+def test_refined_rows_of_the_committed_report():
+    print("the committed report's refined table reads back, as --against reads an earlier commit's")
+    from vilmar.lna.report import refined_rows
+
+    read = refined_rows(Path("reports/lna_sizing.md").read_text(), "reports/lna_sizing.md")
+    print(f"rows read: {sorted(read)}")
+    assert {"s11", "s21", "nf", "mu", "iip3", "idd"} <= set(read)
 
 
 def test_rd_joins_only_when_it_helps():

@@ -90,6 +90,10 @@ def agreement(folder, report=print):
     return pairs
 
 
+# the heading of the refined schematic's section, which earlier_rows reads back
+REFINED = "## Refined schematic"
+
+
 def earlier_rows(commit, path="reports/lna_sizing.md"):
     """The refined schematic's binding rows as an earlier commit's report gives them, by row name."""
     done = subprocess.run(["git", "show", f"{commit}:{path}"], capture_output=True, text=True)
@@ -100,15 +104,18 @@ def earlier_rows(commit, path="reports/lna_sizing.md"):
 
 def refined_rows(text, source):
     """Worst value, margin and place of each binding row in a sizing report's refined section."""
-    section = text.split("### Binding rows at the three corners", 1)
-    if len(section) != 2:
+    section = text.split(f"{REFINED}\n", 1)
+    if len(section) != 2 or "| Row | State |" not in section[1]:
         raise SizingError(f"{source} has no table of the refined schematic's binding rows")
     rows = {}
-    for line in section[1].splitlines():
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if line.startswith("| Bench"):
+    table = section[1][section[1].index("| Row | State |"):]
+    for line in table.splitlines():
+        if not line.startswith("|"):
             break
-        if len(cells) == 6 and cells[0] not in ("Row", "---"):
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 6:
+            raise SizingError(f"{source} has a garbled row in the refined schematic's table: {line!r}")
+        if cells[0] not in ("Row", "---"):
             rows[cells[0]] = (cells[2], cells[4], cells[5])
     if not rows:
         raise SizingError(f"{source} lists no binding rows")
@@ -363,7 +370,7 @@ def write_sizing(output, command, first_cut=Path("design/lna/lna_first_cut.sch")
                 text.append(f"| {name} | {values[where]:.3f} | {where} |")
         text.append("")
     model, points = model_of(schematic, folder / "refined_model")
-    text += ["## Refined schematic", "", "Binding rows from `signoff sim signoff/lna.toml BENCH --schematic`:", ""]
+    text += [REFINED, "", "Binding rows from `signoff sim signoff/lna.toml BENCH --schematic`:", ""]
     text += _row_table(rows)
     text += ["", "The model beside `signoff sim --schematic` on the refined schematic:", ""]
     text += _model_table(model, figures)
