@@ -1,6 +1,6 @@
 # LNA at the corner crossings
 
-The four crossings of the plan at schematic level, from the sizing's own runs of the sp, noise and dc benches (IBIAS 90 and 110 uA) on the first cut and the refined schematic, at commit d33cee2, `vilmar size lna && make netlists && vilmar size-report`. They are to be run again on the extracted netlist once the layout exists.
+The four crossings of the plan at schematic level, from the sizing's own runs of the sp, noise and dc benches (IBIAS 90 and 110 uA) on the first cut and the refined schematic, at commit 59deda7, `vilmar size lna && make netlists && vilmar size-report`. They are to be run again on the extracted netlist once the layout exists.
 
 | Crossing | MOS | Resistor and capacitor | VDD | Temperature |
 |---|---|---|---|---|

@@ -1,6 +1,6 @@
 # LNA sizing
 
-`vilmar size lna` sizes the LNA in three steps. A DC plan from the gm/ID tables picks the stack current from the supply-current row at its worst corner and the divider that sets M2's gate. The amplifier model (`vilmar/lna/model.py`), read from the schematic's netlist with every transistor at the plan's operating point, then finds the first cut: the best worst margin of the binding rows over tt, slow and fast at 90, 100 and 110 uA, past the margins that the refinement stops at, with Lg tied to Qin = 0.707 by the equations. Last, the refinement moves the first cut on schematic simulations. The first cut is `design/lna/lna_first_cut.sch` and the result `design/lna/lna.sch`. Every figure below was made at commit d33cee2 by `vilmar size lna && make netlists && vilmar size-report`.
+`vilmar size lna` sizes the LNA in three steps. A DC plan from the gm/ID tables picks the stack current from the supply-current row at its worst corner and the divider that sets M2's gate. The amplifier model (`vilmar/lna/model.py`), read from the schematic's netlist with every transistor at the plan's operating point, then finds the first cut: the best worst margin of the binding rows over tt, slow and fast at 90, 100 and 110 uA, past the margins that the refinement stops at, with Lg tied to Qin = 0.707 by the equations. Last, the refinement moves the first cut on schematic simulations. The first cut is `design/lna/lna_first_cut.sch` and the result `design/lna/lna.sch`. Every figure below was made at commit 59deda7 by `vilmar size lna && make netlists && vilmar size-report`.
 
 ## DC plan
 
@@ -70,6 +70,21 @@ Binding rows of the first cut, from `signoff sim signoff/lna.toml BENCH --schema
 The first cut misses iip3 (-11.426 dBm at slow ibias=110u).
 The first cut's search holds S11, S21, NF and mu only, because IIP3 is not linear: the model's estimate there is -10.67 dBm, and the DC plan leaves M1 and M2 at least 15.3 mV of VDS - VDsat at slow and ss_cold with 110 uA, which leaves little room for the two-tone swing. The refinement carries IIP3 as a row.
 
+The first cut beside the refined schematic of commit 4a7cc3a:
+
+| Row | Worst at 4a7cc3a | Margin | First cut | Margin |
+|---|---|---|---|---|
+| s11 | -11.194 dB | +1.194 | -10.514 dB | +0.514 |
+| s21 | 13.070 dB | +1.070 | 13.495 dB | +1.495 |
+| mu | 1.013 | +0.012 | 1.008  | +0.007 |
+| s21_mismatch | 13.089 dB | +1.089 | 13.335 dB | +1.335 |
+| s22 | -2.224 dB | -5.776 | -1.957 dB | -6.043 |
+| s12 | -42.590 dB | +12.590 | -42.728 dB | +12.728 |
+| nf | 3.605 dB | +0.395 | 3.275 dB | +0.725 |
+| nf_ripple | 0.883 dB | -0.183 | 0.598 dB | +0.102 |
+| idd | 9.128 mA | +0.872 | 9.484 mA | +0.516 |
+| iip3 | -8.610 dBm | +1.390 | -11.426 dBm | -1.426 |
+
 ### Rd across Ld
 
 The model's worst margin of the first cut without Rd and with an rppd Rd across Ld, every other value kept. Rd stays out of the schematic unless it raises the worst margin.
@@ -88,7 +103,7 @@ The model's worst margin of the first cut without Rd and with an rppd Rd across 
 
 The refinement corrects the model by simulation (space mapping) on 12 knobs (gm_id1, fingers2, current, ls, lg, rfb, ld, cd, ll, rl, lout, divider), each a factor on its first-cut value. Each evaluation simulates one candidate: `sp` and `noise` at tt, slow and fast with 90 and 110 uA and `dc` at fast, and, once those rows are met, the two-tone bench at slow and ss_cold with both IBIAS values and `sp`, `noise` and `dc` at the four crossings, and once those are met, the ten mismatch samples. Each row's difference between the simulation and the model corrects the model, at each simulated point and elsewhere by the difference at the row's worst point, and the corrected model is optimised again inside a trust region. The rows stop at the targets' margins at tt, slow and fast and at their limits at the crossings.
 
-It stopped because every row keeps its margin, after 14 evaluations in 591 s. The first candidate meeting every row was evaluation 2, and the chosen one is evaluation 14, whose least margin past the targets is +0.0004 (normalised to each row's limit).
+It stopped because every row keeps its margin, after 14 evaluations in 330 s. The first candidate meeting every row was evaluation 2, and the chosen one is evaluation 14, whose least margin past the targets is +0.0004 (normalised to each row's limit).
 
 | Evaluation | Least margin past the targets | Predicted | Trust radius | Accepted | Every row run | M1, M2, M3 VDS - VDsat at slow, 110 uA, mV | at ss_cold, mV |
 |---|---|---|---|---|---|---|---|
@@ -108,6 +123,13 @@ It stopped because every row keeps its margin, after 14 evaluations in 591 s. Th
 | 14 | +0.0004 | +0.0004 | 0.037 | yes | yes | -3, +79, +385 | -29, +107, +470 |
 
 10 fixed-seed mismatch samples at tt and 90 uA (seeds 1 to 10) give S21 of 14.27, 14.08, 13.83, 13.30, 13.89, 14.23, 14.38, 13.86, 14.14, 14.85 dB, the least 13.30 dB.
+
+`make bench-sizing` runs the space mapping and scipy's differential evolution (seed 1, the same bounds and simulations, at most 300 evaluations) side by side from the same first cut. It was run at commit 25d6676, `make bench-sizing`.
+
+| Optimizer | Evaluations | First meeting every row | Best least margin past the targets | Time s |
+|---|---|---|---|---|
+| space mapping | 14 | 2 | +0.0004 | 264 |
+| differential evolution | 300 | none | -0.1709 | 118 |
 
 The chosen candidate's simulated rows, the worst of each over its corners and IBIAS values:
 
