@@ -2,7 +2,6 @@
 
 import json
 import math
-import os
 import random
 import re
 import subprocess
@@ -15,6 +14,7 @@ import klayout.db as kdb
 import numpy as np
 import pytest
 
+from vilmar.kit import Kit
 from vilmar.layout.tech import Tech
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -24,9 +24,8 @@ import lu_b  # noqa: E402
 import lu_b_cases  # noqa: E402
 
 RULE = ROOT / "rules" / "lu_b.py"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
-DECK = KIT / "tech" / "drc" / "run_drc.py"
-CELLS = Path(KIT / "python" / "sg13g2_pycell_lib")
+DECK = "libs.tech/klayout/tech/drc/run_drc.py"
+MOD_JSON = "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json"
 BUILT = ("lna", "lna_m1", "lna_stage1")
 DECK_FLAGS = {"isolated", "untied", "tie_in_nwell"}
 
@@ -44,9 +43,10 @@ def deck(tmp_path_factory):
     folder = tmp_path_factory.mktemp("lu_b_deck")
     path, places = lu_b_cases.gather(folder)
     run = folder / "run"
-    print(f"deck: {DECK.name} --table=latchup on {len(places)} cases in {path.name}")
+    deck = Kit().file(DECK)
+    print(f"deck: {deck.name} --table=latchup on {len(places)} cases in {path.name}")
     started = time.monotonic()
-    result = subprocess.run([sys.executable, str(DECK), f"--path={path}", f"--topcell={lu_b_cases.TOP}",
+    result = subprocess.run([sys.executable, str(deck), f"--path={path}", f"--topcell={lu_b_cases.TOP}",
                              "--table=latchup", f"--run_dir={run}", "--no_density", "--mp=1"],
                             capture_output=True, text=True, timeout=300)
     databases = sorted(run.glob("*.lyrdb"))
@@ -106,8 +106,9 @@ def measure(cases, name, tmp_path):
 
 
 def test_limit_is_the_kits():
-    tech = json.loads((CELLS / "sg13g2_tech.json").read_text())["techParams"]["LU_b"]
-    mod = json.loads((CELLS / "sg13g2_tech_mod.json").read_text())["drc_rules"]["LU_b"]
+    kit = Kit()
+    tech = json.loads(kit.tech_json.read_text())["techParams"]["LU_b"]
+    mod = json.loads(kit.file(MOD_JSON).read_text())["drc_rules"]["LU_b"]
     print(f"LIMIT {lu_b.LIMIT} um, LU_b {tech} in sg13g2_tech.json and {mod} in sg13g2_tech_mod.json")
     assert lu_b.LIMIT == float(tech) == float(mod)
 
