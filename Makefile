@@ -84,7 +84,8 @@ layouts: $(LAYOUTS)
 build/gds/%.gds: build/lna/%.spice $(wildcard vilmar/*.py vilmar/layout/*.py) | $(PY)
 	$(VILMAR) layout $*
 
-# the guard ring around M1, as drawn in the LNA and alone, and a gate contact on every finger of every cell that holds a MOS
+# the guard ring around M1, as drawn in the LNA and alone, a gate contact on every finger of every cell that holds a MOS,
+# and LU.b on every cell that holds a MOS
 rules: $(MOS_CELLS:%=build/gds/%.gds) | $(PY)
 	@mkdir -p build/rules
 	$(PY) rules/guard_ring.py build/gds/lna.gds --cell lna_m1 --json build/rules/lna_ring.json
@@ -92,6 +93,8 @@ rules: $(MOS_CELLS:%=build/gds/%.gds) | $(PY)
 	$(PY) rules/guard_ring.py build/gds/lna_stage1.gds --cell lna_stage1 --nets X,S --json build/rules/lna_stage1.json
 	$(foreach cell,$(MOS_CELLS),$(PY) rules/gate_contacts.py build/gds/$(cell).gds --cell $(cell) \
 		--json build/rules/$(cell)_gate_contacts.json &&) true
+	$(foreach cell,$(MOS_CELLS),$(PY) rules/lu_b.py build/gds/$(cell).gds --cell $(cell) \
+		--json build/rules/$(cell)_lu_b.json &&) true
 
 # the committed picture of the LNA, redrawn from its built layout
 pictures: $(PICTURES)
