@@ -191,8 +191,8 @@ Each finding of the design review of the plan has a row here. The failing case i
      - The kit's LU.b passes an N+ area when any part of it reaches the grown tie, so a 75 um strip of M2's fingers with ties at its ends only passes the deck and breaks the rule
      - medium
      - The script measures every part of each area. Long devices get ties along their long sides.
-     - the LU.b script's planted 60 um strip in ``make test``, and the script on the whole LNA in ``make rules``
-     - open for the script (``rule:lu_b`` on ``signoff/pending``). In the drawn LNA every MOS sits in a closed two-row substrate-tie ring, and M2 and M3 are drawn as two parts each, of 78 and 78 and of 73 and 72 fingers of 5 um, in rings of their own, so every finger has a tie along both long sides
+     - ``tests/test_lu_b.py`` (the 60 um strip with a tie at one end reads 60.000 um and fails, and the kit's deck passes it), ``rules/lu_b.py`` on ``lna``, ``lna_m1`` and ``lna_stage1`` in ``make rules``, and the fault ``lu_b_side_ties_dropped``
+     - closed. ``rules/lu_b.py`` measures the farthest point of each N+ area from its nearest tie to 0.005 um. In the drawn LNA every MOS sits in a closed two-row substrate-tie ring, M2 and M3 are drawn as two parts each in rings of their own, and the worst part is 5.459 um from a tie (in M1, ``make rules`` at commit 778260e). With M2's ties on its short sides only (the fault's patch), its parts read 21.380 um and fail, while the kit's deck passes them
    * - R31
      - The budget started from the slow corner's margins, which the crossings do not have, and entries sized one at a time may together break a row
      - high
