@@ -85,8 +85,8 @@ build/gds/%.gds: build/lna/%.spice $(wildcard vilmar/*.py vilmar/layout/*.py) | 
 	$(VILMAR) layout $*
 
 # the guard ring around M1, as drawn in the LNA and alone, a gate contact on every finger of every cell that holds a MOS,
-# and LU.b on every cell that holds a MOS
-rules: $(MOS_CELLS:%=build/gds/%.gds) | $(PY)
+# LU.b on every cell that holds a MOS, and the spacing beside wide lines on every drawn cell
+rules: $(LAYOUTS) | $(PY)
 	@mkdir -p build/rules
 	$(PY) rules/guard_ring.py build/gds/lna.gds --cell lna_m1 --json build/rules/lna_ring.json
 	$(PY) rules/guard_ring.py build/gds/lna_m1.gds --cell lna_m1 --json build/rules/lna_m1.json
@@ -95,6 +95,8 @@ rules: $(MOS_CELLS:%=build/gds/%.gds) | $(PY)
 		--json build/rules/$(cell)_gate_contacts.json &&) true
 	$(foreach cell,$(MOS_CELLS),$(PY) rules/lu_b.py build/gds/$(cell).gds --cell $(cell) \
 		--json build/rules/$(cell)_lu_b.json &&) true
+	$(foreach cell,$(LNA_CELLS) lna,$(PY) rules/wide_spacing.py build/gds/$(cell).gds --cell $(cell) \
+		--json build/rules/$(cell)_wide_spacing.json &&) true
 
 # the committed picture of the LNA, redrawn from its built layout
 pictures: $(PICTURES)

@@ -185,8 +185,8 @@ Each finding of the design review of the plan has a row here. The failing case i
      - The own wide-line check on TopMetal2 flags the spirals' own turns (Lg's 12 um turns at 2 um over about 88 um), which the kit's TM2.bR exempts inside the IND marker
      - high
      - The script measures the rule with the kit's scope, which takes no TopMetal2 inside the IND marker as a wide line, and says so in its report. Its tests add a two-turn spiral of 12 um turns at 2 um with and without its marker.
-     - the wide-line script's planted spiral cases in ``make test``, and the script on the whole LNA in ``make rules``
-     - open. The LNA is drawn and passes the kit's deck, and the own script is still to come (``rule:wide_metal_spacing`` on ``signoff/pending``)
+     - ``tests/test_wide_spacing.py`` (the two-turn spiral of 12 um turns at 2 um fails without its marker and passes with it, beside the kit's deck), ``rules/wide_spacing.py`` on every drawn cell in ``make rules``, and the fault ``wide_spacing_cut``
+     - closed. ``rules/wide_spacing.py`` leaves TopMetal2 inside the IND marker out of the wide lines as the kit's TM2.bR does and says so in its report (54608 um2 in the LNA's five markers, ``make rules`` at commit 0b93ac9). It is stricter than the kit's deck in one way: the deck does not measure a wide line against another wide line, so it passes two 0.305 um Metal1 lines 0.215 um apart, and the script fails them. The LNA passes every rule, with M1.e at exactly 0.220 um inside the MOS rings
    * - R30
      - The kit's LU.b passes an N+ area when any part of it reaches the grown tie, so a 75 um strip of M2's fingers with ties at its ends only passes the deck and breaks the rule
      - medium

@@ -207,19 +207,7 @@ def test_scope(reports, name, code, space, violations):
         assert min(spaces) == space
 
 
-def deck_cases():
-    """Every drawn case, those the deck misses on purpose marked to fail on the comparison alone."""
-    marked = []
-    for name in DRAWN:
-        if name in DECK_MISSES:
-            miss = pytest.mark.xfail(strict=True, raises=AssertionError, reason=DECK_MISSES[name])
-            marked.append(pytest.param(name, marks=miss))
-        else:
-            marked.append(name)
-    return marked
-
-
-@pytest.mark.parametrize("name", deck_cases())
+@pytest.mark.parametrize("name", DRAWN)
 def test_deck_agrees(reports, deck, name):
     _, data, _ = reports[name]
     script = {key for key, check in statuses(data).items() if check["status"] == "fail"}
@@ -227,7 +215,13 @@ def test_deck_agrees(reports, deck, name):
     others = deck[name] - set(NAMES)
     print(f"{name}: script fails {sorted(script) or 'nothing'}, deck fails {sorted(kit) or 'nothing'}"
           + (f", deck also reports {sorted(others)}" if others else ""))
-    assert script == kit
+
+    # where the deck hides one wide line from another, the script alone must fail
+    if name in DECK_MISSES:
+        print(f"{name}: scope differs, {DECK_MISSES[name]}")
+        assert script and not kit
+    else:
+        assert script == kit
 
 
 @pytest.mark.parametrize("name", ["missing", "garbled", "empty", "no_metal", "wrong_cell", "nokit"])

@@ -149,3 +149,5 @@ Ld and LL sit below the spine with their ports up, and Lout above it with its po
 RF wires run on TopMetal2, 4 um wide, and join a spiral 1 um inside the outer end of its lead, so that no metal of another cell enters a spiral's marker (`tests/test_block.py` holds that). The gate wire runs on TopMetal1, under the drain wire. Bias and supply wires run on Metal4 and TopMetal1. Spirals keep their metal at least one outer diameter of the smaller neighbour apart.
 
 `tests/test_block.py` reads every device back from the built GDS (`vilmar/layout/readback.py`): each MOS's fingers and their width and length, each rppd's width and length, each cap_cmim plate's two sides and each spiral's w, s, d and turns must equal the schematic's, with M2 and M3 read as their parts. It also holds the ports on their edges, the spirals' spacing and a Cfb plate drawn twice as long and half as wide, which the read-back must report. `make rules` runs the guard-ring rule on M1 as the LNA draws it and the gate-contact rule on every MOS of the LNA.
+
+Two of the kit's rules are measured again by the project's own scripts in `make rules`, because a spiral-heavy block with long transistors is where they are easiest to break. `rules/lu_b.py` runs on every cell that holds a MOS and measures the farthest point of each N+ area outside an NWell from its nearest p+ tie, which must be within 20 um (LU.b). The kit's deck passes an area when any part of it reaches a tie, so it passes a strip of fingers tied only at its ends, which the script fails. `rules/wide_spacing.py` runs on every drawn cell and measures the space beside wide lines (M1.e, M1.f, Mn.e, Mn.f and TM2.bR). It takes no TopMetal2 inside the IND marker as a wide line, as the kit's deck does, so a spiral's own turns are not violations, and its report states how much TopMetal2 it left out that way. Unlike the deck, it also measures a wide line against another wide line. Both scripts report each violation with its place, layer and measured value. The faults `lu_b_side_ties_dropped` and `wide_spacing_cut` must fail them.
