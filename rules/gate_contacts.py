@@ -1,6 +1,5 @@
 """Gate contact rule."""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -11,9 +10,7 @@ for folder in (ROOT, ROOT / "rules"):
 
 import klayout.db as kdb  # noqa: E402
 
-from guard_ring import Cell, Check, InputError, count, drop_report, fail, write_json  # noqa: E402
-from vilmar.kit import DEFAULT_KIT, Kit, KitError  # noqa: E402
-from vilmar.layout.tech import Tech  # noqa: E402
+from guard_ring import Check, InputError, count, fail, open_cell, rule_parser, write_json  # noqa: E402
 
 
 class Finger:
@@ -122,14 +119,16 @@ def gate_contacts(cell, devices):
     return checks
 
 
+def devices_of(cell):
+    """Every MOS of a cell, refusing a cell without one."""
+    devices = find_devices(cell)
+    if not devices:
+        raise InputError(f"cell {cell.name} in {cell.path} holds no MOS")
+    return devices
+
+
 def parser():
-    top = argparse.ArgumentParser(prog="gate_contacts.py",
-                                  description="Check that the gate poly of every MOS finger carries a contact.")
-    top.add_argument("gds", metavar="GDS")
-    top.add_argument("--cell", help="cell to check (default the only top cell)")
-    top.add_argument("--json", metavar="PATH", help="write a JSON report here")
-    top.add_argument("--kit", default=DEFAULT_KIT, help=f"kit under $PDK_ROOT (default {DEFAULT_KIT})")
-    return top
+    return rule_parser("gate_contacts.py", "Check that the gate poly of every MOS finger carries a contact.")
 
 
 def main(argv=None):
@@ -137,24 +136,11 @@ def main(argv=None):
     title = f"gate_contacts {args.cell}" if args.cell else "gate_contacts"
     report = {"rule": "gate_contacts", "layout": args.gds, "cell": args.cell, "checks": [], "verdict": "error"}
 
-    # drop an old report so a crash cannot leave a pass behind
-    if args.json and not drop_report(args.json, title):
+    opened = open_cell(args, title, report, devices_of)
+    if opened is None:
         return 2
-
-    # read the kit and the cell, and refuse a cell without a MOS
-    try:
-        tech = Tech(Kit(args.kit))
-        cell = Cell(args.gds, args.cell, tech)
-        devices = find_devices(cell)
-        if not devices:
-            raise InputError(f"cell {cell.name} in {args.gds} holds no MOS")
-    except (KitError, InputError) as error:
-        print(f"{title}: error ({error})", file=sys.stderr)
-        if args.json:
-            write_json(args.json, report | {"reason": str(error)})
-        return 2
+    cell, devices = opened
     title = f"gate_contacts {cell.name}"
-    report["cell"] = cell.name
 
     # check every device
     checks = gate_contacts(cell, devices)

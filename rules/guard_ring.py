@@ -341,6 +341,37 @@ def drop_report(path, title):
     return True
 
 
+def rule_parser(prog, description):
+    """The command line that every rule script shares."""
+    top = argparse.ArgumentParser(prog=prog, description=description)
+    top.add_argument("gds", metavar="GDS")
+    top.add_argument("--cell", help="cell to check (default the only top cell)")
+    top.add_argument("--json", metavar="PATH", help="write a JSON report here")
+    top.add_argument("--kit", default=DEFAULT_KIT, help=f"kit under $PDK_ROOT (default {DEFAULT_KIT})")
+    return top
+
+
+def open_cell(args, title, report, inspect=None):
+    """The cell and what inspect finds in it, or None once an error is printed and written."""
+
+    # drop an old report so a crash cannot leave a pass behind
+    if args.json and not drop_report(args.json, title):
+        return None
+
+    # read the kit and the cell
+    try:
+        tech = Tech(Kit(args.kit))
+        cell = Cell(args.gds, args.cell, tech)
+        found = inspect(cell) if inspect else None
+    except (KitError, InputError) as error:
+        print(f"{title}: error ({error})", file=sys.stderr)
+        if args.json:
+            write_json(args.json, report | {"reason": str(error)})
+        return None
+    report["cell"] = cell.name
+    return cell, found
+
+
 def net_names(text):
     names = [name.strip() for name in text.split(",")]
     if not all(names):
@@ -349,14 +380,10 @@ def net_names(text):
 
 
 def parser():
-    top = argparse.ArgumentParser(prog="guard_ring.py", description="Check the substrate-tie ring around M1.")
-    top.add_argument("gds", metavar="GDS")
-    top.add_argument("--cell", help="cell to check (default the only top cell)")
+    top = rule_parser("guard_ring.py", "Check the substrate-tie ring around M1.")
     top.add_argument("--vss", default="VSS", help="label of the ring's net (default VSS)")
     top.add_argument("--nets", type=net_names, metavar="NAME,NAME",
                      help="labels of M1's drain and source (default every n+ Activ is M1's)")
-    top.add_argument("--json", metavar="PATH", help="write a JSON report here")
-    top.add_argument("--kit", default=DEFAULT_KIT, help=f"kit under $PDK_ROOT (default {DEFAULT_KIT})")
     return top
 
 
@@ -365,21 +392,11 @@ def main(argv=None):
     title = f"guard_ring {args.cell}" if args.cell else "guard_ring"
     report = {"rule": "guard_ring", "layout": args.gds, "cell": args.cell, "checks": [], "verdict": "error"}
 
-    # drop an old report so a crash cannot leave a pass behind
-    if args.json and not drop_report(args.json, title):
+    opened = open_cell(args, title, report)
+    if opened is None:
         return 2
-
-    # read the kit and the cell
-    try:
-        tech = Tech(Kit(args.kit))
-        cell = Cell(args.gds, args.cell, tech)
-    except (KitError, InputError) as error:
-        print(f"{title}: error ({error})", file=sys.stderr)
-        if args.json:
-            write_json(args.json, report | {"reason": str(error)})
-        return 2
+    cell, _ = opened
     title = f"guard_ring {cell.name}"
-    report["cell"] = cell.name
 
     # run the checks
     checks = GuardRing(cell, args.vss, args.nets).run(lambda line: print(f"{title}: {line}", flush=True))

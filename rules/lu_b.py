@@ -1,6 +1,5 @@
 """Latch-up tie distance rule."""
 
-import argparse
 import math
 import sys
 from pathlib import Path
@@ -13,9 +12,7 @@ for folder in (ROOT, ROOT / "rules"):
 import klayout.db as kdb  # noqa: E402
 import numpy as np  # noqa: E402
 
-from guard_ring import Cell, Check, InputError, count, drop_report, fail, write_json  # noqa: E402
-from vilmar.kit import DEFAULT_KIT, Kit, KitError  # noqa: E402
-from vilmar.layout.tech import Tech  # noqa: E402
+from guard_ring import Check, InputError, count, fail, open_cell, rule_parser, write_json  # noqa: E402
 
 LIMIT = 20.0
 TOLERANCE = 0.005
@@ -265,15 +262,17 @@ def worst_line(rows):
                    f"{worst['farthest_um']:.3f} um from a tie (bound {worst['bound_um']:.3f} um)")
 
 
+def rule_of(cell):
+    """The rule on a cell, refusing a cell without N+."""
+    rule = LatchUp(cell)
+    if not rule.areas:
+        raise InputError(f"cell {cell.name} in {cell.path} holds no N+ Activ in the p-well")
+    return rule
+
+
 def parser():
-    top = argparse.ArgumentParser(prog="lu_b.py",
-                                  description=f"Check that every part of every N+ area lies within {LIMIT:g} um "
-                                              "of a p+ substrate tie (LU.b).")
-    top.add_argument("gds", metavar="GDS")
-    top.add_argument("--cell", help="cell to check (default the only top cell)")
-    top.add_argument("--json", metavar="PATH", help="write a JSON report here")
-    top.add_argument("--kit", default=DEFAULT_KIT, help=f"kit under $PDK_ROOT (default {DEFAULT_KIT})")
-    return top
+    return rule_parser("lu_b.py", f"Check that every part of every N+ area lies within {LIMIT:g} um "
+                                  "of a p+ substrate tie (LU.b).")
 
 
 def main(argv=None):
@@ -282,24 +281,11 @@ def main(argv=None):
     report = {"rule": "lu_b", "layout": args.gds, "cell": args.cell, "limit_um": LIMIT, "tolerance_um": TOLERANCE,
               "nplus": NPLUS, "tie": TIE, "checks": [], "verdict": "error"}
 
-    # drop an old report so a crash cannot leave a pass behind
-    if args.json and not drop_report(args.json, title):
+    opened = open_cell(args, title, report, rule_of)
+    if opened is None:
         return 2
-
-    # read the kit and the cell, and refuse a cell without N+
-    try:
-        tech = Tech(Kit(args.kit))
-        cell = Cell(args.gds, args.cell, tech)
-        rule = LatchUp(cell)
-        if not rule.areas:
-            raise InputError(f"cell {cell.name} in {args.gds} holds no N+ Activ in the p-well")
-    except (KitError, InputError) as error:
-        print(f"{title}: error ({error})", file=sys.stderr)
-        if args.json:
-            write_json(args.json, report | {"reason": str(error)})
-        return 2
+    cell, rule = opened
     title = f"lu_b {cell.name}"
-    report["cell"] = cell.name
 
     # measure every area
     checks, rows = rule.run(lambda line: print(f"{title}: {line}", flush=True))

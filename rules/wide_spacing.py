@@ -1,6 +1,5 @@
 """Spacing beside a wide line."""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -11,9 +10,7 @@ for folder in (ROOT, ROOT / "rules"):
 
 import klayout.db as kdb  # noqa: E402
 
-from guard_ring import Cell, Check, InputError, count, drop_report, fail, write_json  # noqa: E402
-from vilmar.kit import DEFAULT_KIT, Kit, KitError  # noqa: E402
-from vilmar.layout.tech import Tech  # noqa: E402
+from guard_ring import Check, InputError, count, fail, open_cell, rule_parser, write_json  # noqa: E402
 
 # least space, line width and parallel run in um, each as the kit's tech JSON holds it
 M1_E = (0.22, 0.3, 1.0)
@@ -160,13 +157,7 @@ class WideSpacing:
 
 
 def parser():
-    top = argparse.ArgumentParser(prog="wide_spacing.py",
-                                  description="Check the kit's least space beside a wide metal line.")
-    top.add_argument("gds", metavar="GDS")
-    top.add_argument("--cell", help="cell to check (default the only top cell)")
-    top.add_argument("--json", metavar="PATH", help="write a JSON report here")
-    top.add_argument("--kit", default=DEFAULT_KIT, help=f"kit under $PDK_ROOT (default {DEFAULT_KIT})")
-    return top
+    return rule_parser("wide_spacing.py", "Check the kit's least space beside a wide metal line.")
 
 
 def main(argv=None):
@@ -175,22 +166,11 @@ def main(argv=None):
     report = {"rule": "wide_spacing", "layout": args.gds, "cell": args.cell, "checks": [], "violations": [],
               "excluded": [], "verdict": "error"}
 
-    # drop an old report so a crash cannot leave a pass behind
-    if args.json and not drop_report(args.json, title):
+    opened = open_cell(args, title, report, WideSpacing)
+    if opened is None:
         return 2
-
-    # read the kit and the cell, and refuse a cell without metal
-    try:
-        tech = Tech(Kit(args.kit))
-        cell = Cell(args.gds, args.cell, tech)
-        rules = WideSpacing(cell)
-    except (KitError, InputError) as error:
-        print(f"{title}: error ({error})", file=sys.stderr)
-        if args.json:
-            write_json(args.json, report | {"reason": str(error)})
-        return 2
+    cell, rules = opened
     title = f"wide_spacing {cell.name}"
-    report["cell"] = cell.name
 
     # check every rule
     checks, found, excluded = rules.run(lambda line: print(f"{title}: {line}", flush=True))
