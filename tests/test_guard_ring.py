@@ -1,7 +1,6 @@
 """Guard ring rule on planted layouts."""
 
 import json
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,6 +13,7 @@ from vilmar.layout.tech import Tech
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 import guard_ring_cases  # noqa: E402
+from planted import run_script  # noqa: E402
 
 RULE = ROOT / "rules" / "guard_ring.py"
 BUILT = ROOT / "build" / "gds" / "lna_m1.gds"
@@ -37,12 +37,7 @@ def cases(tmp_path_factory):
 
 
 def run_rule(what, *arguments):
-    """Run the rule as make does and print what it ran on, its exit code and its verdict."""
-    result = subprocess.run([sys.executable, str(RULE), *map(str, arguments)],
-                            cwd=ROOT, capture_output=True, text=True, timeout=60)
-    lines = (result.stdout + result.stderr).strip().splitlines()
-    print(f"{what} -> exit {result.returncode}, {lines[-1] if lines else 'no output'}")
-    return result
+    return run_script(RULE, what, *arguments)
 
 
 def planted(name):

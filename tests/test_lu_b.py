@@ -22,6 +22,7 @@ sys.path.insert(0, str(ROOT / "tests" / "cases"))
 sys.path.insert(0, str(ROOT / "rules"))
 import lu_b  # noqa: E402
 import lu_b_cases  # noqa: E402
+from planted import run_script  # noqa: E402
 
 RULE = ROOT / "rules" / "lu_b.py"
 DECK = "libs.tech/klayout/tech/drc/run_drc.py"
@@ -83,14 +84,7 @@ def deck(tmp_path_factory):
 
 
 def run_rule(what, *arguments):
-    """Run the rule as make does and print what it ran on, its exit code and its last line."""
-    started = time.monotonic()
-    result = subprocess.run([sys.executable, str(RULE), *map(str, arguments)],
-                            cwd=ROOT, capture_output=True, text=True, timeout=60)
-    result.seconds = time.monotonic() - started
-    lines = (result.stdout + result.stderr).strip().splitlines()
-    print(f"{what} -> exit {result.returncode} in {result.seconds:.1f} s, {lines[-1] if lines else 'no output'}")
-    return result
+    return run_script(RULE, what, *arguments)
 
 
 def planted(name):

@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT / "tests" / "cases"))
 sys.path.insert(0, str(ROOT / "rules"))
 import wide_spacing  # noqa: E402
 import wide_spacing_cases as cases_module  # noqa: E402
+from planted import run_script  # noqa: E402
 
 RULE = ROOT / "rules" / "wide_spacing.py"
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
@@ -44,12 +45,7 @@ DECK_MISSES = {
 
 
 def run_rule(what, *arguments):
-    """Run the rule as a user does and print what it ran on, its exit code and its verdict."""
-    result = subprocess.run([sys.executable, str(RULE), *map(str, arguments)],
-                            cwd=ROOT, capture_output=True, text=True, timeout=60)
-    lines = (result.stdout + result.stderr).strip().splitlines()
-    print(f"{what} -> exit {result.returncode}, {lines[-1] if lines else 'no output'}")
-    return result
+    return run_script(RULE, what, *arguments)
 
 
 def planted(name):

@@ -1,6 +1,9 @@
 """Shared planted inputs."""
 
 import random
+import subprocess
+import sys
+import time
 from pathlib import Path
 
 import klayout.db as kdb
@@ -44,3 +47,14 @@ def write_all(planted, build, default, arguments):
     tech = Tech()
     for name, description in planted.items():
         print(f"{name}: {description}, written to {build(name, folder, tech)}")
+
+
+def run_script(script, what, *arguments):
+    """Run a rule script from the project's root as make does, and print what it ran on, its exit code, time and last line."""
+    started = time.monotonic()
+    result = subprocess.run([sys.executable, str(script), *map(str, arguments)], cwd=Path(script).resolve().parents[1],
+                            capture_output=True, text=True, timeout=60)
+    result.seconds = time.monotonic() - started
+    lines = (result.stdout + result.stderr).strip().splitlines()
+    print(f"{what} -> exit {result.returncode} in {result.seconds:.1f} s, {lines[-1] if lines else 'no output'}")
+    return result
