@@ -15,7 +15,7 @@ BENCHES := sp noise iip3 dc
 BENCH_DECKS := $(BENCHES:%=build/benches/lna/%.spice)
 LAYOUTS := $(LNA_CELLS:%=build/gds/%.gds) build/gds/lna.gds
 PICTURES := doc/lna_layout.png
-EXTRACTED := $(SPIRAL_CELLS:%=build/pex/%.spice)
+EXTRACTED := $(SPIRAL_CELLS:%=build/pex/%.spice) build/pex/lna.spice
 TABLE_CORNERS := tt slow fast ss_cold ff_hot
 TABLES := $(foreach device,sg13_lv_nmos sg13_lv_pmos,$(TABLE_CORNERS:%=build/gmid/$(device)_%.npz))
 

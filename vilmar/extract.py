@@ -18,6 +18,8 @@ SPIRAL_TEXT = re.compile(r"^inductor2", re.IGNORECASE)
 LABEL = "vilmar_{name}_{port}"
 SPIRAL_LAYERS = ("TopMetal2.drawing", "TopMetal1.drawing", "TopVia2.drawing")
 CLEARED = ("IND.text", "TEXT.drawing", "PWell.block")
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 class ExtractError(ValueError):
@@ -164,7 +166,16 @@ def strip(tech, layout, cell, spirals, path):
     copy = kdb.Layout()
     copy.assign(layout)
     top = copy.cell(cell.name)
+
+    # keep only the top cell's own labels, because Magic joins every net that carries a child's port name (S, D, G)
+    own = {index: [shape.text for shape in top.shapes(index).each(kdb.Shapes.STexts)] for index in copy.layer_indexes()}
     copy.flatten(top.cell_index(), -1, True)
+    for index in copy.layer_indexes():
+        shapes = top.shapes(index)
+        for shape in list(shapes.each(kdb.Shapes.STexts)):
+            shapes.erase(shape)
+        for text in own.get(index, []):
+            shapes.insert(text)
     markers = kdb.Region([spiral.marker for spiral in spirals])
     stubs = kdb.Region([kdb.Polygon(box) for spiral in spirals for box in spiral.ports.values()]) & markers
 
@@ -285,6 +296,50 @@ def _value(value):
     return f"{value:.6g}"
 
 
+def _number(text):
+    """A SPICE number with an optional scale letter, as Magic writes it."""
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
+    if not match:
+        raise ExtractError(f"cannot read the value {text!r}")
+    return float(match.group(1)) * SI.get(match.group(2), 1.0)
+
+
+def merge_fingers(body):
+    """Join the single-finger MOS lines that share all four nets into one instance with their finger count."""
+    groups = {}
+    others = []
+    for line in body:
+        words = line.split()
+        if len(words) < 6 or words[5] not in MOS_MODELS:
+            others.append(line)
+            continue
+        drain, gate, source, bulk, model = words[1:6]
+        values = {}
+        for word in words[6:]:
+            key, _, value = word.partition("=")
+            values[key.lower()] = _number(value)
+        if not {"w", "l"} <= set(values):
+            raise ExtractError(f"MOS line without w or l: {line!r}")
+        if values.get("ng", 1) != 1:
+            raise ExtractError(f"MOS line of more than one finger: {line!r}")
+        key = (model, gate, bulk, values["l"], frozenset((drain, source)))
+        group = groups.setdefault(key, dict(name=words[0], drain=drain, source=source, w=0.0, ng=0,
+                                            ad=0.0, pd=0.0, **{"as": 0.0}, ps=0.0))
+        swapped = drain != group["drain"]
+        group["w"] += values["w"]
+        group["ng"] += 1
+        for own, other in (("ad", "as"), ("pd", "ps")):
+            group[own] += values.get(other if swapped else own, 0.0)
+            group[other] += values.get(own if swapped else other, 0.0)
+    merged = []
+    for (model, gate, bulk, length, _), group in groups.items():
+        merged.append(f"{group['name']} {group['drain']} {gate} {group['source']} {bulk} {model} "
+                      f"w={group['w'] * 1e6:.6g}u l={length * 1e6:.6g}u ng={group['ng']} "
+                      f"ad={group['ad'] * 1e12:.6g}p pd={group['pd'] * 1e6:.6g}u "
+                      f"as={group['as'] * 1e12:.6g}p ps={group['ps'] * 1e6:.6g}u")
+    return merged + others
+
+
 def assemble(cell, ports, magic_netlist, ext, spirals, shunts):
     """The own netlist: Magic's elements under the schematic's ports, and the spirals put back."""
     equivalents = _equivalents(ext)
@@ -329,7 +384,7 @@ def assemble(cell, ports, magic_netlist, ext, spirals, shunts):
 
     substrate = canonical(_substrate(ext))
     lines.append(f".subckt {cell} {' '.join(ports)}")
-    lines.extend(body)
+    lines.extend(merge_fingers(body))
     for spiral in spirals:
         la = canonical(LABEL.format(name=spiral.name, port="LA"))
         lb = canonical(LABEL.format(name=spiral.name, port="LB"))
