@@ -85,6 +85,15 @@ def stability(s):
     return (1 - np.abs(s11) ** 2) / denominator
 
 
+def worst_match(frequencies, reflection, band=BAND):
+    """The greatest magnitude in dB of a reflection coefficient over the band, and its frequency in Hz."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    mask = inside(frequencies, *band)
+    values = decibels(np.asarray(reflection, dtype=complex)[mask])
+    worst = greatest(values)
+    return worst, float(frequencies[mask][int(np.argmax(values))])
+
+
 def figures(frequencies, s, band=BAND):
     """Return match, gain and isolation over the band and the least mu over the whole sweep."""
     frequencies = np.asarray(frequencies, dtype=float)
@@ -94,9 +103,9 @@ def figures(frequencies, s, band=BAND):
 
     mask = inside(frequencies, *band)
     return {
-        "s11_max_db": greatest(decibels(s[mask, 0, 0])),
+        "s11_max_db": worst_match(frequencies, s[:, 0, 0], band)[0],
         "s21_min_db": least(decibels(s[mask, 1, 0])),
-        "s22_max_db": greatest(decibels(s[mask, 1, 1])),
+        "s22_max_db": worst_match(frequencies, s[:, 1, 1], band)[0],
         "s12_max_db": greatest(decibels(s[mask, 0, 1])),
         "mu_min": least(stability(s)),
     }
