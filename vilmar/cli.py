@@ -109,6 +109,20 @@ def check_shunt(args):
     return 0 if passed else 1
 
 
+def check_s11(args):
+    from vilmar.s11check import LIMIT, CheckError, check
+
+    try:
+        result = check(Path(args.netlist), Path(args.folder), report=lambda line: progress(f"check-s11: {line}"))
+    except CheckError as error:
+        print(f"vilmar: check-s11: {error}", file=sys.stderr)
+        print("s11 check: error, no verdict")
+        return 2
+    progress(f"check-s11: worst S11 {result.decibels:.3f} dB at {result.frequency / 1e9:.3f} GHz over 2 to 6 GHz")
+    print(f"s11 check: {'pass' if result.passed else 'fail'} ({result.decibels:.3f} dB against {LIMIT:g} dB)")
+    return 0 if result.passed else 1
+
+
 def tables(args):
     from vilmar.gmid import TableError, build
 
@@ -294,6 +308,11 @@ def parser():
     step.add_argument("--library", default="models/inductor2.lib", help="spiral model library")
     step.add_argument("--folder", help="ngspice run folder (default build/shunt/CELL)")
     step.set_defaults(run=check_shunt)
+
+    step = steps.add_parser("check-s11", help="simulate the LNA's S11 at tt in the sp bench and judge it against -10 dB")
+    step.add_argument("netlist", metavar="NETLIST", help="netlist holding .subckt lna RFIN RFOUT IBIAS VDD VSS")
+    step.add_argument("--folder", default="build/s11", help="ngspice run folder, emptied first (default build/s11)")
+    step.set_defaults(run=check_s11)
 
     step = steps.add_parser("tables", help="sweep the kit's low-voltage MOS and write the gm/ID tables")
     step.add_argument("--folder", default="build/gmid", help="tables and run folders (default build/gmid)")

@@ -1,0 +1,3 @@
+* an lna subcircuit with no instance
+.subckt lna RFIN RFOUT IBIAS VDD VSS
+.ends
