@@ -133,3 +133,12 @@ def test_garbled_lvs_resistor(tmp_path, line):
     with pytest.raises(NetlistError) as error:
         read_subckt(path, "lna_stage1")
     print(f"  raised: {error.value}")
+
+
+def test_inline_comment_of_magic(tmp_path):
+    path = tmp_path / "lna.spice"
+    path.write_text(".subckt lna A B VSS\nC53 A VSS 0.12578p $ **FLOATING\nRRfb A B 372 $SUB=VSS $[rppd] w=2e-6\n.ends\n")
+    print("read_subckt drops the inline comment that Magic writes after a floating net's capacitor")
+    subckt = read_subckt(path, "lna")
+    assert subckt.instance("C53").nets == ["A", "VSS"] and subckt.instance("C53").model == "0.12578p"
+    assert subckt.instance("RRfb").nets == ["A", "B", "VSS"] and subckt.instance("RRfb").model == "rppd"

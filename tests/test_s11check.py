@@ -1,6 +1,7 @@
 """Own S11 check"""
 
 import math
+import re
 import shutil
 import tomllib
 from pathlib import Path
@@ -12,6 +13,7 @@ from vilmar.lna import evaluate
 from vilmar.s11check import LIMIT, CheckError, simulation_form, worst
 
 CASES = Path("tests/cases")
+SCHEMATIC = Path("build/lna/lna.spice")
 LIMITS = Path("signoff/lna.limits.toml")
 DB_TOLERANCE = 0.01
 
@@ -23,6 +25,11 @@ HAND = {
     "s11_r25p5.spice": (-9.7756, False),
     "s11_series_rl.spice": (-9.0505, False),
 }
+
+
+def say(capsys, line):
+    with capsys.disabled():
+        print(line)
 
 
 def check(netlist, folder):
@@ -66,7 +73,7 @@ def test_case_against_hand_value(tmp_path, capsys, case):
 
 
 def test_worst_at_top_of_band(tmp_path, capsys):
-    print("50 ohm and 1 nH: the worst S11 lies at 6 GHz, the last point of the band")
+    say(capsys, "50 ohm and 1 nH: the worst S11 lies at 6 GHz, the last point of the band")
     check(CASES / "s11_series_rl.spice", tmp_path / "run")
     _, frequency = printed_worst(capsys.readouterr().out)
     assert frequency == pytest.approx(6e9, rel=1e-6)
@@ -83,7 +90,7 @@ def test_worst_at_top_of_band(tmp_path, capsys):
     ("s11_unknown_model.spice", "ngspice failed"),
 ])
 def test_bad_netlist_gives_no_verdict(tmp_path, capsys, case, message):
-    print(f"{case}: exit 2 with a message that names the fault")
+    say(capsys, f"{case}: exit 2 with a message that names the fault")
     code = check(CASES / case, tmp_path / "run")
     captured = capsys.readouterr()
     with capsys.disabled():
@@ -95,7 +102,7 @@ def test_bad_netlist_gives_no_verdict(tmp_path, capsys, case, message):
 
 
 def test_unreadable_netlist(tmp_path, capsys):
-    print("a netlist that is not text: exit 2")
+    say(capsys, "a netlist that is not text: exit 2")
     netlist = tmp_path / "lna.spice"
     netlist.write_bytes(b"\xff\xfe\x00.subckt lna\x80\x81")
     assert check(netlist, tmp_path / "run") == 2
@@ -103,7 +110,7 @@ def test_unreadable_netlist(tmp_path, capsys):
 
 
 def test_missing_bench_deck(tmp_path, capsys, monkeypatch):
-    print("no sp bench deck: exit 2")
+    say(capsys, "no sp bench deck: exit 2")
     monkeypatch.setattr(evaluate, "DECKS", tmp_path / "benches")
     assert check(CASES / "s11_r95.spice", tmp_path / "run") == 2
     assert "run make benches" in capsys.readouterr().err
@@ -142,7 +149,7 @@ def test_lvs_form_is_written_with_x():
 
 
 def test_lvs_and_simulation_forms_agree(tmp_path, capsys):
-    print("the same stage in LVS and in simulation form: the same worst S11")
+    say(capsys, "the same stage in LVS and in simulation form: the same worst S11")
     values = []
     for case in ("model_stage_lvs.spice", "model_stage.spice"):
         check(CASES / case, tmp_path / case)
@@ -151,3 +158,18 @@ def test_lvs_and_simulation_forms_agree(tmp_path, capsys):
         print(f"  LVS form {values[0][0]:.4f} dB, simulation form {values[1][0]:.4f} dB")
     assert values[0][0] == pytest.approx(values[1][0], abs=1e-3)
     assert values[0][1] == values[1][1]
+
+
+def test_schematic_meets_and_shorted_rfb_fails(tmp_path, capsys):
+    say(capsys, f"{SCHEMATIC} meets -10 dB at tt, and the same netlist with Rfb as 1 milliohm does not")
+    shorted, count = re.subn(r"^RRfb fb g .*?\n(\+.*\n)*", "RRfb fb g 1m\n", SCHEMATIC.read_text(), flags=re.M)
+    assert count == 1
+    (tmp_path / "shorted.spice").write_text(shorted)
+
+    codes = {}
+    for label, netlist in (("schematic", SCHEMATIC), ("Rfb shorted", tmp_path / "shorted.spice")):
+        codes[label] = check(netlist, tmp_path / label.replace(" ", "_"))
+        value, frequency = printed_worst(capsys.readouterr().out)
+        with capsys.disabled():
+            print(f"  {label}: {value:.3f} dB at {frequency / 1e9:.3f} GHz, exit {codes[label]}")
+    assert codes == {"schematic": 0, "Rfb shorted": 1}

@@ -51,10 +51,15 @@ class Subckt:
         raise NetlistError(f"subcircuit {self.name} has no instance {name}")
 
 
+# Magic ends some lines with an inline comment ($ **FLOATING). The LVS form's $SUB= and $[model]
+# are no comments, because no blank follows their dollar.
+INLINE_COMMENT = re.compile(r"(^|\s)\$(\s.*)?$")
+
+
 def _lines(text):
     joined = []
     for raw in text.splitlines():
-        line = raw.strip()
+        line = INLINE_COMMENT.sub("", raw).strip()
         if not line or line.startswith("*"):
             continue
         if line.startswith("+"):
