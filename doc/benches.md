@@ -55,3 +55,19 @@ The tones and the third-order products (3.97 and 4.03 GHz) lie on a 10 MHz grid.
 | mu | a hand calculation on a textbook FET two-port within 0.001, and an amplifier with capacitive feedback that reads mu below 1 | `tests/test_sp_bench.py` |
 | IIP3 | the analytic intercept of a cubic amplifier y = a1 x - a3 x^3 within 0.5 dB, and the same at settling times of 5 and 20 ns within 0.2 dB | `tests/test_iip3_bench.py` |
 | operating point | a diode bias with a weak negative pull (`tests/cases/op_false_bias.sp`), on which ngspice puts IBIAS at -3.03 MV without the node set. The sp and dc post scripts refuse that run. With the node set, IBIAS lies within 1 mV of Vt ln(IBIAS / Is + 1), `idd_ma` reads 1.3 mA and every S-parameter figure agrees with the network's Y-matrix within 0.01 dB | `tests/test_sp_bench.py`, `tests/test_noise_bench.py` |
+
+## Own S11 check
+
+signoff refuses an extracted netlist that fails LVS before it simulates, so a layout fault that LVS catches never reaches the sp bench. `vilmar check-s11 NETLIST` simulates the input match of such a netlist on its own. It reads the subcircuit `lna` of the netlist, which must have the ports RFIN, RFOUT, IBIAS, VDD and VSS in that order, and runs it in the sp bench at tt (1.2 V, 27 C, IBIAS 100 uA) with the models and `models/inductor2.lib` as `vilmar/lna/evaluate.py` assembles them. The run has one ngspice thread and the folder `build/s11` (`--folder` to change it), which is emptied first.
+
+The netlist can be the own extraction (`build/pex/lna.spice`, from `make build/pex/lna.spice`) or the LVS form of `make netlists` (`build/lna/lna.spice`). Kit devices in the LVS form are written as subcircuit calls before the run, and resistors, capacitors and inductors given by a plain value are kept. Any other element, for example an ideal source, is refused.
+
+The worst S11 is taken over 2 to 6 GHz by the same code as `s11_max_db`, after the rail check of the operating point.
+
+| Exit | Last line | Meaning |
+|---|---|---|
+| 0 | `s11 check: pass` | the worst S11 is at most -10 dB |
+| 1 | `s11 check: fail` | the worst S11 is above -10 dB |
+| 2 | `s11 check: error, no verdict` | the netlist is missing, unreadable or lacks the block, ngspice failed, the operating point lies outside the rails, or the result holds no point of the band |
+
+Note that `make pex` extracts only the lone spirals, so you must name `build/pex/lna.spice` as a make target. A renamed inner net in an extracted netlist loses its node set (see the operating point section), and only the rail check then guards against a false operating point. `tests/test_s11check.py` holds the check to resistive loads within 0.2 dB of the limit on both sides of 50 ohm, to a series RL whose worst point is 6 GHz, and to the schematic with and without a 1 milliohm Rfb.
