@@ -142,3 +142,11 @@ def test_inline_comment_of_magic(tmp_path):
     subckt = read_subckt(path, "lna")
     assert subckt.instance("C53").nets == ["A", "VSS"] and subckt.instance("C53").model == "0.12578p"
     assert subckt.instance("RRfb").nets == ["A", "B", "VSS"] and subckt.instance("RRfb").model == "rppd"
+
+
+def test_duplicate_instance(tmp_path):
+    path = tmp_path / "lna.spice"
+    path.write_text(".subckt lna A B\nR1 A B 50\nr1 A B 97\n.ends\n")
+    print("read_subckt refuses two instances of one name, in either case")
+    with pytest.raises(NetlistError, match="two instances named r1"):
+        read_subckt(path, "lna")

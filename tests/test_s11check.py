@@ -86,6 +86,8 @@ def test_worst_at_top_of_band(tmp_path, capsys):
     ("s11_other_block.spice", "has no subcircuit lna"),
     ("s11_port_order.spice", "not RFIN RFOUT IBIAS VDD VSS"),
     ("s11_empty_block.spice", "holds no instance"),
+    ("s11_duplicate.spice", "two instances named RLOAD"),
+    ("s11_name_taken.spice", "which is taken"),
     ("s11_source.spice", "Vbias is neither"),
     ("s11_unknown_model.spice", "ngspice failed"),
 ])

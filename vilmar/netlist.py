@@ -108,6 +108,8 @@ def read_subckt(path, name):
             continue
         if current is None or keyword.startswith("."):
             continue
+        if any(name.upper() == words[0].upper() for name in current.instances):
+            raise NetlistError(f"{path}: subcircuit {current.name} holds two instances named {words[0]}")
         params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
         models = [w[2:-1] for w in words[1:] if w.startswith("$[") and w.endswith("]")]
         if models:

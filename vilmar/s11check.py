@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from vilmar.kit import CORNERS, Kit
+from vilmar.lna import evaluate
 from vilmar.measure import MeasureError
 from vilmar.measure.operating import FILE, check_rails
 from vilmar.measure.sparams import BAND, read, worst_match
@@ -65,6 +66,7 @@ def simulation_form(netlist):
 
     # write each instance again
     lines = [f".subckt {BLOCK} {' '.join(PORTS)}"]
+    taken = set()
     for name, instance in block.instances.items():
         kind = name[0].upper()
         if kind not in KINDS:
@@ -77,6 +79,9 @@ def simulation_form(netlist):
             words = [name, *instance.nets, instance.model]
         else:
             words = [name if kind == "X" else f"X{name}", *instance.nets, instance.model]
+        if words[0].upper() in taken:
+            raise CheckError(f"{netlist}: instance {name} would be written as {words[0]}, which is taken")
+        taken.add(words[0].upper())
         lines.append(" ".join(words + ([params] if params else [])))
     lines.append(".ends")
     return "\n".join(lines) + "\n"
@@ -96,13 +101,12 @@ def worst(folder, band=BAND):
 
 def check(netlist, folder, report=print):
     """Simulate S11 of the netlist's lna at tt in the sp bench, in its own folder, and return the worst point."""
-    from vilmar.lna.evaluate import DECKS, deck
-
     netlist = Path(netlist)
     if not netlist.is_file():
         raise CheckError(f"no netlist {netlist}")
-    if not (DECKS / "sp.spice").is_file():
-        raise CheckError(f"no bench deck {DECKS / 'sp.spice'}; run make benches")
+    bench = evaluate.DECKS / "sp.spice"
+    if not bench.is_file():
+        raise CheckError(f"no bench deck {bench}; run make benches")
     cells = simulation_form(netlist)
 
     # start from an empty run folder
@@ -114,9 +118,9 @@ def check(netlist, folder, report=print):
     written.write_text(f"* lna of {netlist}, written for ngspice by vilmar check-s11\n{cells}")
 
     # build the tt deck and hold it to one thread
-    text = deck("sp", written.resolve(), CORNER, IBIAS)
+    text = evaluate.deck("sp", written.resolve(), CORNER, IBIAS)
     if "set num_threads=1" not in text:
-        raise CheckError(f"the deck built from {DECKS / 'sp.spice'} does not set num_threads=1")
+        raise CheckError(f"the deck built from {bench} does not set num_threads=1")
     info = CORNERS[CORNER]
     report(f"{netlist} in the sp bench at {CORNER} ({info.vdd:g} V, {info.temp:g} C, IBIAS {IBIAS}A) in {folder}")
 
