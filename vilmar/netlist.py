@@ -51,10 +51,15 @@ class Subckt:
         raise NetlistError(f"subcircuit {self.name} has no instance {name}")
 
 
+# Magic ends some lines with an inline comment ($ **FLOATING). The LVS form's $SUB= and $[model]
+# are no comments, because no blank follows their dollar.
+INLINE_COMMENT = re.compile(r"(^|\s)\$(\s.*)?$")
+
+
 def _lines(text):
     joined = []
     for raw in text.splitlines():
-        line = raw.strip()
+        line = INLINE_COMMENT.sub("", raw).strip()
         if not line or line.startswith("*"):
             continue
         if line.startswith("+"):
@@ -103,6 +108,8 @@ def read_subckt(path, name):
             continue
         if current is None or keyword.startswith("."):
             continue
+        if any(name.upper() == words[0].upper() for name in current.instances):
+            raise NetlistError(f"{path}: subcircuit {current.name} holds two instances named {words[0]}")
         params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
         models = [w[2:-1] for w in words[1:] if w.startswith("$[") and w.endswith("]")]
         if models:
