@@ -369,3 +369,68 @@ def test_operating_point_sees_the_dc_resistance(tmp_path):
     assert result.returncode == 0 and len(found) == 1, result.stdout + result.stderr
     print(f"{spiral} at 0.015 ohm/sq with 1 mA: {1e3 * float(found[0]):.4f} mV, Rdc {model.r_dc:.4f} ohm")
     assert float(found[0]) == pytest.approx(1e-3 * model.r_dc, rel=1e-6)
+
+
+LADDER_CASE = ROOT / "tests" / "cases" / "spiral_ladder.sp"
+LADDER_TOLERANCE = 5e-3
+# per instance of the case, the elements of each form: nine of the series branch, six or eighteen of the shunts
+FORM_ELEMENTS = {"pi": {"x1": 9, "x2": 9, "x3": 15, "x4": 15}, "ladder": {"x1": 45, "x2": 45, "x3": 63, "x4": 63}}
+
+
+def run_ladder_case(folder):
+    """Run the ladder case in folder; return its printed values and the elements each instance expands to."""
+    folder.mkdir(parents=True)
+    environment = dict(os.environ, HOME=str(folder))
+    result = subprocess.run(["ngspice", "-b", str(LADDER_CASE)], cwd=folder, env=environment,
+                            capture_output=True, text=True, timeout=120)
+    output = result.stdout + result.stderr
+    (folder / "run.txt").write_text(output)
+    errors = [line.strip() for line in output.splitlines() if re.search(r"\berror\b|undefined", line, re.IGNORECASE)]
+    if result.returncode != 0 or errors:
+        raise NgspiceFailed(f"ngspice exit {result.returncode} in {folder}: {'; '.join(errors[:3])}")
+    values = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE)}
+    counts = {}
+    for instance in re.findall(r"^\s*\d+\s*:\s*[lrc]\.(x\d)\.", output, re.MULTILINE):
+        counts[instance] = counts.get(instance, 0) + 1
+    return values, counts
+
+
+def test_ladder_equals_pi_at_low_frequency(tmp_path):
+    print("tests/cases/spiral_ladder.sp: the five-section ladder against the single pi, switched by alterparam")
+    values, counts = run_ladder_case(tmp_path / "run")
+
+    # compare L with the ends' shunts off and the shunt C with the ends tied
+    for name, what, scale, unit in [("l1", "lna_spiral2, L at 100 MHz", 1e9, "nH"),
+                                    ("l2", "default spiral, L at 100 MHz", 1e9, "nH"),
+                                    ("c3", "default spiral tied, C at 100 MHz", 1e15, "fF"),
+                                    ("l4", "default spiral with shunts, LB grounded, L at 100 MHz", 1e9, "nH")]:
+        pi_value, ladder_value = values[f"{name}_pi"], values[f"{name}_ladder"]
+        print(f"  {what}: pi {scale * pi_value:.6f} {unit}, ladder {scale * ladder_value:.6f} {unit}, "
+              f"{100 * (ladder_value / pi_value - 1):+.5f}%")
+        assert ladder_value == pytest.approx(pi_value, rel=LADDER_TOLERANCE)
+
+    # the ladder spreads the substrate loss, so the switch must show at 10 GHz
+    print(f"  default spiral, LB grounded, Q at 10 GHz: pi {values['q4_pi']:.3f}, ladder {values['q4_ladder']:.3f}")
+    assert abs(values["q4_ladder"] / values["q4_pi"] - 1) > 0.05
+
+    # check the expansion of the run after the switch
+    print(f"  elements after alterparam and reset: {counts}")
+    assert counts == FORM_ELEMENTS["ladder"]
+
+
+def test_library_default_is_the_pi(tmp_path):
+    print("the library without alterparam expands every spiral to the single pi")
+    deck = tmp_path / "pi.sp"
+    text = LADDER_CASE.read_text().replace("../../models/inductor2.lib", str(LIBRARY))
+    head, _ = text.split("* ladder\n")
+    deck.write_text(head + "listing expand\n.endc\n.end\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=dict(os.environ, HOME=str(folder)),
+                            capture_output=True, text=True, timeout=120)
+    counts = {}
+    for instance in re.findall(r"^\s*\d+\s*:\s*[lrc]\.(x\d)\.", result.stdout, re.MULTILINE):
+        counts[instance] = counts.get(instance, 0) + 1
+    print(f"  elements: {counts}")
+    assert result.returncode == 0
+    assert counts == FORM_ELEMENTS["pi"]
