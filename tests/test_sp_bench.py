@@ -16,7 +16,7 @@ from skrf.media import DefinedGammaZ0
 from vilmar.bench import DECKS, run_bench
 from vilmar.lna.evaluate import EvaluationError, _measure
 from vilmar.measure import MeasureError, operating
-from vilmar.measure.sparams import figures, measure, read, stability
+from vilmar.measure.sparams import MODELS, figures, measure, read, stability, worse
 from vilmar.spice import SpiceError
 
 CASES = Path("tests/cases")
@@ -29,6 +29,8 @@ FALSE_BIAS = CASES / "op_false_bias.sp"
 SUPPLY = {"vdd": 1.2, "ibias": 1e-4}
 PARAMETERS = {"S11": (0, 0), "S21": (1, 0), "S12": (0, 1), "S22": (1, 1)}
 FIGURES = ("s11_max_db", "s21_min_db", "s22_max_db", "s12_max_db", "mu_min")
+PI_FILE, PI_POINT = MODELS["pi"]
+LADDER_FILE, LADDER_POINT = MODELS["ladder"]
 
 DB_TOLERANCE = 0.01
 
@@ -50,9 +52,10 @@ def polar(magnitude, degrees):
 
 
 def post(folder, point=OPERATING_POINT):
-    """Run the post script on folder, with the operating point given unless the folder holds one."""
-    if not (Path(folder) / operating.FILE).exists():
-        shutil.copyfile(point, Path(folder) / operating.FILE)
+    """Run the post script on folder, with the operating point given for each model unless the folder holds one."""
+    for name in (PI_POINT, LADDER_POINT):
+        if not (Path(folder) / name).exists():
+            shutil.copyfile(point, Path(folder) / name)
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     return subprocess.run([sys.executable, str(POST)], capture_output=True, text=True, env=environment)
 
@@ -82,9 +85,10 @@ def amplifier_y(frequencies):
 def test_rlc_matches_scikit_rf(tmp_path, case, network):
     print(f"{case}: bench S-parameters against scikit-rf's network of the same elements")
     printed = run_bench("sp", tmp_path, includes=[CASES / case], params=SUPPLY)
-    frequencies, measured = read(tmp_path / "sparams.s2p")
+    frequencies, measured = read(tmp_path / PI_FILE)
 
-    # check the sweep
+    # check the sweep, and the ladder's run, which is the same without a spiral
+    assert np.array_equal(read(tmp_path / LADDER_FILE)[1], measured)
     assert frequencies.size == 399
     assert frequencies[0] == 1e8 and frequencies[-1] == 2e10
 
@@ -205,19 +209,104 @@ def test_band_without_points_fails():
         figures(frequencies, band_sweep()[:3])
 
 
-def test_post_script_prints_figures(tmp_path):
-    print("post script on a small Touchstone file prints every figure")
-    (tmp_path / "sparams.s2p").write_text(SMALL.read_text())
-    done = post(tmp_path)
-    assert done.returncode == 0, done.stderr
+def write_both(folder, pi_text=None, ladder_text=None):
+    """Write the Touchstone file of each spiral model into folder, the small network unless told otherwise."""
+    small = SMALL.read_text()
+    (Path(folder) / PI_FILE).write_text(small if pi_text is None else pi_text)
+    (Path(folder) / LADDER_FILE).write_text(small if ladder_text is None else ladder_text)
 
+
+def printed_figures(done):
     printed = {}
     for line in done.stdout.splitlines():
         name, value = line.split(" = ")
         printed[name] = float(value)
+    return printed
+
+
+def test_post_script_prints_figures(tmp_path):
+    print("post script on two equal Touchstone files prints every figure and names both models")
+    write_both(tmp_path)
+    done = post(tmp_path)
+    assert done.returncode == 0, done.stderr
+
+    printed = printed_figures(done)
     assert tuple(printed) == FIGURES
     for name, value in measure(SMALL).items():
         assert printed[name] == pytest.approx(value, abs=1e-6)
+        assert f"sp: {name} from the pi and the ladder (" in done.stderr
+
+
+def changed(parameter, factor):
+    """The small network as Touchstone text with one S-parameter scaled by factor."""
+    frequencies, s = read(SMALL)
+    row, column = PARAMETERS[parameter]
+    s[:, row, column] *= factor
+    lines = ["# Hz S RI R 50"]
+    for frequency, point in zip(frequencies, s):
+        values = [point[0, 0], point[1, 0], point[0, 1], point[1, 1]]
+        lines.append(f" {frequency:.6e} " + " ".join(f"{value.real:.9e} {value.imag:.9e}" for value in values))
+    return "\n".join(lines) + "\n"
+
+
+# one S-parameter changed in one model, and the figures that the change must make worse in that model;
+# S21 lowered raises mu, so mu_min must still come from the other model
+CHANGES = {
+    "s21 lowered": ("S21", 0.9, {"s21_min_db": "lower"}, {"mu_min"}),
+    "s11 raised": ("S11", 1.1, {"s11_max_db": "higher", "mu_min": "lower"}, set()),
+}
+
+
+@pytest.mark.parametrize("worse_model", ["pi", "ladder"])
+@pytest.mark.parametrize("change", list(CHANGES))
+def test_post_script_prints_the_worse_model(tmp_path, change, worse_model):
+    parameter, factor, made_worse, made_better = CHANGES[change]
+    print(f"{change} in the {worse_model}: each figure is the worse of the two, named by its model")
+    other = "ladder" if worse_model == "pi" else "pi"
+    text = changed(parameter, factor)
+    if worse_model == "pi":
+        write_both(tmp_path, pi_text=text)
+    else:
+        write_both(tmp_path, ladder_text=text)
+    (tmp_path / "changed.s2p").write_text(text)
+    values = {worse_model: measure(tmp_path / "changed.s2p"), other: measure(SMALL)}
+
+    done = post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    printed = printed_figures(done)
+    assert tuple(printed) == FIGURES
+
+    # the changed figures from the changed model
+    for name, direction in made_worse.items():
+        lower = values[worse_model][name] < values[other][name]
+        print(f"  {name}: {worse_model} {values[worse_model][name]:.6f}, {other} {values[other][name]:.6f}, "
+              f"printed {printed[name]:.6f}")
+        assert lower == (direction == "lower")
+        assert printed[name] == pytest.approx(values[worse_model][name], abs=1e-6)
+        assert f"sp: {name} from the {worse_model} (" in done.stderr
+
+    # a figure that the change improves from the other model
+    for name in made_better:
+        print(f"  {name}: {worse_model} {values[worse_model][name]:.6f}, {other} {values[other][name]:.6f}, "
+              f"printed {printed[name]:.6f}")
+        assert printed[name] == pytest.approx(values[other][name], abs=1e-6)
+        assert f"sp: {name} from the {other} (" in done.stderr
+
+    # every figure against a plain pick
+    senses = {"s11_max_db": max, "s21_min_db": min, "s22_max_db": max, "s12_max_db": max, "mu_min": min}
+    for name, sense in senses.items():
+        assert printed[name] == pytest.approx(sense(values["pi"][name], values["ladder"][name]), abs=1e-6)
+
+
+def test_worse_refuses_what_it_cannot_decide():
+    print("the worse of the models needs two results with the same figures, each with a sense")
+    figures_small = measure(SMALL)
+    with pytest.raises(MeasureError, match="needs two results, not 1"):
+        worse({"pi": figures_small})
+    with pytest.raises(MeasureError, match="different figures"):
+        worse({"pi": figures_small, "ladder": {name: figures_small[name] for name in FIGURES[:-1]}})
+    with pytest.raises(MeasureError, match="no sense"):
+        worse({"pi": {"gain_db": 1.0}, "ladder": {"gain_db": 2.0}})
 
 
 GARBLES = {
@@ -234,19 +323,21 @@ GARBLES = {
 }
 
 
+@pytest.mark.parametrize("model", ["pi", "ladder"])
 @pytest.mark.parametrize("garble", list(GARBLES))
-def test_garbled_file_fails(tmp_path, garble):
-    print(f"Touchstone file garbled ({garble}): the reader raises and the post script exits non-zero")
+def test_garbled_file_fails(tmp_path, garble, model):
+    print(f"the {model}'s Touchstone file garbled ({garble}), the other good: the post script exits non-zero")
     change, message = GARBLES[garble]
-    path = tmp_path / "sparams.s2p"
-    path.write_text(change(SMALL.read_text()))
+    garbled = change(SMALL.read_text())
+    write_both(tmp_path, **{f"{model}_text": garbled})
+    path = tmp_path / MODELS[model][0]
     with pytest.raises(MeasureError, match=message):
         measure(path)
 
     done = post(tmp_path)
     assert done.returncode != 0
     assert done.stdout == ""
-    assert message in done.stderr
+    assert message in done.stderr and path.name in done.stderr
 
 
 def test_one_port_file_fails():
@@ -255,14 +346,19 @@ def test_one_port_file_fails():
         measure(ONE_PORT)
 
 
-def test_missing_file_fails(tmp_path):
-    print("a Touchstone file that was never written")
+@pytest.mark.parametrize("model", ["pi", "ladder"])
+def test_missing_file_fails(tmp_path, model):
+    print(f"the {model}'s Touchstone file was never written, the other is good")
+    write_both(tmp_path)
+    path = tmp_path / MODELS[model][0]
+    path.unlink()
     with pytest.raises(MeasureError, match="no Touchstone file"):
-        measure(tmp_path / "sparams.s2p")
+        measure(path)
 
     done = post(tmp_path)
     assert done.returncode != 0
-    assert "no Touchstone file" in done.stderr
+    assert done.stdout == ""
+    assert "no Touchstone file" in done.stderr and path.name in done.stderr
 
 
 def test_post_script_without_folder_fails():
@@ -273,32 +369,50 @@ def test_post_script_without_folder_fails():
     assert "SIGNOFF_DIR" in done.stderr
 
 
-def test_post_script_refuses_a_false_point(tmp_path):
-    print("post script on a small Touchstone file beside an op.raw with IBIAS at -3 MV")
-    (tmp_path / "sparams.s2p").write_text(SMALL.read_text())
-    done = post(tmp_path, FALSE_POINT)
+@pytest.mark.parametrize("point", [PI_POINT, LADDER_POINT])
+def test_post_script_refuses_a_false_point(tmp_path, point):
+    print(f"post script on two small Touchstone files beside an {point} with IBIAS at -3 MV")
+    write_both(tmp_path)
+    shutil.copyfile(FALSE_POINT, tmp_path / point)
+    done = post(tmp_path)
     assert done.returncode == 1
     assert done.stdout == ""
     assert "node ibias sits at -3.0303e+06 V" in done.stderr
 
 
-def test_post_script_without_operating_point_fails(tmp_path):
-    print("post script on a small Touchstone file with no op.raw")
-    (tmp_path / "sparams.s2p").write_text(SMALL.read_text())
+@pytest.mark.parametrize("point", [PI_POINT, LADDER_POINT])
+def test_post_script_without_operating_point_fails(tmp_path, point):
+    print(f"post script on two small Touchstone files with no {point}")
+    write_both(tmp_path)
+    for name in (PI_POINT, LADDER_POINT):
+        if name != point:
+            shutil.copyfile(OPERATING_POINT, tmp_path / name)
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     done = subprocess.run([sys.executable, str(POST)], capture_output=True, text=True, env=environment)
     assert done.returncode == 1
     assert done.stdout == ""
-    assert "cannot read" in done.stderr and "op.raw" in done.stderr
+    assert "cannot read" in done.stderr and point in done.stderr
 
 
-def test_sizing_measure_refuses_a_false_point(tmp_path):
-    print("the sizing's own measurement of an sp run shares the rail check")
-    (tmp_path / "sparams.s2p").write_text(SMALL.read_text())
-    shutil.copyfile(OPERATING_POINT, tmp_path / operating.FILE)
-    assert _measure("sp", tmp_path, {}, "tt") == pytest.approx(measure(SMALL))
-    shutil.copyfile(FALSE_POINT, tmp_path / operating.FILE)
-    with pytest.raises(EvaluationError, match="node ibias sits at -3.0303e"):
+def test_sizing_measure_takes_the_worse_model(tmp_path):
+    print("the sizing's own measurement of an sp run takes the worse model and shares the rail check")
+    text = changed("S21", 0.9)
+    write_both(tmp_path, ladder_text=text)
+    (tmp_path / "changed.s2p").write_text(text)
+    shutil.copyfile(OPERATING_POINT, tmp_path / PI_POINT)
+    shutil.copyfile(OPERATING_POINT, tmp_path / LADDER_POINT)
+    expected, _ = worse({"pi": measure(SMALL), "ladder": measure(tmp_path / "changed.s2p")})
+    assert expected["s21_min_db"] < measure(SMALL)["s21_min_db"]
+    assert _measure("sp", tmp_path, {}, "tt") == pytest.approx(expected)
+
+    # refuse a false point in either run, and a missing ladder file
+    for point in (PI_POINT, LADDER_POINT):
+        shutil.copyfile(FALSE_POINT, tmp_path / point)
+        with pytest.raises(EvaluationError, match="node ibias sits at -3.0303e"):
+            _measure("sp", tmp_path, {}, "tt")
+        shutil.copyfile(OPERATING_POINT, tmp_path / point)
+    (tmp_path / LADDER_FILE).unlink()
+    with pytest.raises(EvaluationError, match="no Touchstone file"):
         _measure("sp", tmp_path, {}, "tt")
 
 

@@ -11,6 +11,7 @@ from vilmar.spice import PRINTED, SpiceError, run
 DECKS = Path("build/benches/lna")
 POST = Path("benches/post")
 BLOCK = "lna"
+LIBRARY = Path("models/inductor2.lib")
 
 
 def assemble(deck, includes=(), params=None, temp=None):
@@ -48,7 +49,9 @@ def run_bench(bench, folder, includes=(), params=None, temp=None, decks=DECKS, p
     if not deck.exists():
         raise SpiceError(f"no bench deck {deck}; run make benches")
     folder = Path(folder)
-    figures = run(assemble(deck.read_text(), includes, params, temp), folder)
+
+    # include the spiral model first, as signoff does, because the sp deck switches its form
+    figures = run(assemble(deck.read_text(), [LIBRARY, *includes], params, temp), folder)
     script = POST / f"{bench}.py"
     if post and script.exists():
         environment = dict(os.environ, SIGNOFF_DIR=str(folder.resolve()))

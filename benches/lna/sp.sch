@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {LNA S-parameters from 0.1 to 20 GHz between 50 ohm ports} -440 -380 0 0 0.4 0.4 {}
+T {LNA S-parameters from 0.1 to 20 GHz between 50 ohm ports, spirals as pi and ladder} -440 -380 0 0 0.4 0.4 {}
 C {design/lna/lna.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} -80 0 0 0 {name=p1 sig_type=std_logic lab=rfin}
 C {lab_pin.sym} 80 0 2 0 {name=p2 sig_type=std_logic lab=rfout}
@@ -32,8 +32,17 @@ set num_threads=1
 set filetype=ascii
 op
 write op.raw all
+* every spiral as a single pi section
 sp lin 399 0.1g 20g
 * wrs2p takes the reference resistance from a vector
 let rbase = 50
 wrs2p sparams.s2p
+* every spiral as a five-section ladder, which needs the circuit read again
+alterparam spiral_ladder=1
+reset
+op
+write op_ladder.raw all
+sp lin 399 0.1g 20g
+let rbase = 50
+wrs2p sparams_ladder.s2p
 .endc"}

@@ -162,7 +162,7 @@ def _measure(kind, folder, printed, corner):
         # refuse a false operating point before any figure is taken from the run
         operating.check_rails(folder / operating.FILE)
         if kind == "sp":
-            return sparams.measure(folder / "sparams.s2p")
+            return sparams.worse(sparams.measure_models(folder))[0]
         if kind == "noise":
             return noise_measure.figures(folder / "noise.raw", expected_celsius=CORNERS[corner].temp)
         if kind == "iip3":

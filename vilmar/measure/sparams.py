@@ -7,6 +7,7 @@ import skrf
 
 from vilmar.measure import MeasureError
 from vilmar.measure.band import greatest, inside, least
+from vilmar.measure.operating import check_rails
 
 BAND = (2e9, 6e9)
 REFERENCE = 50.0
@@ -17,6 +18,12 @@ FLOOR = 1e-15
 
 # frequency and four complex values
 VALUES = 9
+
+# the sp bench's run of each spiral model, and its operating point
+MODELS = {"pi": ("sparams.s2p", "op.raw"), "ladder": ("sparams_ladder.s2p", "op_ladder.raw")}
+
+# the worse of two values of each figure
+WORSE = {"s11_max_db": max, "s21_min_db": min, "s22_max_db": max, "s12_max_db": max, "mu_min": min}
 
 
 def count_points(path):
@@ -105,3 +112,34 @@ def figures(frequencies, s, band=BAND):
 def measure(path, band=BAND):
     """The figures of a two-port Touchstone file."""
     return figures(*read(path), band=band)
+
+
+def worse(results, senses=WORSE):
+    """The worse value of every figure over the models' results, and the models that gave it.
+
+    results maps each model to its figures. Every model must hold the same figures, each with a sense.
+    """
+    if len(results) < 2:
+        raise MeasureError(f"the worse of the models needs two results, not {len(results)}")
+    names = [tuple(figures) for figures in results.values()]
+    if any(set(other) != set(names[0]) for other in names[1:]):
+        listed = "; ".join(f"{model}: {', '.join(figures)}" for model, figures in results.items())
+        raise MeasureError(f"the models hold different figures ({listed})")
+    values, sources = {}, {}
+    for name in names[0]:
+        if name not in senses:
+            raise MeasureError(f"the figure {name} has no sense in which it gets worse")
+        value = senses[name](figures[name] for figures in results.values())
+        values[name] = value
+        sources[name] = [model for model, figures in results.items() if figures[name] == value]
+    return values, sources
+
+
+def measure_models(folder, band=BAND):
+    """The figures of each spiral model's run of the sp bench in folder."""
+    folder = Path(folder)
+    results = {}
+    for model, (touchstone, point) in MODELS.items():
+        check_rails(folder / point)
+        results[model] = measure(folder / touchstone, band=band)
+    return results
