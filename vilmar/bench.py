@@ -50,8 +50,12 @@ def run_bench(bench, folder, includes=(), params=None, temp=None, decks=DECKS, p
         raise SpiceError(f"no bench deck {deck}; run make benches")
     folder = Path(folder)
 
-    # include the spiral model first, as signoff does, because the sp deck switches its form
-    figures = run(assemble(deck.read_text(), [LIBRARY, *includes], params, temp), folder)
+    # include the spiral model first, as signoff does, because the sp deck switches its form; once only,
+    # because ngspice reads a second copy of the library as calls with one parameter too many
+    includes = [Path(path) for path in includes]
+    if all(path.resolve() != LIBRARY.resolve() for path in includes):
+        includes.insert(0, LIBRARY)
+    figures = run(assemble(deck.read_text(), includes, params, temp), folder)
     script = POST / f"{bench}.py"
     if post and script.exists():
         environment = dict(os.environ, SIGNOFF_DIR=str(folder.resolve()))
