@@ -19,12 +19,12 @@ EXTRACTED := $(SPIRAL_CELLS:%=build/pex/%.spice) build/pex/lna.spice
 TABLE_CORNERS := tt slow fast ss_cold ff_hot
 TABLES := $(foreach device,sg13_lv_nmos sg13_lv_pmos,$(TABLE_CORNERS:%=build/gmid/$(device)_%.npz))
 
-.PHONY: all env pictures tables bench-tables bench-sizing benches size-check netlists layouts pex rules spiral-check signoff test estimate clean
+.PHONY: all env pictures tables bench-tables bench-sizing benches size-check netlists layouts pex rules spiral-check s11-check signoff signoff-report test estimate clean
 
 # drop a half-written netlist or layout so the next run remakes it
 .DELETE_ON_ERROR:
 
-all: tables benches size-check netlists layouts pex rules spiral-check signoff
+all: tables benches size-check netlists layouts pex rules spiral-check s11-check signoff
 
 env: $(PY)
 
@@ -113,6 +113,18 @@ build/pex/%.spice: build/gds/%.gds build/lna/%.spice vilmar/extract.py vilmar/sp
 # each lone spiral's shunt against its model, with the ends tied
 spiral-check: $(EXTRACTED) | $(PY)
 	$(foreach cell,$(SPIRAL_CELLS),$(VILMAR) check-shunt $(cell) &&) true
+
+# S11 at tt on the own extraction, which signoff refuses to simulate when it differs from the schematic
+s11-check: build/pex/lna.spice $(BENCH_DECKS) | $(PY)
+	$(VILMAR) check-s11 build/pex/lna.spice
+
+# copy signoff's values of the schematic and of the last signoff run into reports, side by side
+signoff-report: netlists $(BENCH_DECKS) | $(PY)
+	@test -f build/signoff/lna/spec/values.csv || { echo "no build/signoff/lna/spec/values.csv; run make signoff first"; exit 1; }
+	for bench in $(BENCHES); do signoff sim signoff/lna.toml $$bench --schematic > build/signoff/sim_$$bench.log || exit 1; done
+	awk 'FNR > 1 || NR == 1' $(BENCHES:%=build/signoff/lna.sim.%/spec/values.csv) > reports/lna_values_schematic.csv
+	cp build/signoff/lna/spec/values.csv reports/lna_values_extracted.csv
+	$(VILMAR) signoff-report --run "commit $$(git rev-parse --short HEAD), make signoff then make signoff-report"
 
 signoff: netlists layouts pex
 	signoff run signoff/lna.toml

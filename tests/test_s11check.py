@@ -134,6 +134,44 @@ def test_false_operating_point(tmp_path):
         worst(tmp_path)
 
 
+def scaled_reflection(source, factor):
+    """A Touchstone text with S11 of every point scaled by factor."""
+    lines = []
+    for line in source.read_text().splitlines():
+        words = line.split()
+        if words and not line.lstrip().startswith(("!", "#")):
+            words[1:3] = [f"{float(word) * factor:.6e}" for word in words[1:3]]
+            line = " ".join(words)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("ladder_worse", [False, True])
+def test_worse_of_pi_and_ladder(tmp_path, ladder_worse):
+    print(f"the {'ladder' if ladder_worse else 'pi'} run with S11 1.58 dB higher gives the verdict")
+    for raw in ("op.raw", "op_ladder.raw"):
+        shutil.copyfile(CASES / "op_bench.raw", tmp_path / raw)
+    plain = CASES / "sp_small.s2p"
+    files = ("sparams_ladder.s2p", "sparams.s2p") if ladder_worse else ("sparams.s2p", "sparams_ladder.s2p")
+    (tmp_path / files[0]).write_text(scaled_reflection(plain, 1.2))
+    shutil.copyfile(plain, tmp_path / files[1])
+    result = worst(tmp_path)
+    assert result.model == ("ladder" if ladder_worse else "pi")
+
+    # the plain file's worst, by hand, is |S11| at the band's top
+    hand = 20 * math.log10(math.hypot(4.470610e-02, -7.229907e-01) * 1.2)
+    assert result.decibels == pytest.approx(hand, abs=1e-3)
+    assert result.frequency == pytest.approx(6e9)
+
+
+def test_missing_ladder_run(tmp_path):
+    print("a run that wrote the pi result but not the ladder one: no verdict")
+    shutil.copyfile(CASES / "op_bench.raw", tmp_path / "op.raw")
+    shutil.copyfile(CASES / "sp_small.s2p", tmp_path / "sparams.s2p")
+    with pytest.raises(CheckError, match="ladder spirals"):
+        worst(tmp_path)
+
+
 def test_missing_touchstone(tmp_path):
     print("a run that wrote no Touchstone file: no verdict")
     shutil.copyfile(CASES / "op_bench.raw", tmp_path / "op.raw")

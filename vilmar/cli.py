@@ -53,6 +53,18 @@ def floorplan_report(args):
     return 0
 
 
+def signoff_report(args):
+    from vilmar.lna.signoff_report import ReportError, write
+
+    try:
+        count = write(Path(args.schematic), Path(args.extracted), Path(args.output), args.run)
+    except ReportError as error:
+        print(f"vilmar: signoff-report: {error}", file=sys.stderr)
+        return 2
+    progress(f"signoff-report: {count} points side by side in {args.output}")
+    return 0
+
+
 def extract(args):
     from vilmar.extract import extract as own_extraction
     from vilmar.layout.tech import Tech
@@ -118,7 +130,8 @@ def check_s11(args):
         print(f"vilmar: check-s11: {error}", file=sys.stderr)
         print("s11 check: error, no verdict")
         return 2
-    progress(f"check-s11: worst S11 {result.decibels:.3f} dB at {result.frequency / 1e9:.3f} GHz over 2 to 6 GHz")
+    progress(f"check-s11: worst S11 {result.decibels:.3f} dB at {result.frequency / 1e9:.3f} GHz over 2 to 6 GHz, "
+             f"with the {result.model} spirals")
     print(f"s11 check: {'pass' if result.passed else 'fail'} ({result.decibels:.3f} dB against {LIMIT:g} dB)")
     return 0 if result.passed else 1
 
@@ -285,6 +298,13 @@ def parser():
     step.add_argument("--command", default="make layouts pictures && signoff run signoff/lna.toml --only lvs && "
                       ".venv/bin/python -m vilmar floorplan-report", help="the command named in the report")
     step.set_defaults(run=floorplan_report)
+
+    step = steps.add_parser("signoff-report", help="write reports/lna_signoff.md from the schematic's and the layout's values")
+    step.add_argument("--schematic", default="reports/lna_values_schematic.csv", help="signoff sim --schematic values")
+    step.add_argument("--extracted", default="reports/lna_values_extracted.csv", help="signoff run values")
+    step.add_argument("--output", default="reports/lna_signoff.md", help="report to write")
+    step.add_argument("--run", required=True, help="the commit and commands that made both values files")
+    step.set_defaults(run=signoff_report)
 
     step = steps.add_parser("extract", help="write a cell's own extracted netlist with its spirals put back")
     step.add_argument("cell", metavar="CELL")

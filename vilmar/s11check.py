@@ -8,7 +8,7 @@ from vilmar.kit import CORNERS, Kit
 from vilmar.lna import evaluate
 from vilmar.measure import MeasureError
 from vilmar.measure.operating import FILE, check_rails
-from vilmar.measure.sparams import BAND, read, worst_match
+from vilmar.measure.sparams import BAND, MODELS, read, worst_match
 from vilmar.netlist import NetlistError, read_subckt, spice_number
 from vilmar.spice import SpiceError, run
 
@@ -16,7 +16,6 @@ CORNER = "tt"
 IBIAS = "100u"
 BLOCK = "lna"
 PORTS = ("RFIN", "RFOUT", "IBIAS", "VDD", "VSS")
-TOUCHSTONE = "sparams.s2p"
 
 # the s11 row's max in signoff/lna.limits.toml
 LIMIT = -10.0
@@ -34,6 +33,7 @@ class CheckError(RuntimeError):
 class Worst:
     decibels: float
     frequency: float
+    model: str = "pi"
     limit: float = LIMIT
 
     @property
@@ -88,15 +88,18 @@ def simulation_form(netlist):
 
 
 def worst(folder, band=BAND):
-    """The worst S11 over the band of a finished sp run, once its operating point lies inside the rails."""
+    """The worst S11 over the band of a finished sp run, the worse of the single-pi and ladder spirals."""
     folder = Path(folder)
-    try:
-        check_rails(folder / FILE)
-        frequencies, s = read(folder / TOUCHSTONE)
-        value, frequency = worst_match(frequencies, s[:, 0, 0], band)
-    except MeasureError as error:
-        raise CheckError(str(error)) from None
-    return Worst(value, frequency)
+    found = []
+    for model, (touchstone, point) in MODELS.items():
+        try:
+            check_rails(folder / point)
+            frequencies, s = read(folder / touchstone)
+            value, frequency = worst_match(frequencies, s[:, 0, 0], band)
+        except MeasureError as error:
+            raise CheckError(f"{model} spirals: {error}") from None
+        found.append(Worst(value, frequency, model))
+    return max(found, key=lambda result: result.decibels)
 
 
 def check(netlist, folder, report=print):
