@@ -91,11 +91,13 @@ def spiral(args):
 
 
 def check_shunt(args):
-    from vilmar.shunt import ShuntError, compare
+    from vilmar.shunt import BLOCKS, ShuntError, compare
     from vilmar.spice import SpiceError
 
     netlist = Path(args.netlist or f"build/pex/{args.cell}.spice")
     folder = Path(args.folder or f"build/shunt/{args.cell}")
+    if args.cell in BLOCKS:
+        return check_block_shunt(args.cell, netlist, args.library, folder)
     try:
         results = compare(netlist, args.library, args.cell, folder)
     except (ShuntError, SpiceError) as error:
@@ -106,6 +108,29 @@ def check_shunt(args):
         progress(f"check-shunt {args.cell}: {result.line()}")
     passed = all(result.passed for result in results)
     print(f"shunt check {args.cell}: {'pass' if passed else 'fail'}")
+    return 0 if passed else 1
+
+
+def check_block_shunt(cell, netlist, library, folder):
+    from vilmar.shunt import ShuntError, compare_each
+
+    try:
+        carvings = compare_each(netlist, library, cell, folder)
+    except ShuntError as error:
+        print(f"vilmar: check-shunt {cell}: {error}", file=sys.stderr)
+        print(f"shunt check {cell}: fail")
+        return 1
+
+    # report each spiral, carved out with its own shunt
+    for carving in carvings:
+        who = f"{cell} {carving.instance}"
+        if carving.problem:
+            print(f"vilmar: check-shunt {who}: {carving.problem}", file=sys.stderr)
+        for result in carving.results:
+            progress(f"check-shunt {who}: {result.line()}")
+        print(f"shunt check {who}: {'pass' if carving.passed else 'fail'}", flush=True)
+    passed = all(carving.passed for carving in carvings)
+    print(f"shunt check {cell}: {'pass' if passed else 'fail'}")
     return 0 if passed else 1
 
 
@@ -302,7 +327,8 @@ def parser():
     step.add_argument("--corner", default="tt", help="corner whose TM2 sheet is used (default tt)")
     step.set_defaults(run=spiral)
 
-    step = steps.add_parser("check-shunt", help="compare an extracted lone spiral's shunt admittance with its model")
+    step = steps.add_parser("check-shunt", help="compare an extracted spiral's shunt admittance with its model, "
+                           "each spiral of the LNA carved out alone")
     step.add_argument("cell", metavar="CELL")
     step.add_argument("--netlist", help="own extracted netlist (default build/pex/CELL.spice)")
     step.add_argument("--library", default="models/inductor2.lib", help="spiral model library")
