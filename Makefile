@@ -110,9 +110,9 @@ pex: $(EXTRACTED)
 build/pex/%.spice: build/gds/%.gds build/lna/%.spice vilmar/extract.py vilmar/spiral.py | $(PY)
 	$(VILMAR) extract $*
 
-# each lone spiral's shunt against its model, with the ends tied
+# each lone spiral's shunt against its model with the ends tied, then each spiral of the LNA carved out alone
 spiral-check: $(EXTRACTED) | $(PY)
-	$(foreach cell,$(SPIRAL_CELLS),$(VILMAR) check-shunt $(cell) &&) true
+	$(foreach cell,$(SPIRAL_CELLS) lna,$(VILMAR) check-shunt $(cell) &&) true
 
 signoff: netlists layouts pex
 	signoff run signoff/lna.toml
