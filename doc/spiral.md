@@ -142,6 +142,12 @@ The EM result has 1.614 ohm at DC, and the model with the leads 1.550 ohm. The d
 
 Magic extracted the bare metal of `lna_spiral2` (TopMetal2, TopMetal1 and TopVia2 alone) as 53.07 fF to the substrate (commit 189be53, `make test`), and the model gives 2 Cox = 57.35 fF, 8.1% more. The model counts the fringe on both edges of every track, while Magic shields the fringe of facing edges across the 2.1 um gaps. The test `test_model_oxide_capacitance_against_magic_on_the_bare_metal` holds the two within 10%. Note that Magic reads the fill blocks that the spiral draws over its marker (the `nofill` layers) as obstruction metal, so on the whole cell it finds only 18.54 fF for the same spiral (the R4 trial in `doc/design_review.rst`). That lower value is what signoff's pex check compares the own netlist with.
 
+## Shunt check on the own extraction
+
+`make spiral-check` runs `vilmar check-shunt` on the lone spiral cells and on the LNA. For a lone cell, it compares Im(Y)/omega at 100 MHz, with LA and LB tied against SUB, with the model's 2 Cox, and the tied admittance at 0.1, 2, 4 and 6 GHz with the same netlist after the explicit shunt elements are taken out and `shunt=1` is set. Each figure must lie within 5%.
+
+In the LNA, transistors, MIM caps and wiring sit on the spirals' nets, and L2 ends on VSS, which is also its substrate. So `vilmar check-shunt lna` carves out each spiral of `build/pex/lna.spice` with only its own oxide C, substrate R and substrate C (the names of `vilmar.extract.shunt_names`), puts its ends on LA and LB and its substrate on SUB, and compares that carving the same way. It prints one verdict for each spiral, for example `shunt check lna XL1: pass`, and then `shunt check lna: pass` or `fail`. A spiral fails when one of its six elements is missing, joins a net other than its end or the substrate, or has a node that reaches another element. You find the carvings and the ngspice runs under `build/shunt/lna/XL1` and so on.
+
 ## Limits
 
 The model holds no eddy currents in the substrate or in the turns, and no proximity effect, so it can underestimate the loss of spirals with many turns or a small inner diameter at high frequency. It was held against one field solution only, the 2-turn octagon above, so its tolerances are proven for that geometry. It holds no coupling between spirals. You must keep two spirals apart by at least one outer diameter of the smaller spiral.
