@@ -124,7 +124,7 @@ signoff-report: netlists $(BENCH_DECKS) | $(PY)
 	for bench in $(BENCHES); do signoff sim signoff/lna.toml $$bench --schematic > build/signoff/sim_$$bench.log || exit 1; done
 	awk 'FNR > 1 || NR == 1' $(BENCHES:%=build/signoff/lna.sim.%/spec/values.csv) > reports/lna_values_schematic.csv
 	cp build/signoff/lna/spec/values.csv reports/lna_values_extracted.csv
-	$(VILMAR) signoff-report --run "commit $$(git rev-parse --short HEAD), make signoff then make signoff-report"
+	$(VILMAR) signoff-report --made-by "commit $$(git rev-parse --short HEAD), the spec group of signoff run signoff/lna.toml, then make signoff-report"
 
 signoff: netlists layouts pex
 	signoff run signoff/lna.toml

@@ -36,7 +36,7 @@ Each finding of the design review of the plan has a row here. The failing case i
      - high
      - The capacitance is counted once. The extractor writes the shunt branches as explicit elements, which signoff counts as wiring, and sets ``shunt=0`` on the model instance.
      - ``make spiral-check``: Im(Y)/omega of each extracted lone spiral at 100 MHz within 5% of the model's total shunt capacitance, and the fault ``shunt_counted_twice``
-     - closed. The trial on ``lna_spiral2`` (commit 189be53, scratch configurations with ``signoff run --only pex``): with the shunt left to the model (``shunt=1``, no explicit elements) signoff refused the netlist, which held 1.256 fF of wiring under half of the 18.54 fF that Magic finds. With explicit oxide and substrate elements and ``shunt=0`` it passed with 76.88 fF. With both at once it also passed, so signoff cannot see a double count, and the own check read 115.5 fF against 57.35 fF (+101%) and failed. The extractor therefore writes the explicit elements and ``shunt=0``, and ``lna_spiral2`` reads 58.25 fF (+1.6%)
+     - closed. The trial on ``lna_spiral2`` (commit 189be53, scratch configurations with ``signoff run --only pex``): with the shunt left to the model (``shunt=1``, no explicit elements) signoff refused the netlist, which held 1.256 fF of wiring under half of the 18.54 fF that Magic finds. With explicit oxide and substrate elements and ``shunt=0`` it passed with 76.88 fF. With both at once it also passed, so signoff cannot see a double count, and the own check read 115.5 fF against 57.35 fF (+101%) and failed. The extractor therefore writes the explicit elements and ``shunt=0``, and ``lna_spiral2`` reads 58.25 fF (+1.6%). On the whole LNA, ``vilmar check-shunt lna`` carves each of the five spirals out of ``build/pex/lna.spice`` with its own shunt elements, and ``make spiral-check`` (commit 78ac369) reads them 0.8% to 2.3% under the model's total (XL1 187.12 fF against 190.24 fF, XL2 8.95 against 9.16, XL3 130.15 against 131.19, XL4 181.79 against 185.59, XL5 91.73 against 92.46), because at 100 MHz the substrate resistance no longer shorts the substrate capacitance fully
    * - R5
      - The leads' inductance was not extracted
      - high
@@ -48,7 +48,7 @@ Each finding of the design review of the plan has a row here. The failing case i
      - high
      - The extractor measures the spiral from the drawn metal and traces the path from LA to LB. A broken path is written as an open.
      - the ``ls_opened`` fault failing lvs, and a unit test in which the extractor writes an open for a cut spiral
-     - closed for the lone spiral. ``ls_opened`` cuts the outer turn of ``lna_spiral2`` and is caught by lvs:lna_spiral2 in ``signoff run signoff/lna.toml`` (commit 189be53, ``.ci/run``). The deck extracts no inductor from the broken core, so signoff reports the ports as unlabelled. ``test_cut_spiral_written_as_an_open`` shows the extractor writing no instance for the cut spiral. The fault moves to the LNA's Ls when the LNA is drawn
+     - closed. ``ls_opened`` cuts the outer turn of ``lna_spiral2`` and is caught by lvs:lna_spiral2 in ``signoff run signoff/lna.toml`` (commit 189be53, ``.ci/run``). The deck extracts no inductor from the broken core, so signoff reports the ports as unlabelled. ``test_cut_spiral_written_as_an_open`` shows the extractor writing no instance for the cut spiral. The fault now cuts the LNA's Ls and is caught by lvs:lna. ``test_cut_ls_written_as_an_open`` cuts Ls in the drawn LNA and shows ``vilmar extract lna`` writing no instance for it while the other four spirals come back
    * - R7
      - A shorted Rfb may stop signoff before S11 is simulated
      - medium
@@ -84,7 +84,7 @@ Each finding of the design review of the plan has a row here. The failing case i
      - medium
      - Fingers that share their nets are merged into one instance, the bench starts from the operating point with a short settle checked at two lengths, and it saves only the input and the output.
      - the measured time and memory of the ``iip3`` bench on the extracted netlist at one corner on 2 cores
-     - open, the LNA is not built yet. The bench starts from the operating point, settles for 5 ns and saves only v(rfin) and v(rfout). On the cubic test amplifier (commit f8be841, ngspice on the deck that ``vilmar.bench.assemble`` writes, five runs pinned to two cores and timed as whole processes) it took a median of 0.40 s wall and a peak of 14.4 MiB, and its post script about 0.4 s and 46 MB
+     - closed. On the extracted LNA (commit 79d346f, ``farm-bench -n 3 --pin 0,1 -- signoff sim signoff/lna.toml iip3 --corner slow``, both IBIAS ends) the bench took a median of 10.4 s wall, 14.7 s of CPU and a peak of 236 MiB. The whole ``spec`` group on the extracted netlist took 15 s (commit a7b68aa, ``signoff run signoff/lna.toml --only spec``). The bench starts from the operating point, settles for 5 ns and saves only v(rfin) and v(rfout). On the cubic test amplifier (commit f8be841, ngspice on the deck that ``vilmar.bench.assemble`` writes, five runs pinned to two cores and timed as whole processes) it took a median of 0.40 s wall and a peak of 14.4 MiB, and its post script about 0.4 s and 46 MB
    * - R13
      - One run overwrote the other's ``spec/values.csv``
      - low
@@ -96,13 +96,13 @@ Each finding of the design review of the plan has a row here. The failing case i
      - medium
      - The extractor writes each oxide capacitor in series with the model's substrate R and C as explicit elements.
      - the extracted spiral's admittance with its ends tied against the full model at 2, 4 and 6 GHz within 5%, beside the R4 check
-     - closed for the lone spirals. The extractor writes each shunt branch as the oxide C in series with the substrate R and C. ``make spiral-check`` (commit 189be53, ``.ci/run``) compares the admittance of both lone spirals at 0.1, 2, 4 and 6 GHz with the same netlist where the model's shunt replaces the explicit one, and they agree to the printed digits. ``test_plain_capacitor_fails_in_band_only`` shows that one capacitor per end passes at 100 MHz and fails the real part at 4 GHz. ``design/lna/shunt_branch.sp`` (commit 477d720, ``make estimate``) shows why it matters: a 3 nH tank of Q 12 reads 905 ohm at 4 GHz with a plain 40 fF branch and 651 ohm with 500 ohm in series with it
+     - closed. The extractor writes each shunt branch as the oxide C in series with the substrate R and C. ``make spiral-check`` (commit 189be53, ``.ci/run``) compares the admittance of both lone spirals at 0.1, 2, 4 and 6 GHz with the same netlist where the model's shunt replaces the explicit one, and they agree to the printed digits. ``test_plain_capacitor_fails_in_band_only`` shows that one capacitor per end passes at 100 MHz and fails the real part at 4 GHz. ``design/lna/shunt_branch.sp`` (commit 477d720, ``make estimate``) shows why it matters: a 3 nH tank of Q 12 reads 905 ohm at 4 GHz with a plain 40 fF branch and 651 ohm with 500 ohm in series with it. The five spirals of the LNA are compared the same way by ``vilmar check-shunt lna`` in ``make spiral-check`` (commit 78ac369), and agree to the printed digits at every frequency
    * - R15
      - The mu row trusts the single-pi spiral where the five-segment ladder gives mu below 1
      - high
      - A global switch selects the single pi or the five-segment ladder. The ``sp`` bench runs both through ``alterparam`` and prints each figure as the worse of the two.
      - one ``sp`` run at one corner whose ``mu_min`` equals the lesser of the two models' mu
-     - open, the ``sp`` bench exists but the spiral model has no ladder form yet
+     - closed. ``models/inductor2.lib`` holds the five-section ladder behind ``.param spiral_ladder=0``, and the ``sp`` bench runs again with ``alterparam spiral_ladder=1``. ``tests/test_spiral_model.py`` holds the ladder to the single pi within 0.5% in L at low frequency, and ``tests/test_sp_bench.py`` takes the worse of two unequal runs in both orders. On the extracted LNA (commit a7b68aa, ``signoff run signoff/lna.toml --only spec``) the least mu reads 1.0115 at fast with 110 uA. The sizing still refines on the single pi: taking the worse of both moves the spirals (``make size-check`` at commit 2063eb1 wrote Lg with d = 182.31 um instead of 169.71 um), which is left to the closure with the layout in the sizing's loop
    * - R16
      - The LNA was proven only at 100 uA, while the bias block may deliver 90 to 110 uA
      - high

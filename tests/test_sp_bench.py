@@ -394,16 +394,16 @@ def test_post_script_without_operating_point_fails(tmp_path, point):
     assert "cannot read" in done.stderr and point in done.stderr
 
 
-def test_sizing_measure_takes_the_worse_model(tmp_path):
-    print("the sizing's own measurement of an sp run takes the worse model and shares the rail check")
+def test_sizing_measure_reads_the_pi_model(tmp_path):
+    print("the sizing's own measurement of an sp run reads the single pi and checks both runs' rails")
     text = changed("S21", 0.9)
     write_both(tmp_path, ladder_text=text)
     (tmp_path / "changed.s2p").write_text(text)
     shutil.copyfile(OPERATING_POINT, tmp_path / PI_POINT)
     shutil.copyfile(OPERATING_POINT, tmp_path / LADDER_POINT)
-    expected, _ = worse({"pi": measure(SMALL), "ladder": measure(tmp_path / "changed.s2p")})
-    assert expected["s21_min_db"] < measure(SMALL)["s21_min_db"]
-    assert _measure("sp", tmp_path, {}, "tt") == pytest.approx(expected)
+    worst, _ = worse({"pi": measure(SMALL), "ladder": measure(tmp_path / "changed.s2p")})
+    assert worst["s21_min_db"] < measure(SMALL)["s21_min_db"]
+    assert _measure("sp", tmp_path, {}, "tt") == pytest.approx(measure(SMALL))
 
     # refuse a false point in either run, and a missing ladder file
     for point in (PI_POINT, LADDER_POINT):

@@ -57,7 +57,7 @@ def signoff_report(args):
     from vilmar.lna.signoff_report import ReportError, write
 
     try:
-        count = write(Path(args.schematic), Path(args.extracted), Path(args.output), args.run)
+        count = write(Path(args.schematic), Path(args.extracted), Path(args.output), args.made_by)
     except ReportError as error:
         print(f"vilmar: signoff-report: {error}", file=sys.stderr)
         return 2
@@ -328,7 +328,7 @@ def parser():
     step.add_argument("--schematic", default="reports/lna_values_schematic.csv", help="signoff sim --schematic values")
     step.add_argument("--extracted", default="reports/lna_values_extracted.csv", help="signoff run values")
     step.add_argument("--output", default="reports/lna_signoff.md", help="report to write")
-    step.add_argument("--run", required=True, help="the commit and commands that made both values files")
+    step.add_argument("--made-by", required=True, help="the commit and commands that made both values files")
     step.set_defaults(run=signoff_report)
 
     step = steps.add_parser("extract", help="write a cell's own extracted netlist with its spirals put back")

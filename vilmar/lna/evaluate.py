@@ -161,8 +161,10 @@ def _measure(kind, folder, printed, corner):
     try:
         # refuse a false operating point before any figure is taken from the run
         operating.check_rails(folder / operating.FILE)
+        # size on the single pi, which the committed schematic was refined on; signoff's post takes the worse
+        # of pi and ladder, and sizing on that moves the spirals, which waits for the layout in the loop
         if kind == "sp":
-            return sparams.worse(sparams.measure_models(folder))[0]
+            return sparams.measure_models(folder)["pi"]
         if kind == "noise":
             return noise_measure.figures(folder / "noise.raw", expected_celsius=CORNERS[corner].temp)
         if kind == "iip3":

@@ -94,7 +94,7 @@ def write(schematic_csv, extracted_csv, output, run, limits=LIMITS):
             "the sp, noise, iip3 and dc benches. The extracted column comes from `signoff run signoff/lna.toml` "
             "on the own extraction (`build/pex/lna.spice`), which holds Magic's wiring capacitance with the "
             "fingers merged and the spirals put back, but not yet Magic's wiring resistance.", "",
-            f"Run: {run}.", ""]
+            f"Run: {run}."]
     current = None
     for row, where, before, after, unit in lines:
         if row != current:
