@@ -123,6 +123,25 @@ def check_s11(args):
     return 0 if result.passed else 1
 
 
+def attribute(args):
+    from vilmar.lna.attribution import AttributionError, attribute as run_variants, write_report
+
+    if args.block != "lna":
+        print(f"vilmar: attribute: no attribution for block {args.block} (known: lna)", file=sys.stderr)
+        return 1
+    try:
+        done, totals, names = run_variants(Path(args.schematic), Path(args.extracted), Path(args.folder), args.jobs,
+                                           args.least * 1e-15, args.samples,
+                                           report=lambda line: progress(f"attribute: {line}"))
+        output = write_report(done, totals, names, Path(args.schematic), Path(args.extracted), Path(args.folder),
+                              Path(args.output), args.command)
+    except AttributionError as error:
+        print(f"vilmar: attribute: {error}", file=sys.stderr)
+        return 1
+    progress(f"attribute: {output} written")
+    return 0
+
+
 def tables(args):
     from vilmar.gmid import TableError, build
 
@@ -313,6 +332,21 @@ def parser():
     step.add_argument("netlist", metavar="NETLIST", help="netlist holding .subckt lna RFIN RFOUT IBIAS VDD VSS")
     step.add_argument("--folder", default="build/s11", help="ngspice run folder, emptied first (default build/s11)")
     step.set_defaults(run=check_s11)
+
+    step = steps.add_parser("attribute", help="run the LNA with its extracted parasitics one group and one net at a "
+                            "time, and write reports/lna_attribution.md")
+    step.add_argument("block", metavar="BLOCK", help="lna")
+    step.add_argument("--schematic", default="build/lna/lna.spice", help="schematic netlist")
+    step.add_argument("--extracted", default="build/pex/lna.spice", help="own extracted netlist")
+    step.add_argument("--folder", default="build/attribution", help="run folders, one a variant, emptied first")
+    step.add_argument("--jobs", type=int, default=3, help="variants at once, one ngspice thread each (default 3)")
+    step.add_argument("--least", type=float, default=20.0,
+                      help="fF of Magic C a net must carry to be removed alone (default 20)")
+    step.add_argument("--samples", type=int, default=10, help="mismatch samples of the groups (default 10)")
+    step.add_argument("--output", default="reports/lna_attribution.md", help="report to write")
+    step.add_argument("--command", default=".venv/bin/python -m vilmar attribute lna",
+                      help="the command named in the report")
+    step.set_defaults(run=attribute)
 
     step = steps.add_parser("tables", help="sweep the kit's low-voltage MOS and write the gm/ID tables")
     step.add_argument("--folder", default="build/gmid", help="tables and run folders (default build/gmid)")
