@@ -134,7 +134,7 @@ def attribute(args):
                                            args.least * 1e-15, args.samples,
                                            report=lambda line: progress(f"attribute: {line}"))
         output = write_report(done, totals, names, Path(args.schematic), Path(args.extracted), Path(args.folder),
-                              Path(args.output), args.command)
+                              Path(args.output), args.command, args.least * 1e-15)
     except AttributionError as error:
         print(f"vilmar: attribute: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,6 @@
 """Parasitic groups behind the LNA's extracted figures"""
 
+import hashlib
 import json
 import math
 import re
@@ -395,11 +396,16 @@ def _amps(text):
     return text.replace("u", " uA")
 
 
+def _digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:12]
+
+
 def _femto(farads):
     return f"{farads * 1e15:.1f}"
 
 
-def write_report(done, totals, names, schematic, extracted, folder, output, command, signoff=SIGNOFF, largest=10):
+def write_report(done, totals, names, schematic, extracted, folder, output, command, least=LEAST, signoff=SIGNOFF,
+                 largest=10):
     """The attribution as a short markdown report."""
     by_name = {variant.name: variant for variant in done}
     groups = group_costs(done)
@@ -412,7 +418,8 @@ def write_report(done, totals, names, schematic, extracted, folder, output, comm
     text = [
         "# LNA parasitic attribution",
         "",
-        f"Made at {_made()} by `{command}`.",
+        f"Made at {_made()} by `{command}`, from {extracted} (sha256 {_digest(extracted)}) and {schematic} "
+        f"(sha256 {_digest(schematic)}).",
         "",
         "| Row | Limit (dB) | Schematic (dB) | Extracted (dB) | Costliest group |",
         "|---|---|---|---|---|",
@@ -452,7 +459,10 @@ def write_report(done, totals, names, schematic, extracted, folder, output, comm
         "",
         "A group's cost is how much worse it makes a figure when it is added: the merged devices from the schematic "
         "to the extracted netlist with every Magic wiring capacitor removed (drawn devices, merged fingers, spirals "
-        "with their drawn geometry and shunt elements), the wiring capacitance from there to the full extraction.",
+        "with their drawn geometry and shunt elements), the wiring capacitance from there to the full extraction. "
+        f"The extraction holds {len(capacitors)} Magic wiring capacitors, "
+        f"{_femto(sum(capacitor.farads for capacitor in capacitors))} fF in all, {_femto(totals.get('VSS', 0.0))} fF "
+        "of it to VSS.",
         "",
         "| Group | S21 cost (dB) | NF cost (dB) | Mismatch S21 cost (dB) |",
         "|---|---|---|---|",
@@ -470,15 +480,15 @@ def write_report(done, totals, names, schematic, extracted, folder, output, comm
         "",
         f"{verdict} The wiring resistance is not measured: the extraction holds Magic's capacitance only, so no "
         "figure here says what it costs. A seed draws the mismatch of each device in netlist order, so the samples "
-        "of two netlists whose devices differ in order or number are not the same draws; a mismatch cost of a "
-        "tenth of a dB is inside that spread.",
+        "of two netlists whose devices differ in order or number are not the same draws, and a mismatch cost of a "
+        "tenth of a dB says nothing about either group.",
         "",
         "## Nets",
         "",
-        f"Each net carrying more than {_femto(LEAST)} fF of Magic C in all has that C removed alone from the full "
-        "extraction. A net's cost is what the figure recovers. A capacitor between two listed nets is removed with "
-        "either, so the costs overlap and do not add up to the group's. The schematic net is read through the devices "
-        "that both netlists share.",
+        f"Each net carrying more than {least * 1e15:g} fF of Magic C in all has that C removed alone from the full "
+        "extraction. A net's cost is what the figure recovers. VSS stands for every net's C to ground. A capacitor "
+        "between two listed nets is removed with either, so the costs overlap and do not add up to the group's. The "
+        "schematic net is read through the devices that both netlists share.",
         "",
         "| Magic net | Schematic net | On the net | Wiring C (fF) | S21 (dB) | S21 cost (dB) | NF (dB) "
         "| NF cost (dB) |",
