@@ -84,13 +84,13 @@ Each finding of the design review of the plan has a row here. The failing case i
      - medium
      - Fingers that share their nets are merged into one instance, the bench starts from the operating point with a short settle checked at two lengths, and it saves only the input and the output.
      - the measured time and memory of the ``iip3`` bench on the extracted netlist at one corner on 2 cores
-     - closed. On the extracted LNA (commit 79d346f, ``farm-bench -n 3 --pin 0,1 -- signoff sim signoff/lna.toml iip3 --corner slow``, both IBIAS ends) the bench took a median of 10.4 s wall, 14.7 s of CPU and a peak of 236 MiB. The whole ``spec`` group on the extracted netlist took 15 s (commit a7b68aa, ``signoff run signoff/lna.toml --only spec``). The bench starts from the operating point, settles for 5 ns and saves only v(rfin) and v(rfout). On the cubic test amplifier (commit f8be841, ngspice on the deck that ``vilmar.bench.assemble`` writes, five runs pinned to two cores and timed as whole processes) it took a median of 0.40 s wall and a peak of 14.4 MiB, and its post script about 0.4 s and 46 MB
+     - closed. On the extracted LNA (commit 79d346f, ``farm-bench -n 3 --pin 0,1 -- signoff sim signoff/lna.toml iip3 --corner slow``, both IBIAS ends) the bench took a median of 10.4 s wall, 14.7 s of CPU and a peak of 236 MiB. The whole ``signoff run signoff/lna.toml`` at commit 9a45227 took 172 s wall on 8 cores, with its groups running side by side: drc 60 s, faults (ten entries) 110 s, spec 20 s, lvs 15 s and pex 8 s. The bench starts from the operating point, settles for 5 ns and saves only v(rfin) and v(rfout). On the cubic test amplifier (commit f8be841, ngspice on the deck that ``vilmar.bench.assemble`` writes, five runs pinned to two cores and timed as whole processes) it took a median of 0.40 s wall and a peak of 14.4 MiB, and its post script about 0.4 s and 46 MB
    * - R13
      - One run overwrote the other's ``spec/values.csv``
      - low
      - The datasheet generator copies each ``spec/values.csv`` into ``reports/`` under its own name.
      - the datasheet generator's test, which fails when both tables are equal
-     - open, no datasheet generator yet
+     - open, no datasheet generator yet. ``vilmar signoff-report`` (``make signoff-report``) already copies the schematic's and the layout's values into ``reports/lna_values_schematic.csv`` and ``reports/lna_values_extracted.csv`` and refuses two files that hold the same values (``tests/test_signoff_report.py``)
    * - R14
      - The extracted spiral drops the substrate loss and noise of its shunt branches, which a check at 100 MHz cannot see
      - medium

@@ -47,6 +47,7 @@ def test_limits_are_the_locked_rows():
     ("unit changed", SCHEMATIC.replace("14.8,dB", "14.8,mB"), EXTRACTED, "in mB on the schematic"),
     ("point twice", SCHEMATIC + "s21,tt ibias=90u,14.9,dB,schematic\n", EXTRACTED, "given twice"),
     ("empty", HEADER, EXTRACTED, "holds no value"),
+    ("one run twice", EXTRACTED.replace("layout", "schematic"), EXTRACTED, "copied over the other's"),
 ])
 def test_bad_values_fail(tmp_path, case, schematic, extracted, message):
     print(f"{case}: no report")

@@ -72,6 +72,9 @@ def side_by_side(schematic, extracted):
     if only:
         listed = ", ".join(f"{row} at {where}" for row, where in only[:4])
         raise ReportError(f"{len(only)} points are in one values file only ({listed})")
+    shared = set(schematic) & set(extracted)
+    if shared and all(schematic[key] == extracted[key] for key in shared):
+        raise ReportError("both values files hold the same values, so one run's file was copied over the other's")
     lines = []
     for key, (value, unit) in extracted.items():
         before, before_unit = schematic.get(key, (None, unit))
