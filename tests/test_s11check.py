@@ -118,19 +118,16 @@ def test_missing_bench_deck(tmp_path, capsys, monkeypatch):
     assert "run make benches" in capsys.readouterr().err
 
 
-def test_result_without_band(tmp_path):
-    print("a Touchstone file from 7 to 8 GHz: no verdict")
-    shutil.copyfile(CASES / "op_bench.raw", tmp_path / "op.raw")
-    shutil.copyfile(CASES / "s11_out_of_band.s2p", tmp_path / "sparams.s2p")
-    with pytest.raises(CheckError, match="no frequency point from 2e"):
-        worst(tmp_path)
-
-
-def test_false_operating_point(tmp_path):
-    print("a run whose operating point lies outside the rails: no verdict")
-    shutil.copyfile(CASES / "op_false.raw", tmp_path / "op.raw")
-    shutil.copyfile(CASES / "sp_small.s2p", tmp_path / "sparams.s2p")
-    with pytest.raises(CheckError):
+@pytest.mark.parametrize("case, point, touchstone, message", [
+    ("a Touchstone file from 7 to 8 GHz", "op_bench.raw", "s11_out_of_band.s2p", "no frequency point from 2e"),
+    ("an operating point outside the rails", "op_false.raw", "sp_small.s2p", "pi spirals"),
+    ("a pi result without its ladder run", "op_bench.raw", "sp_small.s2p", "ladder spirals"),
+])
+def test_unusable_run_gives_no_verdict(tmp_path, case, point, touchstone, message):
+    print(f"{case}: no verdict")
+    shutil.copyfile(CASES / point, tmp_path / "op.raw")
+    shutil.copyfile(CASES / touchstone, tmp_path / "sparams.s2p")
+    with pytest.raises(CheckError, match=message):
         worst(tmp_path)
 
 
@@ -162,14 +159,6 @@ def test_worse_of_pi_and_ladder(tmp_path, ladder_worse):
     hand = 20 * math.log10(math.hypot(4.470610e-02, -7.229907e-01) * 1.2)
     assert result.decibels == pytest.approx(hand, abs=1e-3)
     assert result.frequency == pytest.approx(6e9)
-
-
-def test_missing_ladder_run(tmp_path):
-    print("a run that wrote the pi result but not the ladder one: no verdict")
-    shutil.copyfile(CASES / "op_bench.raw", tmp_path / "op.raw")
-    shutil.copyfile(CASES / "sp_small.s2p", tmp_path / "sparams.s2p")
-    with pytest.raises(CheckError, match="ladder spirals"):
-        worst(tmp_path)
 
 
 def test_missing_touchstone(tmp_path):

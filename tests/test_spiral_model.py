@@ -60,6 +60,23 @@ def topology(instance, a, b, sub, shunt):
     return elements
 
 
+def run_ngspice(deck, folder):
+    """Run one deck in folder in batch mode and return its output, failing on any ngspice error."""
+    if not shutil.which("ngspice"):
+        raise NgspiceFailed("ngspice is not on the PATH")
+
+    # keep a user's own .spiceinit out of the run, the model needs no kit
+    environment = dict(os.environ, HOME=str(folder))
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment,
+                            capture_output=True, text=True, timeout=120)
+    output = result.stdout + result.stderr
+    (folder / "run.txt").write_text(output)
+    errors = [line.strip() for line in output.splitlines() if re.search(r"\berror\b|undefined", line, re.IGNORECASE)]
+    if result.returncode != 0 or errors:
+        raise NgspiceFailed(f"ngspice exit {result.returncode} in {folder}: {'; '.join(errors[:3])}")
+    return output
+
+
 def simulate(folder, spiral, rsheet, control, names, library=LIBRARY):
     """Run one deck in its own folder and return the vectors that control prints and X1's element values."""
     folder.mkdir(parents=True)
@@ -82,18 +99,7 @@ def simulate(folder, spiral, rsheet, control, names, library=LIBRARY):
         ".end",
         "",
     ]))
-    if not shutil.which("ngspice"):
-        raise NgspiceFailed("ngspice is not on the PATH")
-
-    # keep a user's own .spiceinit out of the run, the model needs no kit
-    environment = dict(os.environ, HOME=str(folder))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=120)
-    output = result.stdout + result.stderr
-    (folder / "run.txt").write_text(output)
-    errors = [line.strip() for line in output.splitlines() if re.search(r"\berror\b|undefined", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        raise NgspiceFailed(f"ngspice exit {result.returncode} in {folder}: {'; '.join(errors[:3])}")
+    output = run_ngspice(deck.name, folder)
 
     # read the printed vectors
     values = {}
@@ -380,14 +386,7 @@ FORM_ELEMENTS = {"pi": {"x1": 9, "x2": 9, "x3": 15, "x4": 15}, "ladder": {"x1": 
 def run_ladder_case(folder):
     """Run the ladder case in folder; return its printed values and the elements each instance expands to."""
     folder.mkdir(parents=True)
-    environment = dict(os.environ, HOME=str(folder))
-    result = subprocess.run(["ngspice", "-b", str(LADDER_CASE)], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=120)
-    output = result.stdout + result.stderr
-    (folder / "run.txt").write_text(output)
-    errors = [line.strip() for line in output.splitlines() if re.search(r"\berror\b|undefined", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        raise NgspiceFailed(f"ngspice exit {result.returncode} in {folder}: {'; '.join(errors[:3])}")
+    output = run_ngspice(str(LADDER_CASE), folder)
     values = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE)}
     counts = {}
     for instance in re.findall(r"^\s*\d+\s*:\s*[lrc]\.(x\d)\.", output, re.MULTILINE):
