@@ -8,14 +8,9 @@ from pathlib import Path
 import klayout.db as kdb
 
 from vilmar.layout.tech import LayoutError
+from vilmar.leads.inductance import THICKNESS, bar_inductance, positive
+from vilmar.leads.inductance import resistance as bar_resistance
 from vilmar.spiral import TM2_AREA_CAP, TM2_FRINGE_CAP
-
-# Sheet resistance in ohm/sq, the nominal style of the kit's Magic extraction file (ihp-sg13g2-extract.tech),
-# and thickness in um, from the kit's EM cross-section (xsect/sg13g2_for_EM.xs).
-SHEET = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088, "Metal5": 0.088,
-         "TopMetal1": 0.018, "TopMetal2": 0.011}
-THICKNESS = {"Metal1": 0.42, "Metal2": 0.49, "Metal3": 0.49, "Metal4": 0.49, "Metal5": 0.49,
-             "TopMetal1": 2.0, "TopMetal2": 3.0}
 
 # the plan's starting budget (Floorplan section), as (entry, limit, unit) for each lead the generator names
 BUDGET = {
@@ -37,31 +32,9 @@ BUDGET = {
 }
 
 
-def _positive(name, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise LayoutError(f"{name} = {value!r} is not a positive number")
-    return float(value)
-
-
-def bar_inductance(length, width, thickness):
-    """Partial self-inductance in H of a straight rectangular bar, sizes in um (Grover's formula)."""
-    length, width, thickness = (_positive(name, value) for name, value in
-                                (("length", length), ("width", width), ("thickness", thickness)))
-    section = (width + thickness) * 1e-6
-    length *= 1e-6
-    return 2e-7 * length * (math.log(2 * length / section) + 0.5 + section / (3 * length))
-
-
-def bar_resistance(length, width, layer):
-    """DC resistance in ohm of a bar on one metal, sizes in um."""
-    if layer not in SHEET:
-        raise LayoutError(f"no sheet resistance for layer {layer!r}")
-    return SHEET[layer] * _positive("length", length) / _positive("width", width)
-
-
 def bar_capacitance(length, width):
     """Capacitance in F of a TopMetal2 bar to the substrate, from the area and fringe values of Magic's file."""
-    length, width = _positive("length", length), _positive("width", width)
+    length, width = positive("length", length), positive("width", width)
     return (TM2_AREA_CAP * length * width + TM2_FRINGE_CAP * 2 * length) * 1e-18
 
 
@@ -120,7 +93,7 @@ def signoff_area(report, cell):
     figures = data.get("figures") if isinstance(data, dict) else None
     if not isinstance(figures, dict) or key not in figures:
         raise LayoutError(f"{path} holds no figure {key}; run signoff on the drawn block first")
-    return _positive(key, figures[key])
+    return positive(key, figures[key])
 
 
 def _pico(value):

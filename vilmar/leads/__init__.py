@@ -1,0 +1,1 @@
+"""Inductance and resistance of the LNA's drawn leads."""
