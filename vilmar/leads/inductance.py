@@ -212,7 +212,8 @@ def _kit_value(text, name, path):
 
 @functools.cache
 def kit_stack():
-    """The kit's rules, and from its files each cut layer's height in um and ohm, and each metal's thickness."""
+    """The kit's rules, and from its files each cut layer's height in um and resistance in ohm
+    and each metal's thickness in um."""
     tech = Tech(Kit())
     path = tech.kit.file(CROSS_SECTION)
     text = path.read_text()
@@ -258,13 +259,13 @@ def via_stack(bottom, top, side):
     tech.check_grid("side", side)
     edge = tech.to_dbu(side)
     counts = vias.via_stack(tech, Shapes(), kdb.Box(0, 0, edge, edge), bottom, top)
-    resistance = sum(cut_ohms[cut] / counts[cut] for cut in cuts)
+    ohms = sum(cut_ohms[cut] / counts[cut] for cut in cuts)
 
     # cross the metals
     for metal in metals:
         share = 0.5 if metal in (bottom, top) else 1.0
-        resistance += SHEET[metal] * THICKNESS[metal] * share * THICKNESS[metal] / side**2
-    return inductance, resistance
+        ohms += SHEET[metal] * THICKNESS[metal] * share * THICKNESS[metal] / side**2
+    return inductance, ohms
 
 
 def _taps(length, groups, feed):
