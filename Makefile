@@ -19,7 +19,7 @@ EXTRACTED := $(SPIRAL_CELLS:%=build/pex/%.spice) build/pex/lna.spice
 TABLE_CORNERS := tt slow fast ss_cold ff_hot
 TABLES := $(foreach device,sg13_lv_nmos sg13_lv_pmos,$(TABLE_CORNERS:%=build/gmid/$(device)_%.npz))
 
-.PHONY: all env pictures tables bench-tables bench-sizing benches size-check netlists layouts pex rules spiral-check s11-check signoff signoff-report test estimate clean
+.PHONY: all env pictures tables bench-tables bench-sizing benches size-check netlists layouts pex rules spiral-check s11-check budget signoff signoff-report test estimate clean
 
 # drop a half-written netlist or layout so the next run remakes it
 .DELETE_ON_ERROR:
@@ -117,6 +117,10 @@ spiral-check: $(EXTRACTED) | $(PY)
 # S11 at tt on the own extraction, which signoff refuses to simulate when it differs from the schematic
 s11-check: build/pex/lna.spice $(BENCH_DECKS) | $(PY)
 	$(VILMAR) check-s11 build/pex/lna.spice
+
+# the layout's parasitic budget, split from the schematic's margins at every corner and crossing
+budget: build/lna/lna.spice $(BENCH_DECKS) | $(PY)
+	$(VILMAR) budget lna --command "make budget"
 
 # copy signoff's values of the schematic and of the last signoff run into reports, side by side
 signoff-report: netlists $(BENCH_DECKS) | $(PY)

@@ -180,6 +180,30 @@ def attribute(args):
     return 0
 
 
+def budget(args):
+    import time
+
+    from vilmar.lna.budget import BudgetError, sweep, write_report, write_table
+
+    if args.block != "lna":
+        print(f"vilmar: budget: no budget for block {args.block} (known: lna)", file=sys.stderr)
+        return 1
+    started = time.perf_counter()
+    try:
+        result = sweep(Path(args.netlist), Path(args.folder), args.jobs,
+                       report=lambda line: progress(f"budget: {line}"))
+        missed = write_report(result, Path(args.netlist), Path(args.folder), Path(args.output), args.command)
+        table = write_table(result, Path(args.table))
+    except BudgetError as error:
+        print(f"vilmar: budget: {error}", file=sys.stderr)
+        return 1
+    progress(f"budget: {args.output} and {table} written in {time.perf_counter() - started:.0f} s")
+    if missed:
+        print(f"vilmar: budget: with every entry at its budget these miss: {', '.join(missed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def tables(args):
     from vilmar.gmid import TableError, build
 
@@ -393,6 +417,18 @@ def parser():
     step.add_argument("--command", default=".venv/bin/python -m vilmar attribute lna",
                       help="the command named in the report")
     step.set_defaults(run=attribute)
+
+    step = steps.add_parser("budget", help="split the LNA's row margins into a parasitic budget for the layout, and "
+                            "write reports/lna_budget.md and lna_budget.csv")
+    step.add_argument("block", metavar="BLOCK", help="lna")
+    step.add_argument("--netlist", default="build/lna/lna.spice", help="schematic netlist")
+    step.add_argument("--folder", default="build/budget", help="run folders, one a variant, emptied first")
+    step.add_argument("--jobs", type=int, default=3, help="runs at once, one ngspice thread each (default 3)")
+    step.add_argument("--output", default="reports/lna_budget.md", help="report to write")
+    step.add_argument("--table", default="reports/lna_budget.csv", help="budget table to write")
+    step.add_argument("--command", default=".venv/bin/python -m vilmar budget lna",
+                      help="the command named in the report")
+    step.set_defaults(run=budget)
 
     step = steps.add_parser("tables", help="sweep the kit's low-voltage MOS and write the gm/ID tables")
     step.add_argument("--folder", default="build/gmid", help="tables and run folders (default build/gmid)")
