@@ -180,6 +180,50 @@ def attribute(args):
     return 0
 
 
+def leads(args):
+    import time
+
+    from vilmar.layout.tech import Tech
+    from vilmar.lna import leads_report
+    from vilmar.lna.leads import LeadsError, check_layout, place_leads, write_leads
+    from vilmar.netlist import read_subckt
+
+    if args.block != "lna":
+        print(f"vilmar: leads: no leads netlist for block {args.block} (known: lna)", file=sys.stderr)
+        return 1
+    started = time.monotonic()
+    try:
+        # read the leads from the generator, once the built layout is what it draws
+        block = check_layout(Tech(Kit(args.kit)), Path(args.schematic), Path(args.layout))
+        placed, strap = place_leads(block, read_subckt(args.schematic, "lna"))
+        for lead in placed:
+            state = "put in" if lead.put_in else "left out"
+            progress(f"leads: {lead.name}: {lead.length:.1f} um, {lead.inductance * 1e12:.1f} pH, "
+                     f"{lead.resistance:.3f} ohm, {state}")
+        header = (f"* lna: {args.extracted} with the leads of {args.layout} in series, written by vilmar leads\n")
+        write_leads(Path(args.extracted), Path(args.schematic), placed, strap, Path(args.output), header=header)
+        progress(f"leads: {args.output} written")
+        if args.netlist_only:
+            return 0
+
+        # run both netlists, then find the lead behind each row lost
+        report = lambda line: progress(f"leads: {line}")
+        table = leads_report.compare(Path(args.extracted), Path(args.output), Path(args.limits), Path(args.values),
+                                     Path(args.folder), args.jobs, report)
+        misses, found = leads_report.costs(table, Path(args.extracted), Path(args.schematic), placed, strap,
+                                           Path(args.folder), args.jobs, report)
+        output = leads_report.write_report(placed, strap, table, misses, found, Path(args.report), args.command,
+                                           args.schematic, args.extracted, args.layout)
+    except (LeadsError, NetlistError) as error:
+        print(f"vilmar: leads: {error}", file=sys.stderr)
+        return 1
+    for row, corner, ibias, signoff, value in misses:
+        progress(f"leads: {row.name} at {corner} with IBIAS {ibias} is met as extracted ({signoff:.3f}) "
+                 f"and missed with leads ({value:.3f})")
+    progress(f"leads: {output} written after {time.monotonic() - started:.0f} s")
+    return 0
+
+
 def tables(args):
     from vilmar.gmid import TableError, build
 
@@ -393,6 +437,22 @@ def parser():
     step.add_argument("--command", default=".venv/bin/python -m vilmar attribute lna",
                       help="the command named in the report")
     step.set_defaults(run=attribute)
+
+    step = steps.add_parser("leads", help="write the extracted LNA with its drawn leads in series, run the benches "
+                            "on it and write reports/lna_leads.md")
+    step.add_argument("block", metavar="BLOCK", help="lna")
+    step.add_argument("--schematic", default="build/lna/lna.spice", help="schematic netlist the layout is drawn from")
+    step.add_argument("--layout", default="build/gds/lna.gds", help="the built LNA")
+    step.add_argument("--extracted", default="build/pex/lna.spice", help="own extracted netlist")
+    step.add_argument("--output", default="build/extracted/lna_leads.spice", help="leads netlist to write")
+    step.add_argument("--netlist-only", action="store_true", help="write the leads netlist and run no bench")
+    step.add_argument("--folder", default="build/leads", help="run folders, one a netlist and point")
+    step.add_argument("--limits", default="signoff/lna.limits.toml", help="the locked limits")
+    step.add_argument("--values", default="reports/lna_values_extracted.csv", help="signoff's values of the extraction")
+    step.add_argument("--jobs", type=int, default=2, help="runs at once, one ngspice thread each (default 2)")
+    step.add_argument("--report", default="reports/lna_leads.md", help="report to write")
+    step.add_argument("--command", default="make leads", help="the command named in the report")
+    step.set_defaults(run=leads)
 
     step = steps.add_parser("tables", help="sweep the kit's low-voltage MOS and write the gm/ID tables")
     step.add_argument("--folder", default="build/gmid", help="tables and run folders (default build/gmid)")

@@ -1,0 +1,384 @@
+"""Leads of the drawn LNA"""
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as kdb
+
+from vilmar.extract import ExtractError, read_layout, shunt_names
+from vilmar.layout.floorplan import estimate
+from vilmar.layout.tech import LayoutError
+from vilmar.netlist import Instance, NetlistError, read_subckt, spice_number
+from vilmar.spiral import LumpedModel, Spiral, SpiralError
+
+BLOCK = "lna"
+
+# a lead below this share of the inductance of the spiral on its node is left out
+SHARE = 0.02
+
+# TopMetal2 sheet of the tt corner; a spiral's inductance does not depend on it
+SHEET = 0.011
+
+# layers on which the drawn GDS must equal the generator's redraw, so that the leads read from the generator are drawn
+COMPARED = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+
+# finger groups of M1 along its source bus
+GROUPS = 8
+
+# the straps of M1, which are not plain leads
+SOURCE_BUS = "M1's source bus"
+GATE_STRAP = "M1's gate strap"
+
+
+class LeadsError(RuntimeError):
+    """The leads netlist cannot be written as asked, so none is written."""
+
+
+@dataclass(frozen=True)
+class Lead:
+    """Where a lead goes: the spiral on its node, and the terminals on its far side as (device, net) of the schematic."""
+
+    node: str
+    spiral: str
+    far: tuple
+
+
+# Each drawn lead, the spiral its 2% threshold is taken from (None where its node has no spiral, so it is always
+# put in) and the terminals it detaches onto a node of its own. RL joins LL's LB and Rb2 joins M2's gate in the
+# drawing, so they move with them.
+LEADS = {
+    "RFIN to Cin": Lead("rfin_cin", None, (("Cin1", "RFIN"), ("Cin2", "RFIN"))),
+    "a: Cin to Lg": Lead("a_lg", "Lg", (("Lg", "a"),)),
+    "g: M1 to Lg": Lead("g_lg", "Lg", (("Lg", "g"),)),
+    "s1: M1's source to Ls": Lead("s1_ls", "Ls", (("Ls", "s1"),)),
+    SOURCE_BUS: Lead("s1_bus", "Ls", (("M1", "s1"),)),
+    GATE_STRAP: Lead("g_strap", "Lg", (("M1", "g"),)),
+    "Ls to RFIN's ground pin": Lead("vss_ls", "Ls", (("Ls", "VSS"),)),
+    "x: M1 to Ld": Lead("x_ld", "Ld", (("Ld", "x"),)),
+    "x: to Cd1 and Cd2": Lead("x_cd", "Ld", (("Cd1", "x"), ("Cd2", "x"))),
+    "y: Ld to M2's sources": Lead("y_ld", "Ld", (("Ld", "y"),)),
+    "g2: Cd to M2": Lead("g2_m2", None, (("M2", "g2"), ("Rb2", "g2"))),
+    "o: M3 to Cout": Lead("o_cout", "LL", (("Cout1", "o"), ("Cout2", "o"))),
+    "o: LL to the o wire": Lead("o_ll", "LL", (("LL", "o"), ("RL", "o"))),
+    "o2: Cout to Lout": Lead("o2_lout", "Lout", (("Lout", "o2"),)),
+    "RFOUT: Lout to the pin": Lead("rfout_lout", "Lout", (("Lout", "RFOUT"),)),
+    "VDD: the pin to LL": Lead("vdd_ll", "LL", (("LL", "VDD"),)),
+}
+
+# size parameters that find a drawn device of a schematic one; an rppd is drawn in segments, so only its width
+SIZES = {"inductor": ("w", "s", "d", "nr_r"), "cap_cmim": ("w", "l"), "rppd": ("w",), "sg13_lv_nmos": ("w", "l", "ng")}
+
+
+def lead_figures(pieces):
+    """Partial self-inductance in H and resistance in ohm of straight pieces in series."""
+    _, inductance, resistance, _ = estimate(pieces)
+    return inductance, resistance
+
+
+def spiral_inductance(instance):
+    """The lumped model's inductance of a schematic spiral, in H."""
+    try:
+        geometry = Spiral(instance.number("w") * 1e6, instance.number("s") * 1e6, instance.number("d") * 1e6,
+                          round(instance.number("nr_r")))
+        return LumpedModel(geometry, SHEET).ls
+    except (NetlistError, SpiralError) as error:
+        raise LeadsError(f"spiral {instance.name}: {error}") from None
+
+
+@dataclass
+class Placed:
+    """A lead's figures and whether it is put in."""
+
+    name: str
+    lead: Lead
+    layers: str
+    width: float
+    length: float
+    inductance: float
+    resistance: float
+    spiral_inductance: float = 0.0
+    put_in: bool = True
+
+    @property
+    def threshold(self):
+        return SHARE * self.spiral_inductance
+
+
+@dataclass
+class Strap:
+    """M1's source bus: finger groups at their places along it, fed at one point."""
+
+    length: float
+    width: float
+    layer: str
+    feed: float
+    fingers: list
+    inductance: float = 0.0
+    resistance: float = 0.0
+
+    @property
+    def centres(self):
+        total, start, found = sum(self.fingers), 0, []
+        for count in self.fingers:
+            found.append(self.length * (start + count / 2) / total)
+            start += count
+        return found
+
+    def segments(self):
+        """The strap's pieces between neighbouring places, as (from, to, length, L, R, fingers beyond the piece).
+
+        A place is a group's centre (its index) or the feed ("feed"). Each piece has the strap's inductance and
+        resistance per length.
+        """
+        places = sorted([(centre, index) for index, centre in enumerate(self.centres)] + [(self.feed, "feed")],
+                        key=lambda place: place[0])
+        feed = next(number for number, (_, key) in enumerate(places) if key == "feed")
+        pieces = []
+        for number, ((start, first), (stop, second)) in enumerate(zip(places, places[1:]), 1):
+            span = stop - start
+            if span <= 0:
+                continue
+            side = range(number, len(places)) if number > feed else range(0, number)
+            beyond = sum(self.fingers[key] for _, key in (places[index] for index in side) if key != "feed")
+            pieces.append((first, second, span, self.inductance * span / self.length,
+                           self.resistance * span / self.length, beyond))
+        return pieces
+
+    def effective(self):
+        """Inductance and resistance seen from the feed when every finger draws the same current."""
+        total = sum(self.fingers)
+        inductance = sum(piece[3] * (piece[5] / total) ** 2 for piece in self.segments())
+        resistance = sum(piece[4] * (piece[5] / total) ** 2 for piece in self.segments())
+        return inductance, resistance
+
+
+def split_fingers(fingers, groups=GROUPS):
+    """Finger counts of the groups, as near equal as whole fingers allow."""
+    if fingers < 1 or fingers != int(fingers):
+        raise LeadsError(f"{fingers} fingers cannot be split into groups")
+    groups = min(groups, int(fingers))
+    return [int(fingers) // groups + (1 if index < int(fingers) % groups else 0) for index in range(groups)]
+
+
+def source_strap(block, fingers, groups=GROUPS):
+    """M1's source bus as the generator draws it, fed where Ls's LA lead meets it."""
+    x0, y0, x1, y1 = block.edges("M1", "S")
+    if x1 - x0 <= y1 - y0:
+        raise LeadsError(f"M1's source bus from ({x0:g}, {y0:g}) to ({x1:g}, {y1:g}) does not run along x")
+    feed = (block.edges("Ls", "LA")[0] + block.edges("Ls", "LA")[2]) / 2 - x0
+    if not 0 <= feed <= x1 - x0:
+        raise LeadsError(f"Ls's LA lead meets M1's source bus {feed:g} um from its left end, off the bus")
+    layer = block.leads.get(SOURCE_BUS, [("", 0, 0)])[0][0]
+    if not layer:
+        raise LeadsError(f"the generator draws no {SOURCE_BUS}")
+    strap = Strap(x1 - x0, y1 - y0, layer, feed, split_fingers(fingers, groups))
+    strap.inductance, strap.resistance = lead_figures([(layer, strap.width, strap.length)])
+    return strap
+
+
+def check_layout(tech, schematic, gds):
+    """The generator's block, once the drawn GDS equals its redraw on every metal."""
+    from vilmar.layout.block import lna_cell
+
+    try:
+        layout, top = read_layout(gds)
+    except ExtractError as error:
+        raise LeadsError(str(error)) from None
+    if top.name != BLOCK:
+        raise LeadsError(f"layout {gds} holds cell {top.name}, not {BLOCK}")
+    try:
+        block = lna_cell(tech, schematic)[0]
+    except (LayoutError, NetlistError) as error:
+        raise LeadsError(f"the generator cannot draw {schematic}: {error}") from None
+    leads = {name: list(pieces) for name, pieces in block.leads.items()}
+    redraw = block.finish()
+    for name in COMPARED:
+        drawn = kdb.Region(top.begin_shapes_rec(layout.layer(*tech.layer(name))))
+        again = kdb.Region(redraw.top_cell().begin_shapes_rec(redraw.layer(*tech.layer(name))))
+        if not (drawn ^ again).is_empty():
+            raise LeadsError(f"{gds} differs from what the generator draws from {schematic} on {name}; "
+                             "run make layouts")
+    block.leads = leads
+    return block
+
+
+def place_leads(block, schematic_block):
+    """Every drawn lead with its figures and whether it is put in, in the generator's order."""
+    unknown = [name for name in block.leads if name not in LEADS]
+    if unknown:
+        raise LeadsError(f"the lead table does not know the drawn lead{'s' if len(unknown) > 1 else ''} "
+                         f"{', '.join(repr(name) for name in unknown)}")
+    missing = [name for name in LEADS if name not in block.leads]
+    if missing:
+        raise LeadsError(f"the generator draws no lead {', '.join(repr(name) for name in missing)}")
+    placed = []
+    strap = None
+    for name, pieces in block.leads.items():
+        lead = LEADS[name]
+        layers = ", ".join(sorted({layer for layer, _, _ in pieces}))
+        widths = sorted({width for _, width, _ in pieces})
+        if name == SOURCE_BUS:
+            strap = source_strap(block, schematic_block.instance("M1").number("ng"))
+            inductance, resistance = strap.effective()
+            width, length = strap.width, strap.length
+        elif name == GATE_STRAP:
+            # The generator notes a third of the strap; it is fed from one end and every finger draws along it.
+            width = widths[0]
+            length = 3 * sum(piece for _, _, piece in pieces)
+            whole = lead_figures([(pieces[0][0], width, length)])
+            inductance, resistance = whole[0] / 3, whole[1] / 3
+        else:
+            inductance, resistance = lead_figures(pieces)
+            width, length = widths[0] if len(widths) == 1 else widths, sum(piece for _, _, piece in pieces)
+        found = Placed(name, lead, layers, width, length, inductance, resistance)
+        if lead.spiral:
+            found.spiral_inductance = spiral_inductance(schematic_block.instance(lead.spiral))
+            found.put_in = inductance >= found.threshold
+        placed.append(found)
+    return placed, strap
+
+
+def _signature(instance, sizes):
+    try:
+        return tuple(round(spice_number(instance.params[key]), 12) for key in sizes)
+    except (KeyError, NetlistError):
+        return None
+
+
+def _ends(instance):
+    """Positions of the terminals a lead can detach: drain, gate and source of a MOS, the two ends of the rest."""
+    return (0, 1, 2) if instance.model.lower().startswith("sg13_") else (0, 1)
+
+
+@dataclass
+class Netlist:
+    """The extracted block being rewritten, with the Magic net of each schematic net."""
+
+    ports: list
+    instances: dict
+    nets: dict
+    lines: list = field(default_factory=list)
+    taken: set = field(default_factory=set)
+
+    def net(self, name):
+        if name not in self.nets:
+            raise LeadsError(f"no net of the extraction is the schematic net {name}")
+        return self.nets[name]
+
+    def terminals(self, schematic_block, device, net):
+        """(instance name, position) of each drawn device of the schematic device's model and size on the net."""
+        reference = schematic_block.instance(device)
+        model = reference.model.lower()
+        if model not in SIZES:
+            raise LeadsError(f"{device} is a {reference.model}, which no lead detaches")
+        signature = _signature(reference, SIZES[model])
+        magic = self.net(net)
+        found = []
+        for name, instance in self.instances.items():
+            if instance.model.lower() != model or _signature(instance, SIZES[model]) != signature:
+                continue
+            positions = [index for index in _ends(instance) if instance.nets[index] == magic]
+            if len(positions) > 1:
+                raise LeadsError(f"{device}'s drawn {name} has two terminals on {net}")
+            found += [(name, position) for position in positions]
+        if not found:
+            raise LeadsError(f"no drawn {reference.model} of {device}'s size has a terminal on {net} ({magic})")
+        return found
+
+    def detach(self, name, position, node):
+        """Move one terminal onto a node, with a spiral's own shunt branch at that port."""
+        if (name, position) in self.taken:
+            raise LeadsError(f"two leads detach terminal {position} of {name}")
+        self.taken.add((name, position))
+        instance = self.instances[name]
+        old = instance.nets[position]
+        instance.nets[position] = node
+        if instance.model.lower() == "inductor":
+            label = name[1:] if name.upper().startswith("X") else name
+            oxide = shunt_names(label)[position][0]
+            if oxide in self.instances and self.instances[oxide].nets[0] == old:
+                self.instances[oxide].nets[0] = node
+
+    def series(self, label, near, far, inductance, resistance):
+        middle = f"{label}_middle"
+        self.lines.append(f"L{label} {near} {middle} {inductance:.6g}")
+        self.lines.append(f"R{label} {middle} {far} {resistance:.6g}")
+
+
+def _instance_line(instance):
+    params = " ".join(f"{key}={value}" for key, value in instance.params.items())
+    return " ".join([instance.name, *instance.nets, instance.model] + ([params] if params else []))
+
+
+def _split_m1(netlist, name, position, strap):
+    """M1 as finger groups, each with its own source node on the strap."""
+    whole = netlist.instances.pop(name)
+    fingers = whole.number("ng")
+    if sum(strap.fingers) != fingers:
+        raise LeadsError(f"the strap's groups hold {sum(strap.fingers)} fingers, M1 {fingers:g}")
+    feed = whole.nets[position]
+    nodes = {"feed": feed}
+    for index, count in enumerate(strap.fingers):
+        nets = list(whole.nets)
+        nodes[index] = nets[position] = f"s1_group{index + 1}"
+        params = dict(whole.params)
+        for key, value in whole.params.items():
+            if key in ("w", "ad", "as", "pd", "ps"):
+                scaled = spice_number(value) * count / fingers
+                params[key] = f"{scaled * 1e12:.6g}p" if key in ("ad", "as") else f"{scaled * 1e6:.6g}u"
+        params["ng"] = str(count)
+        grouped = f"XM1_group{index + 1}"
+        netlist.instances[grouped] = Instance(grouped, nets, whole.model, params)
+    for number, (first, second, _, inductance, resistance, _) in enumerate(strap.segments(), 1):
+        netlist.series(f"strap{number}", nodes[first], nodes[second], inductance, resistance)
+
+
+def write_leads(extracted, schematic, placed, strap, output, leave_out=(), header=""):
+    """The extracted netlist with each put-in lead in series at its place; returns the text."""
+    from vilmar.lna.attribution import AttributionError, net_names
+
+    try:
+        drawn = read_subckt(extracted, BLOCK)
+        schematic_block = read_subckt(schematic, BLOCK)
+        names = net_names(extracted, schematic)
+    except (NetlistError, AttributionError) as error:
+        raise LeadsError(str(error)) from None
+    inverse = {}
+    for magic, meaning in names.items():
+        if inverse.setdefault(meaning, magic) != magic:
+            raise LeadsError(f"the schematic net {meaning} is the Magic nets {inverse[meaning]} and {magic}")
+    netlist = Netlist(drawn.ports, dict(drawn.instances), inverse)
+    for instance in netlist.instances.values():
+        instance.nets = list(instance.nets)
+
+    # detach each lead's far terminals, and join them back through its L and R
+    split = None
+    for lead in placed:
+        if not lead.put_in or lead.name in leave_out:
+            continue
+        terminals = [terminal for device, net in lead.lead.far
+                     for terminal in netlist.terminals(schematic_block, device, net)]
+        terminals = list(dict.fromkeys(terminals))
+        if lead.name == SOURCE_BUS:
+            if len(terminals) != 1:
+                raise LeadsError(f"M1's source is {len(terminals)} drawn terminals, not one")
+            split = terminals[0]
+            continue
+        near = netlist.net(lead.lead.far[0][1])
+        node = f"lead_{lead.lead.node}"
+        for name, position in terminals:
+            netlist.detach(name, position, node)
+        netlist.series(f"lead_{lead.lead.node}", near, node, lead.inductance, lead.resistance)
+
+    # split M1 along its source bus
+    if split:
+        _split_m1(netlist, *split, strap)
+
+    lines = [f".subckt {BLOCK} {' '.join(netlist.ports)}"]
+    lines += [_instance_line(instance) for instance in netlist.instances.values()]
+    lines += netlist.lines + [".ends"]
+    text = header + "\n".join(lines) + "\n"
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(text)
+    return text

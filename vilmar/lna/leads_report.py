@@ -1,0 +1,365 @@
+"""Benches and report of the LNA's leads netlist"""
+
+import csv
+import shutil
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from vilmar.kit import CORNERS, Kit
+from vilmar.lna import evaluate
+from vilmar.lna.leads import SOURCE_BUS, LeadsError, write_leads
+from vilmar.lna.report import _made
+from vilmar.measure import MeasureError
+from vilmar.measure import iip3 as iip3_measure
+from vilmar.measure import noise as noise_measure
+from vilmar.measure import operating, sparams
+from vilmar.s11check import CheckError, simulation_form
+from vilmar.spice import SpiceError, run
+
+BENCHES = ("sp", "noise", "iip3")
+CORNERS_RUN = ("tt", "slow", "fast")
+BIASES = ("90u", "110u")
+
+# signoff prints six digits, so its figure and a rerun of the same netlist agree to this
+AGREEMENT = 2e-3
+
+
+class RunError(LeadsError):
+    """A bench run or its measurement failed, so it gives no figure."""
+
+
+@dataclass
+class Row:
+    name: str
+    figure: str
+    sense: str
+    limit: float
+    unit: str
+    stretch: bool
+
+    @property
+    def bench(self):
+        return self.figure.split(".")[0]
+
+    @property
+    def key(self):
+        return self.figure.split(".")[1]
+
+    def met(self, value):
+        return value <= self.limit if self.sense == "max" else value >= self.limit
+
+    def worse(self, value, other):
+        """How much worse other is than value, positive where it is worse."""
+        return other - value if self.sense == "max" else value - other
+
+
+@dataclass
+class Variant:
+    name: str
+    cells: str
+    figures: dict = field(default_factory=dict)
+
+
+def rows(path):
+    """The rows of the limits file that the sp, noise and iip3 benches measure at both ends of the bias range."""
+    try:
+        specs = tomllib.loads(Path(path).read_text())["spec"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise LeadsError(f"cannot read the rows of {path}: {error}") from None
+    found = []
+    for spec in specs:
+        figure = spec.get("figure", "")
+        biases = spec.get("at", {}).get("ibias", [])
+        biases = [biases] if isinstance(biases, str) else biases
+        if figure.split(".")[0] not in BENCHES or "samples" in spec or not set(BIASES) <= set(biases):
+            continue
+        sense = "max" if "max" in spec else "min"
+        found.append(Row(spec["name"], figure, sense, float(spec[sense]), spec.get("unit", ""),
+                         bool(spec.get("stretch"))))
+    if not found:
+        raise LeadsError(f"{path} holds no row that the {', '.join(BENCHES)} benches measure")
+    return found
+
+
+def signoff_values(path):
+    """signoff's values of the extracted netlist, by row and place."""
+    try:
+        with open(path, newline="") as handle:
+            return {(line["row"], line["where"]): float(line["value"]) for line in csv.DictReader(handle)}
+    except (OSError, KeyError, ValueError) as error:
+        raise LeadsError(f"cannot read the values of {path}: {error}") from None
+
+
+def where(corner, ibias):
+    return f"{corner} ibias={ibias}"
+
+
+def _measure(bench, folder, corner):
+    try:
+        operating.check_rails(folder / operating.FILE)
+        if bench == "sp":
+            return sparams.worse(sparams.measure_models(folder))[0]
+        if bench == "noise":
+            return noise_measure.figures(folder / "noise.raw", expected_celsius=CORNERS[corner].temp)
+        return iip3_measure.measure(folder / "iip3.raw", folder / "tones.txt")
+    except MeasureError as error:
+        raise RunError(f"{bench} in {folder}: {error}") from None
+
+
+def bench(name, cells, folder, corner, ibias):
+    """One bench on one thread in an empty folder, and its figures as signoff's post scripts take them."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    deck = evaluate.deck(name, Path(cells).resolve(), corner, ibias)
+    if "set num_threads=1" not in deck:
+        raise RunError(f"the {name} bench deck does not set num_threads=1")
+    try:
+        run(deck, folder, name=f"{name}.sp", kit=Kit())
+    except SpiceError as error:
+        raise RunError(str(error)) from None
+    return _measure(name, folder, corner)
+
+
+def simulate(variants, points, folder, jobs=2, report=print):
+    """Run each variant at each (bench, corner, ibias) point, jobs at once."""
+    folder = Path(folder)
+    plan = []
+    for variant in variants:
+        where_cells = folder / variant.name / "lna.spice"
+        where_cells.parent.mkdir(parents=True, exist_ok=True)
+        where_cells.write_text(variant.cells)
+        plan += [(variant, where_cells, point) for point in points[variant.name]]
+
+    def one(item):
+        variant, cells, (name, corner, ibias) = item
+        figures = bench(name, cells, folder / variant.name / f"{name}_{corner}_{ibias}", corner, ibias)
+        variant.figures[(name, corner, ibias)] = figures
+        return item
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for count, _ in enumerate(pool.map(one, plan), 1):
+            if count % 10 == 0 or count == len(plan):
+                report(f"{count} of {len(plan)} runs done")
+
+
+def cells_of(netlist, label):
+    """A netlist's lna in simulation form, with a title."""
+    try:
+        return f"* lna of {netlist}, {label}, written for ngspice by vilmar leads\n{simulation_form(netlist)}"
+    except CheckError as error:
+        raise LeadsError(str(error)) from None
+
+
+def all_points():
+    return [(name, corner, ibias) for name in BENCHES for corner in CORNERS_RUN for ibias in BIASES]
+
+
+def compare(extracted, leads, limits, values, folder, jobs=2, report=print):
+    """Both netlists at every point, the rerun held to signoff's values, and the rows that the leads lose."""
+    found = rows(limits)
+    signed = signoff_values(values)
+    variants = [Variant("extracted", cells_of(extracted, "as extracted")), Variant("leads", cells_of(leads, "with leads"))]
+    points = {variant.name: all_points() for variant in variants}
+    report(f"{len(BENCHES)} benches at {', '.join(CORNERS_RUN)} with IBIAS {' and '.join(BIASES)} on "
+           f"{extracted} and {leads}, {jobs} runs at once")
+    simulate(variants, points, folder, jobs, report)
+    table = []
+    for row in found:
+        for corner in CORNERS_RUN:
+            for ibias in BIASES:
+                point = (row.bench, corner, ibias)
+                rerun = variants[0].figures[point].get(row.key)
+                with_leads = variants[1].figures[point].get(row.key)
+                if rerun is None or with_leads is None:
+                    raise LeadsError(f"the {row.bench} bench gave no {row.key} at {where(corner, ibias)}")
+                signoff = signed.get((row.name, where(corner, ibias)))
+                if signoff is None:
+                    raise LeadsError(f"{values} holds no {row.name} at {where(corner, ibias)}")
+                if abs(signoff - rerun) > AGREEMENT:
+                    raise LeadsError(f"{row.name} at {where(corner, ibias)} is {rerun:.4f} on {extracted} but "
+                                     f"{signoff:.4f} in {values}; refresh it with make signoff and make signoff-report")
+                table.append((row, corner, ibias, signoff, with_leads))
+    return table
+
+
+def costs(table, extracted, schematic, placed, strap, folder, jobs=2, report=print):
+    """For each row met as extracted and missed with leads, what each put-in lead costs of it at that point."""
+    misses = [(row, corner, ibias, signoff, value) for row, corner, ibias, signoff, value in table
+              if row.met(signoff) and not row.met(value)]
+    if not misses:
+        return misses, {}
+    points = sorted({(row.bench, corner, ibias) for row, corner, ibias, _, _ in misses})
+    variants = []
+    folder = Path(folder)
+    for lead in placed:
+        if not lead.put_in:
+            continue
+        name = f"without_{lead.lead.node}"
+        netlist = folder / name / "lna_leads.spice"
+        write_leads(extracted, schematic, placed, strap, netlist, leave_out=(lead.name,))
+        variants.append((lead.name, Variant(name, cells_of(netlist, f"without the lead {lead.name}"))))
+    report(f"{len(misses)} rows missed only with leads; {len(variants)} leads left out one at a time at "
+           f"{len(points)} points")
+    simulate([variant for _, variant in variants], {variant.name: points for _, variant in variants}, folder, jobs,
+             report)
+    found = {}
+    for row, corner, ibias, _, value in misses:
+        found[(row.name, corner, ibias)] = {}
+        for lead, variant in variants:
+            without = variant.figures[(row.bench, corner, ibias)][row.key]
+            found[(row.name, corner, ibias)][lead] = (row.worse(without, value), without)
+    return misses, found
+
+
+def _pico(value):
+    return f"{value * 1e12:.1f}"
+
+
+def _place(key):
+    return "feed" if key == "feed" else f"group {key + 1}"
+
+
+def _number(value, unit):
+    return f"{value:.3f}" + (f" {unit}" if unit else "")
+
+
+def write_report(placed, strap, table, misses, found, output, command, schematic, extracted, layout):
+    """The leads report in markdown."""
+    by_name = {lead.name: lead for lead in placed}
+    inside = [lead for lead in placed if lead.put_in]
+    lines = [
+        "# LNA leads",
+        "",
+        f"This report is generated by `{command}` at {_made()}. It puts the drawn leads of the LNA into its own "
+        f"extraction ({extracted}, from {layout}) and runs the sp, noise and iip3 benches on both netlists at tt, "
+        "slow and fast with IBIAS at 90 and 110 uA.",
+        "",
+        "## Leads",
+        "",
+        "Each lead's length, width and layer are read from the layout generator, and the generator's redraw is held "
+        "equal to the built GDS on every metal. The inductance is the partial self-inductance of each straight "
+        "piece (Grover's bar formula, mutual inductance left out), and the resistance is the DC value at the "
+        "nominal sheet resistance of the kit's Magic extraction file. A lead is put in by moving the terminals on "
+        "its far side onto a node of their own and joining that node to the old one through the lead's L and R in "
+        "series. A lead is left out only when its inductance is below 2% of the inductance of the spiral on its "
+        "node (the lumped model's Ls). A lead whose node holds no spiral is always put in.",
+        "",
+        "| Lead | Layer | Width (um) | Length (um) | L (pH) | R (ohm) | Spiral on its node, L (pH) | 2% (pH) | "
+        "Put in | Terminals moved to the far node |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for lead in placed:
+        widths = lead.width if isinstance(lead.width, list) else [lead.width]
+        spiral = f"{lead.lead.spiral}, {_pico(lead.spiral_inductance)}" if lead.lead.spiral else "none"
+        threshold = _pico(lead.threshold) if lead.lead.spiral else "none"
+        far = ", ".join(f"{device}'s {net} side" for device, net in lead.lead.far)
+        if lead.name == SOURCE_BUS:
+            far = "M1's source, split into finger groups along the bus (below)"
+        lines.append(f"| {lead.name} | {lead.layers} | {', '.join(f'{width:g}' for width in widths)} | "
+                     f"{lead.length:.1f} | {_pico(lead.inductance)} | {lead.resistance:.3f} | {spiral} | "
+                     f"{threshold} | {'yes' if lead.put_in else 'no'} | {far} |")
+    source = [lead for lead in placed if lead.lead.spiral == "Ls"]
+    total = sum(lead.inductance for lead in source if lead.put_in)
+    lines += [
+        "",
+        f"M1's source node carries {_pico(total)} pH of leads that are put in "
+        f"({', '.join(lead.name for lead in source if lead.put_in)}), against the lumped model's "
+        f"{_pico(source[0].spiral_inductance)} pH of Ls. The figures of M1's source bus are the effective values "
+        "seen from its feed, and those of M1's gate strap a third of the whole strap's, because the gate strap is "
+        "fed from its right end and every finger draws along it. The gate strap is written as one lumped L and R "
+        "at M1's gate when it is put in.",
+        "",
+    ]
+    dropped = [lead for lead in placed if not lead.put_in]
+    if dropped:
+        lines += [
+            f"The 2% rule leaves out {', '.join(lead.name for lead in dropped)}, and with their inductance their "
+            f"resistance ({' and '.join(f'{lead.resistance:.2f} ohm' for lead in dropped)}), which no netlist holds.",
+            "",
+        ]
+
+    # the source strap
+    centres = strap.centres
+    lines += [
+        "## M1's source bus",
+        "",
+        f"The bus is {strap.length:.2f} um long and {strap.width:g} um wide on {strap.layer}, with "
+        f"{_pico(strap.inductance)} pH of partial inductance and {strap.resistance:.3f} ohm end to end. Ls's LA lead "
+        f"meets it {strap.feed:.2f} um from its left end ({strap.length - strap.feed:.2f} um from its right end), "
+        f"where the bus is fed. M1's {sum(strap.fingers)} fingers are written as {len(strap.fingers)} instances, "
+        "each at the centre of its share of the bus with its own source node, and the bus between neighbouring "
+        "places has its share of the whole bus's L and R.",
+        "",
+        "| Group | Fingers | Centre from the left end (um) | Source node |",
+        "|---|---|---|---|",
+    ]
+    for index, (count, centre) in enumerate(zip(strap.fingers, centres), 1):
+        lines.append(f"| XM1_group{index} | {count} | {centre:.2f} | s1_group{index} |")
+    lines += ["", "| Segment | From | To | Length (um) | L (pH) | R (ohm) | Fingers beyond |", "|---|---|---|---|---|---|---|"]
+    for number, (first, second, span, inductance, resistance, beyond) in enumerate(strap.segments(), 1):
+        lines.append(f"| strap{number} | {_place(first)} | {_place(second)} | {span:.2f} | {_pico(inductance)} | "
+                     f"{resistance:.4f} | {beyond} |")
+    effective = strap.effective()
+    lines += [
+        "",
+        f"Seen from the feed with every finger drawing the same current, the bus has {_pico(effective[0])} pH and "
+        f"{effective[1] * 1e3:.1f} mohm. Fed from one end it would have about a third of its "
+        f"{_pico(strap.inductance)} pH.",
+        "",
+    ]
+
+    # both netlists side by side
+    lines += [
+        "## Extracted and leads netlists",
+        "",
+        "The extracted column holds signoff's values of the extracted netlist, which a rerun of that netlist "
+        f"in the same benches matches to {AGREEMENT:g}. Each figure is measured as signoff's post scripts do "
+        "(sp as the worse of the single-pi and ladder spirals).",
+        "",
+        "| Row | Corner | IBIAS | Extracted | With leads | Change | Limit | Extracted | With leads |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for row, corner, ibias, signoff, value in table:
+        limit = f"{row.sense} {row.limit:g}" + (" (stretch)" if row.stretch else "")
+        lines.append(f"| {row.name} | {corner} | {ibias.replace('u', ' uA')} | {_number(signoff, row.unit)} | "
+                     f"{_number(value, row.unit)} | {value - signoff:+.3f} | {limit} | "
+                     f"{'met' if row.met(signoff) else 'missed'} | {'met' if row.met(value) else 'missed'} |")
+
+    lines += ["", "## Rows lost to the leads", ""]
+    if not misses:
+        lines += ["Every row that the extracted netlist meets at these points is met with leads as well.", ""]
+    else:
+        lines += [
+            "Each row below is met on the extracted netlist and missed on the leads netlist. The leads netlist was "
+            "run at that point with one lead left out at a time, and the lead whose removal recovers most of the "
+            "row is named.",
+            "",
+            "| Row | Corner | IBIAS | Extracted | With leads | Costliest lead | Without it | Recovered | Next |",
+            "|---|---|---|---|---|---|---|---|---|",
+        ]
+        for row, corner, ibias, signoff, value in misses:
+            recovered = found[(row.name, corner, ibias)]
+            ranked = sorted(recovered, key=lambda lead: (-recovered[lead][0], lead))
+            first, second = ranked[0], ranked[1] if len(ranked) > 1 else None
+            amount, without = recovered[first]
+            after = f"{second} ({recovered[second][0]:+.3f})" if second else "none"
+            lines.append(f"| {row.name} | {corner} | {ibias.replace('u', ' uA')} | {_number(signoff, row.unit)} | "
+                         f"{_number(value, row.unit)} | {first} | {_number(without, row.unit)} | {amount:+.3f} | "
+                         f"{after} |")
+        lines.append("")
+    lines += [
+        "## Not in this netlist",
+        "",
+        "The ground and supply returns are not split. Every lead's far end on VSS returns to the block's one VSS "
+        "port, so the benches still return the 50 ohm source and load at an ideal ground, and the ground pins "
+        "beside RFIN and RFOUT are not ports of the leads netlist. The via stacks between Metal1 and TopMetal2 at "
+        "the ends of Ls, the mutual inductance between leads, the skin effect and the corner's sheet resistance "
+        "are left out, and every lead's R is its DC value at tt.",
+        "",
+    ]
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    Path(output).write_text("\n".join(lines))
+    return Path(output)
