@@ -19,12 +19,12 @@ EXTRACTED := $(SPIRAL_CELLS:%=build/pex/%.spice) build/pex/lna.spice
 TABLE_CORNERS := tt slow fast ss_cold ff_hot
 TABLES := $(foreach device,sg13_lv_nmos sg13_lv_pmos,$(TABLE_CORNERS:%=build/gmid/$(device)_%.npz))
 
-.PHONY: all env pictures tables bench-tables bench-sizing benches size-check netlists layouts pex rules spiral-check s11-check signoff signoff-report test estimate clean
+.PHONY: all env pictures tables bench-tables bench-sizing benches size-check netlists layouts pex rules spiral-check s11-check leads signoff signoff-report test estimate clean
 
 # drop a half-written netlist or layout so the next run remakes it
 .DELETE_ON_ERROR:
 
-all: tables benches size-check netlists layouts pex rules spiral-check s11-check signoff
+all: tables benches size-check netlists layouts pex rules spiral-check s11-check leads signoff
 
 env: $(PY)
 
@@ -117,6 +117,13 @@ spiral-check: $(EXTRACTED) | $(PY)
 # S11 at tt on the own extraction, which signoff refuses to simulate when it differs from the schematic
 s11-check: build/pex/lna.spice $(BENCH_DECKS) | $(PY)
 	$(VILMAR) check-s11 build/pex/lna.spice
+
+# the own extraction with the drawn leads in series, and the sp, noise and iip3 benches on both netlists
+leads: build/extracted/lna_leads.spice
+
+build/extracted/lna_leads.spice: build/pex/lna.spice build/gds/lna.gds build/lna/lna.spice $(BENCH_DECKS) \
+		reports/lna_values_extracted.csv signoff/lna.limits.toml vilmar/lna/leads.py vilmar/lna/leads_report.py | $(PY)
+	$(VILMAR) leads lna --jobs 2
 
 # copy signoff's values of the schematic and of the last signoff run into reports, side by side
 signoff-report: netlists $(BENCH_DECKS) | $(PY)

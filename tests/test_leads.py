@@ -1,0 +1,195 @@
+"""Leads netlist of the LNA"""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from vilmar.cli import main
+from vilmar.layout.block import lna_cell
+from vilmar.layout.floorplan import THICKNESS, bar_inductance
+from vilmar.lna.leads import (LEADS, SOURCE_BUS, Lead, LeadsError, Placed, Strap, check_layout, place_leads,
+                              split_fingers, write_leads)
+from vilmar.netlist import read_subckt
+
+CASES = Path("tests/cases")
+EXTRACTED = CASES / "leads_extracted.spice"
+SCHEMATIC = CASES / "leads_schematic.spice"
+BUILT_SCHEMATIC = Path("build/lna/lna.spice")
+BUILT_EXTRACTED = Path("build/pex/lna.spice")
+LAYOUT = Path("build/gds/lna.gds")
+
+
+@pytest.fixture(scope="module")
+def drawn(tech):
+    return lna_cell(tech, BUILT_SCHEMATIC)[0]
+
+
+@pytest.fixture
+def block(drawn):
+    """The generator's block, its leads put back after each test."""
+    saved = {name: list(pieces) for name, pieces in drawn.leads.items()}
+    yield drawn
+    drawn.leads = saved
+
+
+def elements(text):
+    """Instance name to its words, for every line of a written subcircuit."""
+    return {line.split()[0]: line.split()[1:] for line in text.splitlines()
+            if line.strip() and not line.startswith(("*", "."))}
+
+
+def test_threshold_leaves_out_a_lead_just_below_two_percent(block):
+    schematic = read_subckt(BUILT_SCHEMATIC, "lna")
+    placed, _ = place_leads(block, schematic)
+    threshold = next(lead for lead in placed if lead.name == "a: Cin to Lg").threshold
+
+    # the TopMetal2 lengths whose bar sits 1% either side of Lg's 2%
+    def length_at(target):
+        return brentq(lambda length: bar_inductance(length, 4.0, THICKNESS["TopMetal2"]) - target, 1.0, 1000.0)
+
+    for factor, expected in ((0.99, False), (1.01, True)):
+        length = length_at(factor * threshold)
+        block.leads["a: Cin to Lg"] = [("TopMetal2", 4.0, length)]
+        lead = next(lead for lead in place_leads(block, schematic)[0] if lead.name == "a: Cin to Lg")
+        print(f"a: Cin to Lg at {length:.2f} um: {lead.inductance * 1e12:.2f} pH against {threshold * 1e12:.2f} pH, "
+              f"{'put in' if lead.put_in else 'left out'}")
+        assert lead.put_in is expected
+
+
+def test_node_without_a_spiral_always_puts_its_lead_in(block):
+    block.leads["g2: Cd to M2"] = [("TopMetal2", 4.0, 0.5)]
+    lead = next(lead for lead in place_leads(block, read_subckt(BUILT_SCHEMATIC, "lna"))[0]
+                if lead.name == "g2: Cd to M2")
+    print(f"g2's lead of 0.5 um has {lead.inductance * 1e12:.3f} pH and no spiral on its node")
+    assert lead.put_in
+
+
+def small_leads():
+    """A few leads of the table on the cut-down LNA, with M1's four fingers in two groups fed at the bus's left end."""
+    names = ("RFIN to Cin", "a: Cin to Lg", "s1: M1's source to Ls", "Ls to RFIN's ground pin",
+             "RFOUT: Lout to the pin", SOURCE_BUS)
+    placed = [Placed(name, LEADS[name], "TopMetal2", 4.0, 10.0, (index + 1) * 1e-12, (index + 1) * 0.01)
+              for index, name in enumerate(names)]
+    strap = Strap(10.0, 4.0, "TopMetal2", 0.0, split_fingers(4, 2), inductance=6e-12, resistance=0.02)
+    return placed, strap
+
+
+def test_detach_table_on_a_small_netlist(tmp_path):
+    placed, strap = small_leads()
+    text = write_leads(EXTRACTED, SCHEMATIC, placed, strap, tmp_path / "leads.spice")
+    found = elements(text)
+    print(text)
+
+    # the far terminals on nodes of their own
+    assert found["X7"][:2] == found["X9"][:2] == ["vilmar_L2_LA", "lead_rfin_cin"]
+    assert found["XL2"][:2] == ["lead_a_lg", "vilmar_L2_LB"]
+    assert found["XL1"][:3] == ["lead_s1_ls", "lead_vss_ls", "VSS"]
+    assert found["XL3"][:2] == ["a_50_60#", "lead_rfout_lout"]
+
+    # each spiral's oxide C moved with its port, Magic's C left where it was
+    assert found["CL2oxa"][0] == "lead_a_lg" and found["CL2oxb"][0] == "vilmar_L2_LB"
+    assert found["CL1oxa"][0] == "lead_s1_ls" and found["CL1oxb"][0] == "lead_vss_ls"
+    assert found["C0"][0] == "vilmar_L2_LA" and found["C2"][0] == "RFIN"
+
+    # each lead's L and R in series from the old node to the new one
+    assert found["Llead_rfin_cin"] == ["RFIN", "lead_rfin_cin_middle", "1e-12"]
+    assert found["Rlead_rfin_cin"] == ["lead_rfin_cin_middle", "lead_rfin_cin", "0.01"]
+    assert found["Llead_vss_ls"][0] == "VSS" and found["Rlead_vss_ls"][1] == "lead_vss_ls"
+    assert found["Llead_s1_ls"][0] == "vilmar_L1_LA" and found["Rlead_s1_ls"][1] == "lead_s1_ls"
+
+    # M1 in two groups of two fingers, their sources on the bus, fed at its left end
+    assert "X3" not in found
+    assert found["XM1_group1"][:4] == ["s1_group1", "vilmar_L2_LB", "a_50_60#", "VSS"]
+    assert found["XM1_group2"][0] == "s1_group2"
+    assert "ng=2" in found["XM1_group1"] and "w=6.28u" in found["XM1_group1"] and "ad=1p" in found["XM1_group1"]
+    assert found["Lstrap1"][0] == "vilmar_L1_LA" and found["Rstrap1"][1] == "s1_group1"
+    assert found["Lstrap2"][0] == "s1_group1" and found["Rstrap2"][1] == "s1_group2"
+
+
+def test_strap_groups_add_up_to_m1():
+    for groups in range(1, 9):
+        fingers = split_fingers(86, groups)
+        print(f"{groups} groups: {fingers}")
+        assert sum(fingers) == 86 and max(fingers) - min(fingers) <= 1
+
+
+def solved_inductance(strap):
+    """The strap's inductance seen from the feed, from a nodal solve with every finger drawing the same current."""
+    places = ["feed"] + list(range(len(strap.fingers)))
+    index = {place: number for number, place in enumerate(places)}
+    matrix = np.zeros((len(places), len(places)))
+    for first, second, _, inductance, _, _ in strap.segments():
+        a, b = index[first], index[second]
+        for row, column, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
+            matrix[row, column] += sign / inductance
+    drawn = np.array([0.0] + [count / sum(strap.fingers) for count in strap.fingers])
+    # tie the feed to zero and solve the group nodes for a unit current
+    potentials = np.linalg.solve(matrix[1:, 1:], drawn[1:])
+    return float(np.dot(drawn[1:], potentials))
+
+
+@pytest.mark.parametrize("feed", [0.0, 26.59])
+def test_strap_from_its_feed_tends_to_the_uniformly_fed_strap(feed):
+    length, whole = 44.06, 27.2e-12
+    share = feed / length
+    uniform = whole * (share ** 3 + (1 - share) ** 3) / 3
+    errors = []
+    for groups in (2, 8, 43, 86):
+        strap = Strap(length, 4.0, "TopMetal2", feed, split_fingers(86, groups), inductance=whole, resistance=0.1)
+        solved = solved_inductance(strap)
+        errors.append(abs(solved / uniform - 1))
+        print(f"feed {feed:g} um, {groups} groups: {solved * 1e12:.3f} pH, uniform {uniform * 1e12:.3f} pH")
+        assert strap.effective()[0] == pytest.approx(solved, rel=1e-9)
+    assert errors[-1] < 0.01 and errors[-1] < errors[0]
+    if feed == 0.0:
+        assert uniform == pytest.approx(whole / 3)
+
+
+def test_missing_or_garbled_layout_fails(tech, tmp_path):
+    garbled = tmp_path / "lna.gds"
+    garbled.write_bytes(b"not a stream file at all")
+    for path in (tmp_path / "none.gds", garbled):
+        print(f"layout {path.name}")
+        with pytest.raises(LeadsError):
+            check_layout(tech, BUILT_SCHEMATIC, path)
+        assert main(["leads", "lna", "--layout", str(path), "--netlist-only", "--output",
+                     str(tmp_path / "leads.spice")]) == 1
+    assert not (tmp_path / "leads.spice").exists()
+
+
+def test_missing_or_garbled_netlist_fails(tmp_path):
+    placed, strap = small_leads()
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(".subckt lna RFIN RFOUT IBIAS VDD VSS\nX1 a\n")
+    for path in (tmp_path / "none.spice", garbled):
+        print(f"extracted netlist {path.name}")
+        with pytest.raises(LeadsError):
+            write_leads(path, SCHEMATIC, placed, strap, tmp_path / "leads.spice")
+    assert not (tmp_path / "leads.spice").exists()
+
+
+def test_unknown_lead_or_terminal_fails(block, tmp_path):
+    block.leads["z: nowhere"] = [("TopMetal2", 4.0, 10.0)]
+    print("a drawn lead the table does not know")
+    with pytest.raises(LeadsError, match="does not know the drawn lead 'z: nowhere'"):
+        place_leads(block, read_subckt(BUILT_SCHEMATIC, "lna"))
+
+    print("a table entry whose terminal is not drawn")
+    wrong = Placed("a: Cin to Lg", Lead("a_lg", "Lg", (("Cin1", "g"),)), "TopMetal2", 4.0, 10.0, 1e-12, 0.01)
+    with pytest.raises(LeadsError, match="no drawn cap_cmim of Cin1's size has a terminal on g"):
+        write_leads(EXTRACTED, SCHEMATIC, [wrong], None, tmp_path / "leads.spice")
+
+
+def test_built_leads_netlist_keeps_every_device(tmp_path, tech):
+    block = check_layout(tech, BUILT_SCHEMATIC, LAYOUT)
+    placed, strap = place_leads(block, read_subckt(BUILT_SCHEMATIC, "lna"))
+    text = write_leads(BUILT_EXTRACTED, BUILT_SCHEMATIC, placed, strap, tmp_path / "lna_leads.spice")
+    before, after = elements(BUILT_EXTRACTED.read_text()), elements(text)
+    put_in = [lead for lead in placed if lead.put_in and lead.name != SOURCE_BUS]
+    print(f"{len(put_in)} leads put in, M1 in {len(strap.fingers)} groups")
+    assert set(before) - set(after) == {"X8"}
+    assert len([name for name in after if name.startswith("Llead_")]) == len(put_in)
+    assert sum(int(words[-1].split("=")[1]) for name, words in after.items() if name.startswith("XM1_group")
+               for words in [[word for word in words if word.startswith("ng=")]]) == 86
