@@ -70,7 +70,7 @@ def small_leads():
     """A few leads of the table on the cut-down LNA, with M1's four fingers in two groups fed at the bus's left end."""
     names = ("RFIN to Cin", "a: Cin to Lg", "s1: M1's source to Ls", "Ls to RFIN's ground pin",
              "RFOUT: Lout to the pin", SOURCE_BUS)
-    placed = [Placed(name, LEADS[name], "TopMetal2", 4.0, 10.0, (index + 1) * 1e-12, (index + 1) * 0.01)
+    placed = [Placed(name, LEADS[name], "TopMetal2", (4.0,), 10.0, (index + 1) * 1e-12, (index + 1) * 0.01)
               for index, name in enumerate(names)]
     strap = Strap(10.0, 4.0, "TopMetal2", 0.0, split_fingers(4, 2), inductance=6e-12, resistance=0.02)
     return placed, strap
@@ -106,6 +106,16 @@ def test_detach_table_on_a_small_netlist(tmp_path):
     assert "ng=2" in found["XM1_group1"] and "w=6.28u" in found["XM1_group1"] and "ad=1p" in found["XM1_group1"]
     assert found["Lstrap1"][0] == "vilmar_L1_LA" and found["Rstrap1"][1] == "s1_group1"
     assert found["Lstrap2"][0] == "s1_group1" and found["Rstrap2"][1] == "s1_group2"
+
+
+def test_group_at_the_feed_takes_the_feed_as_its_source(tmp_path):
+    placed, _ = small_leads()
+    strap = Strap(10.0, 4.0, "TopMetal2", 2.5, split_fingers(4, 2), inductance=6e-12, resistance=0.02)
+    found = elements(write_leads(EXTRACTED, SCHEMATIC, placed, strap, tmp_path / "leads.spice"))
+    print(f"group 1 at the feed: {found['XM1_group1'][:3]}, the strap {found['Lstrap1']} {found['Rstrap1']}")
+    assert found["XM1_group1"][0] == "vilmar_L1_LA"
+    assert found["Lstrap1"][0] == "vilmar_L1_LA" and found["Rstrap1"][1] == "s1_group2"
+    assert "Lstrap2" not in found
 
 
 def test_strap_groups_add_up_to_m1():
@@ -177,7 +187,7 @@ def test_unknown_lead_or_terminal_fails(block, tmp_path):
         place_leads(block, read_subckt(BUILT_SCHEMATIC, "lna"))
 
     print("a table entry whose terminal is not drawn")
-    wrong = Placed("a: Cin to Lg", Lead("a_lg", "Lg", (("Cin1", "g"),)), "TopMetal2", 4.0, 10.0, 1e-12, 0.01)
+    wrong = Placed("a: Cin to Lg", Lead("a_lg", "Lg", (("Cin1", "g"),)), "TopMetal2", (4.0,), 10.0, 1e-12, 0.01)
     with pytest.raises(LeadsError, match="no drawn cap_cmim of Cin1's size has a terminal on g"):
         write_leads(EXTRACTED, SCHEMATIC, [wrong], None, tmp_path / "leads.spice")
 

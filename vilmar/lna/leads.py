@@ -92,7 +92,7 @@ class Placed:
     name: str
     lead: Lead
     layers: str
-    width: float
+    widths: tuple
     length: float
     inductance: float
     resistance: float
@@ -143,6 +143,10 @@ class Strap:
             pieces.append((first, second, span, self.inductance * span / self.length,
                            self.resistance * span / self.length, beyond))
         return pieces
+
+    def at_feed(self):
+        """Groups whose centre is the feed, so that their source is the feed itself."""
+        return [index for index, centre in enumerate(self.centres) if abs(centre - self.feed) < 1e-9]
 
     def effective(self):
         """Inductance and resistance seen from the feed when every finger draws the same current."""
@@ -220,17 +224,16 @@ def place_leads(block, schematic_block):
         if name == SOURCE_BUS:
             strap = source_strap(block, schematic_block.instance("M1").number("ng"))
             inductance, resistance = strap.effective()
-            width, length = strap.width, strap.length
+            widths, length = (strap.width,), strap.length
         elif name == GATE_STRAP:
             # The generator notes a third of the strap; it is fed from one end and every finger draws along it.
-            width = widths[0]
             length = 3 * sum(piece for _, _, piece in pieces)
-            whole = lead_figures([(pieces[0][0], width, length)])
+            whole = lead_figures([(pieces[0][0], widths[0], length)])
             inductance, resistance = whole[0] / 3, whole[1] / 3
         else:
             inductance, resistance = lead_figures(pieces)
-            width, length = widths[0] if len(widths) == 1 else widths, sum(piece for _, _, piece in pieces)
-        found = Placed(name, lead, layers, width, length, inductance, resistance)
+            length = sum(piece for _, _, piece in pieces)
+        found = Placed(name, lead, layers, tuple(widths), length, inductance, resistance)
         if lead.spiral:
             found.spiral_inductance = spiral_inductance(schematic_block.instance(lead.spiral))
             found.put_in = inductance >= found.threshold
@@ -320,7 +323,7 @@ def _split_m1(netlist, name, position, strap):
     nodes = {"feed": feed}
     for index, count in enumerate(strap.fingers):
         nets = list(whole.nets)
-        nodes[index] = nets[position] = f"s1_group{index + 1}"
+        nodes[index] = nets[position] = feed if index in strap.at_feed() else f"s1_group{index + 1}"
         params = dict(whole.params)
         for key, value in whole.params.items():
             if key in ("w", "ad", "as", "pd", "ps"):

@@ -252,13 +252,12 @@ def write_report(placed, strap, table, misses, found, output, command, schematic
         "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for lead in placed:
-        widths = lead.width if isinstance(lead.width, list) else [lead.width]
         spiral = f"{lead.lead.spiral}, {_pico(lead.spiral_inductance)}" if lead.lead.spiral else "none"
         threshold = _pico(lead.threshold) if lead.lead.spiral else "none"
         far = ", ".join(f"{device}'s {net} side" for device, net in lead.lead.far)
         if lead.name == SOURCE_BUS:
             far = "M1's source, split into finger groups along the bus (below)"
-        lines.append(f"| {lead.name} | {lead.layers} | {', '.join(f'{width:g}' for width in widths)} | "
+        lines.append(f"| {lead.name} | {lead.layers} | {', '.join(f'{width:g}' for width in lead.widths)} | "
                      f"{lead.length:.1f} | {_pico(lead.inductance)} | {lead.resistance:.3f} | {spiral} | "
                      f"{threshold} | {'yes' if lead.put_in else 'no'} | {far} |")
     source = [lead for lead in placed if lead.lead.spiral == "Ls"]
