@@ -118,7 +118,8 @@ spiral-check: $(EXTRACTED) | $(PY)
 s11-check: build/pex/lna.spice $(BENCH_DECKS) | $(PY)
 	$(VILMAR) check-s11 build/pex/lna.spice
 
-# the own extraction with the drawn leads in series, and the sp, noise and iip3 benches on both netlists
+# the own extraction with the drawn leads in series, a second one with VSS split at the drawn returns,
+# and the sp, noise and iip3 benches on them and on the extraction
 leads: build/extracted/lna_leads.spice
 
 build/extracted/lna_leads.spice: build/pex/lna.spice build/gds/lna.gds build/lna/lna.spice $(BENCH_DECKS) \

@@ -9,8 +9,8 @@ from scipy.optimize import brentq
 from vilmar.cli import main
 from vilmar.layout.block import lna_cell
 from vilmar.layout.floorplan import THICKNESS, bar_inductance
-from vilmar.lna.leads import (LEADS, SOURCE_BUS, Lead, LeadsError, Placed, Strap, check_layout, place_leads,
-                              split_fingers, write_leads)
+from vilmar.lna.leads import (LEADS, SOURCE_BUS, Lead, LeadsError, Placed, Strap, check_layout, ground_mesh,
+                              place_leads, split_fingers, write_leads)
 from vilmar.netlist import read_subckt
 
 CASES = Path("tests/cases")
@@ -203,3 +203,19 @@ def test_built_leads_netlist_keeps_every_device(tmp_path, tech):
     assert len([name for name in after if name.startswith("Llead_")]) == len(put_in)
     assert sum(int(words[-1].split("=")[1]) for name, words in after.items() if name.startswith("XM1_group")
                for words in [[word for word in words if word.startswith("ng=")]]) == 86
+
+
+def test_returns_split_vss_at_the_drawn_return_points(tmp_path, tech):
+    block = check_layout(tech, BUILT_SCHEMATIC, LAYOUT)
+    placed, strap = place_leads(block, read_subckt(BUILT_SCHEMATIC, "lna"))
+    ground = ground_mesh(tech, block, block.dims, LAYOUT)
+    text = write_leads(BUILT_EXTRACTED, BUILT_SCHEMATIC, placed, strap, tmp_path / "lna_returns.spice", ground=ground)
+    found = elements(text)
+    print(f"{len(ground)} pieces of the wide ground, {sum(piece.inductance for piece in ground) * 1e12:.0f} pH in all")
+    assert read_subckt(tmp_path / "lna_returns.spice", "lna").ports[-2:] == ["VSS_IN", "VSS_OUT"]
+    assert found["Llead_vss_ls"][0] == "VSS_IN"
+    assert [found[name][1] for name in ("X11", "X282")] == ["ground_bypass", "ground_bypass"]
+    assert all(words[3] == "VSS_IN" for name, words in found.items() if name.startswith("XM1_group"))
+    joined = {node for piece in ground for node in (piece.first, piece.second)}
+    assert {"VSS", "VSS_IN", "VSS_OUT", "ground_bypass", "ground_m2", "ground_m3", "ground_cdec"} <= joined
+    assert all(piece.inductance > 0 and piece.resistance > 0 for piece in ground)

@@ -185,7 +185,7 @@ def leads(args):
 
     from vilmar.layout.tech import Tech
     from vilmar.lna import leads_report
-    from vilmar.lna.leads import LeadsError, check_layout, place_leads, write_leads
+    from vilmar.lna.leads import LeadsError, check_layout, ground_mesh, place_leads, write_leads
     from vilmar.netlist import read_subckt
 
     if args.block != "lna":
@@ -193,33 +193,39 @@ def leads(args):
         return 1
     started = time.monotonic()
     try:
-        # read the leads from the generator, once the built layout is what it draws
-        block = check_layout(Tech(Kit(args.kit)), Path(args.schematic), Path(args.layout))
+        # read the leads and the wide ground from the generator, once the built layout is what it draws
+        tech = Tech(Kit(args.kit))
+        block = check_layout(tech, Path(args.schematic), Path(args.layout))
         placed, strap = place_leads(block, read_subckt(args.schematic, "lna"))
+        ground = ground_mesh(tech, block, block.dims, Path(args.layout))
         for lead in placed:
             state = "put in" if lead.put_in else "left out"
             progress(f"leads: {lead.name}: {lead.length:.1f} um, {lead.inductance * 1e12:.1f} pH, "
                      f"{lead.resistance:.3f} ohm, {state}")
-        header = (f"* lna: {args.extracted} with the leads of {args.layout} in series, written by vilmar leads\n")
-        write_leads(Path(args.extracted), Path(args.schematic), placed, strap, Path(args.output), header=header)
-        progress(f"leads: {args.output} written")
+
+        # write the leads netlist, and the returns netlist beside it
+        for output, pieces, what in ((args.output, None, "leads"), (args.returns, ground, "leads and returns")):
+            header = f"* lna: {args.extracted} with the {what} of {args.layout} in series, written by vilmar leads\n"
+            write_leads(Path(args.extracted), Path(args.schematic), placed, strap, Path(output), header=header,
+                        ground=pieces)
+            progress(f"leads: {output} written")
         if args.netlist_only:
             return 0
 
-        # run both netlists, then find the lead behind each row lost
+        # run the netlists, then find the part behind each row lost
         report = lambda line: progress(f"leads: {line}")
-        table = leads_report.compare(Path(args.extracted), Path(args.output), Path(args.limits), Path(args.values),
-                                     Path(args.folder), args.jobs, report)
-        misses, found = leads_report.costs(table, Path(args.extracted), Path(args.schematic), placed, strap,
+        table = leads_report.compare(Path(args.extracted), Path(args.output), Path(args.returns), Path(args.limits),
+                                     Path(args.values), Path(args.folder), args.jobs, report)
+        misses, found = leads_report.costs(table, Path(args.extracted), Path(args.schematic), placed, strap, ground,
                                            Path(args.folder), args.jobs, report)
-        output = leads_report.write_report(placed, strap, table, misses, found, Path(args.report), args.command,
-                                           args.schematic, args.extracted, args.layout)
+        output = leads_report.write_report(placed, strap, ground, table, misses, found, Path(args.report),
+                                           args.command, args.extracted, args.layout)
     except (LeadsError, NetlistError) as error:
         print(f"vilmar: leads: {error}", file=sys.stderr)
         return 1
-    for row, corner, ibias, signoff, value in misses:
+    for kind, row, corner, ibias, signoff, value in misses:
         progress(f"leads: {row.name} at {corner} with IBIAS {ibias} is met as extracted ({signoff:.3f}) "
-                 f"and missed with leads ({value:.3f})")
+                 f"and missed on the {kind} netlist ({value:.3f})")
     progress(f"leads: {output} written after {time.monotonic() - started:.0f} s")
     return 0
 
@@ -445,7 +451,9 @@ def parser():
     step.add_argument("--layout", default="build/gds/lna.gds", help="the built LNA")
     step.add_argument("--extracted", default="build/pex/lna.spice", help="own extracted netlist")
     step.add_argument("--output", default="build/extracted/lna_leads.spice", help="leads netlist to write")
-    step.add_argument("--netlist-only", action="store_true", help="write the leads netlist and run no bench")
+    step.add_argument("--returns", default="build/extracted/lna_returns.spice",
+                      help="returns netlist to write, with the ports VSS_IN and VSS_OUT")
+    step.add_argument("--netlist-only", action="store_true", help="write the netlists and run no bench")
     step.add_argument("--folder", default="build/leads", help="run folders, one a netlist and point")
     step.add_argument("--limits", default="signoff/lna.limits.toml", help="the locked limits")
     step.add_argument("--values", default="reports/lna_values_extracted.csv", help="signoff's values of the extraction")

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from vilmar.extract import ExtractError, read_layout, shunt_names
-from vilmar.layout.floorplan import estimate
+from vilmar.extract import ExtractError, _texts, read_layout, shunt_names
+from vilmar.layout.floorplan import bar_resistance, estimate
 from vilmar.layout.tech import LayoutError
 from vilmar.netlist import Instance, NetlistError, read_subckt, spice_number
 from vilmar.spiral import LumpedModel, Spiral, SpiralError
@@ -64,6 +64,23 @@ LEADS = {
     "RFOUT: Lout to the pin": Lead("rfout_lout", "Lout", (("Lout", "RFOUT"),)),
     "VDD: the pin to LL": Lead("vdd_ll", "LL", (("LL", "VDD"),)),
 }
+
+# the ports of the ground pins beside RFIN and RFOUT in the returns netlist
+RETURN_PORTS = ("VSS_IN", "VSS_OUT")
+
+# the wide ground is Metal1 to Metal3 in parallel; its inductance is taken as one bar on Metal3
+GROUND_LAYERS = ("Metal1", "Metal2", "Metal3")
+
+# The devices whose ground terminal lands on the wide ground at a drawn point, as (device, terminal, ground node).
+# Every other VSS terminal (bias, substrate, spiral shunts, Magic's C) stays on the VSS pin.
+RETURNED = (
+    ("M1", "bulk", "VSS_IN"),
+    ("Cbyp1", "VSS", "ground_bypass"),
+    ("Cbyp2", "VSS", "ground_bypass"),
+    ("M2", "bulk", "ground_m2"),
+    ("M3", "bulk", "ground_m3"),
+    ("Cdec", "VSS", "ground_cdec"),
+)
 
 # size parameters that find a drawn device of a schematic one; an rppd is drawn in segments, so only its width
 SIZES = {"inductor": ("w", "s", "d", "nr_r"), "cap_cmim": ("w", "l"), "rppd": ("w",), "sg13_lv_nmos": ("w", "l", "ng")}
@@ -180,6 +197,78 @@ def source_strap(block, fingers, groups=GROUPS):
     return strap
 
 
+@dataclass
+class Ground:
+    """A piece of the wide ground between two of its nodes."""
+
+    first: str
+    second: str
+    length: float
+    width: float
+    inductance: float = 0.0
+    resistance: float = 0.0
+
+    def label(self, number):
+        return f"ground{number}: {self.first} to {self.second}"
+
+
+def ground_pins(tech, gds):
+    """The VSS pins of the built GDS: (x, y) of those on TopMetal2 at the RF ports, and the one on Metal3."""
+    try:
+        layout, top = read_layout(gds)
+    except ExtractError as error:
+        raise LeadsError(str(error)) from None
+    top_pins = [(point.x * layout.dbu, point.y * layout.dbu) for text, point in _texts(layout, top, tech, "TopMetal2.text")
+                if text == "VSS"]
+    supply = [(point.x * layout.dbu, point.y * layout.dbu) for text, point in _texts(layout, top, tech, "Metal3.text")
+              if text == "VSS"]
+    if len(supply) != 1:
+        raise LeadsError(f"{gds} has {len(supply)} VSS pins on Metal3, not one")
+    return top_pins, supply[0]
+
+
+def ground_mesh(tech, block, dims, gds):
+    """The wide ground as the generator draws it: rails, side strips and the VSS strip, between the return points."""
+    from vilmar.layout.block import RAIL, RAIL_GAP, SIDE_STRIP
+
+    pins, supply = ground_pins(tech, gds)
+    right = dims["right"]
+    left_pins = sorted(y for x, y in pins if x < right / 2)
+    right_pins = sorted(y for x, y in pins if x > right / 2)
+    if len(left_pins) != 2 or len(right_pins) != 2:
+        raise LeadsError(f"{gds} has {len(left_pins)} ground pins beside RFIN and {len(right_pins)} beside RFOUT, "
+                         "not two each")
+    low = dims["bottom"] + RAIL_GAP + RAIL / 2
+    high = dims["top"] - RAIL_GAP - RAIL / 2
+
+    def centre(*names):
+        return sum((block.edges(name, "BOX")[0] + block.edges(name, "BOX")[2]) / 2 for name in names) / len(names)
+
+    # places along the low rail and the high rail, from the left strip to the right strip
+    low_rail = sorted([(SIDE_STRIP / 2, "ground_left_low"), (centre("Cbyp1", "Cbyp2"), "ground_bypass"),
+                       (supply[0], "ground_strip"), (centre("M2a", "M2b"), "ground_m2"),
+                       (right - SIDE_STRIP / 2, "ground_right_low")])
+    high_rail = sorted([(SIDE_STRIP / 2, "ground_left_high"), (centre("M3a", "M3b"), "ground_m3"),
+                        (centre("Cdec"), "ground_cdec"), (right - SIDE_STRIP / 2, "ground_right_high")])
+    pieces = [Ground(a, b, x1 - x0, RAIL) for rail in (low_rail, high_rail)
+              for (x0, a), (x1, b) in zip(rail, rail[1:])]
+    pieces += [
+        Ground("ground_left_low", "ground_left_high", high - low, SIDE_STRIP),
+        Ground("ground_right_low", "ground_right_high", high - low, SIDE_STRIP),
+        # RFIN's lower pin, where Ls returns, up the left strip; the upper pin is tied to it at the bench
+        Ground("ground_left_high", "VSS_IN", left_pins[0] - high, SIDE_STRIP),
+        Ground("ground_strip", "VSS", low - supply[1], RAIL),
+    ]
+    # RFOUT's two pins either side of the high rail's end, both on VSS_OUT
+    pieces += [Ground("ground_right_high", "VSS_OUT", abs(y - high), SIDE_STRIP) for y in right_pins]
+    for piece in pieces:
+        if piece.length <= 0:
+            raise LeadsError(f"the ground from {piece.first} to {piece.second} has no length")
+        piece.inductance = lead_figures([(GROUND_LAYERS[-1], piece.width, piece.length)])[0]
+        piece.resistance = 1 / sum(1 / bar_resistance(piece.length, piece.width, layer) for layer in GROUND_LAYERS)
+    return pieces
+
+
 def check_layout(tech, schematic, gds):
     """The generator's block, once the drawn GDS equals its redraw on every metal."""
     from vilmar.layout.block import lna_cell
@@ -191,7 +280,7 @@ def check_layout(tech, schematic, gds):
     if top.name != BLOCK:
         raise LeadsError(f"layout {gds} holds cell {top.name}, not {BLOCK}")
     try:
-        block = lna_cell(tech, schematic)[0]
+        block, dims, _ = lna_cell(tech, schematic)
     except (LayoutError, NetlistError) as error:
         raise LeadsError(f"the generator cannot draw {schematic}: {error}") from None
     leads = {name: list(pieces) for name, pieces in block.leads.items()}
@@ -203,6 +292,7 @@ def check_layout(tech, schematic, gds):
             raise LeadsError(f"{gds} differs from what the generator draws from {schematic} on {name}; "
                              "run make layouts")
     block.leads = leads
+    block.dims = dims
     return block
 
 
@@ -243,7 +333,7 @@ def place_leads(block, schematic_block):
 
 def _signature(instance, sizes):
     try:
-        return tuple(round(spice_number(instance.params[key]), 12) for key in sizes)
+        return tuple(f"{spice_number(instance.params[key]):.4g}" for key in sizes)
     except (KeyError, NetlistError):
         return None
 
@@ -269,16 +359,22 @@ class Netlist:
         return self.nets[name]
 
     def terminals(self, schematic_block, device, net):
-        """(instance name, position) of each drawn device of the schematic device's model and size on the net."""
+        """(instance name, position) of each drawn device of the schematic device's model and size on the net.
+
+        The net "bulk" stands for a MOS's fourth terminal.
+        """
         reference = schematic_block.instance(device)
         model = reference.model.lower()
         if model not in SIZES:
             raise LeadsError(f"{device} is a {reference.model}, which no lead detaches")
         signature = _signature(reference, SIZES[model])
-        magic = self.net(net)
+        magic = self.net(net) if net != "bulk" else None
         found = []
         for name, instance in self.instances.items():
             if instance.model.lower() != model or _signature(instance, SIZES[model]) != signature:
+                continue
+            if net == "bulk":
+                found += [(name, 3)] if len(instance.nets) == 4 and model.startswith("sg13_") else []
                 continue
             positions = [index for index in _ends(instance) if instance.nets[index] == magic]
             if len(positions) > 1:
@@ -336,8 +432,12 @@ def _split_m1(netlist, name, position, strap):
         netlist.series(f"strap{number}", nodes[first], nodes[second], inductance, resistance)
 
 
-def write_leads(extracted, schematic, placed, strap, output, leave_out=(), header=""):
-    """The extracted netlist with each put-in lead in series at its place; returns the text."""
+def write_leads(extracted, schematic, placed, strap, output, leave_out=(), header="", ground=None):
+    """The extracted netlist with each put-in lead in series at its place; returns the text.
+
+    With the wide ground's pieces, VSS is split at the drawn return points and the ground pins beside RFIN and
+    RFOUT become the ports VSS_IN and VSS_OUT. A piece of the ground named in leave_out is shorted.
+    """
     from vilmar.lna.attribution import AttributionError, net_names
 
     try:
@@ -368,16 +468,34 @@ def write_leads(extracted, schematic, placed, strap, output, leave_out=(), heade
             split = terminals[0]
             continue
         near = netlist.net(lead.lead.far[0][1])
+        if ground and lead.name == "Ls to RFIN's ground pin":
+            near = "VSS_IN"
         node = f"lead_{lead.lead.node}"
         for name, position in terminals:
             netlist.detach(name, position, node)
         netlist.series(f"lead_{lead.lead.node}", near, node, lead.inductance, lead.resistance)
 
+    # land each return on the wide ground, and write the ground's pieces
+    ports = list(netlist.ports)
+    if ground:
+        vss = netlist.net("VSS")
+        landed = {terminal: node for device, net, node in RETURNED
+                  for terminal in netlist.terminals(schematic_block, device, net)}
+        for (name, position), node in landed.items():
+            netlist.detach(name, position, node)
+        for number, piece in enumerate(ground, 1):
+            first, second = (vss if end == "VSS" else end for end in (piece.first, piece.second))
+            if piece.label(number) in leave_out:
+                netlist.lines.append(f"Vground{number} {first} {second} 0")
+            else:
+                netlist.series(f"ground{number}", first, second, piece.inductance, piece.resistance)
+        ports += list(RETURN_PORTS)
+
     # split M1 along its source bus
     if split:
         _split_m1(netlist, *split, strap)
 
-    lines = [f".subckt {BLOCK} {' '.join(netlist.ports)}"]
+    lines = [f".subckt {BLOCK} {' '.join(ports)}"]
     lines += [_instance_line(instance) for instance in netlist.instances.values()]
     lines += netlist.lines + [".ends"]
     text = header + "\n".join(lines) + "\n"

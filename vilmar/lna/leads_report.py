@@ -9,18 +9,23 @@ from pathlib import Path
 
 from vilmar.kit import CORNERS, Kit
 from vilmar.lna import evaluate
-from vilmar.lna.leads import SOURCE_BUS, LeadsError, write_leads
+from vilmar.lna.leads import BLOCK, RETURN_PORTS, SOURCE_BUS, LeadsError, write_leads
 from vilmar.lna.report import _made
 from vilmar.measure import MeasureError
 from vilmar.measure import iip3 as iip3_measure
 from vilmar.measure import noise as noise_measure
 from vilmar.measure import operating, sparams
-from vilmar.s11check import CheckError, simulation_form
+from vilmar.netlist import NetlistError, read_subckt
+from vilmar.s11check import PORTS, CheckError, simulation_form
 from vilmar.spice import SpiceError, run
 
 BENCHES = ("sp", "noise", "iip3")
 CORNERS_RUN = ("tt", "slow", "fast")
 BIASES = ("90u", "110u")
+
+# the DUT line of every bench, and the same with the ground pins beside RFIN and RFOUT on the bench's ground
+DUT = "xdut rfin rfout ibias vdd 0 lna"
+DUT_RETURNS = "xdut rfin rfout ibias vdd 0 0 0 lna"
 
 # signoff prints six digits, so its figure and a rerun of the same netlist agree to this
 AGREEMENT = 2e-3
@@ -59,6 +64,7 @@ class Row:
 class Variant:
     name: str
     cells: str
+    returns: bool = False
     figures: dict = field(default_factory=dict)
 
 
@@ -108,14 +114,22 @@ def _measure(bench, folder, corner):
         raise RunError(f"{bench} in {folder}: {error}") from None
 
 
-def bench(name, cells, folder, corner, ibias):
-    """One bench on one thread in an empty folder, and its figures as signoff's post scripts take them."""
+def bench(name, cells, folder, corner, ibias, returns=False):
+    """One bench on one thread in an empty folder, and its figures as signoff's post scripts take them.
+
+    With returns, the block's ground pins beside RFIN and RFOUT join the bench's ground, where the source and the
+    load return.
+    """
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     deck = evaluate.deck(name, Path(cells).resolve(), corner, ibias)
     if "set num_threads=1" not in deck:
         raise RunError(f"the {name} bench deck does not set num_threads=1")
+    if returns:
+        if deck.splitlines().count(DUT) != 1:
+            raise RunError(f"the {name} bench deck has no one line {DUT!r} to return at the ground pins")
+        deck = deck.replace(DUT + "\n", DUT_RETURNS + "\n")
     try:
         run(deck, folder, name=f"{name}.sp", kit=Kit())
     except SpiceError as error:
@@ -135,7 +149,7 @@ def simulate(variants, points, folder, jobs=2, report=print):
 
     def one(item):
         variant, cells, (name, corner, ibias) = item
-        figures = bench(name, cells, folder / variant.name / f"{name}_{corner}_{ibias}", corner, ibias)
+        figures = bench(name, cells, folder / variant.name / f"{name}_{corner}_{ibias}", corner, ibias, variant.returns)
         variant.figures[(name, corner, ibias)] = figures
         return item
 
@@ -145,72 +159,93 @@ def simulate(variants, points, folder, jobs=2, report=print):
                 report(f"{count} of {len(plan)} runs done")
 
 
-def cells_of(netlist, label):
-    """A netlist's lna in simulation form, with a title."""
+def cells_of(netlist, label, returns=False):
+    """A netlist's lna in simulation form, with a title; a returns netlist is written for ngspice already."""
+    title = f"* lna of {netlist}, {label}, written for ngspice by vilmar leads\n"
     try:
-        return f"* lna of {netlist}, {label}, written for ngspice by vilmar leads\n{simulation_form(netlist)}"
-    except CheckError as error:
+        if not returns:
+            return title + simulation_form(netlist)
+        ports = read_subckt(netlist, BLOCK).ports
+    except (CheckError, NetlistError) as error:
         raise LeadsError(str(error)) from None
+    if tuple(port.upper() for port in ports) != PORTS + RETURN_PORTS:
+        raise LeadsError(f"{netlist} has the ports {' '.join(ports)}, not {' '.join(PORTS + RETURN_PORTS)}")
+    return title + Path(netlist).read_text()
 
 
 def all_points():
     return [(name, corner, ibias) for name in BENCHES for corner in CORNERS_RUN for ibias in BIASES]
 
 
-def compare(extracted, leads, limits, values, folder, jobs=2, report=print):
-    """Both netlists at every point, the rerun held to signoff's values, and the rows that the leads lose."""
+def compare(extracted, leads, returns, limits, values, folder, jobs=2, report=print):
+    """The three netlists at every point, the rerun held to signoff's values, as one line a row and point."""
     found = rows(limits)
     signed = signoff_values(values)
-    variants = [Variant("extracted", cells_of(extracted, "as extracted")), Variant("leads", cells_of(leads, "with leads"))]
+    variants = [Variant("extracted", cells_of(extracted, "as extracted")),
+                Variant("leads", cells_of(leads, "with leads")),
+                Variant("returns", cells_of(returns, "with leads and returns", True), returns=True)]
     points = {variant.name: all_points() for variant in variants}
     report(f"{len(BENCHES)} benches at {', '.join(CORNERS_RUN)} with IBIAS {' and '.join(BIASES)} on "
-           f"{extracted} and {leads}, {jobs} runs at once")
+           f"{extracted}, {leads} and {returns}, {jobs} runs at once")
     simulate(variants, points, folder, jobs, report)
     table = []
     for row in found:
         for corner in CORNERS_RUN:
             for ibias in BIASES:
                 point = (row.bench, corner, ibias)
-                rerun = variants[0].figures[point].get(row.key)
-                with_leads = variants[1].figures[point].get(row.key)
-                if rerun is None or with_leads is None:
+                figures = [variant.figures[point].get(row.key) for variant in variants]
+                if None in figures:
                     raise LeadsError(f"the {row.bench} bench gave no {row.key} at {where(corner, ibias)}")
                 signoff = signed.get((row.name, where(corner, ibias)))
                 if signoff is None:
                     raise LeadsError(f"{values} holds no {row.name} at {where(corner, ibias)}")
-                if abs(signoff - rerun) > AGREEMENT:
-                    raise LeadsError(f"{row.name} at {where(corner, ibias)} is {rerun:.4f} on {extracted} but "
+                if abs(signoff - figures[0]) > AGREEMENT:
+                    raise LeadsError(f"{row.name} at {where(corner, ibias)} is {figures[0]:.4f} on {extracted} but "
                                      f"{signoff:.4f} in {values}; refresh it with make signoff and make signoff-report")
-                table.append((row, corner, ibias, signoff, with_leads))
+                table.append((row, corner, ibias, signoff, figures[1], figures[2]))
     return table
 
 
-def costs(table, extracted, schematic, placed, strap, folder, jobs=2, report=print):
-    """For each row met as extracted and missed with leads, what each put-in lead costs of it at that point."""
-    misses = [(row, corner, ibias, signoff, value) for row, corner, ibias, signoff, value in table
-              if row.met(signoff) and not row.met(value)]
+def costs(table, extracted, schematic, placed, strap, ground, folder, jobs=2, report=print):
+    """For each row met as extracted and missed on the leads or the returns netlist, what each part costs of it.
+
+    On the leads netlist each put-in lead is left out in turn. On the returns netlist each lead is left out and each
+    piece of the wide ground shorted in turn.
+    """
+    misses = []
+    for row, corner, ibias, signoff, with_leads, with_returns in table:
+        for kind, value in (("leads", with_leads), ("returns", with_returns)):
+            if row.met(signoff) and not row.met(value):
+                misses.append((kind, row, corner, ibias, signoff, value))
     if not misses:
         return misses, {}
-    points = sorted({(row.bench, corner, ibias) for row, corner, ibias, _, _ in misses})
-    variants = []
     folder = Path(folder)
-    for lead in placed:
-        if not lead.put_in:
+    removals = {"leads": [], "returns": []}
+    leads = [lead for lead in placed if lead.put_in]
+    for kind in removals:
+        if not any(miss[0] == kind for miss in misses):
             continue
-        name = f"without_{lead.lead.node}"
-        netlist = folder / name / "lna_leads.spice"
-        write_leads(extracted, schematic, placed, strap, netlist, leave_out=(lead.name,))
-        variants.append((lead.name, Variant(name, cells_of(netlist, f"without the lead {lead.name}"))))
-    report(f"{len(misses)} rows missed only with leads; {len(variants)} leads left out one at a time at "
-           f"{len(points)} points")
-    simulate([variant for _, variant in variants], {variant.name: points for _, variant in variants}, folder, jobs,
-             report)
+        parts = [(lead.name, f"{kind}_without_{lead.lead.node}") for lead in leads]
+        if kind == "returns":
+            parts += [(piece.label(number), f"returns_short_ground{number}") for number, piece in enumerate(ground, 1)]
+        for label, name in parts:
+            netlist = folder / name / "lna_leads.spice"
+            write_leads(extracted, schematic, placed, strap, netlist, leave_out=(label,),
+                        ground=ground if kind == "returns" else None)
+            variant = Variant(name, cells_of(netlist, f"without {label}", kind == "returns"), returns=kind == "returns")
+            removals[kind].append((label, variant))
+    points = {kind: sorted({(row.bench, corner, ibias) for miss_kind, row, corner, ibias, _, _ in misses
+                            if miss_kind == kind}) for kind in removals}
+    variants = [variant for kind in removals for _, variant in removals[kind]]
+    report(f"{len(misses)} rows missed only with leads or returns; {len(variants)} variants with one part taken out")
+    simulate(variants, {variant.name: points[kind] for kind in removals for _, variant in removals[kind]}, folder,
+             jobs, report)
     found = {}
-    for row, corner, ibias, _, value in misses:
-        found[(row.name, corner, ibias)] = {}
-        for lead, variant in variants:
+    for kind, row, corner, ibias, _, value in misses:
+        found[(kind, row.name, corner, ibias)] = {}
+        for label, variant in removals[kind]:
             without = variant.figures[(row.bench, corner, ibias)][row.key]
-            found[(row.name, corner, ibias)][lead] = (row.worse(without, value), without)
+            found[(kind, row.name, corner, ibias)][label] = (row.worse(without, value), without)
     return misses, found
 
 
@@ -226,7 +261,7 @@ def _number(value, unit):
     return f"{value:.3f}" + (f" {unit}" if unit else "")
 
 
-def write_report(placed, strap, table, misses, found, output, command, schematic, extracted, layout):
+def write_report(placed, strap, ground, table, misses, found, output, command, extracted, layout):
     """The leads report in markdown."""
     by_name = {lead.name: lead for lead in placed}
     inside = [lead for lead in placed if lead.put_in]
@@ -234,8 +269,9 @@ def write_report(placed, strap, table, misses, found, output, command, schematic
         "# LNA leads",
         "",
         f"This report is generated by `{command}` at {_made()}. It puts the drawn leads of the LNA into its own "
-        f"extraction ({extracted}, from {layout}) and runs the sp, noise and iip3 benches on both netlists at tt, "
-        "slow and fast with IBIAS at 90 and 110 uA.",
+        f"extraction ({extracted}, from {layout}), writes a second netlist that also splits VSS at the drawn return "
+        "points, and runs the sp, noise and iip3 benches on the extracted, leads and returns netlists at tt, slow "
+        "and fast with IBIAS at 90 and 110 uA.",
         "",
         "## Leads",
         "",
@@ -310,53 +346,75 @@ def write_report(placed, strap, table, misses, found, output, command, schematic
         "",
     ]
 
-    # both netlists side by side
+    # the wide ground
     lines += [
-        "## Extracted and leads netlists",
+        "## Returns",
+        "",
+        "The returns netlist holds the leads and splits VSS where the drawing returns each path to the wide ground. "
+        "Its extra ports VSS_IN and VSS_OUT are the ground pins beside RFIN and beside RFOUT, and the benches tie "
+        "them and the VSS pin to their ground, where the 50 ohm source and load return. Ls returns to VSS_IN "
+        "through its lead, M1's substrate ring joins the left strip next to it, Cbyp1 and Cbyp2 and M2's ring land "
+        "on the low rail, M3's ring and Cdec on the high rail. The bias devices, the substrate of every device and "
+        "spiral, and Magic's capacitance to VSS stay on the VSS pin. Each piece of the wide ground below runs "
+        "between two of those points on Metal1 to Metal3, with the partial inductance of one bar on Metal3 and the "
+        "three layers' DC resistance in parallel. The two pins beside RFIN are tied at the bench, so the strip "
+        "between them carries no current and is left out.",
+        "",
+        "| Piece | From | To | Length (um) | Width (um) | L (pH) | R (ohm) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for number, piece in enumerate(ground, 1):
+        lines.append(f"| ground{number} | {piece.first} | {piece.second} | {piece.length:.1f} | {piece.width:g} | "
+                     f"{_pico(piece.inductance)} | {piece.resistance:.3f} |")
+
+    # the netlists side by side
+    lines += [
+        "",
+        "## Extracted, leads and returns netlists",
         "",
         "The extracted column holds signoff's values of the extracted netlist, which a rerun of that netlist "
         f"in the same benches matches to {AGREEMENT:g}. Each figure is measured as signoff's post scripts do "
         "(sp as the worse of the single-pi and ladder spirals).",
         "",
-        "| Row | Corner | IBIAS | Extracted | With leads | Change | Limit | Extracted | With leads |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "| Row | Corner | IBIAS | Limit | Extracted | With leads | With leads and returns |",
+        "|---|---|---|---|---|---|---|",
     ]
-    for row, corner, ibias, signoff, value in table:
+    for row, corner, ibias, signoff, with_leads, with_returns in table:
         limit = f"{row.sense} {row.limit:g}" + (" (stretch)" if row.stretch else "")
-        lines.append(f"| {row.name} | {corner} | {ibias.replace('u', ' uA')} | {_number(signoff, row.unit)} | "
-                     f"{_number(value, row.unit)} | {value - signoff:+.3f} | {limit} | "
-                     f"{'met' if row.met(signoff) else 'missed'} | {'met' if row.met(value) else 'missed'} |")
+        cells = [f"{_number(value, row.unit)}{'' if row.met(value) else ' (missed)'}"
+                 for value in (signoff, with_leads, with_returns)]
+        lines.append(f"| {row.name} | {corner} | {ibias.replace('u', ' uA')} | {limit} | {' | '.join(cells)} |")
 
-    lines += ["", "## Rows lost to the leads", ""]
+    lines += ["", "## Rows lost to the leads and returns", ""]
     if not misses:
-        lines += ["Every row that the extracted netlist meets at these points is met with leads as well.", ""]
+        lines += ["Every row that the extracted netlist meets at these points is met on both other netlists.", ""]
     else:
         lines += [
-            "Each row below is met on the extracted netlist and missed on the leads netlist. The leads netlist was "
-            "run at that point with one lead left out at a time, and the lead whose removal recovers most of the "
-            "row is named.",
+            "Each row below is met on the extracted netlist and missed on the leads or the returns netlist. That "
+            "netlist was run at the point with one lead left out at a time (and, on the returns netlist, one piece "
+            "of the wide ground shorted at a time), and the part whose removal recovers most of the row is named.",
             "",
-            "| Row | Corner | IBIAS | Extracted | With leads | Costliest lead | Without it | Recovered | Next |",
-            "|---|---|---|---|---|---|---|---|---|",
+            "| Netlist | Row | Corner | IBIAS | Extracted | Missed at | Costliest part | Without it | Recovered | "
+            "Next |",
+            "|---|---|---|---|---|---|---|---|---|---|",
         ]
-        for row, corner, ibias, signoff, value in misses:
-            recovered = found[(row.name, corner, ibias)]
-            ranked = sorted(recovered, key=lambda lead: (-recovered[lead][0], lead))
+        for kind, row, corner, ibias, signoff, value in misses:
+            recovered = found[(kind, row.name, corner, ibias)]
+            ranked = sorted(recovered, key=lambda part: (-recovered[part][0], part))
             first, second = ranked[0], ranked[1] if len(ranked) > 1 else None
             amount, without = recovered[first]
             after = f"{second} ({recovered[second][0]:+.3f})" if second else "none"
-            lines.append(f"| {row.name} | {corner} | {ibias.replace('u', ' uA')} | {_number(signoff, row.unit)} | "
-                         f"{_number(value, row.unit)} | {first} | {_number(without, row.unit)} | {amount:+.3f} | "
-                         f"{after} |")
+            lines.append(f"| {kind} | {row.name} | {corner} | {ibias.replace('u', ' uA')} | "
+                         f"{_number(signoff, row.unit)} | {_number(value, row.unit)} | {first} | "
+                         f"{_number(without, row.unit)} | {amount:+.3f} | {after} |")
         lines.append("")
     lines += [
-        "## Not in this netlist",
+        "## Not in these netlists",
         "",
-        "The ground and supply returns are not split. Every lead's far end on VSS returns to the block's one VSS "
-        "port, so the benches still return the 50 ohm source and load at an ideal ground, and the ground pins "
-        "beside RFIN and RFOUT are not ports of the leads netlist. The via stacks between Metal1 and TopMetal2 at "
-        "the ends of Ls, the mutual inductance between leads, the skin effect and the corner's sheet resistance "
-        "are left out, and every lead's R is its DC value at tt.",
+        "The via stacks between Metal1 and TopMetal2 at the ends of Ls and at the ground pins, the mutual inductance "
+        "between leads and between the pieces of the wide ground, the skin effect and the corner's sheet "
+        "resistance are left out, and every R is its DC value at tt. The VDD feed has its lead to LL but no "
+        "return of its own, and the VSS pin is an ideal ground at the bench.",
         "",
     ]
     Path(output).parent.mkdir(parents=True, exist_ok=True)
