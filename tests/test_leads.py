@@ -164,9 +164,9 @@ def test_missing_or_garbled_layout_fails(tech, tmp_path):
         print(f"layout {path.name}")
         with pytest.raises(LeadsError):
             check_layout(tech, BUILT_SCHEMATIC, path)
-        assert main(["leads", "lna", "--layout", str(path), "--netlist-only", "--output",
-                     str(tmp_path / "leads.spice")]) == 1
-    assert not (tmp_path / "leads.spice").exists()
+        assert main(["leads", "lna", "--layout", str(path), "--netlist-only", "--output", str(tmp_path / "leads.spice"),
+                     "--returns", str(tmp_path / "returns.spice")]) == 1
+    assert not (tmp_path / "leads.spice").exists() and not (tmp_path / "returns.spice").exists()
 
 
 def test_missing_or_garbled_netlist_fails(tmp_path):
