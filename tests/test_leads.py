@@ -8,7 +8,7 @@ from scipy.optimize import brentq
 
 from vilmar.cli import main
 from vilmar.layout.block import lna_cell
-from vilmar.layout.floorplan import THICKNESS, bar_inductance
+from vilmar.leads.inductance import THICKNESS, self_inductance
 from vilmar.lna.leads import (LEADS, SOURCE_BUS, Lead, LeadsError, Placed, Strap, check_layout, ground_mesh,
                               place_leads, split_fingers, write_leads)
 from vilmar.netlist import read_subckt
@@ -47,7 +47,7 @@ def test_threshold_leaves_out_a_lead_just_below_two_percent(block):
 
     # the TopMetal2 lengths whose bar sits 1% either side of Lg's 2%
     def length_at(target):
-        return brentq(lambda length: bar_inductance(length, 4.0, THICKNESS["TopMetal2"]) - target, 1.0, 1000.0)
+        return brentq(lambda length: self_inductance(length, 4.0, THICKNESS["TopMetal2"]) - target, 1.0, 1000.0)
 
     for factor, expected in ((0.99, False), (1.01, True)):
         length = length_at(factor * threshold)
@@ -201,6 +201,10 @@ def test_built_leads_netlist_keeps_every_device(tmp_path, tech):
     print(f"{len(put_in)} leads put in, M1 in {len(strap.fingers)} groups")
     assert set(before) - set(after) == {"X8"}
     assert len([name for name in after if name.startswith("Llead_")]) == len(put_in)
+
+    # a lead whose inductance is left out keeps its resistance
+    every = [lead for lead in placed if lead.name != SOURCE_BUS]
+    assert len([name for name in after if name.startswith("Rlead_")]) == len(every)
     assert sum(int(words[-1].split("=")[1]) for name, words in after.items() if name.startswith("XM1_group")
                for words in [[word for word in words if word.startswith("ng=")]]) == 86
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from vilmar.extract import ExtractError, _texts, read_layout, shunt_names
-from vilmar.layout.floorplan import bar_resistance, estimate
+from vilmar.leads.inductance import path_inductance, resistance
 from vilmar.layout.tech import LayoutError
 from vilmar.netlist import Instance, NetlistError, read_subckt, spice_number
 from vilmar.spiral import LumpedModel, Spiral, SpiralError
@@ -88,8 +88,9 @@ SIZES = {"inductor": ("w", "s", "d", "nr_r"), "cap_cmim": ("w", "l"), "rppd": ("
 
 def lead_figures(pieces):
     """Partial self-inductance in H and resistance in ohm of straight pieces in series."""
-    _, inductance, resistance, _ = estimate(pieces)
-    return inductance, resistance
+    # take a strapped stack ("Metal2 to TopMetal2") as its top metal, which carries most of the current
+    metal = [(layer.split()[-1], width, length) for layer, width, length in pieces]
+    return path_inductance(metal), sum(resistance(length, width, layer) for layer, width, length in metal)
 
 
 def spiral_inductance(instance):
@@ -265,7 +266,7 @@ def ground_mesh(tech, block, dims, gds):
         if piece.length <= 0:
             raise LeadsError(f"the ground from {piece.first} to {piece.second} has no length")
         piece.inductance = lead_figures([(GROUND_LAYERS[-1], piece.width, piece.length)])[0]
-        piece.resistance = 1 / sum(1 / bar_resistance(piece.length, piece.width, layer) for layer in GROUND_LAYERS)
+        piece.resistance = 1 / sum(1 / resistance(piece.length, piece.width, layer) for layer in GROUND_LAYERS)
     return pieces
 
 
@@ -398,10 +399,13 @@ class Netlist:
             if oxide in self.instances and self.instances[oxide].nets[0] == old:
                 self.instances[oxide].nets[0] = node
 
-    def series(self, label, near, far, inductance, resistance):
+    def series(self, label, near, far, inductance, ohms):
         middle = f"{label}_middle"
         self.lines.append(f"L{label} {near} {middle} {inductance:.6g}")
-        self.lines.append(f"R{label} {middle} {far} {resistance:.6g}")
+        self.lines.append(f"R{label} {middle} {far} {ohms:.6g}")
+
+    def resistor(self, label, near, far, ohms):
+        self.lines.append(f"R{label} {near} {far} {ohms:.6g}")
 
 
 def _instance_line(instance):
@@ -457,7 +461,7 @@ def write_leads(extracted, schematic, placed, strap, output, leave_out=(), heade
     # detach each lead's far terminals, and join them back through its L and R
     split = None
     for lead in placed:
-        if not lead.put_in or lead.name in leave_out:
+        if lead.name in leave_out:
             continue
         terminals = [terminal for device, net in lead.lead.far
                      for terminal in netlist.terminals(schematic_block, device, net)]
@@ -473,7 +477,12 @@ def write_leads(extracted, schematic, placed, strap, output, leave_out=(), heade
         node = f"lead_{lead.lead.node}"
         for name, position in terminals:
             netlist.detach(name, position, node)
-        netlist.series(f"lead_{lead.lead.node}", near, node, lead.inductance, lead.resistance)
+
+        # keep the resistance of a lead whose inductance is left out, since the extraction holds no wiring R
+        if lead.put_in:
+            netlist.series(f"lead_{lead.lead.node}", near, node, lead.inductance, lead.resistance)
+        else:
+            netlist.resistor(f"lead_{lead.lead.node}", near, node, lead.resistance)
 
     # land each return on the wide ground, and write the ground's pieces
     ports = list(netlist.ports)

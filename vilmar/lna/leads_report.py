@@ -278,11 +278,12 @@ def write_report(placed, strap, ground, table, misses, found, output, command, e
         "",
         "Each lead's length, width and layer are read from the layout generator, and the generator's redraw is held "
         "equal to the built GDS on every metal. The inductance is the partial self-inductance of each straight "
-        "piece (Grover's bar formula, mutual inductance left out), and the resistance is the DC value at the "
+        "piece (the exact bar formula of Hoer and Love, mutual inductance left out), and the resistance is the DC value at the "
         "nominal sheet resistance of the kit's Magic extraction file. A lead is put in by moving the terminals on "
         "its far side onto a node of their own and joining that node to the old one through the lead's L and R in "
-        "series. A lead is left out only when its inductance is below 2% of the inductance of the spiral on its "
-        "node (the lumped model's Ls). A lead whose node holds no spiral is always put in.",
+        "series. A lead's inductance is left out only when it is below 2% of the inductance of the spiral on its "
+        "node (the lumped model's Ls), and its resistance then stays alone, because the own extraction holds no "
+        "wiring resistance. A lead whose node holds no spiral is always put in whole.",
         "",
         "| Lead | Layer | Width (um) | Length (um) | L (pH) | R (ohm) | Spiral on its node, L (pH) | 2% (pH) | "
         "Put in | Terminals moved to the far node |",
@@ -296,7 +297,7 @@ def write_report(placed, strap, ground, table, misses, found, output, command, e
             far = "M1's source, split into finger groups along the bus (below)"
         lines.append(f"| {lead.name} | {lead.layers} | {', '.join(f'{width:g}' for width in lead.widths)} | "
                      f"{lead.length:.1f} | {_pico(lead.inductance)} | {lead.resistance:.3f} | {spiral} | "
-                     f"{threshold} | {'yes' if lead.put_in else 'no'} | {far} |")
+                     f"{threshold} | {'yes' if lead.put_in else 'R only'} | {far} |")
     source = [lead for lead in placed if lead.lead.spiral == "Ls"]
     total = sum(lead.inductance for lead in source if lead.put_in)
     lines += [
@@ -312,8 +313,8 @@ def write_report(placed, strap, ground, table, misses, found, output, command, e
     dropped = [lead for lead in placed if not lead.put_in]
     if dropped:
         lines += [
-            f"The 2% rule leaves out {', '.join(lead.name for lead in dropped)}, and with their inductance their "
-            f"resistance ({' and '.join(f'{lead.resistance:.2f} ohm' for lead in dropped)}), which no netlist holds.",
+            f"The 2% rule leaves out the inductance of {', '.join(lead.name for lead in dropped)}, and their "
+            f"resistance ({' and '.join(f'{lead.resistance:.2f} ohm' for lead in dropped)}) stays in series.",
             "",
         ]
 
