@@ -7,8 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from vilmar.layout.floorplan import (bar_capacitance, bar_inductance, bar_resistance, estimate, over_budget,
+from vilmar.layout.floorplan import (bar_capacitance, bar_resistance, estimate, measured_budget, read_budget,
                                      signoff_area, spiral_spacing)
+from vilmar.leads.inductance import bar_inductance, self_inductance
 from vilmar.layout.tech import LayoutError
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tests" / "cases"))
@@ -40,7 +41,7 @@ def test_estimate_adds_pieces_in_series():
     pieces = [("TopMetal2", 4.0, 50.0), ("TopMetal1", 3.0, 10.0)]
     length, inductance, resistance, capacitance = estimate(pieces)
     assert length == 60.0
-    assert inductance == pytest.approx(bar_inductance(50.0, 4.0, 3.0) + bar_inductance(10.0, 3.0, 2.0))
+    assert inductance == pytest.approx(self_inductance(50.0, 4.0, 3.0) + self_inductance(10.0, 3.0, 2.0))
     assert resistance == pytest.approx(0.011 * 12.5 + 0.018 * 10 / 3)
     assert capacitance == pytest.approx(bar_capacitance(50.0, 4.0))
 
@@ -62,15 +63,58 @@ def test_unknown_layer_fails():
         estimate([("Poly", 1.0, 10.0)])
 
 
-@pytest.mark.parametrize("inductance, resistance, capacitance, says", [
-    (50.1e-12, 0.2, 4e-15, "L"),
-    (49.9e-12, 0.2, 4e-15, "no"),
-    (40e-12, 0.301, 4e-15, "R"),
-    (40e-12, 0.2, 5.01e-15, "C"),
-    (60e-12, 0.4, 6e-15, "L, R, C"),
+BUDGET = ("entry,quantity,unit,budget\nsource,inductance,pH,25\nsource,resistance,ohm,0.05627\n"
+          "cap_x,capacitance,fF,10.69\nground,inductance,pH,5.387\n")
+LEADS = {"s1: M1's source to Ls": (6.4e-12, 0.035), "M1's source bus": (2.6e-12, 0.012),
+         "Ls to RFIN's ground pin": (16.0e-12, 0.009)}
+
+
+def budget_file(tmp_path, text=BUDGET):
+    (tmp_path / "budget.csv").write_text(text)
+    return tmp_path / "budget.csv"
+
+
+@pytest.mark.parametrize("ground_pin, x, says", [
+    (16.0e-12, 10.68e-15, {"source inductance": "within", "source resistance": "within", "cap_x": "within"}),
+    (16.1e-12, 10.70e-15, {"source inductance": "over", "source resistance": "within", "cap_x": "over"}),
 ])
-def test_over_budget_just_past_each_limit(inductance, resistance, capacitance, says):
-    assert over_budget("50 pH, 0.3 ohm; 5 fF", inductance, resistance, capacitance) == says
+def test_budget_just_past_each_limit(tmp_path, ground_pin, x, says):
+    print(f"the source path at {6.4 + 2.6 + ground_pin * 1e12:.1f} pH against 25 pH, x at {x * 1e15:.2f} fF against 10.69 fF")
+    leads = dict(LEADS, **{"Ls to RFIN's ground pin": (ground_pin, 0.009)})
+    rows = measured_budget(read_budget(budget_file(tmp_path)), leads, {"x": x})
+    verdicts = {}
+    for entry, quantity, _, value, drawn, _ in rows:
+        key = entry if entry.startswith("cap_") else f"{entry} {quantity}"
+        verdicts[key] = None if drawn is None else ("over" if drawn > value else "within")
+    assert verdicts == dict(says, **{"ground inductance": None})
+
+    # the three leads of the source path add up, by hand
+    source = next(row for row in rows if row[:2] == ("source", "resistance"))
+    assert source[4] == pytest.approx(0.035 + 0.012 + 0.009)
+
+
+@pytest.mark.parametrize("text, says", [
+    ("entry,quantity,unit,budget\nsource,inductance,pH,twenty\n", "is not entry,quantity,unit,budget"),
+    ("entry,quantity,unit,budget\nnokit,inductance,pH,20\n", "not a known budget entry"),
+    ("entry,quantity,unit,budget\nsource,inductance,nH,20\n", "not a known budget entry"),
+    ("entry,quantity,unit,budget\n", "holds no budget entry"),
+    ("entry;quantity\nsource;inductance\n", "is not entry,quantity,unit,budget"),
+])
+def test_garbled_budget_fails(tmp_path, text, says):
+    print(f"a garbled budget table: {says}")
+    with pytest.raises(LayoutError, match=says):
+        read_budget(budget_file(tmp_path, text))
+
+
+def test_missing_budget_lead_or_net_fails(tmp_path):
+    print("a missing budget file, a lead the leads step does not have and a net without wiring C: no report")
+    with pytest.raises(LayoutError, match="cannot read"):
+        read_budget(tmp_path / "none.csv")
+    budget = read_budget(budget_file(tmp_path))
+    with pytest.raises(LayoutError, match="no lead M1's source bus"):
+        measured_budget(budget, {name: value for name, value in LEADS.items() if name != "M1's source bus"}, {"x": 1e-15})
+    with pytest.raises(LayoutError, match="no wiring C on x"):
+        measured_budget(budget, LEADS, {})
 
 
 def test_signoff_area(tmp_path):

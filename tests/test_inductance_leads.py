@@ -286,6 +286,6 @@ def test_bad_input_fails(call, says):
 def test_floorplan_takes_the_tables_from_here():
     from vilmar.layout import floorplan
     print("floorplan's bar inductance, resistance and thickness are this module's")
-    assert floorplan.bar_inductance is inductance.bar_inductance
+    assert floorplan.self_inductance is inductance.self_inductance
     assert floorplan.bar_resistance is inductance.resistance
     assert floorplan.THICKNESS is inductance.THICKNESS

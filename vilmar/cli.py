@@ -45,10 +45,14 @@ def render(args):
 
 def floorplan_report(args):
     from vilmar.layout.floorplan import write_report
-    from vilmar.layout.tech import Tech
+    from vilmar.layout.tech import LayoutError, Tech
 
-    output = write_report(Tech(Kit(args.kit)), Path(args.netlist), Path(args.layout), Path(args.report),
-                          Path(args.output), args.picture, args.command)
+    try:
+        output = write_report(Tech(Kit(args.kit)), Path(args.netlist), Path(args.layout), Path(args.report),
+                              Path(args.output), args.picture, args.command, Path(args.budget), Path(args.extracted))
+    except LayoutError as error:
+        print(f"vilmar: floorplan-report: {error}", file=sys.stderr)
+        return 1
     progress(f"floorplan-report: {output} written")
     return 0
 
@@ -411,9 +415,11 @@ def parser():
     step.add_argument("--netlist", default="build/lna/lna.spice", help="the LNA's schematic netlist")
     step.add_argument("--layout", default="build/gds/lna.gds", help="the built LNA")
     step.add_argument("--report", default="build/signoff/lna/report.json", help="signoff's report with lna.area_um2")
+    step.add_argument("--budget", default="reports/lna_budget.csv", help="the budget table of make budget")
+    step.add_argument("--extracted", default="build/pex/lna.spice", help="the own extraction")
     step.add_argument("--output", default="reports/lna_floorplan.md", help="report to write")
     step.add_argument("--picture", default="../doc/lna_layout.png", help="the picture's path as the report links it")
-    step.add_argument("--command", default="make layouts pictures && signoff run signoff/lna.toml --only lvs && "
+    step.add_argument("--command", default="make layouts pictures pex && signoff run signoff/lna.toml --only lvs && "
                       ".venv/bin/python -m vilmar floorplan-report", help="the command named in the report")
     step.set_defaults(run=floorplan_report)
 

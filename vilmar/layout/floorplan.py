@@ -1,5 +1,6 @@
 """LNA floorplan report."""
 
+import csv
 import itertools
 import json
 import math
@@ -8,28 +9,29 @@ from pathlib import Path
 import klayout.db as kdb
 
 from vilmar.layout.tech import LayoutError
-from vilmar.leads.inductance import THICKNESS, bar_inductance, positive
+from vilmar.leads.inductance import THICKNESS, positive, self_inductance
 from vilmar.leads.inductance import resistance as bar_resistance
 from vilmar.spiral import TM2_AREA_CAP, TM2_FRINGE_CAP
 
-# the plan's starting budget (Floorplan section), as (entry, limit, unit) for each lead the generator names
-BUDGET = {
-    "a: Cin to Lg": ("Lg's leads; capacitance on a", "50 pH, 0.3 ohm; 5 fF"),
-    "g: M1 to Lg": ("Lg's leads and M1's gate resistance; capacitance on g", "50 pH, 2 ohm; 5 fF"),
-    "s1: M1's source to Ls": ("M1's source path", "25 pH and 0.3 ohm in all"),
-    "M1's source bus": ("M1's source path", "25 pH and 0.3 ohm in all"),
-    "M1's gate strap": ("M1's gate resistance", "2 ohm with the gate wire"),
-    "Ls to RFIN's ground pin": ("M1's source path (Ls's return)", "25 pH and 0.3 ohm in all"),
-    "x: M1 to Ld": ("Ld's leads; capacitance on x", "50 pH, 0.3 ohm; 20 fF"),
-    "x: to Cd1 and Cd2": ("capacitance on x", "20 fF"),
-    "y: Ld to M2's sources": ("Ld's leads", "50 pH, 0.3 ohm"),
-    "g2: Cd to M2": ("capacitance on g2", "20 fF"),
-    "o: M3 to Cout": ("LL's leads; capacitance on o", "50 pH, 0.3 ohm; 20 fF"),
-    "o: LL to the o wire": ("LL's leads; capacitance on o", "50 pH, 0.3 ohm; 20 fF"),
-    "o2: Cout to Lout": ("Lout's leads; capacitance on o2", "50 pH, 0.3 ohm; 20 fF"),
-    "RFOUT: Lout to the pin": ("Lout's leads; capacitance on RFOUT", "50 pH, 0.3 ohm; 20 fF"),
-    "VDD: the pin to LL": ("VDD feed", "100 pH"),
+# where each budget entry is measured on the drawn block: the leads step's leads, or the extraction's wiring C on a net
+MEASURED = {
+    "ground": ("returns", ()),
+    "source": ("leads", ("s1: M1's source to Ls", "M1's source bus", "Ls to RFIN's ground pin")),
+    "gate": ("leads", ("M1's gate strap", "g: M1 to Lg")),
+    "lead_Lg": ("leads", ("a: Cin to Lg", "g: M1 to Lg")),
+    "lead_Ld": ("leads", ("x: M1 to Ld", "y: Ld to M2's sources")),
+    "lead_LL": ("leads", ("o: LL to the o wire", "VDD: the pin to LL")),
+    "lead_Lout": ("leads", ("o2: Cout to Lout", "RFOUT: Lout to the pin")),
+    "vdd": ("leads", ("VDD: the pin to LL",)),
+    "cap_x": ("capacitance", "x"),
+    "cap_g2": ("capacitance", "g2"),
+    "cap_o": ("capacitance", "o"),
+    "cap_o2": ("capacitance", "o2"),
+    "cap_RFOUT": ("capacitance", "RFOUT"),
+    "cap_a": ("capacitance", "a"),
+    "cap_g": ("capacitance", "g"),
 }
+SCALE = {"pH": 1e-12, "ohm": 1.0, "fF": 1e-15}
 
 
 def bar_capacitance(length, width):
@@ -46,11 +48,62 @@ def estimate(pieces):
         if metal not in THICKNESS:
             raise LayoutError(f"no thickness for layer {metal!r}")
         length += piece
-        inductance += bar_inductance(piece, width, THICKNESS[metal])
+        inductance += self_inductance(piece, width, THICKNESS[metal])
         resistance += bar_resistance(piece, width, metal)
         if metal == "TopMetal2":
             capacitance += bar_capacitance(piece, width)
     return length, inductance, resistance, capacitance
+
+
+def read_budget(path):
+    """The budget table of make budget: (entry, quantity, unit, budget) in its units."""
+    path = Path(path)
+    try:
+        with path.open(newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except (OSError, UnicodeDecodeError) as error:
+        raise LayoutError(f"cannot read {path}: {getattr(error, 'strerror', None) or error}") from None
+    budget = []
+    for number, row in enumerate(rows, start=2):
+        try:
+            entry, quantity, unit = row["entry"], row["quantity"], row["unit"]
+            value = float(row["budget"])
+        except (KeyError, TypeError, ValueError):
+            raise LayoutError(f"{path} line {number} is not entry,quantity,unit,budget") from None
+        if entry not in MEASURED or unit not in SCALE or not math.isfinite(value) or value < 0:
+            raise LayoutError(f"{path} line {number}: {entry} {quantity} {value} {unit} is not a known budget entry")
+        budget.append((entry, quantity, unit, value))
+    if not budget:
+        raise LayoutError(f"{path} holds no budget entry")
+    return budget
+
+
+def measured_budget(budget, leads, capacitance):
+    """Each budget entry with its measured value in its unit, None where no single figure stands for it, and its source.
+
+    leads maps a lead's name to its (inductance in H, resistance in ohm); capacitance maps a schematic net to the
+    extraction's wiring C on it in F.
+    """
+    rows = []
+    for entry, quantity, unit, value in budget:
+        kind, names = MEASURED[entry]
+        if kind == "returns":
+            rows.append((entry, quantity, unit, value, None, "the wide ground, piece by piece, in the returns netlist"))
+            continue
+        if kind == "capacitance":
+            if names not in capacitance:
+                raise LayoutError(f"the extraction holds no wiring C on {names}")
+            rows.append((entry, quantity, unit, value, capacitance[names] / SCALE[unit], f"Magic's wiring C on {names}"))
+            continue
+        missing = [name for name in names if name not in leads]
+        if missing:
+            raise LayoutError(f"the leads step has no lead {', '.join(missing)}")
+        index = {"inductance": 0, "resistance": 1}.get(quantity)
+        if index is None:
+            raise LayoutError(f"budget entry {entry} has a quantity {quantity} that a lead does not have")
+        total = sum(leads[name][index] for name in names)
+        rows.append((entry, quantity, unit, value, total / SCALE[unit], " + ".join(names)))
+    return rows
 
 
 def spiral_spacing(gds, cell, tech):
@@ -100,8 +153,28 @@ def _pico(value):
     return f"{value * 1e12:.0f}"
 
 
-def write_report(tech, netlist, gds, report, output, picture, command):
-    """Write the floorplan report from the generator's leads, the built GDS and signoff's area figure."""
+def drawn_parasitics(block, netlist, extracted):
+    """Each lead's (inductance, resistance) from the leads step, and the extraction's wiring C on each schematic net."""
+    from vilmar.lna.attribution import AttributionError, net_names, net_totals, wiring_capacitors
+    from vilmar.lna.leads import LeadsError, place_leads
+    from vilmar.netlist import NetlistError, read_subckt
+
+    try:
+        placed, _ = place_leads(block, read_subckt(netlist, "lna"))
+        totals = net_totals(wiring_capacitors(extracted))
+        names = net_names(extracted, netlist)
+    except (LeadsError, AttributionError, NetlistError) as error:
+        raise LayoutError(str(error)) from None
+    leads = {lead.name: (lead.inductance, lead.resistance) for lead in placed}
+    capacitance = {}
+    for net, farads in totals.items():
+        if net in names:
+            capacitance[names[net]] = capacitance.get(names[net], 0.0) + farads
+    return leads, capacitance
+
+
+def write_report(tech, netlist, gds, report, output, picture, command, budget, extracted):
+    """Write the floorplan report from the generator's leads, the built GDS, signoff's area figure and the budget."""
     from vilmar.layout.block import SPIRALS_DRAWN, lna_cell
 
     from vilmar.layout.lna import spiral_of
@@ -109,6 +182,8 @@ def write_report(tech, netlist, gds, report, output, picture, command):
     from vilmar.netlist import read_subckt
 
     block = lna_cell(tech, netlist)[0]
+    leads, capacitance = drawn_parasitics(block, netlist, extracted)
+    budgeted = measured_budget(read_budget(budget), leads, capacitance)
     schematic = read_subckt(netlist, "lna")
     outer = {name: spiral_of(tech, schematic.instance(name)).outer_diameter for name in SPIRALS_DRAWN}
     area = signoff_area(report, "lna")
@@ -159,32 +234,50 @@ def write_report(tech, netlist, gds, report, output, picture, command):
         "",
         "## Leads",
         "",
-        "Each lead is listed with its drawn length and width and a hand estimate: the partial self-inductance of a "
-        "straight bar (Grover's formula, each straight piece on its own, so mutual inductance is left out), the DC "
+        "Each lead is listed with its drawn length and width and a hand estimate: the partial self-inductance of "
+        "each straight piece on its own (the exact bar formula, so mutual inductance is left out), the DC "
         "resistance from the nominal sheet resistance of the kit's Magic extraction file, and for TopMetal2 the "
-        "capacitance to the substrate from its area and fringe values. The budget is the plan's starting budget, "
-        "and a lead marked over spends more than its entry on its own. The leads and returns netlist of a later step "
-        "replaces these estimates.",
+        "capacitance to the substrate from its area and fringe values. `reports/lna_leads.md` puts the same leads "
+        "into the extracted netlist and runs the benches on it.",
         "",
-        "| Lead | Layer | Width (um) | Length (um) | L (pH) | R (ohm) | C (fF) | Budget entry | Budget | Over |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "| Lead | Layer | Width (um) | Length (um) | L (pH) | R (ohm) | C (fF) |",
+        "|---|---|---|---|---|---|---|",
     ]
     for lead, pieces in block.leads.items():
         length, inductance, resistance, capacitance = estimate(pieces)
         layers = sorted({layer for layer, _, _ in pieces})
         widths = sorted({width for _, width, _ in pieces})
-        entry, budget = BUDGET.get(lead, ("none", ""))
-        over = over_budget(budget, inductance, resistance, capacitance)
         shown = f"{capacitance * 1e15:.1f}" if all(layer.endswith("TopMetal2") for layer in layers) else "not estimated"
         lines.append(f"| {lead} | {', '.join(layers)} | {', '.join(f'{w:g}' for w in widths)} | {length:.0f} | "
-                     f"{_pico(inductance)} | {resistance:.3f} | {shown} | {entry} | {budget} | {over} |")
+                     f"{_pico(inductance)} | {resistance:.3f} | {shown} |")
     lines += [
         "",
         "M1's source bus is counted over half its length, because the fingers feed it evenly, and its gate strap over a "
         "third of its length, because it is fed from one end and the fingers draw along it. The poly of each finger "
-        "is left out. The leads step will split both straps by finger group.",
+        "is left out. The leads step splits the source bus by finger group and takes the gate strap as a third of its "
+        "whole length.",
         "",
-        f"Written at {_made()} by `{command}` from the built layout and signoff's report.",
+        "## Budget",
+        "",
+        "The budget is the one of `reports/lna_budget.md`, split from the refined schematic's margins at the three "
+        "corners and the four crossings. Each entry stands beside what the drawn block has of it: the sum of its "
+        "leads as the leads step computes them, or Magic's wiring capacitance on its net in the own extraction. An "
+        "entry is over when the drawn value passes its budget.",
+        "",
+        "| Entry | Quantity | Budget | Drawn | Measured as | Over |",
+        "|---|---|---|---|---|---|",
+        *[f"| {entry} | {quantity} | {value:g} {unit} | "
+          f"{'see the returns netlist' if drawn is None else f'{drawn:.3g} {unit}'} | {source} | "
+          f"{'not one figure' if drawn is None else ('over' if drawn > value else 'within')} |"
+          for entry, quantity, unit, value, drawn, source in budgeted],
+        "",
+        "Over: " + (", ".join(f"{entry} {quantity}" for entry, quantity, _, value, drawn, _ in budgeted
+                             if drawn is not None and drawn > value) or "none") + ". The ground shared by the input "
+        "loop and the output stage is not one element on the drawn block. The returns netlist models the wide ground "
+        "piece by piece, and `reports/lna_leads.md` names the piece that costs each row there.",
+        "",
+        f"Written at {_made()} by `{command}` from the built layout, signoff's report, the leads step, the own "
+        "extraction and the budget table.",
         "",
     ]
     Path(output).parent.mkdir(parents=True, exist_ok=True)
@@ -195,20 +288,3 @@ def write_report(tech, netlist, gds, report, output, picture, command):
 def centre_distance(block, name, x, y):
     x0, y0, x1, y1 = block.edges(name, "BOX")
     return math.hypot((x0 + x1) / 2 - x, (y0 + y1) / 2 - y)
-
-
-def over_budget(budget, inductance, resistance, capacitance):
-    """Which of a lead's own figures pass the first number of each unit in its budget text."""
-    over = []
-    for text in budget.replace(";", ",").split(","):
-        words = text.split()
-        if len(words) < 2:
-            continue
-        value, unit = float(words[0]), words[1]
-        if unit == "pH" and inductance * 1e12 > value:
-            over.append("L")
-        elif unit == "ohm" and resistance > value:
-            over.append("R")
-        elif unit == "fF" and capacitance * 1e15 > value:
-            over.append("C")
-    return ", ".join(over) if over else "no"
