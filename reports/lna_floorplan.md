@@ -87,4 +87,4 @@ The budget is the one of `reports/lna_budget.md`, split from the refined schemat
 
 Over: source inductance, source resistance, gate resistance, lead_Lg inductance, lead_Lg resistance, lead_Ld inductance, lead_Ld resistance, lead_LL inductance, lead_LL resistance, lead_Lout inductance, lead_Lout resistance, cap_x capacitance, cap_g2 capacitance, cap_o capacitance, cap_o2 capacitance, cap_a capacitance, cap_g capacitance, vdd inductance. The ground shared by the input loop and the output stage is not one element on the drawn block. The returns netlist models the wide ground piece by piece, and `reports/lna_leads.md` names the piece that costs each row there.
 
-Written at commit 4910e89 with uncommitted changes by `make layouts pictures pex && signoff run signoff/lna.toml --only lvs && .venv/bin/python -m vilmar floorplan-report` from the built layout, signoff's report, the leads step, the own extraction and the budget table.
+Written at commit 5b42597 by `make layouts pictures pex && signoff run signoff/lna.toml --only lvs && .venv/bin/python -m vilmar floorplan-report` from the built layout, signoff's report, the leads step, the own extraction and the budget table.
