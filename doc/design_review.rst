@@ -42,7 +42,7 @@ Each finding of the design review of the plan has a row here. The failing case i
      - high
      - Spirals are placed against the devices they feed, and ``vilmar leads`` writes a second netlist with each lead's partial self-inductance, on which the ``sp`` and ``noise`` benches also run.
      - the lead inductance of one straight bar against a hand calculation, and the datasheet's lead table from ``make leads``
-     - open, no lead extraction yet
+     - partly closed. ``vilmar leads lna`` (``make leads``, in CI) puts every drawn lead into the own extraction as build/extracted/lna_leads.spice, with the exact partial self-inductance of each straight piece (``vilmar/leads/inductance.py``, held to hand calculations of a bar, an L-shaped return and two parallel bars in ``tests/test_inductance_leads.py``) and its DC resistance, and runs the ``sp``, ``noise`` and ``iip3`` benches on it at tt, slow and fast with 90 and 110 uA. At commit 0c29561 (``make leads``) no row met on the extracted netlist is lost with the leads, and S21 rises by 1.0 to 1.3 dB. The via stacks and the mutual inductance between a lead and its return are not in it yet (``vilmar:lna_leads`` on ``signoff/pending``)
    * - R6
      - A cut spiral could come back whole in the extracted netlist
      - high
@@ -120,7 +120,7 @@ Each finding of the design review of the plan has a row here. The failing case i
      - high
      - The leads netlist splits VSS and VDD into the drawn return paths with shared segments shared, and the floorplan has a wide lower-metal ground with Ls returning next to the VSS port.
      - one return path's inductance against a hand calculation, and the ``sp`` and ``noise`` figures on the leads netlist
-     - open, no leads netlist yet. By the partial self-inductance of a rectangular bar, a VSS track 200 um long and 20 um wide is about 0.14 nH (3.5 ohm at 4 GHz), nearly half of an Ls of 0.3 nH
+     - partly closed. The returns netlist (build/extracted/lna_returns.spice from ``make leads``) splits VSS at the drawn return points of Ls, the rings, Cbyp and Cdec along 13 pieces of the wide ground, 9 to 299 pH each. At commit 0c29561 (``make leads``) mu misses there at all six points, 0.960 at fast with 110 uA, and the high rail from Cdec to RFOUT's ground pins (214 pH) costs most of it (``leads:mu`` on ``signoff/pending``). The VDD return has no split of its own yet (``vilmar:lna_return_leads``). By the partial self-inductance of a rectangular bar, a VSS track 200 um long and 20 um wide is about 0.14 nH (3.5 ohm at 4 GHz), nearly half of an Ls of 0.3 nH
    * - R19
      - The LEF leaves the metal levels under and inside a spiral open to routing
      - medium
@@ -198,25 +198,25 @@ Each finding of the design review of the plan has a row here. The failing case i
      - high
      - The budget is computed at the three corners and the four crossings at 90 and 110 uA, each row's margin is split across the entries by sensitivity, one run with every entry at its budget confirms the sum, and a row with no margin is re-centred by the sizing.
      - ``vilmar budget lna`` and the combined run in ``reports/lna_floorplan.md``, and the crossings on the extracted netlist with the leads
-     - open. ``reports/lna_floorplan.md`` lists each drawn lead's hand estimate beside the plan's starting budget and marks each entry over it, and the computed budget is still to come (``vilmar:lna_leads`` on ``signoff/pending``)
+     - open on the drawn block. ``vilmar budget lna`` (``make budget`` at commit 3a09f13, ``reports/lna_budget.md``) splits each row's margin at the three corners and the four crossings with 90 and 110 uA over 20 quantities, and the run with all of them at their budgets meets every row (0.12 dB of S21 left at ff_hot, 0.11 dB of NF at ss_bcs). The crossings, not the slow corner, bind it: 5.4 pH for the shared ground (S11 at ss_cold), 0.056 ohm for M1's source path and 0.65 ohm for its gate (S21 at ff_hot), 11 to 14 fF on the stage nodes. The floorplan report (commit 5b42597) sets the drawn block beside it, and every entry but the capacitance on RFOUT is over: the wiring C on x, g2, o and o2 is 126 to 252 fF, which is what costs the extracted S21 and NF rows. Re-centring and the closure belong to the next step
    * - R32
      - The benches return the 50 ohm source and load to the block's VSS pin on the lower edge, so the input's return through the block is in no netlist
      - high
      - Each RF port sits between two ground pins tied to the wide ground, the benches return the source and the load at those pins, and ``vilmar leads`` splits VSS at each of them.
      - the leads netlist with VSS split at the RF ports' ground pins, run through the ``sp`` and ``noise`` benches at the three corners
-     - open for the benches and the leads netlist (``vilmar:lna_return_leads`` on ``signoff/pending``). RFIN and RFOUT are drawn on TopMetal2 at opposite edges, each between two TopMetal2 ground pins stacked down to the wide ground and labelled VSS, which ``test_ports_on_their_edges`` in ``tests/test_block.py`` holds
+     - partly closed. The returns netlist has the ports VSS_IN and VSS_OUT at the ground pins beside RFIN and RFOUT, and its benches return the 50 ohm source and load there, at tt, slow and fast with 90 and 110 uA (commit 0c29561, ``make leads``). RFIN and RFOUT are drawn on TopMetal2 at opposite edges, each between two TopMetal2 ground pins stacked down to the wide ground and labelled VSS, which ``test_ports_on_their_edges`` in ``tests/test_block.py`` holds
    * - R33
      - The leads step left out short pieces at M1's source, where 20 to 30 pH of strap and via stacks is 30 to 45% of Ls
      - medium
      - A lead is left out only below 2% of the inductance of the spiral on its node, M1's source strap is written in segments by finger group, and the via stacks count.
      - ``reports/lna_leads.md`` listing the source node's leads, and one bar's inductance against a hand calculation
-     - open for the leads step. M1's source bus is drawn 4 um wide with a stack up to TopMetal2 over its whole length, straight over Ls's LA, and the floorplan report gives the hand estimates of the source path's pieces. The bar formula of the report is held to a hand calculation in ``tests/test_floorplan.py``
+     - partly closed. The 2% rule leaves out a lead's inductance only, and its resistance stays in series. M1 is split into eight finger groups along its source bus, fed where Ls's lead meets it, 26.6 um from its left end, so the bus shows 2.6 pH from its feed (``tests/test_leads.py`` holds the split to the uniformly fed strap as the groups grow). At commit 0c29561 the source node carries 35.6 pH of leads against Ls's 65.9 pH. The via stacks at Ls's ends are not counted yet (``vilmar:lna_leads``). M1's source bus is drawn 4 um wide with a stack up to TopMetal2 over its whole length, straight over Ls's LA, and the floorplan report gives the hand estimates of the source path's pieces. The bar formula of the report is held to a hand calculation in ``tests/test_floorplan.py``
    * - R34
      - A ground shared by the input loop and the output stage breaks S11 at about 22 pH and mu near 52 pH
      - high
      - The input loop closes at RFIN's ground pins within a few tens of um, the output stage returns at RFOUT's ground pins, and the shared segment is written by ``vilmar leads`` and held to 10 pH.
      - the leads netlist with VSS split at the ports' ground pins and the shared segment, every binding row on it at the three corners and the crossings
-     - open for the leads netlist. Drawn: Lg is turned so that both ports face RFIN, Cin, M1 and Ls stand in one column at the left edge, and Ls's ground end runs to RFIN's lower ground pin on a 14 um TopMetal2 strap under M1. The output stage returns on the rails to RFOUT's ground pins
+     - open. The returns netlist misses mu at all six points (``leads:mu``), with the Cdec to RFOUT part of the high rail costing most, so the output stage's return still runs through a ground that the input loop shares. Drawn: Lg is turned so that both ports face RFIN, Cin, M1 and Ls stand in one column at the left edge, and Ls's ground end runs to RFIN's lower ground pin on a 14 um TopMetal2 strap under M1. The output stage returns on the rails to RFOUT's ground pins
    * - R35
      - A VDD to VSS capacitor added without damping resonates with the ground inductance near 10 GHz and takes mu below 1
      - medium
