@@ -72,10 +72,14 @@ def extract(args):
     tech = Tech(Kit(args.kit))
     gds = Path(args.layout or f"build/gds/{args.cell}.gds")
     schematic = Path(args.schematic or f"build/lna/{args.cell}.spice")
-    output = Path(args.output or f"build/pex/{args.cell}.spice")
-    folder = Path(args.folder or f"build/pex/{args.cell}")
-    progress(f"extract {args.cell}: {gds} with Magic at the {args.corner} style")
-    spirals = own_extraction(tech, args.cell, gds, schematic, output, folder, args.corner)
+    # the R and the unmerged extractions go beside the signed one, never over it
+    name = args.cell + ("_rc" if args.resistance else "") + ("_unmerged" if args.unmerged else "")
+    output = Path(args.output or f"build/pex/{name}.spice")
+    folder = Path(args.folder or f"build/pex/{name}")
+    parasitics = ", R and C" if args.resistance else ""
+    progress(f"extract {args.cell}: {gds}{parasitics} with Magic at the {args.corner} style")
+    spirals = own_extraction(tech, args.cell, gds, schematic, output, folder, args.corner, args.resistance,
+                             not args.unmerged)
     for spiral in spirals:
         state = "intact" if spiral.intact else "open between LA and LB"
         progress(f"extract {args.cell}: {spiral.name} w {spiral.w:g} s {spiral.s:g} d {spiral.d:g} um, "
@@ -167,12 +171,17 @@ def attribute(args):
     if args.block != "lna":
         print(f"vilmar: attribute: no attribution for block {args.block} (known: lna)", file=sys.stderr)
         return 1
+    # the R group's netlists only when asked, since its runs take minutes each
+    rc = Path(args.rc) if args.resistance else None
+    unmerged = Path(args.unmerged) if args.resistance else None
+    command = args.command or ".venv/bin/python -m vilmar attribute lna" + (" --resistance" if args.resistance else "")
     try:
         done, totals, names = run_variants(Path(args.schematic), Path(args.extracted), Path(args.folder), args.jobs,
                                            args.least * 1e-15, args.samples,
-                                           report=lambda line: progress(f"attribute: {line}"))
+                                           report=lambda line: progress(f"attribute: {line}"), rc=rc,
+                                           unmerged=unmerged)
         output = write_report(done, totals, names, Path(args.schematic), Path(args.extracted), Path(args.folder),
-                              Path(args.output), args.command, args.least * 1e-15)
+                              Path(args.output), command, args.least * 1e-15, rc=rc, unmerged=unmerged)
     except AttributionError as error:
         print(f"vilmar: attribute: {error}", file=sys.stderr)
         return 1
@@ -357,6 +366,11 @@ def parser():
     step.add_argument("--output", help="netlist to write (default build/pex/CELL.spice)")
     step.add_argument("--folder", help="run folder for Magic (default build/pex/CELL)")
     step.add_argument("--corner", default="tt", help="Magic's extraction style: tt, high or low (default tt)")
+    step.add_argument("--resistance", action="store_true",
+                      help="add Magic's wiring R (extresist), fingers unmerged where their terminals differ "
+                      "(default output build/pex/CELL_rc.spice, folder build/pex/CELL_rc)")
+    step.add_argument("--unmerged", action="store_true",
+                      help="leave every finger its own instance (default output build/pex/CELL_unmerged.spice)")
     step.set_defaults(run=extract)
 
     step = steps.add_parser("spiral", help="print a spiral's model figures and its self-resonance")
@@ -390,8 +404,12 @@ def parser():
                       help="fF of Magic C a net must carry to be removed alone (default 20)")
     step.add_argument("--samples", type=int, default=10, help="mismatch samples of the groups (default 10)")
     step.add_argument("--output", default="reports/lna_attribution.md", help="report to write")
-    step.add_argument("--command", default=".venv/bin/python -m vilmar attribute lna",
-                      help="the command named in the report")
+    step.add_argument("--resistance", action="store_true",
+                      help="also run the wiring resistance group and its nets, some minutes a run")
+    step.add_argument("--rc", default="build/pex/lna_rc.spice", help="R extraction (vilmar extract lna --resistance)")
+    step.add_argument("--unmerged", default="build/pex/lna_unmerged.spice",
+                      help="C extraction with the fingers unmerged (vilmar extract lna --unmerged)")
+    step.add_argument("--command", help="the command named in the report (default the one run)")
     step.set_defaults(run=attribute)
 
     step = steps.add_parser("tables", help="sweep the kit's low-voltage MOS and write the gm/ID tables")

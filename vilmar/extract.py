@@ -21,6 +21,9 @@ CLEARED = ("IND.text", "TEXT.drawing", "PWell.block")
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
+# Magic's wiring resistors in an extresist netlist, named R0, R1, ...
+WIRE = re.compile(r"R\d+", re.IGNORECASE)
+
 
 class ExtractError(ValueError):
     """A layout or a tool run that the extraction cannot use."""
@@ -213,8 +216,8 @@ def strip(tech, layout, cell, spirals, path):
     return path
 
 
-def run_magic(kit, gds, cell, folder, corner="tt"):
-    """Extract C with Magic and the kit's tech file; return the netlist and the .ext file."""
+def run_magic(kit, gds, cell, folder, corner="tt", resistance=False):
+    """Extract C, and R by extresist if asked, with Magic and the kit's tech file; return the netlist and .ext file."""
     if shutil.which("magic") is None:
         raise ExtractError("magic is not on the PATH")
     if corner not in STYLES:
@@ -229,12 +232,15 @@ def run_magic(kit, gds, cell, folder, corner="tt"):
         f"load {cell}\n"
         "select top cell\n"
         f"extract style {STYLES[corner]}\n"
-        "extract all\n"
-        "ext2spice cthresh 0\n"
+        + ("extract do resistance\n" if resistance else "")
+        + "extract all\n"
+        + ("extresist all\n" if resistance else "")
+        + "ext2spice cthresh 0\n"
         "ext2spice rthresh 0\n"
         "ext2spice format ngspice\n"
         "ext2spice subcircuit top on\n"
-        f"ext2spice -o {cell}.magic.spice\n"
+        + ("ext2spice extresist on\n" if resistance else "")
+        + f"ext2spice -o {cell}.magic.spice\n"
         "quit -noprompt\n"
     )
     environment = dict(os.environ, HOME=str(folder))
@@ -247,6 +253,8 @@ def run_magic(kit, gds, cell, folder, corner="tt"):
     netlist, ext = folder / f"{cell}.magic.spice", folder / f"{cell}.ext"
     if done.returncode != 0 or not netlist.is_file() or not ext.is_file():
         raise ExtractError(f"Magic failed on {cell} (exit {done.returncode}); see {folder / 'magic.log'}")
+    if resistance and not (folder / f"{cell}.res.ext").is_file():
+        raise ExtractError(f"Magic wrote no resistance network {cell}.res.ext; see {folder / 'magic.log'}")
     return netlist, ext
 
 
@@ -340,8 +348,26 @@ def merge_fingers(body):
     return merged + others
 
 
-def assemble(cell, ports, magic_netlist, ext, spirals, shunts):
-    """The own netlist: Magic's elements under the schematic's ports, and the spirals put back."""
+def wires(body):
+    """Magic's wiring resistors among the element lines, each checked for two ends and a value."""
+    found = []
+    for line in body:
+        words = line.split()
+        if not WIRE.fullmatch(words[0]):
+            continue
+        if len(words) < 4:
+            raise ExtractError(f"wiring resistor without two ends and a value: {line!r}")
+        _number(words[3])
+        found.append(line)
+    return found
+
+
+def assemble(cell, ports, magic_netlist, ext, spirals, shunts, resistance=False, merge=True):
+    """The own netlist: Magic's elements under the schematic's ports, and the spirals put back.
+
+    With resistance the netlist must hold Magic's wiring resistors. Fingers are merged only where all four of their
+    nets are one, which R extraction leaves rare, since each finger's terminals land on their own sub-nodes.
+    """
     equivalents = _equivalents(ext)
     wanted = {name.upper() for name in ports}
 
@@ -381,10 +407,13 @@ def assemble(cell, ports, magic_netlist, ext, spirals, shunts):
         body.append(" ".join(renamed))
     if not found_subckt:
         raise ExtractError(f"{magic_netlist} has no .subckt line")
+    # an R extraction without resistors is a failed one
+    if resistance and not wires(body):
+        raise ExtractError(f"{magic_netlist} holds no wiring resistor, so Magic extracted no R")
 
     substrate = canonical(_substrate(ext))
     lines.append(f".subckt {cell} {' '.join(ports)}")
-    lines.extend(merge_fingers(body))
+    lines.extend(merge_fingers(body) if merge else body)
     for spiral in spirals:
         la = canonical(LABEL.format(name=spiral.name, port="LA"))
         lb = canonical(LABEL.format(name=spiral.name, port="LB"))
@@ -411,8 +440,8 @@ def model_shunts(spiral):
     return model.cox, model.rsub, model.csub
 
 
-def extract(tech, cell, gds, schematic, output, folder, corner="tt"):
-    """Write the own extracted netlist of a cell; return its spirals as measured."""
+def extract(tech, cell, gds, schematic, output, folder, corner="tt", resistance=False, merge=True):
+    """Write the own extracted netlist of a cell, with Magic's wiring R if asked; return its spirals as measured."""
     layout, top = read_layout(gds)
     if top.name != cell:
         raise ExtractError(f"layout {gds} holds cell {top.name}, not {cell}")
@@ -426,10 +455,12 @@ def extract(tech, cell, gds, schematic, output, folder, corner="tt"):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     stripped = strip(tech, layout, top, spirals, folder / f"{cell}.stripped.gds")
-    magic_netlist, ext = run_magic(tech.kit, stripped, cell, folder, corner)
-    text = assemble(cell, ports, magic_netlist, ext, spirals, model_shunts)
-    header = (f"* {cell}: own extraction by vilmar extract, Magic C at the {corner} style "
-              "with the spirals put back\n")
+    magic_netlist, ext = run_magic(tech.kit, stripped, cell, folder, corner, resistance)
+    text = assemble(cell, ports, magic_netlist, ext, spirals, model_shunts, resistance, merge)
+    parasitics = "Magic R and C" if resistance else "Magic C"
+    fingers = "" if merge else ", fingers unmerged"
+    header = (f"* {cell}: own extraction by vilmar extract, {parasitics} at the {corner} style "
+              f"with the spirals put back{fingers}\n")
     output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(header + text)

@@ -91,6 +91,8 @@ def read_subckt(path, name):
     except OSError as error:
         raise NetlistError(f"cannot read netlist {path}: {error.strerror}") from None
     current = None
+    # instance names seen, so that an R-extracted netlist's many lines read in linear time
+    seen = set()
     for line in _lines(text):
         words = line.split()
         keyword = words[0].lower()
@@ -108,8 +110,9 @@ def read_subckt(path, name):
             continue
         if current is None or keyword.startswith("."):
             continue
-        if any(name.upper() == words[0].upper() for name in current.instances):
+        if words[0].upper() in seen:
             raise NetlistError(f"{path}: subcircuit {current.name} holds two instances named {words[0]}")
+        seen.add(words[0].upper())
         params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
         models = [w[2:-1] for w in words[1:] if w.startswith("$[") and w.endswith("]")]
         if models:

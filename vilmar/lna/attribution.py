@@ -5,6 +5,7 @@ import json
 import math
 import re
 import shutil
+import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -32,6 +33,15 @@ LEAST = 20e-15
 
 # Magic names its wiring capacitors C0, C1, ...; the spirals' shunt elements are named CL1oxa and so on
 WIRING = re.compile(r"C\d+", re.IGNORECASE)
+
+# Magic names its wiring resistors R0, R1, ...; the spirals' substrate resistors are named RL1suba and so on
+WIRE = re.compile(r"R\d+", re.IGNORECASE)
+
+# the sub-node suffix that extresist puts on a net's name
+SUBNODE = re.compile(r"\.[nt]\d+$")
+
+# a net whose wiring resistors add up to less than this, in ohm, is not shorted on its own
+SMALLEST = 50.0
 
 # size parameters that a drawn device shares with its schematic device
 SIZES = ("w", "l", "ng", "s", "d", "nr_r")
@@ -65,6 +75,13 @@ class Capacitor:
 
 
 @dataclass
+class Resistor:
+    name: str
+    nets: tuple
+    ohms: float
+
+
+@dataclass
 class Variant:
     name: str
     label: str
@@ -72,6 +89,8 @@ class Variant:
     removed: tuple = ()
     samples: int = 0
     figures: dict = field(default_factory=dict)
+    group: str = "capacitance"
+    seconds: float = 0.0
 
 
 def _block(netlist):
@@ -109,6 +128,115 @@ def wiring_capacitors(netlist):
     if not found:
         raise AttributionError(f"{netlist} holds no Magic wiring capacitor, so it is no C extraction")
     return found
+
+
+def wiring_resistors(netlist):
+    """Magic's wiring resistors in the lna subcircuit of an R extraction."""
+    found = []
+    for name, instance in _block(netlist).instances.items():
+        if not WIRE.fullmatch(name):
+            continue
+        if len(instance.nets) != 2:
+            raise AttributionError(f"{netlist}: wiring resistor {name} does not join two nets")
+        try:
+            ohms = spice_number(instance.model)
+        except NetlistError:
+            raise AttributionError(f"{netlist}: wiring resistor {name} has no value ({instance.model!r})") from None
+        if ohms <= 0:
+            raise AttributionError(f"{netlist}: wiring resistor {name} is not positive")
+        found.append(Resistor(name, tuple(instance.nets), ohms))
+    if not found:
+        raise AttributionError(f"{netlist} holds no Magic wiring resistor, so it is no R extraction")
+    return found
+
+
+def resistance_nets(resistors):
+    """Each Magic net's wiring resistors, as the names and the summed ohms of one joined network."""
+    parent = {}
+
+    def find(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    for resistor in resistors:
+        parent[find(resistor.nets[0])] = find(resistor.nets[1])
+    nets = {}
+    for resistor in resistors:
+        root = find(resistor.nets[0])
+        names, ohms, nodes = nets.get(root, ((), 0.0, set()))
+        nets[root] = (names + (resistor.name,), ohms + resistor.ohms, nodes | set(resistor.nets))
+
+    # name each network by the net its sub-nodes belong to
+    named = {}
+    for names, ohms, nodes in nets.values():
+        bases = sorted({SUBNODE.sub("", node) for node in nodes}, key=lambda base: (len(base), base))
+        if bases[0] in named:
+            raise AttributionError(f"the wiring of net {bases[0]} falls into two networks")
+        named[bases[0]] = (names, ohms)
+    return named
+
+
+def _ends(words):
+    """Positions of the nets in a line of the simulation form: R and C carry a value, a call its model last."""
+    if words[0][0].upper() in "RC":
+        return range(1, 3)
+    model = max(index for index, word in enumerate(words) if "=" not in word)
+    return range(1, model)
+
+
+def shorted(netlist, names):
+    """The R extraction in simulation form with the named wiring resistors shorted.
+
+    Their ends become one node, a port where the network holds one, and a capacitor left with both ends on one node
+    is dropped.
+    """
+    wanted = {name.upper() for name in names}
+    others = sorted(name for name in wanted if not WIRE.fullmatch(name))
+    if others:
+        raise AttributionError(f"{', '.join(others)} are no Magic wiring resistors, so they stay")
+    lines = _form(netlist).splitlines()
+    ports = set(lines[0].split()[2:])
+    parent = {}
+
+    def find(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    # join the ends of each shorted resistor, keeping a port or the plainest name
+    dropped = set()
+    for line in lines[1:-1]:
+        words = line.split()
+        if words[0].upper() not in wanted:
+            continue
+        dropped.add(words[0].upper())
+        one, two = find(words[1]), find(words[2])
+        if one != two:
+            keep = min((one, two), key=lambda node: (node not in ports, bool(SUBNODE.search(node)), len(node), node))
+            parent[two if keep == one else one] = keep
+    missing = wanted - dropped
+    if missing:
+        raise AttributionError(f"{netlist} has no resistor {', '.join(sorted(missing)[:3])} to short")
+
+    # rename every element's nets
+    kept = [lines[0]]
+    for line in lines[1:-1]:
+        words = line.split()
+        if words[0].upper() in wanted:
+            continue
+        ends = _ends(words)
+        for index in ends:
+            words[index] = find(words[index])
+        if words[0][0].upper() == "C" and len(ends) == 2 and words[1] == words[2]:
+            continue
+        kept.append(" ".join(words))
+    kept.append(lines[-1])
+    return "\n".join(kept) + "\n"
 
 
 def net_totals(capacitors):
@@ -271,6 +399,24 @@ def variants(schematic, extracted, least=LEAST, samples=SAMPLES):
     return built, totals
 
 
+def resistance_variants(rc, unmerged, smallest=SMALLEST):
+    """The unmerged C extraction, the R extraction with all and with each large net's wiring R shorted, and in full."""
+    resistors = wiring_resistors(rc)
+    nets = resistance_nets(resistors)
+    built = [
+        Variant("unmerged", "Magic C, fingers unmerged", _form(unmerged), group="resistance"),
+        Variant("shorted", "Magic R and C, every wiring R shorted", shorted(rc, [r.name for r in resistors]),
+                tuple(r.name for r in resistors), group="resistance"),
+        Variant("resistance", "Magic R and C", _form(rc), group="resistance"),
+    ]
+    for net in sorted(nets, key=lambda net: (-nets[net][1], net)):
+        names, ohms = nets[net]
+        if ohms < smallest:
+            continue
+        built.append(Variant("shorted_" + re.sub(r"\W", "", net), net, shorted(rc, names), names, group="resistance"))
+    return built, nets
+
+
 def _measure(bench, folder, corner):
     try:
         operating.check_rails(folder / operating.FILE)
@@ -303,8 +449,10 @@ def simulate(variant, folder, report=print):
     cells.write_text(f"* lna, {variant.label}, written by vilmar attribute\n{variant.cells}")
 
     # the worst case of both rows
+    start = time.monotonic()
     variant.figures["s21"] = _bench("sp", cells, where / "sp", CORNER)["s21_min_db"]
     variant.figures["nf"] = _bench("noise", cells, where / "noise", CORNER)["nf_max_db"]
+    variant.seconds = time.monotonic() - start
     line = f"{variant.name}: S21 {variant.figures['s21']:.3f} dB, NF {variant.figures['nf']:.3f} dB"
 
     # fixed-seed mismatch samples, numbered from 1 as signoff numbers them
@@ -317,26 +465,40 @@ def simulate(variant, folder, report=print):
     return variant
 
 
-def attribute(schematic, extracted, folder, jobs=3, least=LEAST, samples=SAMPLES, report=print):
-    """Every variant's figures, the nets' totals and the schematic meaning of each Magic net."""
+def attribute(schematic, extracted, folder, jobs=3, least=LEAST, samples=SAMPLES, report=print, rc=None,
+              unmerged=None, smallest=SMALLEST):
+    """Every variant's figures, the nets' totals and the schematic meaning of each Magic net.
+
+    With an R extraction and the unmerged C one, the wiring resistance group and its nets run too.
+    """
     if jobs < 1 or samples < 1:
         raise AttributionError(f"{jobs} runs at once and {samples} mismatch samples; both must be at least one")
-    for path in (schematic, extracted):
+    if (rc is None) != (unmerged is None):
+        raise AttributionError("the wiring resistance needs both the R extraction and the unmerged C one")
+    for path in (schematic, extracted) + ((rc, unmerged) if rc is not None else ()):
         if not Path(path).is_file():
             raise AttributionError(f"no netlist {path}")
     for bench in BENCHES:
         if not (evaluate.DECKS / f"{bench}.spice").is_file():
             raise AttributionError(f"no bench deck {evaluate.DECKS / bench}.spice; run make benches")
     built, totals = variants(schematic, extracted, least, samples)
+    if rc is not None:
+        built += resistance_variants(rc, unmerged, smallest)[0]
     names = net_names(extracted, schematic)
     report(f"{len(built)} variants at {CORNER} with IBIAS {_amps(IBIAS)} in {folder}, {jobs} at once")
+
+    # start the slow R variants first
+    order = sorted(built, key=lambda variant: variant.group != "resistance")
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        done = list(pool.map(lambda variant: simulate(variant, folder, report), built))
-    return done, totals, names
+        list(pool.map(lambda variant: simulate(variant, folder, report), order))
+    return built, totals, names
 
 
 def group_costs(done):
-    """What each measured group costs of each figure, positive where it makes the figure worse."""
+    """What each measured group costs of each figure, positive where it makes the figure worse.
+
+    The wiring resistance is the step from its shorted twin to the R extraction, both with the fingers unmerged.
+    """
     by_name = {variant.name: variant.figures for variant in done}
     costs = {}
     for figure, sense in FIGURES.items():
@@ -347,6 +509,8 @@ def group_costs(done):
             "merged devices": sign * (by_name["schematic"][figure] - by_name["devices"][figure]),
             "wiring capacitance": sign * (by_name["devices"][figure] - by_name["full"][figure]),
         }
+        if "resistance" in by_name and figure in by_name["resistance"]:
+            costs[figure]["wiring resistance"] = sign * (by_name["shorted"][figure] - by_name["resistance"][figure])
     return costs
 
 
@@ -355,7 +519,7 @@ def net_costs(done):
     full = next(variant.figures for variant in done if variant.name == "full")
     costs = {figure: {} for figure in FIGURES}
     for variant in done:
-        if not variant.removed or variant.name == "devices":
+        if not variant.removed or variant.name == "devices" or variant.group != "capacitance":
             continue
         for figure, sense in FIGURES.items():
             if figure not in variant.figures:
@@ -363,6 +527,18 @@ def net_costs(done):
             sign = 1 if sense == "min" else -1
             costs[figure][variant.label] = sign * (variant.figures[figure] - full[figure])
     return {figure: values for figure, values in costs.items() if values}
+
+
+def resistance_costs(done):
+    """What each net's wiring R costs of S21 and NF, as the recovery when only it is shorted."""
+    full = next(variant.figures for variant in done if variant.name == "resistance")
+    costs = {"s21": {}, "nf": {}}
+    for variant in done:
+        if variant.group != "resistance" or not variant.name.startswith("shorted_"):
+            continue
+        costs["s21"][variant.label] = variant.figures["s21"] - full["s21"]
+        costs["nf"][variant.label] = full["nf"] - variant.figures["nf"]
+    return costs
 
 
 def _signoff(path):
@@ -405,9 +581,10 @@ def _femto(farads):
 
 
 def write_report(done, totals, names, schematic, extracted, folder, output, command, least=LEAST, signoff=SIGNOFF,
-                 largest=10):
+                 largest=10, rc=None, unmerged=None):
     """The attribution as a short markdown report."""
     by_name = {variant.name: variant for variant in done}
+    measured = "resistance" in by_name
     groups = group_costs(done)
     nets = net_costs(done)
     meaning = roles(schematic)
@@ -470,16 +647,25 @@ def write_report(done, totals, names, schematic, extracted, folder, output, comm
     for group in ("merged devices", "wiring capacitance"):
         text.append(f"| {group} | {groups['s21'][group]:+.3f} | {groups['nf'][group]:+.3f} | "
                     f"{groups['s21_mismatch'][group]:+.3f} |")
-    text.append("| wiring resistance | not measured | not measured | not measured |")
+    if measured:
+        text.append(f"| wiring resistance | {groups['s21']['wiring resistance']:+.3f} | "
+                    f"{groups['nf']['wiring resistance']:+.3f} | not run |")
+    else:
+        text.append("| wiring resistance | not measured | not measured | not measured |")
     if len(set(named.values())) == 1:
         verdict = f"The {named['s21']} is the costliest group for all three rows."
     else:
         verdict = (f"The costliest group is the {named['s21']} for S21, the {named['nf']} for NF and the "
                    f"{named['s21_mismatch']} for the mismatch row.")
+    if measured:
+        resistance = ("The wiring resistance is measured on other netlists than the two groups above, with every "
+                      "finger its own instance; see the section on it below.")
+    else:
+        resistance = ("The wiring resistance is not measured: the extraction holds Magic's capacitance only; run "
+                      "with --resistance to measure it.")
     text += [
         "",
-        f"{verdict} The wiring resistance is not measured: the extraction holds Magic's capacitance only, so no "
-        "figure here says what it costs. A seed draws the mismatch of each device in netlist order, so the samples "
+        f"{verdict} {resistance} A seed draws the mismatch of each device in netlist order, so the samples "
         "of two netlists whose devices differ in order or number are not the same draws, and a mismatch cost of a "
         "tenth of a dB says nothing about either group.",
         "",
@@ -495,7 +681,7 @@ def write_report(done, totals, names, schematic, extracted, folder, output, comm
         "|---|---|---|---|---|---|---|---|",
     ]
     for variant in done:
-        if not variant.removed or variant.name == "devices":
+        if not variant.removed or variant.name == "devices" or variant.group != "capacitance":
             continue
         net = variant.label
         schematic_net = names.get(net, "")
@@ -521,11 +707,14 @@ def write_report(done, totals, names, schematic, extracted, folder, output, comm
     for capacitor in sorted(capacitors, key=lambda item: (-item.farads, item.name))[:largest]:
         ends = " and ".join(_call(net, names) for net in capacitor.nets)
         text.append(f"| {capacitor.name} | {ends} | {_femto(capacitor.farads)} |")
+    if measured:
+        text += _resistance_section(done, names, rc, unmerged, folder)
     text += [
         "",
         "## Not run",
         "",
-        "- The wiring resistance, which the extraction leaves out.",
+        ("- The wiring resistance's mismatch samples: each R run takes minutes." if measured
+         else "- The wiring resistance, which the extraction leaves out."),
         f"- Other corners and IBIAS values: {CORNER} with IBIAS {_amps(IBIAS)} is where the S21 and NF rows are worst.",
         "- The nets for the mismatch row, whose groups alone are run.",
         "",
@@ -533,6 +722,82 @@ def write_report(done, totals, names, schematic, extracted, folder, output, comm
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     Path(output).write_text("\n".join(text))
     return Path(output)
+
+
+def _sizes(netlist):
+    """Counts of wiring R, wiring C and MOS instances in an extracted netlist."""
+    block = _block(netlist)
+    mos = sum(1 for instance in block.instances.values() if "mos" in instance.model.lower())
+    resistors = sum(1 for name in block.instances if WIRE.fullmatch(name))
+    capacitors = sum(1 for name in block.instances if WIRING.fullmatch(name))
+    return resistors, capacitors, mos
+
+
+def _resistance_section(done, names, rc, unmerged, folder):
+    """The wiring resistance group: its netlists, variants, run times and nets."""
+    by_name = {variant.name: variant for variant in done}
+    costs = resistance_costs(done)
+    full = by_name["full"].figures
+    rc_sizes, unmerged_sizes = _sizes(rc), _sizes(unmerged)
+    nets = resistance_nets(wiring_resistors(rc))
+    text = [
+        "",
+        "## Wiring resistance",
+        "",
+        f"The R extraction ({rc}, sha256 {_digest(rc)}, {Path(rc).stat().st_size / 1e6:.1f} MB) is Magic's "
+        "`extract do resistance`, `extresist all` and `ext2spice extresist on` on the same stripped layout, with the "
+        "spirals put back as in the C extraction. Each finger's terminals land on sub-nodes of their own, so no two "
+        "fingers share all four nets and none is merged. You compare it with its twin in which every wiring "
+        "resistor is shorted, its ends joined into one node: the two differ in the wiring R alone. The C extraction "
+        f"with the fingers unmerged ({unmerged}, sha256 {_digest(unmerged)}) shows how far the twin's C and devices "
+        "stand from the signed-off netlist.",
+        "",
+        "| Netlist | Wiring R | Wiring C | MOS instances |",
+        "|---|---|---|---|",
+        f"| {rc} | {rc_sizes[0]} | {rc_sizes[1]} | {rc_sizes[2]} |",
+        f"| {unmerged} | {unmerged_sizes[0]} | {unmerged_sizes[1]} | {unmerged_sizes[2]} |",
+        "",
+        "| Variant | S21 (dB) | NF (dB) | sp and noise run time (s) |",
+        "|---|---|---|---|",
+        f"| full extraction (merged fingers, signed off) | {full['s21']:.3f} | {full['nf']:.3f} | "
+        f"{by_name['full'].seconds:.0f} |",
+    ]
+    for name in ("unmerged", "shorted", "resistance"):
+        variant = by_name[name]
+        text.append(f"| {variant.label} | {variant.figures['s21']:.3f} | {variant.figures['nf']:.3f} | "
+                    f"{variant.seconds:.0f} |")
+    step = {figure: by_name["shorted"].figures[figure] - by_name["resistance"].figures[figure] for figure in ("s21", "nf")}
+    text += [
+        "",
+        f"The wiring resistance costs {step['s21']:+.3f} dB of S21 and {-step['nf']:+.3f} dB of NF, from the "
+        "shorted twin to the R extraction. Unmerging the fingers alone moves S21 from "
+        f"{full['s21']:.3f} to {by_name['unmerged'].figures['s21']:.3f} dB: the kit's model gives one finger "
+        "more gate-drain C than its share of a merged device, so the R cost is measured on a weaker amplifier than "
+        "the signed-off one and need not carry over to it dB for dB. From the unmerged C extraction to the shorted "
+        f"twin S21 moves to {by_name['shorted'].figures['s21']:.3f} dB: extresist writes the C of the nets it "
+        "splits as C to ground on their sub-nodes and drops the coupling C to the unnamed ones, so its C is not "
+        "Magic's plain C.",
+        "",
+        f"Each net whose wiring resistors add up to at least {SMALLEST:g} ohm has them shorted alone in the R "
+        "extraction. A net's cost is what the figure recovers. VSS holds the p-well under the devices as well as "
+        "the metal, at the kit's 3 kohm per square, and its network joins each device's bulk to the taps.",
+        "",
+        "| Magic net | Schematic net | Wiring R | Sum of R (ohm) | S21 (dB) | S21 cost (dB) | NF (dB) | NF cost (dB) |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for variant in done:
+        if variant.group != "resistance" or not variant.name.startswith("shorted_"):
+            continue
+        net = variant.label
+        count, ohms = len(nets[net][0]), nets[net][1]
+        schematic_net = names.get(net) or names.get(net + "#") or "not read"
+        text.append(f"| {net} | {schematic_net} | {count} | {ohms:.0f} | {variant.figures['s21']:.3f} | "
+                    f"{costs['s21'][net]:+.3f} | {variant.figures['nf']:.3f} | {costs['nf'][net]:+.3f} |")
+    text.append("")
+    for figure, title in (("s21", "S21"), ("nf", "NF")):
+        top = costliest(costs[figure])
+        text.append(f"For {title} the costliest net's wiring R is {top}'s ({costs[figure][top]:+.3f} dB).")
+    return text
 
 
 def _call(net, names):
