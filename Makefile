@@ -110,6 +110,13 @@ pex: $(EXTRACTED)
 build/pex/%.spice: build/gds/%.gds build/lna/%.spice vilmar/extract.py vilmar/spiral.py | $(PY)
 	$(VILMAR) extract $*
 
+# the LNA with Magic's wiring R, and with its fingers unmerged, for the attribution alone
+build/pex/lna_rc.spice: build/gds/lna.gds build/lna/lna.spice vilmar/extract.py vilmar/spiral.py | $(PY)
+	$(VILMAR) extract lna --resistance
+
+build/pex/lna_unmerged.spice: build/gds/lna.gds build/lna/lna.spice vilmar/extract.py vilmar/spiral.py | $(PY)
+	$(VILMAR) extract lna --unmerged
+
 # each lone spiral's shunt against its model with the ends tied, then each spiral of the LNA carved out alone
 spiral-check: $(EXTRACTED) | $(PY)
 	$(foreach cell,$(SPIRAL_CELLS) lna,$(VILMAR) check-shunt $(cell) &&) true

@@ -591,7 +591,9 @@ def write_report(done, totals, names, schematic, extracted, folder, output, comm
     capacitors = wiring_capacitors(extracted)
     samples = by_name["full"].samples
     rows = limits()
-    named = {figure: costliest(values) for figure, values in groups.items()}
+    # the R group is not in the extracted netlist, so it cannot be what that netlist misses by
+    named = {figure: costliest({group: values[group] for group in ("merged devices", "wiring capacitance")})
+             for figure, values in groups.items()}
     text = [
         "# LNA parasitic attribution",
         "",
@@ -658,7 +660,8 @@ def write_report(done, totals, names, schematic, extracted, folder, output, comm
         verdict = (f"The costliest group is the {named['s21']} for S21, the {named['nf']} for NF and the "
                    f"{named['s21_mismatch']} for the mismatch row.")
     if measured:
-        resistance = ("The wiring resistance is measured on other netlists than the two groups above, with every "
+        resistance = ("The wiring resistance is not in the extracted netlist, so it is not named in the first table; "
+                      "it would come on top. It is measured on other netlists than the two groups above, with every "
                       "finger its own instance; see the section on it below.")
     else:
         resistance = ("The wiring resistance is not measured: the extraction holds Magic's capacitance only; run "
@@ -740,6 +743,13 @@ def _resistance_section(done, names, rc, unmerged, folder):
     full = by_name["full"].figures
     rc_sizes, unmerged_sizes = _sizes(rc), _sizes(unmerged)
     nets = resistance_nets(wiring_resistors(rc))
+
+    # extresist's C against the plain C, in all and between two signal nets
+    farads = {}
+    for netlist in (rc, unmerged):
+        capacitors = wiring_capacitors(netlist)
+        coupling = [capacitor for capacitor in capacitors if "VSS" not in capacitor.nets]
+        farads[netlist] = (sum(c.farads for c in capacitors), sum(c.farads for c in coupling))
     text = [
         "",
         "## Wiring resistance",
@@ -760,27 +770,29 @@ def _resistance_section(done, names, rc, unmerged, folder):
         "| Variant | S21 (dB) | NF (dB) | sp and noise run time (s) |",
         "|---|---|---|---|",
         f"| full extraction (merged fingers, signed off) | {full['s21']:.3f} | {full['nf']:.3f} | "
-        f"{by_name['full'].seconds:.0f} |",
+        f"{by_name['full'].seconds:.1f} |",
     ]
     for name in ("unmerged", "shorted", "resistance"):
         variant = by_name[name]
         text.append(f"| {variant.label} | {variant.figures['s21']:.3f} | {variant.figures['nf']:.3f} | "
-                    f"{variant.seconds:.0f} |")
+                    f"{variant.seconds:.1f} |")
     step = {figure: by_name["shorted"].figures[figure] - by_name["resistance"].figures[figure] for figure in ("s21", "nf")}
     text += [
         "",
         f"The wiring resistance costs {step['s21']:+.3f} dB of S21 and {-step['nf']:+.3f} dB of NF, from the "
         "shorted twin to the R extraction. Unmerging the fingers alone moves S21 from "
-        f"{full['s21']:.3f} to {by_name['unmerged'].figures['s21']:.3f} dB: the kit's model gives one finger "
-        "more gate-drain C than its share of a merged device, so the R cost is measured on a weaker amplifier than "
-        "the signed-off one and need not carry over to it dB for dB. From the unmerged C extraction to the shorted "
-        f"twin S21 moves to {by_name['shorted'].figures['s21']:.3f} dB: extresist writes the C of the nets it "
-        "splits as C to ground on their sub-nodes and drops the coupling C to the unnamed ones, so its C is not "
-        "Magic's plain C.",
+        f"{full['s21']:.3f} to {by_name['unmerged'].figures['s21']:.3f} dB, with the same Magic C: the kit's "
+        "model does not treat many one-finger instances as one instance of as many fingers. So the R cost is "
+        "measured on a weaker amplifier than the signed-off one and need not carry over to it dB for dB. From the "
+        f"unmerged C extraction to the shorted twin S21 moves to {by_name['shorted'].figures['s21']:.3f} dB, "
+        f"because extresist's C is not Magic's plain C: the R extraction holds {_femto(farads[rc][0])} fF of wiring "
+        f"C, {_femto(farads[rc][1])} fF of it between two signal nets, against {_femto(farads[unmerged][0])} and "
+        f"{_femto(farads[unmerged][1])} fF in the C extraction. It writes much of the coupling C as C to ground on "
+        "the sub-nodes of the nets it splits.",
         "",
         f"Each net whose wiring resistors add up to at least {SMALLEST:g} ohm has them shorted alone in the R "
-        "extraction. A net's cost is what the figure recovers. VSS holds the p-well under the devices as well as "
-        "the metal, at the kit's 3 kohm per square, and its network joins each device's bulk to the taps.",
+        "extraction. A net's cost is what the figure recovers. The costs overlap, since each is taken with every "
+        "other net's R in place. VSS's network also holds each device's bulk terminal as a sub-node.",
         "",
         "| Magic net | Schematic net | Wiring R | Sum of R (ohm) | S21 (dB) | S21 cost (dB) | NF (dB) | NF cost (dB) |",
         "|---|---|---|---|---|---|---|---|",
@@ -790,13 +802,17 @@ def _resistance_section(done, names, rc, unmerged, folder):
             continue
         net = variant.label
         count, ohms = len(nets[net][0]), nets[net][1]
-        schematic_net = names.get(net) or names.get(net + "#") or "not read"
-        text.append(f"| {net} | {schematic_net} | {count} | {ohms:.0f} | {variant.figures['s21']:.3f} | "
+        # extresist drops the # that Magic puts on an unnamed net
+        magic = net + "#" if net + "#" in names else net
+        schematic_net = names.get(magic, "not read")
+        text.append(f"| {magic} | {schematic_net} | {count} | {ohms:.0f} | {variant.figures['s21']:.3f} | "
                     f"{costs['s21'][net]:+.3f} | {variant.figures['nf']:.3f} | {costs['nf'][net]:+.3f} |")
     text.append("")
     for figure, title in (("s21", "S21"), ("nf", "NF")):
         top = costliest(costs[figure])
-        text.append(f"For {title} the costliest net's wiring R is {top}'s ({costs[figure][top]:+.3f} dB).")
+        magic = top + "#" if top + "#" in names else top
+        text.append(f"For {title} the costliest net's wiring R is that of {_call(magic, names)} "
+                    f"({costs[figure][top]:+.3f} dB).")
     return text
 
 

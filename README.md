@@ -30,9 +30,9 @@ make pictures # doc/lna_layout.png, drawn from the built LNA
 
 Both commands create the Python environment in `.venv` when it is missing. Nothing else needs setting up. Every output goes to `build/`.
 
-The `vilmar` command runs one step at a time, for example `.venv/bin/vilmar layout lna_m1`, and `vilmar --help` lists the steps. Magic cannot extract a spiral inductor, so a cell that holds spirals signs off on the netlist of `vilmar extract CELL` (`make pex`), which puts the spirals back as instances of the model in `models/inductor2.lib`. The gm/ID tables and their lookup are described in `doc/gmid.md`, and the LNA's testbenches and their measurements in `doc/benches.md`. `vilmar size lna` sizes the LNA from `design/lna/targets.toml` and the tables, writes the first cut into `design/lna/lna_first_cut.sch` and the refined sizes into `design/lna/lna.sch`, and `vilmar size-report` writes `reports/lna_sizing.md` and `reports/lna_crossings.md`. `vilmar layout lna` draws the whole LNA into `build/gds/lna.gds`, `vilmar render lna` draws its picture, and `vilmar floorplan-report` writes `reports/lna_floorplan.md` from the built layout and signoff's area figure. `vilmar attribute lna` runs the schematic, the extracted netlist without its wiring capacitance, the full extraction and the extraction less each net's wiring capacitance at the worst case of the S21 and NF rows, and writes which group and net cost them into `reports/lna_attribution.md`. The blocks and their cells are described in `design/lna/README.md`, and the design-review findings and their state in `doc/design_review.rst`.
+The `vilmar` command runs one step at a time, for example `.venv/bin/vilmar layout lna_m1`, and `vilmar --help` lists the steps. Magic cannot extract a spiral inductor, so a cell that holds spirals signs off on the netlist of `vilmar extract CELL` (`make pex`), which puts the spirals back as instances of the model in `models/inductor2.lib`. The gm/ID tables and their lookup are described in `doc/gmid.md`, and the LNA's testbenches and their measurements in `doc/benches.md`. `vilmar size lna` sizes the LNA from `design/lna/targets.toml` and the tables, writes the first cut into `design/lna/lna_first_cut.sch` and the refined sizes into `design/lna/lna.sch`, and `vilmar size-report` writes `reports/lna_sizing.md` and `reports/lna_crossings.md`. `vilmar layout lna` draws the whole LNA into `build/gds/lna.gds`, `vilmar render lna` draws its picture, and `vilmar floorplan-report` writes `reports/lna_floorplan.md` from the built layout and signoff's area figure. `vilmar attribute lna` runs the schematic, the extracted netlist without its wiring capacitance, the full extraction and the extraction less each net's wiring capacitance at the worst case of the S21 and NF rows, and writes which group and net cost them into `reports/lna_attribution.md`. With `--resistance` it also measures the wiring resistance on `build/pex/lna_rc.spice` (`vilmar extract lna --resistance`) against its twin with every wiring resistor shorted and against `build/pex/lna_unmerged.spice` (`vilmar extract lna --unmerged`), which takes some fifteen minutes on three cores. The blocks and their cells are described in `design/lna/README.md`, and the design-review findings and their state in `doc/design_review.rst`.
 
-The LNA signs off on its own extraction, `build/pex/lna.spice` from `vilmar extract lna`. It holds Magic's wiring capacitance with the kit's tech file, each MOS's fingers merged into one instance, and the five spirals put back with the geometry measured from the drawn metal and their shunt branches written out. Magic's wiring resistance is not in it yet. The netlist is written under `build/pex/` rather than `build/extracted/`, because `signoff run` writes its own Magic netlists of the other cells to `build/extracted/CELL.spice`. Three own checks run on it in `make`:
+The LNA signs off on its own extraction, `build/pex/lna.spice` from `vilmar extract lna`. It holds Magic's wiring capacitance with the kit's tech file, each MOS's fingers merged into one instance, and the five spirals put back with the geometry measured from the drawn metal and their shunt branches written out. Magic's wiring resistance is not in it: `vilmar extract lna --resistance` writes it beside, into `build/pex/lna_rc.spice`, with some 42,000 resistors and every finger its own instance, for the attribution alone. The netlist is written under `build/pex/` rather than `build/extracted/`, because `signoff run` writes its own Magic netlists of the other cells to `build/extracted/CELL.spice`. Three own checks run on it in `make`:
 
 | Target | What it checks |
 |---|---|
