@@ -414,7 +414,7 @@ def resistance_variants(rc, unmerged, smallest=SMALLEST):
         if ohms < smallest:
             continue
         built.append(Variant("shorted_" + re.sub(r"\W", "", net), net, shorted(rc, names), names, group="resistance"))
-    return built, nets
+    return built
 
 
 def _measure(bench, folder, corner):
@@ -483,7 +483,7 @@ def attribute(schematic, extracted, folder, jobs=3, least=LEAST, samples=SAMPLES
             raise AttributionError(f"no bench deck {evaluate.DECKS / bench}.spice; run make benches")
     built, totals = variants(schematic, extracted, least, samples)
     if rc is not None:
-        built += resistance_variants(rc, unmerged, smallest)[0]
+        built += resistance_variants(rc, unmerged, smallest)
     names = net_names(extracted, schematic)
     report(f"{len(built)} variants at {CORNER} with IBIAS {_amps(IBIAS)} in {folder}, {jobs} at once")
 
@@ -791,8 +791,8 @@ def _resistance_section(done, names, rc, unmerged, folder):
         "the sub-nodes of the nets it splits.",
         "",
         f"Each net whose wiring resistors add up to at least {SMALLEST:g} ohm has them shorted alone in the R "
-        "extraction. A net's cost is what the figure recovers. The costs overlap, since each is taken with every "
-        "other net's R in place. VSS's network also holds each device's bulk terminal as a sub-node.",
+        "extraction. A net's cost is what the figure recovers, with every other net's R in place, so the costs need "
+        "not add up to the group's. VSS's network also holds each device's bulk terminal as a sub-node.",
         "",
         "| Magic net | Schematic net | Wiring R | Sum of R (ohm) | S21 (dB) | S21 cost (dB) | NF (dB) | NF cost (dB) |",
         "|---|---|---|---|---|---|---|---|",
