@@ -1,6 +1,6 @@
 # LNA parasitic attribution
 
-Made at commit 54c5762 by `.venv/bin/python -m vilmar attribute lna`, from build/pex/lna.spice (sha256 a178b2ba50c4) and build/lna/lna.spice (sha256 f6bb053fbd32).
+Made at commit f1ab3a2 by `.venv/bin/python -m vilmar attribute lna --resistance`, from build/pex/lna.spice (sha256 21cf514c0aaa) and build/lna/lna.spice (sha256 f6bb053fbd32).
 
 | Row | Limit (dB) | Schematic (dB) | Extracted (dB) | Costliest group |
 |---|---|---|---|---|
@@ -18,7 +18,7 @@ You see here which parasitics of the own extraction (build/pex/lna.spice) cost t
 | merged devices only, no wiring C | 13.402 | 3.652 | 13.192 |
 | full extraction | 9.616 | 4.106 | 9.473 |
 
-signoff's report (build/signoff/lna/report.json) reads 9.616 dB, 4.106 dB and 9.473 dB on the extracted LNA, the full extraction's row.
+No signoff report at build/signoff/lna/report.json to hold the full extraction's row against.
 
 A group's cost is how much worse it makes a figure when it is added: the merged devices from the schematic to the extracted netlist with every Magic wiring capacitor removed (drawn devices, merged fingers, spirals with their drawn geometry and shunt elements), the wiring capacitance from there to the full extraction. The extraction holds 168 Magic wiring capacitors, 1620.4 fF in all, 1184.8 fF of it to VSS.
 
@@ -26,9 +26,9 @@ A group's cost is how much worse it makes a figure when it is added: the merged 
 |---|---|---|---|
 | merged devices | -0.005 | +0.000 | +0.106 |
 | wiring capacitance | +3.787 | +0.455 | +3.720 |
-| wiring resistance | not measured | not measured | not measured |
+| wiring resistance | +4.145 | +1.984 | not run |
 
-The wiring capacitance is the costliest group for all three rows. The wiring resistance is not measured: the extraction holds Magic's capacitance only, so no figure here says what it costs. A seed draws the mismatch of each device in netlist order, so the samples of two netlists whose devices differ in order or number are not the same draws, and a mismatch cost of a tenth of a dB says nothing about either group.
+The wiring capacitance is the costliest group for all three rows. The wiring resistance is not in the extracted netlist, so it is not named in the first table; it would come on top. It is measured on other netlists than the two groups above, with every finger its own instance; see the section on it below. A seed draws the mismatch of each device in netlist order, so the samples of two netlists whose devices differ in order or number are not the same draws, and a mismatch cost of a tenth of a dB says nothing about either group.
 
 ## Nets
 
@@ -64,14 +64,55 @@ For NF the costliest net is VSS (+0.294 dB); past the rails it is a_54039_50564#
 | C156 | vilmar_L4_LB (o) and VSS | 113.5 |
 | C159 | a_54039_56538# (g3) and VSS | 104.9 |
 | C160 | vilmar_L1_LA (x) and VSS | 103.5 |
-| C3 | vilmar_L1_LB (y) and a_53988_56634# (z) | 101.6 |
+| C48 | vilmar_L1_LB (y) and a_53988_56634# (z) | 101.6 |
 | C124 | vilmar_L5_LA (o2) and VSS | 93.7 |
-| C50 | vilmar_L4_LB (o) and a_53988_56634# (z) | 93.5 |
+| C95 | vilmar_L4_LB (o) and a_53988_56634# (z) | 93.5 |
 | C121 | RFIN and VSS | 90.9 |
 | C122 | VDD and VSS | 87.7 |
 
+## Wiring resistance
+
+The R extraction (build/pex/lna_rc.spice, sha256 6946af1a8f3e, 2.2 MB) is Magic's `extract do resistance`, `extresist all` and `ext2spice extresist on` on the same stripped layout, with the spirals put back as in the C extraction. Each finger's terminals land on sub-nodes of their own, so no two fingers share all four nets and none is merged. You compare it with its twin in which every wiring resistor is shorted, its ends joined into one node: the two differ in the wiring R alone. The C extraction with the fingers unmerged (build/pex/lna_unmerged.spice, sha256 017ef3b4023b) shows how far the twin's C and devices stand from the signed-off netlist.
+
+| Netlist | Wiring R | Wiring C | MOS instances |
+|---|---|---|---|
+| build/pex/lna_rc.spice | 42060 | 8482 | 389 |
+| build/pex/lna_unmerged.spice | 0 | 168 | 389 |
+
+| Variant | S21 (dB) | NF (dB) | sp and noise run time (s) |
+|---|---|---|---|
+| full extraction (merged fingers, signed off) | 9.616 | 4.106 | 0.3 |
+| Magic C, fingers unmerged | 4.537 | 5.481 | 4.5 |
+| Magic R and C, every wiring R shorted | 3.465 | 5.479 | 5.2 |
+| Magic R and C | -0.679 | 7.463 | 153.7 |
+
+The wiring resistance costs +4.145 dB of S21 and +1.984 dB of NF, from the shorted twin to the R extraction. Unmerging the fingers alone moves S21 from 9.616 to 4.537 dB, with the same Magic C: the kit's model does not treat many one-finger instances as one instance of as many fingers. So the R cost is measured on a weaker amplifier than the signed-off one and need not carry over to it dB for dB. From the unmerged C extraction to the shorted twin S21 moves to 3.465 dB, because extresist's C is not Magic's plain C: the R extraction holds 1769.7 fF of wiring C, 140.7 fF of it between two signal nets, against 1620.4 and 435.6 fF in the C extraction. It writes much of the coupling C as C to ground on the sub-nodes of the nets it splits.
+
+Each net whose wiring resistors add up to at least 50 ohm has them shorted alone in the R extraction. A net's cost is what the figure recovers, with every other net's R in place, so the costs need not add up to the group's. VSS's network also holds each device's bulk terminal as a sub-node.
+
+| Magic net | Schematic net | Wiring R | Sum of R (ohm) | S21 (dB) | S21 cost (dB) | NF (dB) | NF cost (dB) |
+|---|---|---|---|---|---|---|---|
+| VSS | VSS | 28058 | 12374 | -0.454 | +0.226 | 7.361 | +0.102 |
+| vilmar_L1_LB | y | 2315 | 2172 | -0.322 | +0.357 | 7.288 | +0.175 |
+| vilmar_L4_LB | o | 1868 | 1815 | -0.453 | +0.227 | 7.382 | +0.080 |
+| vilmar_L1_LA | x | 1855 | 1780 | -0.342 | +0.337 | 7.245 | +0.218 |
+| vilmar_L5_LA | o2 | 1656 | 1620 | -0.570 | +0.109 | 7.416 | +0.047 |
+| RFIN | RFIN | 1655 | 1620 | -0.587 | +0.092 | 7.373 | +0.090 |
+| a_54039_50564# | g2 | 1450 | 1422 | -0.179 | +0.500 | 7.113 | +0.350 |
+| a_54039_56538# | g3 | 1048 | 1057 | 1.045 | +1.724 | 6.778 | +0.685 |
+| a_43693_22618# | vdiv | 742 | 836 | -0.678 | +0.001 | 7.462 | +0.001 |
+| vilmar_L2_LA | s1 | 722 | 434 | -0.446 | +0.234 | 7.329 | +0.134 |
+| a_53988_56634# | z | 298 | 430 | -0.573 | +0.106 | 7.420 | +0.043 |
+| a_14786_102516# | fb | 264 | 270 | -0.691 | -0.011 | 7.475 | -0.012 |
+| IBIAS | IBIAS | 5 | 152 | -0.640 | +0.039 | 7.446 | +0.017 |
+| VDD | VDD | 52 | 79 | -0.679 | +0.000 | 7.462 | +0.001 |
+| vilmar_L3_LB | g | 59 | 65 | -0.430 | +0.249 | 7.219 | +0.244 |
+
+For S21 the costliest net's wiring R is that of a_54039_56538# (g3) (+1.724 dB).
+For NF the costliest net's wiring R is that of a_54039_56538# (g3) (+0.685 dB).
+
 ## Not run
 
-- The wiring resistance, which the extraction leaves out.
+- The wiring resistance's mismatch samples: each R run takes minutes.
 - Other corners and IBIAS values: slow with IBIAS 90 uA is where the S21 and NF rows are worst.
 - The nets for the mismatch row, whose groups alone are run.
