@@ -19,7 +19,7 @@ EXTRACTED := $(SPIRAL_CELLS:%=build/pex/%.spice) build/pex/lna.spice
 TABLE_CORNERS := tt slow fast ss_cold ff_hot
 TABLES := $(foreach device,sg13_lv_nmos sg13_lv_pmos,$(TABLE_CORNERS:%=build/gmid/$(device)_%.npz))
 
-.PHONY: all env pictures tables bench-tables bench-sizing benches size-check netlists layouts pex rules spiral-check s11-check leads budget signoff signoff-report test estimate clean
+.PHONY: all env pictures tables bench-tables bench-sizing benches size-check netlists layouts pex rules spiral-check s11-check leads decap-trial budget signoff signoff-report test estimate clean
 
 # drop a half-written netlist or layout so the next run remakes it
 .DELETE_ON_ERROR:
@@ -129,6 +129,10 @@ leads: build/extracted/lna_leads.spice
 build/extracted/lna_leads.spice: build/pex/lna.spice build/gds/lna.gds build/lna/lna.spice $(BENCH_DECKS) \
 		reports/lna_values_extracted.csv signoff/lna.limits.toml vilmar/lna/leads.py vilmar/lna/leads_report.py | $(PY)
 	$(VILMAR) leads lna --jobs 2
+
+# a VDD to VSS capacitor, with and without a damping resistor, on the leads and returns netlists
+decap-trial: build/extracted/lna_leads.spice | $(PY)
+	$(VILMAR) decap-trial lna --jobs 3
 
 # copy signoff's values of the schematic and of the last signoff run into reports, side by side
 signoff-report: netlists $(BENCH_DECKS) | $(PY)

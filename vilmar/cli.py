@@ -254,6 +254,40 @@ def leads(args):
     return 0
 
 
+def decap_trial(args):
+    import time
+
+    from vilmar.layout.tech import Tech
+    from vilmar.lna import decap
+    from vilmar.lna.leads import LeadsError
+
+    if args.block != "lna":
+        print(f"vilmar: decap-trial: no leads netlist for block {args.block} (known: lna)", file=sys.stderr)
+        return 1
+    started = time.monotonic()
+    report = lambda line: progress(f"decap-trial: {line}")
+    try:
+        # place the capacitor by the drawn pins
+        distances = decap.nearest_ground(Tech(Kit(args.kit)), Path(args.schematic), Path(args.layout))
+        places = decap.places(distances)
+        for place in places:
+            report(f"{place.netlist} netlist, across {place.text}")
+
+        # run every variant and judge it against its base
+        found, trials = decap.run_trial(places, Path(args.leads), Path(args.returns), Path(args.limits),
+                                        Path(args.folder), args.jobs, report)
+        judged = decap.judge(found, trials)
+        output = decap.write_report(trials, judged, distances, places, Path(args.report), args.command)
+    except (LeadsError, NetlistError) as error:
+        print(f"vilmar: decap-trial: {error}", file=sys.stderr)
+        return 1
+    for trial, _, kept, worst, best in judged:
+        report(f"{trial.name}: {decap.decision(kept, worst, best)}")
+    report(f"{sum(entry[2] for entry in judged)} of {len(judged)} variants kept; {output} written after "
+           f"{time.monotonic() - started:.0f} s")
+    return 0
+
+
 def tables(args):
     from vilmar.gmid import TableError, build
 
@@ -497,6 +531,20 @@ def parser():
     step.add_argument("--report", default="reports/lna_leads.md", help="report to write")
     step.add_argument("--command", default="make leads", help="the command named in the report")
     step.set_defaults(run=leads)
+
+    step = steps.add_parser("decap-trial", help="try a VDD to VSS capacitor on the leads and returns netlists and "
+                            "write reports/lna_decap.md")
+    step.add_argument("block", metavar="BLOCK", help="lna")
+    step.add_argument("--schematic", default="build/lna/lna.spice", help="schematic netlist the layout is drawn from")
+    step.add_argument("--layout", default="build/gds/lna.gds", help="the built LNA, for the pins' places")
+    step.add_argument("--leads", default="build/extracted/lna_leads.spice", help="leads netlist")
+    step.add_argument("--returns", default="build/extracted/lna_returns.spice", help="returns netlist")
+    step.add_argument("--limits", default="signoff/lna.limits.toml", help="the locked limits")
+    step.add_argument("--folder", default="build/decap", help="run folders, one a variant and point")
+    step.add_argument("--jobs", type=int, default=3, help="runs at once, one ngspice thread each (default 3)")
+    step.add_argument("--report", default="reports/lna_decap.md", help="report to write")
+    step.add_argument("--command", default="make decap-trial", help="the command named in the report")
+    step.set_defaults(run=decap_trial)
 
     step = steps.add_parser("tables", help="sweep the kit's low-voltage MOS and write the gm/ID tables")
     step.add_argument("--folder", default="build/gmid", help="tables and run folders (default build/gmid)")
