@@ -84,7 +84,7 @@ Each finding of the design review of the plan has a row here. The failing case i
      - medium
      - Fingers that share their nets are merged into one instance, the bench starts from the operating point with a short settle checked at two lengths, and it saves only the input and the output.
      - the measured time and memory of the ``iip3`` bench on the extracted netlist at one corner on 2 cores
-     - closed. On the extracted LNA (commit 79d346f, ``farm-bench -n 3 --pin 0,1 -- signoff sim signoff/lna.toml iip3 --corner slow``, both IBIAS ends) the bench took a median of 10.4 s wall, 14.7 s of CPU and a peak of 236 MiB. The whole ``signoff run signoff/lna.toml`` at commit 9a45227 took 172 s wall on 8 cores, with its groups running side by side: drc 60 s, faults (ten entries) 110 s, spec 20 s, lvs 15 s and pex 8 s. The bench starts from the operating point, settles for 5 ns and saves only v(rfin) and v(rfout). On the cubic test amplifier (commit f8be841, ngspice on the deck that ``vilmar.bench.assemble`` writes, five runs pinned to two cores and timed as whole processes) it took a median of 0.40 s wall and a peak of 14.4 MiB, and its post script about 0.4 s and 46 MB
+     - closed for the time. Merging is not neutral in the kit's model, which is open: the same Magic C with every finger its own instance (``vilmar extract lna --unmerged``) reads S21 4.54 dB and NF 5.48 dB at slow with 90 uA against 9.62 and 4.11 dB merged (commit f1ab3a2, ``vilmar attribute lna --resistance``), with the same operating point, and which of the two the silicon follows is not settled. On the extracted LNA (commit 79d346f, ``farm-bench -n 3 --pin 0,1 -- signoff sim signoff/lna.toml iip3 --corner slow``, both IBIAS ends) the bench took a median of 10.4 s wall, 14.7 s of CPU and a peak of 236 MiB. The whole ``signoff run signoff/lna.toml`` at commit 9a45227 took 172 s wall on 8 cores, with its groups running side by side: drc 60 s, faults (ten entries) 110 s, spec 20 s, lvs 15 s and pex 8 s. The bench starts from the operating point, settles for 5 ns and saves only v(rfin) and v(rfout). On the cubic test amplifier (commit f8be841, ngspice on the deck that ``vilmar.bench.assemble`` writes, five runs pinned to two cores and timed as whole processes) it took a median of 0.40 s wall and a peak of 14.4 MiB, and its post script about 0.4 s and 46 MB
    * - R13
      - One run overwrote the other's ``spec/values.csv``
      - low
@@ -222,7 +222,7 @@ Each finding of the design review of the plan has a row here. The failing case i
      - medium
      - A VDD to VSS capacitor is added only with a series damping resistor and only where the leads netlist shows that it helps.
      - the leads netlist's ``sp`` bench to 20 GHz with and without the capacitor, in ``reports/lna_leads.md``
-     - open. No VDD to VSS capacitor is drawn, as in the schematic
+     - closed, no capacitor kept. ``vilmar decap-trial lna`` (``make decap-trial`` at commit ef76a88, ``reports/lna_decap.md``) puts 2, 5 and 10 pF of cap_cmim behind 0, 1, 3 and 10 ohm from VDD to the wide ground nearest the VDD pin in the returns netlist, and runs sp to 20 GHz and noise at tt, slow and fast with 90 and 110 uA and iip3 at slow with 110 uA. Every variant lowers the least mu, which sits near 12 GHz on the returns netlist (2 pF undamped takes it from 0.960 to 0.907, 10 ohm still leaves 0.954), so none helps every row and none is drawn. Across the block's pins the capacitor changes nothing, because the benches hold VDD and VSS ideal
 
 Random fault draw
 -----------------
