@@ -110,44 +110,35 @@ def _form(netlist):
         raise AttributionError(str(error)) from None
 
 
-def wiring_capacitors(netlist):
-    """Magic's wiring capacitors in the lna subcircuit of an extracted netlist."""
+def _wiring(netlist, pattern, what, make, least_allowed):
+    """Magic's wiring elements of one kind in the lna subcircuit, each made from its name, nets and value."""
     found = []
     for name, instance in _block(netlist).instances.items():
-        if not WIRING.fullmatch(name):
+        if not pattern.fullmatch(name):
             continue
         if len(instance.nets) != 2:
-            raise AttributionError(f"{netlist}: wiring capacitor {name} does not join two nets")
+            raise AttributionError(f"{netlist}: wiring {what} {name} does not join two nets")
         try:
-            farads = spice_number(instance.model)
+            value = spice_number(instance.model)
         except NetlistError:
-            raise AttributionError(f"{netlist}: wiring capacitor {name} has no value ({instance.model!r})") from None
-        if farads < 0:
-            raise AttributionError(f"{netlist}: wiring capacitor {name} is negative")
-        found.append(Capacitor(name, tuple(instance.nets), farads))
+            raise AttributionError(f"{netlist}: wiring {what} {name} has no value ({instance.model!r})") from None
+        if not least_allowed(value):
+            raise AttributionError(f"{netlist}: wiring {what} {name} is {'negative' if value < 0 else 'not positive'}")
+        found.append(make(name, tuple(instance.nets), value))
     if not found:
-        raise AttributionError(f"{netlist} holds no Magic wiring capacitor, so it is no C extraction")
+        kind = "C" if what == "capacitor" else "R"
+        raise AttributionError(f"{netlist} holds no Magic wiring {what}, so it is no {kind} extraction")
     return found
+
+
+def wiring_capacitors(netlist):
+    """Magic's wiring capacitors in the lna subcircuit of an extracted netlist."""
+    return _wiring(netlist, WIRING, "capacitor", Capacitor, lambda farads: farads >= 0)
 
 
 def wiring_resistors(netlist):
     """Magic's wiring resistors in the lna subcircuit of an R extraction."""
-    found = []
-    for name, instance in _block(netlist).instances.items():
-        if not WIRE.fullmatch(name):
-            continue
-        if len(instance.nets) != 2:
-            raise AttributionError(f"{netlist}: wiring resistor {name} does not join two nets")
-        try:
-            ohms = spice_number(instance.model)
-        except NetlistError:
-            raise AttributionError(f"{netlist}: wiring resistor {name} has no value ({instance.model!r})") from None
-        if ohms <= 0:
-            raise AttributionError(f"{netlist}: wiring resistor {name} is not positive")
-        found.append(Resistor(name, tuple(instance.nets), ohms))
-    if not found:
-        raise AttributionError(f"{netlist} holds no Magic wiring resistor, so it is no R extraction")
-    return found
+    return _wiring(netlist, WIRE, "resistor", Resistor, lambda ohms: ohms > 0)
 
 
 def resistance_nets(resistors):
