@@ -223,3 +223,10 @@ def test_returns_split_vss_at_the_drawn_return_points(tmp_path, tech):
     joined = {node for piece in ground for node in (piece.first, piece.second)}
     assert {"VSS", "VSS_IN", "VSS_OUT", "ground_bypass", "ground_m2", "ground_m3", "ground_cdec"} <= joined
     assert all(piece.inductance > 0 and piece.resistance > 0 for piece in ground)
+
+    # a segment that two returns share is written once
+    pieces = [(frozenset((piece.first, piece.second)), round(piece.length, 3)) for piece in ground]
+    assert len(set(pieces)) == len(pieces)
+    written = [name for name in found if name.startswith("Lground")]
+    print(f"{len(written)} ground inductors written for {len(ground)} pieces")
+    assert len(written) == len(ground)
