@@ -222,7 +222,7 @@ def leads(args):
 
     from vilmar.layout.tech import Tech
     from vilmar.lna import leads_report
-    from vilmar.lna.leads import LeadsError, check_layout, ground_mesh, place_leads, write_leads
+    from vilmar.lna.leads import LeadsError, check_layout, couplings, ground_mesh, place_leads, write_leads
     from vilmar.netlist import read_subckt
 
     if args.block != "lna":
@@ -235,6 +235,7 @@ def leads(args):
         block = check_layout(tech, Path(args.schematic), Path(args.layout))
         placed, strap = place_leads(block, read_subckt(args.schematic, "lna"))
         ground = ground_mesh(tech, block, block.dims, Path(args.layout))
+        coupled = {"leads": couplings(block, placed, strap), "returns": couplings(block, placed, strap, ground)}
         for lead in placed:
             state = "put in" if lead.put_in else "left out"
             progress(f"leads: {lead.name}: {lead.length:.1f} um, {lead.inductance * 1e12:.1f} pH, "
@@ -244,7 +245,7 @@ def leads(args):
         for output, pieces, what in ((args.output, None, "leads"), (args.returns, ground, "leads and returns")):
             header = f"* lna: {args.extracted} with the {what} of {args.layout} in series, written by vilmar leads\n"
             write_leads(Path(args.extracted), Path(args.schematic), placed, strap, Path(output), header=header,
-                        ground=pieces)
+                        ground=pieces, coupled=coupled["returns" if pieces else "leads"])
             progress(f"leads: {output} written")
         if args.netlist_only:
             return 0
@@ -254,9 +255,9 @@ def leads(args):
         table = leads_report.compare(Path(args.extracted), Path(args.output), Path(args.returns), Path(args.limits),
                                      Path(args.values), Path(args.folder), args.jobs, report)
         misses, found = leads_report.costs(table, Path(args.extracted), Path(args.schematic), placed, strap, ground,
-                                           Path(args.folder), args.jobs, report)
-        output = leads_report.write_report(placed, strap, ground, table, misses, found, Path(args.report),
-                                           args.command, args.extracted, args.layout)
+                                           coupled, Path(args.folder), args.jobs, report)
+        output = leads_report.write_report(placed, strap, ground, coupled["returns"], table, misses, found,
+                                           Path(args.report), args.command, args.extracted, args.layout)
     except (LeadsError, NetlistError) as error:
         print(f"vilmar: leads: {error}", file=sys.stderr)
         return 1

@@ -238,33 +238,38 @@ def _elevation(metal):
     return sum(THICKNESS[layer] + heights[cut] for layer, cut in zip(below, vias.CUTS))
 
 
-def via_stack(bottom, top, side):
-    """Inductance in H and resistance in ohm of a square via stack of a side in um from one metal to another.
+def stack_height(bottom, top):
+    """Height in um of a via stack from the middle of one metal to the middle of another."""
+    return _elevation(top) - _elevation(bottom) + (thickness_of(top) - thickness_of(bottom)) / 2
 
-    The stack is a solid bar of the side from the middle of the bottom metal to the middle of the top
-    one. Its resistance is that of the cuts the layout draws in the square, in parallel on each cut
-    layer, with the metals crossed through their thickness in series.
+
+def via_stack(bottom, top, side, depth=None):
+    """Inductance in H and resistance in ohm of a via stack from one metal to another, side by depth um.
+
+    The stack is square unless a depth is given. It is a solid bar of its footprint from the middle of the
+    bottom metal to the middle of the top one. Its resistance is that of the cuts the layout draws in the
+    footprint, in parallel on each cut layer, with the metals crossed through their thickness in series.
     """
     side = positive("side", side)
+    depth = side if depth is None else positive("depth", depth)
     metals, cuts = vias.stack_layers(bottom, top)
     if not cuts:
         raise LayoutError(f"a via stack from {bottom} to {top} has no cut")
     tech, _, _, cut_ohms = kit_stack()
 
     # size the bar
-    height = _elevation(top) - _elevation(bottom) + (THICKNESS[top] - THICKNESS[bottom]) / 2
-    inductance = self_inductance(height, side, side)
+    inductance = self_inductance(stack_height(bottom, top), side, depth)
 
     # count the cuts as drawn
     tech.check_grid("side", side)
-    edge = tech.to_dbu(side)
-    counts = vias.via_stack(tech, Shapes(), kdb.Box(0, 0, edge, edge), bottom, top)
+    tech.check_grid("depth", depth)
+    counts = vias.via_stack(tech, Shapes(), kdb.Box(0, 0, tech.to_dbu(side), tech.to_dbu(depth)), bottom, top)
     ohms = sum(cut_ohms[cut] / counts[cut] for cut in cuts)
 
     # cross the metals
     for metal in metals:
         share = 0.5 if metal in (bottom, top) else 1.0
-        ohms += SHEET[metal] * THICKNESS[metal] * share * THICKNESS[metal] / side**2
+        ohms += SHEET[metal] * THICKNESS[metal] * share * THICKNESS[metal] / (side * depth)
     return inductance, ohms
 
 

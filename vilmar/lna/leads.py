@@ -1,12 +1,13 @@
 """Leads of the drawn LNA"""
 
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as kdb
 
 from vilmar.extract import ExtractError, _texts, read_layout, shunt_names
-from vilmar.leads.inductance import path_inductance, resistance
+from vilmar.leads.inductance import mutual_parallel, path_inductance, resistance, stack_height, via_stack
 from vilmar.layout.tech import LayoutError
 from vilmar.netlist import Instance, NetlistError, read_subckt, spice_number
 from vilmar.spiral import LumpedModel, Spiral, SpiralError
@@ -68,13 +69,22 @@ LEADS = {
 # the ports of the ground pins beside RFIN and RFOUT in the returns netlist
 RETURN_PORTS = ("VSS_IN", "VSS_OUT")
 
+# The generator stacks each ground pin beside RFIN and RFOUT from Metal3 up to its TopMetal2, GROUND_WIDTH wide;
+# the lower pin beside RFIN is as tall as Ls's ground strap, those beside RFOUT are square.
+PIN_STACK = ("Metal3", "TopMetal2")
+
+# Send and return pairs drawn side by side, as (lead, the lead it runs beside). Ls's ground strap runs left under
+# M1's source bus, which carries the same current right to Ls's LA lead. Every parallel pair of pieces of the wide
+# ground is found from their places.
+SIDE_BY_SIDE = (("Ls to RFIN's ground pin", "M1's source bus"),)
+
 # the wide ground is Metal1 to Metal3 in parallel; its inductance is taken as one bar on Metal3
 GROUND_LAYERS = ("Metal1", "Metal2", "Metal3")
 
 # The devices whose ground terminal lands on the wide ground at a drawn point, as (device, terminal, ground node).
 # Every other VSS terminal (bias, substrate, spiral shunts, Magic's C) stays on the VSS pin.
 RETURNED = (
-    ("M1", "bulk", "VSS_IN"),
+    ("M1", "bulk", "ground_pin_in"),
     ("Cbyp1", "VSS", "ground_bypass"),
     ("Cbyp2", "VSS", "ground_bypass"),
     ("M2", "bulk", "ground_m2"),
@@ -133,6 +143,9 @@ class Strap:
     fingers: list
     inductance: float = 0.0
     resistance: float = 0.0
+    stack: tuple = ()
+    left: float = 0.0
+    middle: float = 0.0
 
     @property
     def centres(self):
@@ -161,6 +174,21 @@ class Strap:
             pieces.append((first, second, span, self.inductance * span / self.length,
                            self.resistance * span / self.length, beyond))
         return pieces
+
+    def risers(self):
+        """Each group's share of the via stack under the bus, as (L, R), or none where the strap has no stack."""
+        if not self.stack:
+            return []
+        total = sum(self.fingers)
+        # take each share on the drawing grid, as via_stack counts its cuts
+        return [via_stack(*self.stack, self.width, round(self.length * count / total / 0.005) * 0.005)
+                for count in self.fingers]
+
+    def runs(self):
+        """Each segment's run along x, from its left place to its right one."""
+        places = dict(enumerate(self.centres), feed=self.feed)
+        return [Run(f"strap{number}", "x", self.middle, self.left + places[first], self.left + places[second])
+                for number, (first, second, *_) in enumerate(self.segments(), 1)]
 
     def at_feed(self):
         """Groups whose centre is the feed, so that their source is the feed itself."""
@@ -193,24 +221,83 @@ def source_strap(block, fingers, groups=GROUPS):
     layer = block.leads.get(SOURCE_BUS, [("", 0, 0)])[0][0]
     if not layer:
         raise LeadsError(f"the generator draws no {SOURCE_BUS}")
-    strap = Strap(x1 - x0, y1 - y0, layer, feed, split_fingers(fingers, groups))
+    # the stack the generator draws over the whole bus, from its lower metal up to TopMetal2
+    bottom, _, top = layer.partition(" to ")
+    strap = Strap(x1 - x0, y1 - y0, layer, feed, split_fingers(fingers, groups), stack=(bottom, top) if top else (),
+                  left=x0, middle=(y0 + y1) / 2)
     strap.inductance, strap.resistance = lead_figures([(layer, strap.width, strap.length)])
     return strap
 
 
+@dataclass(frozen=True)
+class Run:
+    """Where an inductor runs straight: its axis, its place across it, and its ends along it from its first node to
+    its second."""
+
+    inductor: str
+    axis: str
+    across: float
+    start: float
+    end: float
+
+    @property
+    def length(self):
+        return abs(self.end - self.start)
+
+
 @dataclass
 class Ground:
-    """A piece of the wide ground between two of its nodes."""
+    """A piece of the return path between two of its nodes: a stretch of the wide ground or a pin's via stack.
 
+    A stretch runs along its run; a stack (bottom and top metal) is as tall as length, width by depth um.
+    """
+
+    name: str
     first: str
     second: str
     length: float
     width: float
     inductance: float = 0.0
     resistance: float = 0.0
+    run: Run = None
+    depth: float = 0.0
+    stack: tuple = ()
 
-    def label(self, number):
-        return f"ground{number}: {self.first} to {self.second}"
+    def label(self):
+        return f"{self.name}: {self.first} to {self.second}"
+
+
+@dataclass(frozen=True)
+class Coupling:
+    """Mutual inductance M in H between two inductors that run side by side, and their overlap and distance in um."""
+
+    first: str
+    second: str
+    mutual: float
+    overlap: float
+    distance: float
+
+
+def mutual_of(first, second):
+    """Signed mutual inductance in H of two runs, as a coupling, or None where they do not run side by side.
+
+    Runs side by side lie on one axis at a distance across it and overlap along it. The sign is that of currents
+    flowing from each run's first node to its second: a send and its return that both run one way get M > 0, and
+    their opposite currents take 2 M off the loop.
+    """
+    if first.axis != second.axis:
+        return None
+    distance = abs(first.across - second.across)
+    low_a, high_a = sorted((first.start, first.end))
+    low_b, high_b = sorted((second.start, second.end))
+    overlap = min(high_a, high_b) - max(low_a, low_b)
+    # skip pieces of one strip, which share their metal
+    if distance <= 0 or overlap <= 0:
+        return None
+    mutual = mutual_parallel(high_a - low_a, high_b - low_b, low_b - low_a, distance)
+    if (first.end > first.start) != (second.end > second.start):
+        mutual = -mutual
+    return Coupling(first.inductor, second.inductor, mutual, overlap, distance)
 
 
 def ground_pins(tech, gds):
@@ -241,6 +328,7 @@ def ground_mesh(tech, block, dims, gds):
                          "not two each")
     low = dims["bottom"] + RAIL_GAP + RAIL / 2
     high = dims["top"] - RAIL_GAP - RAIL / 2
+    left, far = SIDE_STRIP / 2, right - SIDE_STRIP / 2
 
     def centre(*names):
         return sum((block.edges(name, "BOX")[0] + block.edges(name, "BOX")[2]) / 2 for name in names) / len(names)
@@ -251,23 +339,71 @@ def ground_mesh(tech, block, dims, gds):
                        (right - SIDE_STRIP / 2, "ground_right_low")])
     high_rail = sorted([(SIDE_STRIP / 2, "ground_left_high"), (centre("M3a", "M3b"), "ground_m3"),
                         (centre("Cdec"), "ground_cdec"), (right - SIDE_STRIP / 2, "ground_right_high")])
-    pieces = [Ground(a, b, x1 - x0, RAIL) for rail in (low_rail, high_rail)
-              for (x0, a), (x1, b) in zip(rail, rail[1:])]
-    pieces += [
-        Ground("ground_left_low", "ground_left_high", high - low, SIDE_STRIP),
-        Ground("ground_right_low", "ground_right_high", high - low, SIDE_STRIP),
+    # each stretch from its first end to its second, as (first, second, width, axis, across, start, end)
+    stretches = [(a, b, RAIL, "x", y, x0, x1) for rail, y in ((low_rail, low), (high_rail, high))
+                 for (x0, a), (x1, b) in zip(rail, rail[1:])]
+    stretches += [
+        ("ground_left_low", "ground_left_high", SIDE_STRIP, "y", left, low, high),
+        ("ground_right_low", "ground_right_high", SIDE_STRIP, "y", far, low, high),
         # RFIN's lower pin, where Ls returns, up the left strip; the upper pin is tied to it at the bench
-        Ground("ground_left_high", "VSS_IN", left_pins[0] - high, SIDE_STRIP),
-        Ground("ground_strip", "VSS", low - supply[1], RAIL),
+        ("ground_left_high", "ground_pin_in", SIDE_STRIP, "y", left, high, left_pins[0]),
+        ("ground_strip", "VSS", RAIL, "y", supply[0], low, supply[1]),
     ]
     # RFOUT's two pins either side of the high rail's end, both on VSS_OUT
-    pieces += [Ground("ground_right_high", "VSS_OUT", abs(y - high), SIDE_STRIP) for y in right_pins]
-    for piece in pieces:
+    stretches += [("ground_right_high", f"ground_pin_out{number}", SIDE_STRIP, "y", far, high, y)
+                  for number, y in enumerate(right_pins, 1)]
+    pieces = []
+    for number, (first, second, width, axis, across, start, end) in enumerate(stretches, 1):
+        name = f"ground{number}"
+        piece = Ground(name, first, second, abs(end - start), width, run=Run(name, axis, across, start, end))
         if piece.length <= 0:
             raise LeadsError(f"the ground from {piece.first} to {piece.second} has no length")
         piece.inductance = lead_figures([(GROUND_LAYERS[-1], piece.width, piece.length)])[0]
         piece.resistance = 1 / sum(1 / resistance(piece.length, piece.width, layer) for layer in GROUND_LAYERS)
+        pieces.append(piece)
+
+    # stack each pin down to the wide ground
+    from vilmar.layout.block import GROUND_WIDTH
+
+    strap = block.leads.get("Ls to RFIN's ground pin", [("", 0, 0)])[0][1]
+    if not strap:
+        raise LeadsError("the generator draws no Ls to RFIN's ground pin, so RFIN's ground pin has no size")
+    stacks = [("ground_pin_in", "VSS_IN", strap)]
+    stacks += [(f"ground_pin_out{number}", "VSS_OUT", GROUND_WIDTH) for number in range(1, len(right_pins) + 1)]
+    for number, (first, second, depth) in enumerate(stacks, 1):
+        piece = Ground(f"stack{number}", first, second, stack_height(*PIN_STACK), GROUND_WIDTH, depth=depth,
+                       stack=PIN_STACK)
+        piece.inductance, piece.resistance = via_stack(*PIN_STACK, GROUND_WIDTH, depth)
+        pieces.append(piece)
     return pieces
+
+
+def lead_runs(block, strap):
+    """The runs of the leads in SIDE_BY_SIDE, each from its near node to its far one, as the generator draws them."""
+    ls_ground, m1_box = block.edges("Ls", "LB"), block.edges("M1", "BOX")
+    from vilmar.layout.block import LEAD_IN
+
+    # Ls's ground strap from RFIN's ground pin at the left edge to Ls's LB, below M1 by 2 um
+    middle = (ls_ground[1] + LEAD_IN + m1_box[1] - 2.0) / 2
+    runs = {"Ls to RFIN's ground pin": [Run("lead_vss_ls", "x", middle, 0.0, ls_ground[2])],
+            SOURCE_BUS: strap.runs() if strap else []}
+    return runs
+
+
+def couplings(block, placed, strap, ground=()):
+    """Every coupling of the drawn send and return pairs, and of the parallel pieces of the wide ground."""
+    runs = lead_runs(block, strap)
+    put_in = {lead.name for lead in placed if lead.put_in}
+    found = []
+    for send, back in SIDE_BY_SIDE:
+        if send not in put_in or back not in put_in:
+            continue
+        found += [coupling for first in runs[send] for second in runs[back]
+                  for coupling in [mutual_of(first, second)] if coupling]
+    stretches = [piece.run for piece in ground if piece.run]
+    found += [coupling for index, first in enumerate(stretches) for second in stretches[index + 1:]
+              for coupling in [mutual_of(first, second)] if coupling]
+    return found
 
 
 def check_layout(tech, schematic, gds):
@@ -353,6 +489,7 @@ class Netlist:
     nets: dict
     lines: list = field(default_factory=list)
     taken: set = field(default_factory=set)
+    inductors: dict = field(default_factory=dict)
 
     def net(self, name):
         if name not in self.nets:
@@ -401,11 +538,22 @@ class Netlist:
 
     def series(self, label, near, far, inductance, ohms):
         middle = f"{label}_middle"
+        self.inductors[label] = inductance
         self.lines.append(f"L{label} {near} {middle} {inductance:.6g}")
         self.lines.append(f"R{label} {middle} {far} {ohms:.6g}")
 
     def resistor(self, label, near, far, ohms):
         self.lines.append(f"R{label} {near} {far} {ohms:.6g}")
+
+    def couple(self, coupling):
+        """A K element between two written inductors; none where either is left out."""
+        if coupling.first not in self.inductors or coupling.second not in self.inductors:
+            return
+        factor = coupling.mutual / math.sqrt(self.inductors[coupling.first] * self.inductors[coupling.second])
+        # a coupling of 1 or more has no physical inductance matrix, and ngspice refuses it
+        if not abs(factor) < 1:
+            raise LeadsError(f"L{coupling.first} and L{coupling.second} would couple at k = {factor:.3f}")
+        self.lines.append(f"K{coupling.first}_{coupling.second} L{coupling.first} L{coupling.second} {factor:.6g}")
 
 
 def _instance_line(instance):
@@ -421,9 +569,14 @@ def _split_m1(netlist, name, position, strap):
         raise LeadsError(f"the strap's groups hold {sum(strap.fingers)} fingers, M1 {fingers:g}")
     feed = whole.nets[position]
     nodes = {"feed": feed}
+    risers = strap.risers()
     for index, count in enumerate(strap.fingers):
         nets = list(whole.nets)
         nodes[index] = nets[position] = feed if index in strap.at_feed() else f"s1_group{index + 1}"
+        # rise from the group's source on the bus's lower metal to the bus's top
+        if risers:
+            nets[position] = f"s1_riser{index + 1}"
+            netlist.series(f"riser{index + 1}", nodes[index], nets[position], *risers[index])
         params = dict(whole.params)
         for key, value in whole.params.items():
             if key in ("w", "ad", "as", "pd", "ps"):
@@ -436,11 +589,12 @@ def _split_m1(netlist, name, position, strap):
         netlist.series(f"strap{number}", nodes[first], nodes[second], inductance, resistance)
 
 
-def write_leads(extracted, schematic, placed, strap, output, leave_out=(), header="", ground=None):
+def write_leads(extracted, schematic, placed, strap, output, leave_out=(), header="", ground=None, coupled=()):
     """The extracted netlist with each put-in lead in series at its place; returns the text.
 
     With the wide ground's pieces, VSS is split at the drawn return points and the ground pins beside RFIN and
-    RFOUT become the ports VSS_IN and VSS_OUT. A piece of the ground named in leave_out is shorted.
+    RFOUT become the ports VSS_IN and VSS_OUT. A piece of the ground named in leave_out is shorted. Each coupling
+    whose two inductors are written becomes a K element.
     """
     from vilmar.lna.attribution import AttributionError, net_names
 
@@ -492,17 +646,21 @@ def write_leads(extracted, schematic, placed, strap, output, leave_out=(), heade
                   for terminal in netlist.terminals(schematic_block, device, net)}
         for (name, position), node in landed.items():
             netlist.detach(name, position, node)
-        for number, piece in enumerate(ground, 1):
+        for piece in ground:
             first, second = (vss if end == "VSS" else end for end in (piece.first, piece.second))
-            if piece.label(number) in leave_out:
-                netlist.lines.append(f"Vground{number} {first} {second} 0")
+            if piece.label() in leave_out:
+                netlist.lines.append(f"V{piece.name} {first} {second} 0")
             else:
-                netlist.series(f"ground{number}", first, second, piece.inductance, piece.resistance)
+                netlist.series(piece.name, first, second, piece.inductance, piece.resistance)
         ports += list(RETURN_PORTS)
 
     # split M1 along its source bus
     if split:
         _split_m1(netlist, *split, strap)
+
+    # couple the inductors that run side by side
+    for coupling in coupled:
+        netlist.couple(coupling)
 
     lines = [f".subckt {BLOCK} {' '.join(ports)}"]
     lines += [_instance_line(instance) for instance in netlist.instances.values()]

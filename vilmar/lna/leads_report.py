@@ -206,7 +206,7 @@ def compare(extracted, leads, returns, limits, values, folder, jobs=2, report=pr
     return table
 
 
-def costs(table, extracted, schematic, placed, strap, ground, folder, jobs=2, report=print):
+def costs(table, extracted, schematic, placed, strap, ground, coupled, folder, jobs=2, report=print):
     """For each row met as extracted and missed on the leads or the returns netlist, what each part costs of it.
 
     On the leads netlist each put-in lead is left out in turn. On the returns netlist each lead is left out and each
@@ -227,11 +227,11 @@ def costs(table, extracted, schematic, placed, strap, ground, folder, jobs=2, re
             continue
         parts = [(lead.name, f"{kind}_without_{lead.lead.node}") for lead in leads]
         if kind == "returns":
-            parts += [(piece.label(number), f"returns_short_ground{number}") for number, piece in enumerate(ground, 1)]
+            parts += [(piece.label(), f"returns_short_{piece.name}") for piece in ground]
         for label, name in parts:
             netlist = folder / name / "lna_leads.spice"
             write_leads(extracted, schematic, placed, strap, netlist, leave_out=(label,),
-                        ground=ground if kind == "returns" else None)
+                        ground=ground if kind == "returns" else None, coupled=coupled[kind])
             variant = Variant(name, cells_of(netlist, f"without {label}", kind == "returns"), returns=kind == "returns")
             removals[kind].append((label, variant))
     points = {kind: sorted({(row.bench, corner, ibias) for miss_kind, row, corner, ibias, _, _ in misses
@@ -261,7 +261,7 @@ def _number(value, unit):
     return f"{value:.3f}" + (f" {unit}" if unit else "")
 
 
-def write_report(placed, strap, ground, table, misses, found, output, command, extracted, layout):
+def write_report(placed, strap, ground, coupled, table, misses, found, output, command, extracted, layout):
     """The leads report in markdown."""
     by_name = {lead.name: lead for lead in placed}
     inside = [lead for lead in placed if lead.put_in]
@@ -278,7 +278,7 @@ def write_report(placed, strap, ground, table, misses, found, output, command, e
         "",
         "Each lead's length, width and layer are read from the layout generator, and the generator's redraw is held "
         "equal to the built GDS on every metal. The inductance is the partial self-inductance of each straight "
-        "piece (the exact bar formula of Hoer and Love, mutual inductance left out), and the resistance is the DC value at the "
+        "piece (the exact bar formula of Hoer and Love), and the resistance is the DC value at the "
         "nominal sheet resistance of the kit's Magic extraction file. A lead is put in by moving the terminals on "
         "its far side onto a node of their own and joining that node to the old one through the lead's L and R in "
         "series. A lead's inductance is left out only when it is below 2% of the inductance of the spiral on its "
@@ -339,6 +339,26 @@ def write_report(placed, strap, ground, table, misses, found, output, command, e
     for number, (first, second, span, inductance, resistance, beyond) in enumerate(strap.segments(), 1):
         lines.append(f"| strap{number} | {_place(first)} | {_place(second)} | {span:.2f} | {_pico(inductance)} | "
                      f"{resistance:.4f} | {beyond} |")
+    risers = strap.risers()
+    if risers:
+        bottom, top = strap.stack
+        lines += [
+            "",
+            f"The generator stacks the whole bus from {bottom} up to {top}, so each group's source rises through its "
+            f"share of that stack, in series between the group's source and its place on the bus. Each share is "
+            f"{strap.width:g} um by the group's share of the bus length on the drawing grid, with the L of a solid "
+            "bar of that footprint and the R of the kit's cuts that fit it. Ls's two ends are on TopMetal2, the "
+            "spiral's own metal: its LA lead and its ground strap are TopMetal2 too, so no stack lies at Ls "
+            "itself, and this stack at M1's end of s1 is the only one in series on Ls's path.",
+            "",
+            "| Stack | Group | Bottom | Top | Footprint (um) | L (pH) | R (ohm) |",
+            "|---|---|---|---|---|---|---|",
+        ]
+        total = sum(strap.fingers)
+        for index, ((inductance, resistance), count) in enumerate(zip(risers, strap.fingers), 1):
+            share = round(strap.length * count / total / 0.005) * 0.005
+            lines.append(f"| riser{index} | XM1_group{index} | {bottom} | {top} | {strap.width:g} x {share:.3f} | "
+                         f"{_pico(inductance)} | {resistance:.3f} |")
     effective = strap.effective()
     lines += [
         "",
@@ -356,7 +376,11 @@ def write_report(placed, strap, ground, table, misses, found, output, command, e
         "Its extra ports VSS_IN and VSS_OUT are the ground pins beside RFIN and beside RFOUT, and the benches tie "
         "them and the VSS pin to their ground, where the 50 ohm source and load return. Ls returns to VSS_IN "
         "through its lead, M1's substrate ring joins the left strip next to it, Cbyp1 and Cbyp2 and M2's ring land "
-        "on the low rail, M3's ring and Cdec on the high rail. The bias devices, the substrate of every device and "
+        "on the low rail, M3's ring and Cdec on the high rail. Each ground pin beside RFIN and RFOUT reaches the "
+        "wide ground through its via stack from Metal3 up to TopMetal2 (stack1 to stack3 below, in series between "
+        "the pin's port and the wide ground; M1's ring lands below RFIN's stack, since it joins the strip on "
+        "Metal1). The wide ground's own cuts from Metal1 to Metal3 belong to its pieces, whose three layers are "
+        "taken in parallel. The bias devices, the substrate of every device and "
         "spiral, and Magic's capacitance to VSS stay on the VSS pin. Each piece of the wide ground below runs "
         "between two of those points on Metal1 to Metal3, with the partial inductance of one bar on Metal3 and the "
         "three layers' DC resistance in parallel. The two pins beside RFIN are tied at the bench, so the strip "
@@ -365,9 +389,43 @@ def write_report(placed, strap, ground, table, misses, found, output, command, e
         "| Piece | From | To | Length (um) | Width (um) | L (pH) | R (ohm) |",
         "|---|---|---|---|---|---|---|",
     ]
-    for number, piece in enumerate(ground, 1):
-        lines.append(f"| ground{number} | {piece.first} | {piece.second} | {piece.length:.1f} | {piece.width:g} | "
+    for piece in ground:
+        size = f"{piece.width:g} x {piece.depth:g}" if piece.stack else f"{piece.width:g}"
+        what = f"{piece.name}, {piece.stack[0]} to {piece.stack[1]}" if piece.stack else piece.name
+        lines.append(f"| {what} | {piece.first} | {piece.second} | {piece.length:.1f} | {size} | "
                      f"{_pico(piece.inductance)} | {piece.resistance:.3f} |")
+    lines += [
+        "",
+        "A stack's length is its height from the middle of its bottom metal to the middle of its top one.",
+        "",
+        "## Mutual inductance",
+        "",
+        "Where two inductors of the netlists run parallel and overlap along their length, a K element couples "
+        "them with k = M / sqrt(L1 L2). M is Grover's mutual inductance of two parallel filaments at the runs' "
+        "centre lines, with the drawn overlap and distance, signed for currents that flow from each inductor's "
+        "first node to its second, so that a send and its return lower the loop inductance by 2 M. The pairs are "
+        "Ls's ground strap with each segment of M1's source bus that it runs under (in both netlists), and every "
+        "pair of parallel pieces of the wide ground that overlap (in the returns netlist).",
+        "",
+        "| First | Second | Overlap (um) | Distance (um) | M (pH) | k |",
+        "|---|---|---|---|---|---|",
+    ]
+    inductances = {piece.name: piece.inductance for piece in ground}
+    inductances.update({f"strap{number}": segment[3] for number, segment in enumerate(strap.segments(), 1)})
+    inductances.update({f"lead_{lead.lead.node}": lead.inductance for lead in placed})
+    for coupling in coupled:
+        factor = coupling.mutual / (inductances[coupling.first] * inductances[coupling.second]) ** 0.5
+        lines.append(f"| L{coupling.first} | L{coupling.second} | {coupling.overlap:.2f} | {coupling.distance:.2f} | "
+                     f"{coupling.mutual * 1e12:+.2f} | {factor:+.4f} |")
+    lines += [
+        "",
+        "These are left out: RFIN's lead and RFIN's ground pins, because no piece of the returns netlist runs beside "
+        "it (the strip between the two pins carries no current, and ground10 ends at the lower pin, below Cin2); "
+        "s1, which runs 7 um beside ground10 at about 50 um; the leads drawn over the rails (x and y over the low "
+        "rail, g2, o2 and RFOUT over the high rail), whose runs the generator does not record; pieces of one strip "
+        "(ground9 with ground12 and ground13), which share their metal; collinear pieces end to end, which do not "
+        "overlap; and every crossing at right angles, where M is zero.",
+        ])
 
     # the netlists side by side
     lines += [
@@ -413,8 +471,7 @@ def write_report(placed, strap, ground, table, misses, found, output, command, e
     lines += [
         "## Not in these netlists",
         "",
-        "The via stacks between Metal1 and TopMetal2 at the ends of Ls and at the ground pins, the mutual inductance "
-        "between leads and between the pieces of the wide ground, the skin effect and the corner's sheet "
+        "The mutual inductance of the pairs left out above, the skin effect and the corner's sheet "
         "resistance are left out, and every R is its DC value at tt. The VDD feed has its lead to LL but no "
         "return of its own, and the VSS pin is an ideal ground at the bench.",
         "",
