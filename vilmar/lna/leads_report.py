@@ -425,7 +425,7 @@ def write_report(placed, strap, ground, coupled, table, misses, found, output, c
         "rail, g2, o2 and RFOUT over the high rail), whose runs the generator does not record; pieces of one strip "
         "(ground9 with ground12 and ground13), which share their metal; collinear pieces end to end, which do not "
         "overlap; and every crossing at right angles, where M is zero.",
-        ])
+    ]
 
     # the netlists side by side
     lines += [
