@@ -8,9 +8,9 @@ from scipy.optimize import brentq
 
 from vilmar.cli import main
 from vilmar.layout.block import lna_cell
-from vilmar.leads.inductance import THICKNESS, self_inductance
-from vilmar.lna.leads import (LEADS, SOURCE_BUS, Lead, LeadsError, Placed, Strap, check_layout, ground_mesh,
-                              place_leads, split_fingers, write_leads)
+from vilmar.leads.inductance import THICKNESS, self_inductance, via_stack
+from vilmar.lna.leads import (LEADS, PIN_STACK, SOURCE_BUS, Lead, LeadsError, Placed, Run, Strap, check_layout,
+                              couplings, ground_mesh, mutual_of, place_leads, split_fingers, write_leads)
 from vilmar.netlist import read_subckt
 
 CASES = Path("tests/cases")
@@ -219,7 +219,95 @@ def test_returns_split_vss_at_the_drawn_return_points(tmp_path, tech):
     assert read_subckt(tmp_path / "lna_returns.spice", "lna").ports[-2:] == ["VSS_IN", "VSS_OUT"]
     assert found["Llead_vss_ls"][0] == "VSS_IN"
     assert [found[name][1] for name in ("X11", "X282")] == ["ground_bypass", "ground_bypass"]
-    assert all(words[3] == "VSS_IN" for name, words in found.items() if name.startswith("XM1_group"))
+    assert all(words[3] == "ground_pin_in" for name, words in found.items() if name.startswith("XM1_group"))
     joined = {node for piece in ground for node in (piece.first, piece.second)}
     assert {"VSS", "VSS_IN", "VSS_OUT", "ground_bypass", "ground_m2", "ground_m3", "ground_cdec"} <= joined
     assert all(piece.inductance > 0 and piece.resistance > 0 for piece in ground)
+
+
+def test_pin_and_bus_stacks_carry_the_kits_figures_on_their_nodes(tmp_path, tech):
+    block = check_layout(tech, BUILT_SCHEMATIC, LAYOUT)
+    placed, strap = place_leads(block, read_subckt(BUILT_SCHEMATIC, "lna"))
+    ground = ground_mesh(tech, block, block.dims, LAYOUT)
+    found = elements(write_leads(BUILT_EXTRACTED, BUILT_SCHEMATIC, placed, strap, tmp_path / "lna_returns.spice",
+                                 ground=ground))
+
+    # RFIN's lower pin: 16 um by the ground strap's 13.5 um, between VSS_IN and the strip
+    inductance, ohms = via_stack(*PIN_STACK, 16.0, 13.5)
+    print(f"RFIN's pin stack: {inductance * 1e12:.3f} pH, {ohms * 1e3:.2f} mohm; {found['Lstack1']} {found['Rstack1']}")
+    assert found["Lstack1"] == ["ground_pin_in", "stack1_middle", f"{inductance:.6g}"]
+    assert found["Rstack1"] == ["stack1_middle", "VSS_IN", f"{ohms:.6g}"]
+    assert found["Lground10"][0] == "ground_left_high" and found["Rground10"][1] == "ground_pin_in"
+
+    # M1's first group rises from Metal2 to TopMetal2 onto its place on the bus
+    inductance, ohms = via_stack("Metal2", "TopMetal2", 4.0, round(strap.length * 11 / 86 / 0.005) * 0.005)
+    print(f"group 1's riser: {found['Lriser1']} {found['Rriser1']}")
+    assert found["XM1_group1"][0] == "s1_riser1"
+    assert found["Lriser1"] == ["s1_group1", "riser1_middle", f"{inductance:.6g}"]
+    assert found["Rriser1"] == ["riser1_middle", "s1_riser1", f"{ohms:.6g}"]
+
+
+def grover(length, distance):
+    """Grover's M in H of two equal parallel filaments side by side, sizes in um."""
+    ratio = length / distance
+    return 2e-7 * length * 1e-6 * (np.arcsinh(ratio) - np.sqrt(1 + 1 / ratio**2) + 1 / ratio)
+
+
+@pytest.mark.parametrize("reversed_return", (False, True))
+def test_send_and_return_couple_to_lower_the_loop(tmp_path, reversed_return):
+    placed, strap = small_leads()
+    send = Run("lead_s1_ls", "x", 0.0, 0.0, 10.0)
+    back = Run("lead_vss_ls", "x", 5.0, 10.0, 0.0) if reversed_return else Run("lead_vss_ls", "x", 5.0, 0.0, 10.0)
+    coupling = mutual_of(send, back)
+    found = elements(write_leads(EXTRACTED, SCHEMATIC, placed, strap, tmp_path / "leads.spice", coupled=[coupling]))
+    words = found["Klead_s1_ls_lead_vss_ls"]
+    print(f"return {'against' if reversed_return else 'along'} the send: {words}")
+
+    # the coefficient against the hand formula, signed by the inductors' directions
+    send_l, back_l = 3e-12, 4e-12
+    expected = grover(10.0, 5.0) / np.sqrt(send_l * back_l) * (-1 if reversed_return else 1)
+    assert words[:2] == ["Llead_s1_ls", "Llead_vss_ls"]
+    assert float(words[2]) == pytest.approx(expected, rel=1e-5)
+
+    # the return current flows against the send, so the loop loses 2 M
+    flow = 1 if reversed_return else -1
+    loop = send_l + back_l + 2 * flow * float(words[2]) * np.sqrt(send_l * back_l)
+    print(f"loop {loop * 1e12:.3f} pH against {(send_l + back_l) * 1e12:.3f} pH uncoupled")
+    assert loop == pytest.approx(send_l + back_l - 2 * grover(10.0, 5.0), rel=1e-5)
+
+
+def test_runs_that_do_not_overlap_get_no_coupling(tmp_path):
+    send = Run("lead_s1_ls", "x", 0.0, 0.0, 10.0)
+    apart = {"end to end": Run("lead_vss_ls", "x", 5.0, 10.0, 20.0),
+             "beyond the end": Run("lead_vss_ls", "x", 5.0, 12.0, 30.0),
+             "at right angles": Run("lead_vss_ls", "y", 5.0, 0.0, 10.0),
+             "on one strip": Run("lead_vss_ls", "x", 0.0, 5.0, 15.0)}
+    for name, back in apart.items():
+        print(f"{name}: {mutual_of(send, back)}")
+        assert mutual_of(send, back) is None
+    placed, strap = small_leads()
+    text = write_leads(EXTRACTED, SCHEMATIC, placed, strap, tmp_path / "leads.spice",
+                       coupled=[coupling for back in apart.values() for coupling in [mutual_of(send, back)] if coupling])
+    assert not [line for line in text.splitlines() if line.startswith("K")]
+
+
+def test_unequal_runs_couple_the_same_in_either_order():
+    pairs = [(Run("a", "x", 0.0, 0.0, 30.0), Run("b", "x", 8.0, 20.0, 45.0)),
+             (Run("a", "y", 3.0, 10.0, 14.0), Run("b", "y", -5.0, 40.0, 0.0)),
+             (Run("a", "x", 0.0, 5.0, 9.0), Run("b", "x", 2.0, 0.0, 50.0))]
+    for first, second in pairs:
+        forward, backward = mutual_of(first, second), mutual_of(second, first)
+        print(f"{first} with {second}: {forward.mutual * 1e12:+.4f} pH, reversed {backward.mutual * 1e12:+.4f} pH")
+        assert backward.mutual == pytest.approx(forward.mutual, rel=1e-9)
+        assert backward.overlap == forward.overlap and backward.distance == forward.distance
+
+
+def test_built_couplings_lower_the_ls_loop(tech):
+    block = check_layout(tech, BUILT_SCHEMATIC, LAYOUT)
+    placed, strap = place_leads(block, read_subckt(BUILT_SCHEMATIC, "lna"))
+    found = couplings(block, placed, strap)
+    for coupling in found:
+        print(f"L{coupling.first} with L{coupling.second}: {coupling.mutual * 1e12:+.3f} pH over {coupling.overlap:.2f} um")
+    # Ls's ground strap runs left under the bus segments that carry the source current right to the feed
+    assert {coupling.second for coupling in found} == {"strap1", "strap2", "strap3", "strap4"}
+    assert all(coupling.first == "lead_vss_ls" and coupling.mutual > 0 for coupling in found)
