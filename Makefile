@@ -135,7 +135,7 @@ leads: build/extracted/lna_leads.spice
 
 build/extracted/lna_leads.spice: build/pex/lna.spice build/gds/lna.gds build/lna/lna.spice $(BENCH_DECKS) \
 		reports/lna_values_extracted.csv signoff/lna.limits.toml vilmar/lna/leads.py vilmar/lna/leads_report.py \
-		vilmar/leads/inductance.py | $(PY)
+		vilmar/leads/inductance.py vilmar/s11check.py | $(PY)
 	$(VILMAR) leads lna --jobs 2
 
 # a VDD to VSS capacitor, with and without a damping resistor, on the leads and returns netlists

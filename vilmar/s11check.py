@@ -20,9 +20,10 @@ PORTS = ("RFIN", "RFOUT", "IBIAS", "VDD", "VSS")
 # the s11 row's max in signoff/lna.limits.toml
 LIMIT = -10.0
 
-# Resistors, capacitors and inductors with a value stay as they are. Every other instance of these
-# kinds calls a subcircuit of the kit or of models/inductor2.lib, so it is written with an X.
-KINDS = "RCLMX"
+# Resistors, capacitors and inductors with a value stay as they are, and so do couplings between inductors.
+# Every other instance of these kinds calls a subcircuit of the kit or of models/inductor2.lib, so it is
+# written with an X.
+KINDS = "RCLMXK"
 
 
 class CheckError(RuntimeError):
@@ -75,7 +76,9 @@ def simulation_form(netlist):
         if len(instance.nets) < 2:
             raise CheckError(f"{netlist}: instance {name} has fewer than two nets")
         params = " ".join(f"{key}={value}" for key, value in instance.params.items())
-        if kind in "RCL" and _value(instance.model):
+        if kind == "K" and (len(instance.nets) != 2 or params or not _value(instance.model)):
+            raise CheckError(f"{netlist}: coupling {name} is not two inductors and a coefficient")
+        if kind in "RCLK" and _value(instance.model):
             words = [name, *instance.nets, instance.model]
         else:
             words = [name if kind == "X" else f"X{name}", *instance.nets, instance.model]
