@@ -134,7 +134,8 @@ budget: build/lna/lna.spice $(BENCH_DECKS) | $(PY)
 leads: build/extracted/lna_leads.spice
 
 build/extracted/lna_leads.spice: build/pex/lna.spice build/gds/lna.gds build/lna/lna.spice $(BENCH_DECKS) \
-		reports/lna_values_extracted.csv signoff/lna.limits.toml vilmar/lna/leads.py vilmar/lna/leads_report.py | $(PY)
+		reports/lna_values_extracted.csv signoff/lna.limits.toml vilmar/lna/leads.py vilmar/lna/leads_report.py \
+		vilmar/leads/inductance.py vilmar/s11check.py | $(PY)
 	$(VILMAR) leads lna --jobs 2
 
 # a VDD to VSS capacitor, with and without a damping resistor, on the leads and returns netlists
@@ -164,7 +165,7 @@ estimate-%: design/lna/%.sp
 	@grep -E '^([a-z_]+ [a-z_]|[0-9])' build/estimate/$*/run.log
 
 # the guard-ring tests read the built lna_m1, the table tests the built tables, and the bench tests the decks
-test: layouts tables benches build/lna/lna.spice | $(PY)
+test: layouts tables benches build/lna/lna.spice build/pex/lna.spice | $(PY)
 	$(PY) -m pytest
 
 clean:
