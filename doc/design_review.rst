@@ -42,7 +42,7 @@ Each finding of the design review of the plan has a row here. The failing case i
      - high
      - Spirals are placed against the devices they feed, and ``vilmar leads`` writes a second netlist with each lead's partial self-inductance, on which the ``sp`` and ``noise`` benches also run.
      - the lead inductance of one straight bar against a hand calculation, and the datasheet's lead table from ``make leads``
-     - partly closed. ``vilmar leads lna`` (``make leads``, in CI) puts every drawn lead into the own extraction as build/extracted/lna_leads.spice, with the exact partial self-inductance of each straight piece (``vilmar/leads/inductance.py``, held to hand calculations of a bar, an L-shaped return and two parallel bars in ``tests/test_inductance_leads.py``) and its DC resistance, and runs the ``sp``, ``noise`` and ``iip3`` benches on it at tt, slow and fast with 90 and 110 uA. At commit 0c29561 (``make leads``) no row met on the extracted netlist is lost with the leads, and S21 rises by 1.0 to 1.3 dB. The via stacks and the mutual inductance between a lead and its return are not in it yet (``vilmar:lna_leads`` on ``signoff/pending``)
+     - partly closed. ``vilmar leads lna`` (``make leads``, in CI) puts every drawn lead into the own extraction as build/extracted/lna_leads.spice, with the exact partial self-inductance of each straight piece (``vilmar/leads/inductance.py``, held to hand calculations of a bar, an L-shaped return and two parallel bars in ``tests/test_inductance_leads.py``) and its DC resistance, and runs the ``sp``, ``noise`` and ``iip3`` benches on it at tt, slow and fast with 90 and 110 uA. The via stacks in series (M1's source risers and the ground pins' stacks) and the mutual inductance of Ls's ground strap with M1's source bus and of the rail pieces with each other are in it. At commit 6ffa6be (``make leads``) no row met on the extracted netlist is lost with the leads, and S21 rises by 1.0 to 1.3 dB. The coupling of the leads that run over the rails is not in it yet, because the generator does not record their path (``vilmar:lna_leads`` on ``signoff/pending``)
    * - R6
      - A cut spiral could come back whole in the extracted netlist
      - high
@@ -120,7 +120,7 @@ Each finding of the design review of the plan has a row here. The failing case i
      - high
      - The leads netlist splits VSS and VDD into the drawn return paths with shared segments shared, and the floorplan has a wide lower-metal ground with Ls returning next to the VSS port.
      - one return path's inductance against a hand calculation, and the ``sp`` and ``noise`` figures on the leads netlist
-     - partly closed. The returns netlist (build/extracted/lna_returns.spice from ``make leads``) splits VSS at the drawn return points of Ls, the rings, Cbyp and Cdec along 13 pieces of the wide ground, 9 to 299 pH each. At commit 0c29561 (``make leads``) mu misses there at all six points, 0.960 at fast with 110 uA, and the high rail from Cdec to RFOUT's ground pins (214 pH) costs most of it (``leads:mu`` on ``signoff/pending``). The VDD return has no split of its own yet (``vilmar:lna_return_leads``). By the partial self-inductance of a rectangular bar, a VSS track 200 um long and 20 um wide is about 0.14 nH (3.5 ohm at 4 GHz), nearly half of an Ls of 0.3 nH
+     - partly closed. The returns netlist (build/extracted/lna_returns.spice from ``make leads``) splits VSS at the drawn return points of Ls, the rings, Cbyp and Cdec along 13 pieces of the wide ground, 9 to 299 pH each. At commit 6ffa6be (``make leads``) mu misses there at all six points, 0.957 at fast with 110 uA, and the high rail from Cdec to RFOUT's ground pins (214 pH) costs most of it (``leads:mu`` on ``signoff/pending``). The VDD return has no split of its own yet (``vilmar:lna_return_leads``). By the partial self-inductance of a rectangular bar, a VSS track 200 um long and 20 um wide is about 0.14 nH (3.5 ohm at 4 GHz), nearly half of an Ls of 0.3 nH
    * - R19
      - The LEF leaves the metal levels under and inside a spiral open to routing
      - medium
@@ -210,7 +210,7 @@ Each finding of the design review of the plan has a row here. The failing case i
      - medium
      - A lead is left out only below 2% of the inductance of the spiral on its node, M1's source strap is written in segments by finger group, and the via stacks count.
      - ``reports/lna_leads.md`` listing the source node's leads, and one bar's inductance against a hand calculation
-     - partly closed. The 2% rule leaves out a lead's inductance only, and its resistance stays in series. M1 is split into eight finger groups along its source bus, fed where Ls's lead meets it, 26.6 um from its left end, so the bus shows 2.6 pH from its feed (``tests/test_leads.py`` holds the split to the uniformly fed strap as the groups grow). At commit 0c29561 the source node carries 35.6 pH of leads against Ls's 65.9 pH. The via stacks at Ls's ends are not counted yet (``vilmar:lna_leads``). M1's source bus is drawn 4 um wide with a stack up to TopMetal2 over its whole length, straight over Ls's LA, and the floorplan report gives the hand estimates of the source path's pieces. The bar formula of the report is held to a hand calculation in ``tests/test_floorplan.py``
+     - partly closed. The 2% rule leaves out a lead's inductance only, and its resistance stays in series. M1 is split into eight finger groups along its source bus, fed where Ls's lead meets it, 26.6 um from its left end, so the bus shows 2.6 pH from its feed (``tests/test_leads.py`` holds the split to the uniformly fed strap as the groups grow). At commit 0c29561 the source node carries 35.6 pH of leads against Ls's 65.9 pH. Ls's own ends are on TopMetal2 with no stack in series. Since commit 6ffa6be the Metal2 to TopMetal2 riser of each finger group onto the source bus counts (3.1 to 3.2 pH and 0.60 to 0.64 ohm a group), and so do the stacks under the ground pins (1.2 to 1.3 pH). M1's source bus is drawn 4 um wide with a stack up to TopMetal2 over its whole length, straight over Ls's LA, and the floorplan report gives the hand estimates of the source path's pieces. The bar formula of the report is held to a hand calculation in ``tests/test_floorplan.py``
    * - R34
      - A ground shared by the input loop and the output stage breaks S11 at about 22 pH and mu near 52 pH
      - high

@@ -227,9 +227,9 @@ def test_returns_split_vss_at_the_drawn_return_points(tmp_path, tech):
     # a segment that two returns share is written once
     pieces = [(frozenset((piece.first, piece.second)), round(piece.length, 3)) for piece in ground]
     assert len(set(pieces)) == len(pieces)
-    written = [name for name in found if name.startswith("Lground")]
+    written = sorted(name for name in found if name.startswith(("Lground", "Lstack")))
     print(f"{len(written)} ground inductors written for {len(ground)} pieces")
-    assert len(written) == len(ground)
+    assert written == sorted(f"L{piece.name}" for piece in ground)
 
 def test_pin_and_bus_stacks_carry_the_kits_figures_on_their_nodes(tmp_path, tech):
     block = check_layout(tech, BUILT_SCHEMATIC, LAYOUT)
