@@ -32,10 +32,12 @@ Both commands create the Python environment in `.venv` when it is missing. Nothi
 
 The `vilmar` command runs one step at a time, for example `.venv/bin/vilmar layout lna_m1`, and `vilmar --help` lists the steps. Magic cannot extract a spiral inductor, so a cell that holds spirals signs off on the netlist of `vilmar extract CELL` (`make pex`), which puts the spirals back as instances of the model in `models/inductor2.lib`. The gm/ID tables and their lookup are described in `doc/gmid.md`, and the LNA's testbenches and their measurements in `doc/benches.md`. `vilmar size lna` sizes the LNA from `design/lna/targets.toml` and the tables, writes the first cut into `design/lna/lna_first_cut.sch` and the refined sizes into `design/lna/lna.sch`, and `vilmar size-report` writes `reports/lna_sizing.md` and `reports/lna_crossings.md`. `vilmar layout lna` draws the whole LNA into `build/gds/lna.gds`, `vilmar render lna` draws its picture, and `vilmar floorplan-report` writes `reports/lna_floorplan.md` from the built layout and signoff's area figure. `vilmar attribute lna` runs the schematic, the extracted netlist without its wiring capacitance, the full extraction and the extraction less each net's wiring capacitance at the worst case of the S21 and NF rows, and writes which group and net cost them into `reports/lna_attribution.md`. With `--resistance` it also measures the wiring resistance on `build/pex/lna_rc.spice` (`vilmar extract lna --resistance`) against its twin with every wiring resistor shorted and against `build/pex/lna_unmerged.spice` (`vilmar extract lna --unmerged`), which takes some fifteen minutes on three cores. `make budget` (`vilmar budget lna`) splits the schematic's row margins at the three corners and the four crossings into the parasitic budget that the layout may add, confirms it with one run that holds every entry at its budget, and writes `reports/lna_budget.md` and `reports/lna_budget.csv`. The blocks and their cells are described in `design/lna/README.md`, and the design-review findings and their state in `doc/design_review.rst`.
 
-The LNA signs off on its own extraction, `build/pex/lna.spice` from `vilmar extract lna`. It holds Magic's wiring capacitance with the kit's tech file, each MOS's fingers merged into one instance, and the five spirals put back with the geometry measured from the drawn metal and their shunt branches written out. Magic's wiring resistance is not in it: `vilmar extract lna --resistance` writes it beside, into `build/pex/lna_rc.spice`, with some 42,000 resistors and every finger its own instance, for the attribution alone. The netlist is written under `build/pex/` rather than `build/extracted/`, because `signoff run` writes its own Magic netlists of the other cells to `build/extracted/CELL.spice`. Three own checks run on it in `make`:
+The LNA signs off on its own extraction, `build/pex/lna.spice` from `vilmar extract lna`. It holds Magic's wiring capacitance with the kit's tech file, each MOS's fingers merged into one instance, and the five spirals put back with the geometry measured from the drawn metal and their shunt branches written out. Magic's wiring resistance is not in it: `vilmar extract lna --resistance` writes it beside, into `build/pex/lna_rc.spice`, with some 42,000 resistors and every finger its own instance, for the attribution alone. The netlist is written under `build/pex/` rather than `build/extracted/`, because `signoff extract` writes its own Magic netlist of a cell to `build/extracted/CELL.spice`. These targets run on it:
 
-| Target | What it checks |
+| Target | What it does |
 |---|---|
 | `make spiral-check` | each spiral's shunt admittance against the model, on the lone spiral cells and on the five spirals of the LNA |
 | `make s11-check` | S11 at tt with 100 uA, the worse of the single-pi and ladder spirals, against -10 dB, which the shorted-Rfb fault must fail |
 | `make signoff-report` | after `make signoff`, copies both of signoff's values files into `reports/` and writes `reports/lna_signoff.md`, every row before and after extraction |
+| `make leads` | writes `build/extracted/lna_leads.spice` with every drawn lead in series and M1 split along its source bus, and `build/extracted/lna_returns.spice` with VSS split along the wide ground and the RF ports' ground pins as ports, runs the sp, noise and iip3 benches on both at tt, slow and fast with 90 and 110 uA, and writes `reports/lna_leads.md` |
+| `make decap-trial` | tries a VDD to VSS capacitor with and without a damping resistor on both netlists and writes `reports/lna_decap.md` (not part of `make`) |
