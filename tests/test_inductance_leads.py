@@ -19,7 +19,7 @@ PICO = 1e12
 
 
 def filament_by_hand(length, distance):
-    """Mutual inductance of two equal parallel filaments, Grover's closed form written out by hand."""
+    """Mutual inductance of two equal parallel filaments by Grover's closed form, as a hand calculation."""
     l, d = length, distance
     return 2e-7 * l * 1e-6 * (math.log(l / d + math.sqrt(1 + l**2 / d**2)) - math.sqrt(1 + d**2 / l**2) + d / l)
 
