@@ -19,7 +19,7 @@ EXTRACTED := $(SPIRAL_CELLS:%=build/pex/%.spice) build/pex/lna.spice
 TABLE_CORNERS := tt slow fast ss_cold ff_hot
 TABLES := $(foreach device,sg13_lv_nmos sg13_lv_pmos,$(TABLE_CORNERS:%=build/gmid/$(device)_%.npz))
 
-.PHONY: all env pictures tables bench-tables bench-sizing benches size-check netlists layouts pex rules spiral-check s11-check leads decap-trial budget signoff signoff-report test estimate clean
+.PHONY: all env pictures tables bench-tables bench-sizing benches size-check netlists layouts pex rules spiral-check s11-check leads crossings decap-trial budget signoff signoff-report test estimate clean
 
 # drop a half-written netlist or layout so the next run remakes it
 .DELETE_ON_ERROR:
@@ -137,6 +137,10 @@ build/extracted/lna_leads.spice: build/pex/lna.spice build/gds/lna.gds build/lna
 		reports/lna_values_extracted.csv signoff/lna.limits.toml vilmar/lna/leads.py vilmar/lna/leads_report.py \
 		vilmar/leads/inductance.py vilmar/s11check.py | $(PY)
 	$(VILMAR) leads lna --jobs 2
+
+# the crossing rows at the four crossings on the extraction and the leads and returns netlists
+crossings: build/extracted/lna_leads.spice | $(PY)
+	$(VILMAR) crossings lna --jobs 4
 
 # a VDD to VSS capacitor, with and without a damping resistor, on the leads and returns netlists
 decap-trial: build/extracted/lna_leads.spice | $(PY)

@@ -268,6 +268,33 @@ def leads(args):
     return 0
 
 
+def crossings(args):
+    import time
+
+    from vilmar.lna import crossings as crossing
+    from vilmar.lna.leads import LeadsError
+    from vilmar.lna.size import SizingError, load_targets
+
+    if args.block != "lna":
+        print(f"vilmar: crossings: no crossings for block {args.block} (known: lna)", file=sys.stderr)
+        return 1
+    started = time.monotonic()
+    report = lambda line: progress(f"crossings: {line}")
+    paths = (args.extracted, args.leads, args.returns)
+    try:
+        # run the three netlists, then judge and write
+        lines = crossing.run(*paths, load_targets(args.targets), args.limits, Path(args.folder), args.jobs, report)
+        output, missed = crossing.write_report(lines, Path(args.report), args.command, paths)
+    except (LeadsError, NetlistError, SizingError) as error:
+        print(f"vilmar: crossings: {error}", file=sys.stderr)
+        return 1
+    for item, corner, ibias, netlist, value in missed:
+        report(f"{item.name} at {corner} with IBIAS {ibias} is missed on the {netlist} netlist ({value:.3f})")
+    report(f"{len(lines)} row points judged, {len(missed)} missed; {output} written after "
+           f"{time.monotonic() - started:.0f} s")
+    return 0
+
+
 def decap_trial(args):
     import time
 
@@ -556,6 +583,20 @@ def parser():
     step.add_argument("--report", default="reports/lna_leads.md", help="report to write")
     step.add_argument("--command", default="make leads", help="the command named in the report")
     step.set_defaults(run=leads)
+
+    step = steps.add_parser("crossings", help="run the crossing rows on the extracted, leads and returns netlists "
+                            "and write reports/lna_crossings_layout.md")
+    step.add_argument("block", metavar="BLOCK", help="lna")
+    step.add_argument("--extracted", default="build/pex/lna.spice", help="own extracted netlist")
+    step.add_argument("--leads", default="build/extracted/lna_leads.spice", help="leads netlist")
+    step.add_argument("--returns", default="build/extracted/lna_returns.spice", help="returns netlist")
+    step.add_argument("--targets", default="design/lna/targets.toml", help="design targets, for the sizing's rows")
+    step.add_argument("--limits", default="signoff/lna.limits.toml", help="the locked limits, for the rows' units")
+    step.add_argument("--folder", default="build/crossings", help="run folders, one a netlist and point")
+    step.add_argument("--jobs", type=int, default=4, help="runs at once, one ngspice thread each (default 4)")
+    step.add_argument("--report", default="reports/lna_crossings_layout.md", help="report to write")
+    step.add_argument("--command", default="make crossings", help="the command named in the report")
+    step.set_defaults(run=crossings)
 
     step = steps.add_parser("decap-trial", help="try a VDD to VSS capacitor on the leads and returns netlists and "
                             "write reports/lna_decap.md")

@@ -27,6 +27,9 @@ BIASES = ("90u", "110u")
 DUT = "xdut rfin rfout ibias vdd 0 lna"
 DUT_RETURNS = "xdut rfin rfout ibias vdd 0 0 0 lna"
 
+# the supply current row holds VDD at 1.2 V at every corner
+BENCH_VDD = {"dc": 1.2}
+
 # signoff prints six digits, so its figure and a rerun of the same netlist agree to this
 AGREEMENT = 2e-3
 
@@ -109,6 +112,8 @@ def _measure(bench, folder, corner):
             return sparams.worse(sparams.measure_models(folder))[0]
         if bench == "noise":
             return noise_measure.figures(folder / "noise.raw", expected_celsius=CORNERS[corner].temp)
+        if bench == "dc":
+            return {"idd_ma": operating.supply_current_ma(folder / operating.FILE)}
         return iip3_measure.measure(folder / "iip3.raw", folder / "tones.txt")
     except MeasureError as error:
         raise RunError(f"{bench} in {folder}: {error}") from None
@@ -118,12 +123,12 @@ def bench(name, cells, folder, corner, ibias, returns=False):
     """One bench on one thread in an empty folder, and its figures as signoff's post scripts take them.
 
     With returns, the block's ground pins beside RFIN and RFOUT join the bench's ground, where the source and the
-    load return.
+    load return. The dc bench runs at the VDD of the supply current row, the others at the corner's.
     """
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
-    deck = evaluate.deck(name, Path(cells).resolve(), corner, ibias)
+    deck = evaluate.deck(name, Path(cells).resolve(), corner, ibias, BENCH_VDD.get(name))
     if "set num_threads=1" not in deck:
         raise RunError(f"the {name} bench deck does not set num_threads=1")
     if returns:

@@ -424,5 +424,9 @@ def write_sizing(output, command, first_cut=Path("design/lna/lna_first_cut.sch")
         cross += ["", "| Device and corner | VDS - VDsat mV |", "|---|---|"]
         for key, value in outcome.headroom.items():
             cross.append(f"| {key} at 90 uA | {value * 1e3:+.1f} |")
+    # point to the same rows on the layout
+    cross += ["", "## On the layout", "",
+              "The same rows at these crossings on the extracted netlist, and on it with the drawn leads and returns, "
+              "are in [LNA crossings on the layout](lna_crossings_layout.md), which `make crossings` writes."]
     Path(crossings).write_text("\n".join(cross) + "\n")
     report(f"size-report: {crossings}")
