@@ -40,4 +40,5 @@ The LNA signs off on its own extraction, `build/pex/lna.spice` from `vilmar extr
 | `make s11-check` | S11 at tt with 100 uA, the worse of the single-pi and ladder spirals, against -10 dB, which the shorted-Rfb fault must fail |
 | `make signoff-report` | after `make signoff`, copies both of signoff's values files into `reports/` and writes `reports/lna_signoff.md`, every row before and after extraction |
 | `make leads` | writes `build/extracted/lna_leads.spice` with every drawn lead in series and M1 split along its source bus, and `build/extracted/lna_returns.spice` with VSS split along the wide ground and the RF ports' ground pins as ports, runs the sp, noise and iip3 benches on both at tt, slow and fast with 90 and 110 uA, and writes `reports/lna_leads.md` |
+| `make crossings` | runs the sizing's crossing rows on the extracted, leads and returns netlists: sp and noise at ss_cold, ff_hot, ss_bcs and ff_wcs with 90 and 110 uA, dc at each crossing with 110 uA, and iip3 at ss_cold with 90 and 110 uA, each run in its own folder under `build/crossings`, and writes `reports/lna_crossings_layout.md` (not part of `make`) |
 | `make decap-trial` | tries a VDD to VSS capacitor with and without a damping resistor on both netlists and writes `reports/lna_decap.md` (not part of `make`) |
