@@ -198,7 +198,7 @@ Each finding of the design review of the plan has a row here. The failing case i
      - high
      - The budget is computed at the three corners and the four crossings at 90 and 110 uA, each row's margin is split across the entries by sensitivity, one run with every entry at its budget confirms the sum, and a row with no margin is re-centred by the sizing.
      - ``vilmar budget lna`` and the combined run in ``reports/lna_floorplan.md``, and the crossings on the extracted netlist with the leads
-     - open on the drawn block. ``vilmar budget lna`` (``make budget`` at commit 3a09f13, ``reports/lna_budget.md``) splits each row's margin at the three corners and the four crossings with 90 and 110 uA over 20 quantities, and the run with all of them at their budgets meets every row (0.12 dB of S21 left at ff_hot, 0.11 dB of NF at ss_bcs). The crossings, not the slow corner, bind it: 5.4 pH for the shared ground (S11 at ss_cold), 0.056 ohm for M1's source path and 0.65 ohm for its gate (S21 at ff_hot), 11 to 14 fF on the stage nodes. The floorplan report (commit 5b42597) sets the drawn block beside it, and every entry but the capacitance on RFOUT is over: the wiring C on x, g2, o and o2 is 126 to 252 fF, which is what costs the extracted S21 and NF rows. Re-centring and the closure belong to the next step
+     - open on the drawn block. ``vilmar budget lna`` (``make budget`` at commit 3a09f13, ``reports/lna_budget.md``) splits each row's margin at the three corners and the four crossings with 90 and 110 uA over 20 quantities, and the run with all of them at their budgets meets every row (0.12 dB of S21 left at ff_hot, 0.11 dB of NF at ss_bcs). The crossings, not the slow corner, bind it: 5.4 pH for the shared ground (S11 at ss_cold), 0.056 ohm for M1's source path and 0.65 ohm for its gate (S21 at ff_hot), 11 to 14 fF on the stage nodes. The floorplan report (commit 5b42597) sets the drawn block beside it, and every entry but the capacitance on RFOUT is over: the wiring C on x, g2, o and o2 is 126 to 252 fF, which is what costs the extracted S21 and NF rows. Re-centring and the closure belong to the next step. ``make crossings`` (commit 2c603a6, ``reports/lna_crossings_layout.md``) runs the crossing rows on the extracted, leads and returns netlists: S21 misses at every crossing (8.95 dB at ff_hot with 90 uA, extracted), NF at ff_hot and ss_bcs with 90 uA, and mu on the returns netlist, while S11, IIP3 and the supply current hold
    * - R32
      - The benches return the 50 ohm source and load to the block's VSS pin on the lower edge, so the input's return through the block is in no netlist
      - high
