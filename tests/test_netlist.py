@@ -2,7 +2,7 @@
 
 import pytest
 
-from vilmar.netlist import NetlistError, read_subckt, spice_number
+from vilmar.netlist import Joined, NetlistError, read_subckt, spice_number
 
 NETLIST = """\
 ** sch_path: design/lna/lna_m1.sch
@@ -150,3 +150,19 @@ def test_duplicate_instance(tmp_path):
     print("read_subckt refuses two instances of one name, in either case")
     with pytest.raises(NetlistError, match="two instances named r1"):
         read_subckt(path, "lna")
+
+
+@pytest.mark.parametrize("pairs", [
+    [("a", "b"), ("c", "d"), ("b", "d")],
+    [("d", "b"), ("d", "c"), ("b", "a")],
+])
+def test_joined_names_fall_into_classes_whatever_the_order(pairs):
+    print(f"joins {pairs}: a, b, c and d in one class, e alone")
+    joined = Joined()
+    joined.find("e")
+    for name, into in pairs:
+        joined.join(name, into)
+    roots = {name: joined.find(name) for name in "abcde"}
+    assert len({roots[name] for name in "abcd"}) == 1
+    assert roots["e"] == "e" and roots["a"] != "e"
+    assert sorted(joined.names()) == list("abcde")

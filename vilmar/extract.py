@@ -9,7 +9,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from vilmar.netlist import NetlistError, read_subckt
+from vilmar.netlist import Joined, NetlistError, read_subckt
 from vilmar.spiral import LumpedModel, Spiral
 
 MAGIC_TIMEOUT = 600
@@ -260,26 +260,18 @@ def run_magic(kit, gds, cell, folder, corner="tt", resistance=False):
 
 def _equivalents(ext):
     """Classes of names that Magic's .ext file gives one node."""
-    parent = {}
-
-    def find(name):
-        parent.setdefault(name, name)
-        while parent[name] != name:
-            parent[name] = parent[parent[name]]
-            name = parent[name]
-        return name
-
+    joined = Joined()
     for line in Path(ext).read_text().splitlines():
         words = line.split()
         if not words:
             continue
         if words[0] in ("node", "port", "substrate") and len(words) > 1:
-            find(words[1].strip('"'))
+            joined.find(words[1].strip('"'))
         elif words[0] == "equiv" and len(words) == 3:
-            parent[find(words[1].strip('"'))] = find(words[2].strip('"'))
+            joined.join(words[1].strip('"'), words[2].strip('"'))
     classes = {}
-    for name in list(parent):
-        classes.setdefault(find(name), set()).add(name)
+    for name in joined.names():
+        classes.setdefault(joined.find(name), set()).add(name)
     return {name: members for members in classes.values() for name in members}
 
 

@@ -22,6 +22,27 @@ def spice_number(text):
     return value * SUFFIXES.get(suffix, 1.0)
 
 
+class Joined:
+    """Names joined into classes, each class found by its root name."""
+
+    def __init__(self):
+        self.parent = {}
+
+    def find(self, name):
+        self.parent.setdefault(name, name)
+        while self.parent[name] != name:
+            self.parent[name] = self.parent[self.parent[name]]
+            name = self.parent[name]
+        return name
+
+    def join(self, name, into):
+        """Put the class of name under the root of into's class."""
+        self.parent[self.find(name)] = self.find(into)
+
+    def names(self):
+        return list(self.parent)
+
+
 @dataclass
 class Instance:
     name: str

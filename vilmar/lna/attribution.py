@@ -17,7 +17,7 @@ from vilmar.lna.report import _made
 from vilmar.measure import MeasureError
 from vilmar.measure import noise as noise_measure
 from vilmar.measure import operating, sparams
-from vilmar.netlist import NetlistError, read_subckt, spice_number
+from vilmar.netlist import Joined, NetlistError, read_subckt, spice_number
 from vilmar.s11check import BLOCK, CheckError, simulation_form
 from vilmar.spice import SpiceError, run
 
@@ -143,20 +143,12 @@ def wiring_resistors(netlist):
 
 def resistance_nets(resistors):
     """Each Magic net's wiring resistors, as the names and the summed ohms of one joined network."""
-    parent = {}
-
-    def find(node):
-        parent.setdefault(node, node)
-        while parent[node] != node:
-            parent[node] = parent[parent[node]]
-            node = parent[node]
-        return node
-
+    joined = Joined()
     for resistor in resistors:
-        parent[find(resistor.nets[0])] = find(resistor.nets[1])
+        joined.join(resistor.nets[0], resistor.nets[1])
     nets = {}
     for resistor in resistors:
-        root = find(resistor.nets[0])
+        root = joined.find(resistor.nets[0])
         names, ohms, nodes = nets.get(root, ((), 0.0, set()))
         nets[root] = (names + (resistor.name,), ohms + resistor.ohms, nodes | set(resistor.nets))
 
@@ -190,14 +182,7 @@ def shorted(netlist, names):
         raise AttributionError(f"{', '.join(others)} are no Magic wiring resistors, so they stay")
     lines = _form(netlist).splitlines()
     ports = set(lines[0].split()[2:])
-    parent = {}
-
-    def find(node):
-        parent.setdefault(node, node)
-        while parent[node] != node:
-            parent[node] = parent[parent[node]]
-            node = parent[node]
-        return node
+    joined = Joined()
 
     # join the ends of each shorted resistor, keeping a port or the plainest name
     dropped = set()
@@ -206,10 +191,10 @@ def shorted(netlist, names):
         if words[0].upper() not in wanted:
             continue
         dropped.add(words[0].upper())
-        one, two = find(words[1]), find(words[2])
+        one, two = joined.find(words[1]), joined.find(words[2])
         if one != two:
             keep = min((one, two), key=lambda node: (node not in ports, bool(SUBNODE.search(node)), len(node), node))
-            parent[two if keep == one else one] = keep
+            joined.join(two if keep == one else one, keep)
     missing = wanted - dropped
     if missing:
         raise AttributionError(f"{netlist} has no resistor {', '.join(sorted(missing)[:3])} to short")
@@ -222,7 +207,7 @@ def shorted(netlist, names):
             continue
         ends = _ends(words)
         for index in ends:
-            words[index] = find(words[index])
+            words[index] = joined.find(words[index])
         if words[0][0].upper() == "C" and len(ends) == 2 and words[1] == words[2]:
             continue
         kept.append(" ".join(words))
